@@ -1,0 +1,48 @@
+# ==============================================================================
+# Makefile  build, march at typical, and the CI test
+# ==============================================================================
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
+
+include mk/seq.mk
+include mk/xschem.mk
+
+.PHONY: all build generated check-generated unit test clean
+
+all: build
+	$(SIGNOFF) sim signoff/ammportfile.toml march --corner tt
+
+build: seq leaf
+
+# ------------------------------------------------------------------------------
+# Generated netlists and stimulus
+# ------------------------------------------------------------------------------
+
+generated:
+	$(PYTHON) scripts/gen_netlists.py
+	$(PYTHON) scripts/gen_benches.py
+
+# The generated files are committed, so a stale one fails here.
+check-generated: generated
+	git diff --exit-code -- spice benches
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+test: build check-generated unit
+	@for config in $(RUNS); do \
+	    echo "== $(SIGNOFF) run $$config"; \
+	    $(SIGNOFF) run $$config || exit 1; \
+	done
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

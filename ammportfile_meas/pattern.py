@@ -1,0 +1,161 @@
+# ==============================================================================
+# pattern.py  march traffic of the macro benches and its scoreboard
+# ==============================================================================
+
+ROWS = 16
+BITS = 16
+PERIOD_NS = 10.0
+
+# Reset is held through the first clock edge at 5 ns, so that the host flop
+# that launches SLEEP has captured its first value. The edge at 15 ns raises
+# READY and the first access is at 25 ns.
+FIRST_ACCESS_NS = 25.0
+
+CHECKERBOARD = 0x5555
+
+
+def checkerboard(row):
+    return CHECKERBOARD if row % 2 == 0 else CHECKERBOARD ^ 0xFFFF
+
+
+def inverse(row):
+    return checkerboard(row) ^ 0xFFFF
+
+
+def unique(row):
+    """A word of its own for each row, so that an address fault between rows
+    of equal parity, which the checkerboard writes alike, is caught."""
+    return (row * 0x1111) ^ 0x0F0F
+
+
+def initial(row):
+    """Contents set by .ic before the first access."""
+    return inverse(row)
+
+
+PASSES = {
+    "march": [unique, checkerboard, inverse, checkerboard],
+    "power": [checkerboard, inverse],
+}
+
+
+def cycles(name):
+    """(write enable, write row, write word, read row) per access cycle.
+
+    Row k is written while row k + 1 is read, so every word is read back 15
+    cycles after its write, with all other rows written in between.
+    """
+    plan = []
+    for word in PASSES[name]:
+        for row in range(ROWS):
+            plan.append((1, row, word(row), (row + 1) % ROWS))
+    return plan
+
+
+def expected_reads(plan, contents=None):
+    """The word each cycle must read, from a model of the array."""
+    memory = [initial(row) for row in range(ROWS)] if contents is None else list(contents)
+    expected = []
+    for enable, write_row, word, read_row in plan:
+        if enable and write_row == read_row:
+            raise ValueError("a cycle reads the row that it writes")
+        expected.append(memory[read_row])
+        if enable:
+            memory[write_row] = word
+    return expected, memory
+
+
+def bit_errors(read_words, expected_words):
+    if len(read_words) != len(expected_words):
+        raise ValueError(f"{len(read_words)} reads against {len(expected_words)} expected")
+    return sum(bin(read ^ expected).count("1") for read, expected in zip(read_words, expected_words))
+
+
+# ------------------------------------------------------------------------------
+# Power-down and wake
+# ------------------------------------------------------------------------------
+
+FIRST_EDGE_NS = 15.0
+GARBAGE = 0xFFFF
+
+
+def edge_ns(edge):
+    return FIRST_EDGE_NS + edge * PERIOD_NS
+
+
+class Edge:
+    """What the host presents at one clock edge."""
+
+    def __init__(self, sleep=0, enable=0, write_row=0, word=0, read_row=0, check=False):
+        self.sleep = sleep
+        self.enable = enable
+        self.write_row = write_row
+        self.word = word
+        self.read_row = read_row
+        self.check = check
+
+
+def wake_schedule():
+    """Host inputs for each edge of the wake bench, and the reads to score.
+
+    The macro enters power-down twice. Each time, the edge that captures
+    SLEEP high writes a word that must survive, WE stays high with a garbage
+    word while READY is low, and after wake every row is read. The second
+    wake has SLEEP falling late in its window.
+    """
+    edges = [Edge() for _ in range(48)]
+    edges[1].sleep = 1
+    edges[2] = Edge(sleep=1, enable=1, write_row=3, word=0x3C3C)
+    for index in (3, 4, 5):
+        edges[index] = Edge(sleep=1, enable=1, write_row=5, word=GARBAGE)
+    for index in (6, 7):
+        edges[index] = Edge(sleep=0, enable=1, write_row=5, word=GARBAGE)
+    for row in range(ROWS):
+        edges[8 + row] = Edge(read_row=row, check=True)
+    edges[23].sleep = 1
+    edges[24] = Edge(sleep=1, enable=1, write_row=9, word=0x9696, read_row=0)
+    for index in (25, 26, 27):
+        edges[index] = Edge(sleep=1, enable=1, write_row=5, word=GARBAGE)
+    for index in (28, 29):
+        edges[index] = Edge(sleep=0, enable=1, write_row=5, word=GARBAGE)
+    for row in range(ROWS):
+        edges[30 + row] = Edge(read_row=row, check=True)
+    return edges
+
+
+# Bench timing of the wake schedule, in edges and ns. VDDV is emptied by a
+# bench device once the header is off, edges 4 and 26.
+WAKE_DISCHARGE_NS = [(57.0, 62.0), (277.0, 282.0)]
+WAKE_SLEEP_FALLS = [6, 28]
+# The host flop that launches SLEEP sees its clock late by this much from
+# WAKE_LATE_FROM_NS on, so that the second wake has SLEEP falling near the
+# end of the window that the pins allow.
+WAKE_LATE_SHIFT_NS = 2.0
+WAKE_LATE_FROM_NS = 290.0
+WAKE_END_NS = 475.0
+
+
+def wake_expected():
+    """(edge, expected word) of each scored read, from a model of the array
+    in which an access is performed exactly when READY was high at its edge."""
+    memory = [initial(row) for row in range(ROWS)]
+    edges = wake_schedule()
+    ready = False
+    captured_sleep = 0
+    expected = []
+    for index, edge in enumerate(edges):
+        # The sequencer sees SLEEP as launched by the host flop one edge before.
+        access = ready
+        if access and edge.check:
+            expected.append((index, memory[edge.read_row]))
+        elif edge.check:
+            raise ValueError(f"edge {index} is scored but READY is low there")
+        if access and edge.enable:
+            memory[edge.write_row] = edge.word
+        captured_sleep = edges[index - 1].sleep if index > 0 else 0
+        ready = not captured_sleep
+    return expected, memory
+
+
+SLEEP_DISCHARGE_NS = [(27.0, 32.0)]
+SLEEP_AVERAGE_NS = (40.0, 240.0)

@@ -1,0 +1,79 @@
+* ==============================================================================
+* ammportfile_tb.spice  bench harness with kit drivers and loads
+* ==============================================================================
+
+.subckt ammportfile_tb CLK_SRC SLEEP_CLK_SRC SLEEP_SRC RESET_SRC WE_SRC WADDR_SRC0 WADDR_SRC1 WADDR_SRC2 WADDR_SRC3 WDATA_SRC0 WDATA_SRC1 WDATA_SRC2 WDATA_SRC3 WDATA_SRC4 WDATA_SRC5 WDATA_SRC6 WDATA_SRC7 WDATA_SRC8 WDATA_SRC9 WDATA_SRC10 WDATA_SRC11 WDATA_SRC12 WDATA_SRC13 WDATA_SRC14 WDATA_SRC15 RADDR_SRC0 RADDR_SRC1 RADDR_SRC2 RADDR_SRC3 RDATA0 RDATA1 RDATA2 RDATA3 RDATA4 RDATA5 RDATA6 RDATA7 RDATA8 RDATA9 RDATA10 RDATA11 RDATA12 RDATA13 RDATA14 RDATA15 READY SLEEP CLK VDD VDDTB VSS
+
+* Sources reach the macro through kit buffers, so every edge is a real one
+Xclkbuf CLK_SRC VSS VSS VDDTB VDDTB CLK sky130_fd_sc_hd__clkbuf_4
+Xresetbuf RESET_SRC VSS VSS VDDTB VDDTB RESET_N sky130_fd_sc_hd__buf_2
+Xwebuf WE_SRC VSS VSS VDDTB VDDTB WE sky130_fd_sc_hd__buf_2
+Xwaddrbuf0 WADDR_SRC0 VSS VSS VDDTB VDDTB WADDR0 sky130_fd_sc_hd__buf_2
+Xwaddrbuf1 WADDR_SRC1 VSS VSS VDDTB VDDTB WADDR1 sky130_fd_sc_hd__buf_2
+Xwaddrbuf2 WADDR_SRC2 VSS VSS VDDTB VDDTB WADDR2 sky130_fd_sc_hd__buf_2
+Xwaddrbuf3 WADDR_SRC3 VSS VSS VDDTB VDDTB WADDR3 sky130_fd_sc_hd__buf_2
+Xwdatabuf0 WDATA_SRC0 VSS VSS VDDTB VDDTB WDATA0 sky130_fd_sc_hd__buf_2
+Xwdatabuf1 WDATA_SRC1 VSS VSS VDDTB VDDTB WDATA1 sky130_fd_sc_hd__buf_2
+Xwdatabuf2 WDATA_SRC2 VSS VSS VDDTB VDDTB WDATA2 sky130_fd_sc_hd__buf_2
+Xwdatabuf3 WDATA_SRC3 VSS VSS VDDTB VDDTB WDATA3 sky130_fd_sc_hd__buf_2
+Xwdatabuf4 WDATA_SRC4 VSS VSS VDDTB VDDTB WDATA4 sky130_fd_sc_hd__buf_2
+Xwdatabuf5 WDATA_SRC5 VSS VSS VDDTB VDDTB WDATA5 sky130_fd_sc_hd__buf_2
+Xwdatabuf6 WDATA_SRC6 VSS VSS VDDTB VDDTB WDATA6 sky130_fd_sc_hd__buf_2
+Xwdatabuf7 WDATA_SRC7 VSS VSS VDDTB VDDTB WDATA7 sky130_fd_sc_hd__buf_2
+Xwdatabuf8 WDATA_SRC8 VSS VSS VDDTB VDDTB WDATA8 sky130_fd_sc_hd__buf_2
+Xwdatabuf9 WDATA_SRC9 VSS VSS VDDTB VDDTB WDATA9 sky130_fd_sc_hd__buf_2
+Xwdatabuf10 WDATA_SRC10 VSS VSS VDDTB VDDTB WDATA10 sky130_fd_sc_hd__buf_2
+Xwdatabuf11 WDATA_SRC11 VSS VSS VDDTB VDDTB WDATA11 sky130_fd_sc_hd__buf_2
+Xwdatabuf12 WDATA_SRC12 VSS VSS VDDTB VDDTB WDATA12 sky130_fd_sc_hd__buf_2
+Xwdatabuf13 WDATA_SRC13 VSS VSS VDDTB VDDTB WDATA13 sky130_fd_sc_hd__buf_2
+Xwdatabuf14 WDATA_SRC14 VSS VSS VDDTB VDDTB WDATA14 sky130_fd_sc_hd__buf_2
+Xwdatabuf15 WDATA_SRC15 VSS VSS VDDTB VDDTB WDATA15 sky130_fd_sc_hd__buf_2
+Xraddrbuf0 RADDR_SRC0 VSS VSS VDDTB VDDTB RADDR0 sky130_fd_sc_hd__buf_2
+Xraddrbuf1 RADDR_SRC1 VSS VSS VDDTB VDDTB RADDR1 sky130_fd_sc_hd__buf_2
+Xraddrbuf2 RADDR_SRC2 VSS VSS VDDTB VDDTB RADDR2 sky130_fd_sc_hd__buf_2
+Xraddrbuf3 RADDR_SRC3 VSS VSS VDDTB VDDTB RADDR3 sky130_fd_sc_hd__buf_2
+
+* SLEEP comes from a host flop, clocked by its own copy of the clock so
+* that a bench can launch it anywhere in the legal window
+Xsleepclk SLEEP_CLK_SRC VSS VSS VDDTB VDDTB SLEEP_CLK sky130_fd_sc_hd__clkbuf_4
+Xsleepflop SLEEP_CLK SLEEP_SRC VSS VSS VDDTB VDDTB SLEEP sky130_fd_sc_hd__dfxtp_1
+
+* Macro
+Xdut CLK WE WADDR0 WADDR1 WADDR2 WADDR3 WDATA0 WDATA1 WDATA2 WDATA3 WDATA4 WDATA5 WDATA6 WDATA7 WDATA8 WDATA9 WDATA10 WDATA11 WDATA12 WDATA13 WDATA14 WDATA15 RADDR0 RADDR1 RADDR2 RADDR3 SLEEP RESET_N RDATA0 RDATA1 RDATA2 RDATA3 RDATA4 RDATA5 RDATA6 RDATA7 RDATA8 RDATA9 RDATA10 RDATA11 RDATA12 RDATA13 RDATA14 RDATA15 READY VDD VSS ammportfile
+
+* RDATA loads: a capture flop D pin and 10 fF of wire each
+Xload0 CLK RDATA0 VSS VSS VDDTB VDDTB load_q0 sky130_fd_sc_hd__dfxtp_1
+Cload0 RDATA0 VSS 10f
+Xload1 CLK RDATA1 VSS VSS VDDTB VDDTB load_q1 sky130_fd_sc_hd__dfxtp_1
+Cload1 RDATA1 VSS 10f
+Xload2 CLK RDATA2 VSS VSS VDDTB VDDTB load_q2 sky130_fd_sc_hd__dfxtp_1
+Cload2 RDATA2 VSS 10f
+Xload3 CLK RDATA3 VSS VSS VDDTB VDDTB load_q3 sky130_fd_sc_hd__dfxtp_1
+Cload3 RDATA3 VSS 10f
+Xload4 CLK RDATA4 VSS VSS VDDTB VDDTB load_q4 sky130_fd_sc_hd__dfxtp_1
+Cload4 RDATA4 VSS 10f
+Xload5 CLK RDATA5 VSS VSS VDDTB VDDTB load_q5 sky130_fd_sc_hd__dfxtp_1
+Cload5 RDATA5 VSS 10f
+Xload6 CLK RDATA6 VSS VSS VDDTB VDDTB load_q6 sky130_fd_sc_hd__dfxtp_1
+Cload6 RDATA6 VSS 10f
+Xload7 CLK RDATA7 VSS VSS VDDTB VDDTB load_q7 sky130_fd_sc_hd__dfxtp_1
+Cload7 RDATA7 VSS 10f
+Xload8 CLK RDATA8 VSS VSS VDDTB VDDTB load_q8 sky130_fd_sc_hd__dfxtp_1
+Cload8 RDATA8 VSS 10f
+Xload9 CLK RDATA9 VSS VSS VDDTB VDDTB load_q9 sky130_fd_sc_hd__dfxtp_1
+Cload9 RDATA9 VSS 10f
+Xload10 CLK RDATA10 VSS VSS VDDTB VDDTB load_q10 sky130_fd_sc_hd__dfxtp_1
+Cload10 RDATA10 VSS 10f
+Xload11 CLK RDATA11 VSS VSS VDDTB VDDTB load_q11 sky130_fd_sc_hd__dfxtp_1
+Cload11 RDATA11 VSS 10f
+Xload12 CLK RDATA12 VSS VSS VDDTB VDDTB load_q12 sky130_fd_sc_hd__dfxtp_1
+Cload12 RDATA12 VSS 10f
+Xload13 CLK RDATA13 VSS VSS VDDTB VDDTB load_q13 sky130_fd_sc_hd__dfxtp_1
+Cload13 RDATA13 VSS 10f
+Xload14 CLK RDATA14 VSS VSS VDDTB VDDTB load_q14 sky130_fd_sc_hd__dfxtp_1
+Cload14 RDATA14 VSS 10f
+Xload15 CLK RDATA15 VSS VSS VDDTB VDDTB load_q15 sky130_fd_sc_hd__dfxtp_1
+Cload15 RDATA15 VSS 10f
+Xreadyload CLK READY VSS VSS VDDTB VDDTB ready_q sky130_fd_sc_hd__dfxtp_1
+
+.ends ammportfile_tb

@@ -1,0 +1,149 @@
+=========================
+ammportfile design review
+=========================
+
+1. Findings
+===========
+
+The plan was reviewed before design by reviewers who had only the
+specification and the plan, and later by a second reading of the plan.
+Each finding below names the case that failed, its severity, the fix and
+the test or run that covers it. A run named here is a bench of
+``signoff/ammportfile.toml`` unless the entry says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR-1
+     - high
+     - The kit's section sf holds the fast NMOS and slow PMOS, so a corner
+       named sf would run the write-one Monte Carlo at its easy corner.
+     - Corners are named after their devices. snfp is section fs at 1.5 V
+       and -40 C, fnsp is section sf at 1.5 V and 85 C.
+     - ``tests/test_corners.py`` prints one NMOS and one PMOS current per
+       section and checks their order against tt.
+   * - DR-2
+     - high
+     - At snfp and -40 C a read of one lifts RBL only a threshold below
+       VDDV, close to a plain receiver's trip, so with mismatch some cells
+       never flip the receiver.
+     - Low-Vt read access device and receiver input device, receiver trip
+       set low, headroom of 150 mV at mean less 4 sigma.
+     - ``readhead`` at snfp, 200 samples, as the project's rows
+       read_headroom_mean and read_headroom_sigma with their goal, and
+       ``access`` at -40 C.
+   * - DR-3
+     - high
+     - With WWL and WBL 30 mV below VDD and a write-one sigma near 55 mV,
+       a margin budgeted at 250 mV left a cell unwritable at 5 sigma.
+     - Margin measured with WWL and WBL at VDD less 30 mV. Low-Vt access
+       device, low-Vt wide QB pull-down against a weak high-Vt pull-up,
+       long Q-side pull-down.
+     - ``write1`` at snfp, 200 samples (locked rows and goal). A march at
+       snfp with the worst sample's mismatch held is not run yet and
+       stands in ``signoff/pending``.
+   * - DR-4
+     - high
+     - Read access at ss, 1.5 V and -40 C summed to about 5.4 ns from the
+       kit's Liberty.
+     - Read address predecoded ahead of its flops, its own clock buffer,
+       isolation folded into the receiver output stage, low-Vt read path.
+     - ``access`` prints the delay of each stage at every corner and both
+       temperature ends.
+   * - DR-5
+     - high
+     - With the header turned on only at the clock edge after SLEEP fell,
+       wake to ready reached 20.4 ns at ss.
+     - HDR_OFF is asleep AND SLEEP, so SLEEP falling turns the header on at
+       once. CLAMP and READY release at the first edge that captures SLEEP
+       low.
+     - ``wake`` at every corner, with SLEEP launched by a kit flop on CLK
+       and the sequencer's bridges given the Liberty clock-to-Q of the
+       corner.
+   * - DR-6
+     - high
+     - READY fell one edge after SLEEP was captured, so an access that the
+       host saw as granted was dropped, and a WE captured while READY was
+       low could still be performed at wake.
+     - READY falls at the edge that captures SLEEP high. The sequencer's
+       access flop holds READY as it was at each edge, and it gates both
+       the write phase and RDATA.
+     - ``wake`` writes at the SLEEP capture edge and reads the word back
+       after wake, with WE held high and a garbage word while READY is
+       low. The logic bench with a scoreboard host is not built yet.
+   * - DR-7
+     - high
+     - CLK runs in power-down, and three clocked always-on flops alone
+       pass the 5 uA limit at ff, while d_cosim hides their current.
+     - The sequencer's clock is held high in power-down by an always-on
+       OR gate (transistor level), and the sequencer's leakage is taken
+       from the kit's ff_100C_1v95 Liberty.
+     - ``sleep`` at ff with CLK running, averaged over 20 cycles.
+   * - DR-8
+     - medium
+     - VDDV stays near full through a short simulated sleep, so no bench
+       tests recharge from a collapsed VDDV, and a natural decay at ff
+       would take microseconds of simulation.
+     - The benches enter power-down through the sequencer and then empty
+       VDDV with a bench device once the header is off.
+     - ``wake`` prints VDDV when SLEEP falls, held below 75 mV by the
+       project's rows wake_start_vddv and wake_late_start_vddv. The long
+       entry from full activity at ff is not run yet.
+   * - DR-9
+     - medium
+     - Clock and flops cost about 1.85 pJ per cycle at tt against 1.0 pJ
+       budgeted.
+     - Re-budgeted with the flops at 1.9 pJ.
+     - ``power`` at tt. Block energies from the model bench are not built
+       yet.
+   * - DR-10
+     - medium
+     - Some 47 whole-macro transients and 13,000 samples would run well
+       past the 30-minute aim of CI.
+     - Each bench's CPU time is measured at tt before it joins CI.
+     - The CPU time of each bench and the wall time of CI in README.md.
+   * - DR-11
+     - high
+     - The sequencer of the d_cosim bench cannot be set asleep by .ic, so
+       the sleep and wake benches ran with VDDV still charged, hiding the
+       header's off current and its recovery.
+     - As for DR-8. The sleep bench also checks VDDV where its average
+       starts.
+     - ``sleep`` with the project's row sleep_start_vddv, and ``wake`` with
+       wake_start_vddv and wake_late_start_vddv.
+   * - DR-12
+     - high
+     - A march that reads each row one cycle after writing it misses a
+       write that also lands in another row, such as a decoder that drops
+       WADDR[3].
+     - While row k is written, row k + 1 is read, so each word is read 15
+       cycles after its write. A pass of words unique to each row catches
+       rows of equal parity, which the checkerboard writes alike.
+     - ``march``: unique words, checkerboard, inverse, checkerboard, 64
+       cycles scored against a model of the array.
+   * - DR-13
+     - high
+     - No bench measured the weak-high read margin with mismatch, so a
+       design that reads in every transient could still fail one cell in a
+       few hundred.
+     - As for DR-2. The model's failure probability is to include it.
+     - ``readhead`` (DR-2). The model is not built yet.
+   * - DR-14
+     - high
+     - Wake was simulated only with SLEEP at its earliest change, which
+       gives VDDV the longest recovery.
+     - The wake bench wakes twice, the second time with SLEEP falling
+       late in its window, and holds WE high while READY is low.
+     - ``wake``: errors count both wakes, and the project's row t_wake_late
+       bounds the second.
+
+DR-11 to DR-14 come from the second reading of the plan. Candidates that
+could not be shown failing were a conflict between hold margin and
+write-one margin across corners, a race between CLAMP and the write phase
+gate at wake, and VDDV inrush.

@@ -1,0 +1,70 @@
+* ==============================================================================
+* ammportfile.spice  macro top, 16 x 16 two-port register file
+* ==============================================================================
+
+.subckt ammportfile CLK WE WADDR0 WADDR1 WADDR2 WADDR3 WDATA0 WDATA1 WDATA2 WDATA3 WDATA4 WDATA5 WDATA6 WDATA7 WDATA8 WDATA9 WDATA10 WDATA11 WDATA12 WDATA13 WDATA14 WDATA15 RADDR0 RADDR1 RADDR2 RADDR3 SLEEP RESET_N RDATA0 RDATA1 RDATA2 RDATA3 RDATA4 RDATA5 RDATA6 RDATA7 RDATA8 RDATA9 RDATA10 RDATA11 RDATA12 RDATA13 RDATA14 RDATA15 READY VDD VSS
+
+* ------------------------------------------------------------------------------
+* Always-on control
+* ------------------------------------------------------------------------------
+
+* The sequencer's clock is held high while asleep, so no always-on flop
+* toggles in power-down.
+Xhold CLK hdr_off VSS VSS VDD VDD seq_clk sky130_fd_sc_hd__or2_1
+Xseq seq_clk SLEEP RESET_N READY clamp_seq hdr_off access VDD VSS ammportfile_seq_cosim
+
+Xclampbuf clamp_seq VSS VSS VDD VDD CLAMP sky130_fd_sc_hd__buf_4
+Xhdrbuf hdr_off VSS VSS VDD VDD HDR_GATE sky130_fd_sc_hd__buf_2
+Xoffinv access VSS VSS VDD VDD OFF sky130_fd_sc_hd__inv_2
+
+Xheader HDR_GATE VDD VDDV ammportfile_header
+
+* ------------------------------------------------------------------------------
+* Clocks and input flops on VDDV
+* ------------------------------------------------------------------------------
+
+Xwclk CLK VSS VSS VDD VDDV WCLK sky130_fd_sc_hd__clkbuf_4
+Xrclk CLK VSS VSS VDD VDDV RCLK sky130_fd_sc_hd__clkbuf_4
+
+Xwe WCLK WE VSS VSS VDD VDDV we_q sky130_fd_sc_hd__dfxtp_1
+Xwaddr0 WCLK WADDR0 VSS VSS VDD VDDV wa0 sky130_fd_sc_hd__dfxtp_1
+Xwaddr1 WCLK WADDR1 VSS VSS VDD VDDV wa1 sky130_fd_sc_hd__dfxtp_1
+Xwaddr2 WCLK WADDR2 VSS VSS VDD VDDV wa2 sky130_fd_sc_hd__dfxtp_1
+Xwaddr3 WCLK WADDR3 VSS VSS VDD VDDV wa3 sky130_fd_sc_hd__dfxtp_1
+
+* Data flops hand their inverse to the inverting write drivers
+Xwdata0 WCLK WDATA0 VSS VSS VDD VDDV wd0 db0 sky130_fd_sc_hd__dfxbp_1
+Xwdata1 WCLK WDATA1 VSS VSS VDD VDDV wd1 db1 sky130_fd_sc_hd__dfxbp_1
+Xwdata2 WCLK WDATA2 VSS VSS VDD VDDV wd2 db2 sky130_fd_sc_hd__dfxbp_1
+Xwdata3 WCLK WDATA3 VSS VSS VDD VDDV wd3 db3 sky130_fd_sc_hd__dfxbp_1
+Xwdata4 WCLK WDATA4 VSS VSS VDD VDDV wd4 db4 sky130_fd_sc_hd__dfxbp_1
+Xwdata5 WCLK WDATA5 VSS VSS VDD VDDV wd5 db5 sky130_fd_sc_hd__dfxbp_1
+Xwdata6 WCLK WDATA6 VSS VSS VDD VDDV wd6 db6 sky130_fd_sc_hd__dfxbp_1
+Xwdata7 WCLK WDATA7 VSS VSS VDD VDDV wd7 db7 sky130_fd_sc_hd__dfxbp_1
+Xwdata8 WCLK WDATA8 VSS VSS VDD VDDV wd8 db8 sky130_fd_sc_hd__dfxbp_1
+Xwdata9 WCLK WDATA9 VSS VSS VDD VDDV wd9 db9 sky130_fd_sc_hd__dfxbp_1
+Xwdata10 WCLK WDATA10 VSS VSS VDD VDDV wd10 db10 sky130_fd_sc_hd__dfxbp_1
+Xwdata11 WCLK WDATA11 VSS VSS VDD VDDV wd11 db11 sky130_fd_sc_hd__dfxbp_1
+Xwdata12 WCLK WDATA12 VSS VSS VDD VDDV wd12 db12 sky130_fd_sc_hd__dfxbp_1
+Xwdata13 WCLK WDATA13 VSS VSS VDD VDDV wd13 db13 sky130_fd_sc_hd__dfxbp_1
+Xwdata14 WCLK WDATA14 VSS VSS VDD VDDV wd14 db14 sky130_fd_sc_hd__dfxbp_1
+Xwdata15 WCLK WDATA15 VSS VSS VDD VDDV wd15 db15 sky130_fd_sc_hd__dfxbp_1
+
+* Write phase
+* The write runs while CLK is low, and only for an access that READY
+* qualified at the edge.
+Xwphase WCLK we_q access VSS VSS VDD VDDV wph_raw sky130_fd_sc_hd__and3b_1
+Xwphbuf wph_raw VSS VSS VDD VDDV WPH sky130_fd_sc_hd__buf_4
+
+* ------------------------------------------------------------------------------
+* Decoders, array and columns
+* ------------------------------------------------------------------------------
+
+Xwdec wa0 wa1 wa2 wa3 WPH CLAMP WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 VDD VDDV VSS ammportfile_wdec
+Xrdec RADDR0 RADDR1 RADDR2 RADDR3 RCLK CLAMP RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VDD VDDV VSS ammportfile_rdec
+
+Xarray WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15 RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VDD VDDV VSS ammportfile_array
+
+Xcolumns db0 db1 db2 db3 db4 db5 db6 db7 db8 db9 db10 db11 db12 db13 db14 db15 WPH OFF WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15 RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 RDATA0 RDATA1 RDATA2 RDATA3 RDATA4 RDATA5 RDATA6 RDATA7 RDATA8 RDATA9 RDATA10 RDATA11 RDATA12 RDATA13 RDATA14 RDATA15 VDD VDDV VSS ammportfile_columns
+
+.ends ammportfile
