@@ -15,21 +15,25 @@ SAMPLE_NS = 9.0
 
 
 def words_at(time, bits, supply, times):
-    """The RDATA word at each sample time, each bit against half the supply."""
+    """The RDATA word at each sample time, each bit against half the supply.
+
+    A bit within 10% of the threshold is undecided. It is flagged in the
+    upper half of the word and counts as wrong, whatever is expected.
+    """
+    if len(time) < 2 or np.any(np.diff(time) <= 0):
+        raise MeasurementError("the time scale does not rise throughout")
     words = []
     for sample in times:
         if not time[0] <= sample <= time[-1]:
             raise MeasurementError(f"sample at {sample * 1e9:.1f} ns lies outside the run")
+        threshold = 0.5 * np.interp(sample, time, supply)
         word = 0
         for index, wave in enumerate(bits):
             level = np.interp(sample, time, wave)
-            threshold = 0.5 * np.interp(sample, time, supply)
             if abs(level - threshold) < 0.1 * threshold:
-                # An undecided level counts as wrong, whatever is expected.
-                level = -1.0
-            word |= (level > threshold) << index
-            if level < 0:
                 word |= 1 << (index + pattern.BITS)
+            elif level > threshold:
+                word |= 1 << index
         words.append(word)
     return words
 

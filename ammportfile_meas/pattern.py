@@ -42,8 +42,9 @@ PASSES = {
 def cycles(name):
     """(write enable, write row, write word, read row) per access cycle.
 
-    Row k is written while row k + 1 is read, so every word is read back 15
-    cycles after its write, with all other rows written in between.
+    Row k is written while row k + 1 is read, so a word is read back 15
+    cycles after its write, with all other rows written in between. The
+    last pass is not read back, except in row 0.
     """
     plan = []
     for word in PASSES[name]:
@@ -123,9 +124,12 @@ def wake_schedule():
     return edges
 
 
-# Bench timing of the wake schedule, in edges and ns. VDDV is emptied by a
-# bench device once the header is off, edges 4 and 26.
-WAKE_DISCHARGE_NS = [(57.0, 62.0), (277.0, 282.0)]
+# Bench timing of the wake schedule, in edges and ns. Once the header is off
+# (edges 4 and 26), a bench device holds VDDV at 0 V until shortly before
+# SLEEP falls. At ff the header's off current would otherwise lift VDDV to
+# about 0.3 V within 100 ns, and the wake would not start from a collapsed
+# supply.
+WAKE_DISCHARGE_NS = [(57.0, 74.0), (277.0, 296.0)]
 WAKE_SLEEP_FALLS = [6, 28]
 # The host flop that launches SLEEP sees its clock late by this much from
 # WAKE_LATE_FROM_NS on, so that the second wake has SLEEP falling near the
@@ -157,5 +161,8 @@ def wake_expected():
     return expected, memory
 
 
+# The sleep bench empties VDDV once and then lets it settle where the
+# header's off current meets the leakage of the VDDV domain, which takes
+# about 70 ns at ff. The current is averaged over 20 cycles after that.
 SLEEP_DISCHARGE_NS = [(27.0, 32.0)]
-SLEEP_AVERAGE_NS = (40.0, 240.0)
+SLEEP_AVERAGE_NS = (100.0, 300.0)

@@ -33,9 +33,10 @@ Xtb clk_src clk_src sleep_src reset_src we_src
 * first edge after reset
 .include benches/sleep_stimulus.spice
 
-* Collapsed VDDV
-* Once the header is off, a bench device empties VDDV, so that the header
-* carries its full off current as after a long power-down.
+* Settled VDDV
+* Once the header is off, a bench device empties VDDV. VDDV then settles
+* where the header's off current meets the leakage of the VDDV domain,
+* which a long power-down reaches from above only after microseconds.
 Xdrain xtb.xdut.vddv drain_gate 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15
 
 * Sequencer leakage
@@ -49,11 +50,13 @@ Xdrain xtb.xdut.vddv drain_gate 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15
 
 .control
 save v(vdd) i(vdd) v(xtb.xdut.vddv) v(xtb.xdut.hdr_gate)
-tran 0.1n 240n 0 1n uic
-meas tran i_macro avg i(vdd) from=40n to=240n
-meas tran vddv_start_v find v(xtb.xdut.vddv) at=40n
-meas tran vddv_end_v find v(xtb.xdut.vddv) at=240n
-meas tran header_gate_v min v(xtb.xdut.hdr_gate) from=40n to=240n
+tran 0.1n 301n 0 1n uic
+meas tran i_macro avg i(vdd) from=100n to=300n
+meas tran vddv_start_v find v(xtb.xdut.vddv) at=100n
+meas tran vddv_end_v find v(xtb.xdut.vddv) at=300n
+meas tran header_gate_v min v(xtb.xdut.hdr_gate) from=100n to=300n
+let vddv_drift_v = abs(vddv_end_v - vddv_start_v)
+echo "vddv_drift_v = $&vddv_drift_v"
 let i_sleep_ua = (-i_macro + seq_leakage_a) * 1e6
 echo "i_sleep_ua = $&i_sleep_ua"
 .endc
