@@ -10,7 +10,7 @@ RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 include mk/seq.mk
 include mk/xschem.mk
 
-.PHONY: all build generated check-generated unit test clean
+.PHONY: all build generated check-generated unit test clean seq-bench seq-reset seq-flow
 
 all: build
 	$(SIGNOFF) sim signoff/ammportfile.toml march --corner tt
@@ -43,6 +43,19 @@ test: build check-generated unit
 	done
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# ------------------------------------------------------------------------------
+# Sequencer logic
+# ------------------------------------------------------------------------------
+
+seq-bench:
+	$(PYTHON) scripts/seq_bench.py bench
+
+seq-reset:
+	$(PYTHON) scripts/seq_bench.py reset
+
+seq-flow:
+	NUM_CORES=3 $(PYTHON) scripts/seq_flow.py
 
 clean:
 	rm -rf build

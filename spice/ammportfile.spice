@@ -11,7 +11,12 @@
 * The sequencer's clock is held high while asleep, so no always-on flop
 * toggles in power-down.
 Xhold CLK hdr_off VSS VSS VDD VDD seq_clk sky130_fd_sc_hd__or2_1
-Xseq seq_clk SLEEP RESET_N READY clamp_seq hdr_off access VDD VSS ammportfile_seq_cosim
+
+* SLEEP reaches the sequencer through a delay gate. Its clock comes late
+* through the OR gate, and a host flop on CLK at ff changed SLEEP before
+* that edge arrived, so the edge captured SLEEP one cycle early.
+Xsleepdly SLEEP VSS VSS VDD VDD sleep_seq sky130_fd_sc_hd__dlygate4sd3_1
+Xseq seq_clk sleep_seq RESET_N READY clamp_seq hdr_off access VDD VSS ammportfile_seq_cosim
 
 Xclampbuf clamp_seq VSS VSS VDD VDD CLAMP sky130_fd_sc_hd__buf_4
 Xhdrbuf hdr_off VSS VSS VDD VDD HDR_GATE sky130_fd_sc_hd__buf_2

@@ -59,7 +59,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=P2
 model=pfet_01v8
 spiceprefix=X
 W=0.42
-L=0.15
+L=0.5
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 500 0 0 0 {name=l_P2_g lab=QB}
@@ -72,7 +72,8 @@ C {lab_pin.sym} 660 0 0 1 {name=l_P2_b lab=VDD}
 T {Standard-Vt Q pull-up,
 finishes a write of one and
 trips the QB-to-Q inverter
-high to balance the butterfly} 730 -25 0 0 0.25 0.25 {}
+high. Long, so a write of zero
+fights it less} 730 -25 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 170 0 0 {name=N2
 model=nfet_01v8
 spiceprefix=X
@@ -95,9 +96,9 @@ L 4 1160 -120 1520 -120 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=NA
 model=nfet_01v8_lvt
 spiceprefix=X
-W=3.5
+W=2
 L=0.15
-ad=1.015 as=1.015 pd=7.58 ps=7.58
+ad=0.29 as=0.58 pd=2.29 ps=4.58
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1180 0 0 0 {name=l_NA_g lab=WWL}
 N 1220 -30 1220 -50 {lab=WBL}
@@ -108,7 +109,9 @@ N 1220 0 1340 0 {lab=VSS}
 C {lab_pin.sym} 1340 0 0 1 {name=l_NA_b lab=VSS}
 T {Low-Vt write access passes a
 one high enough at 1.5 V and
-beats N2} 1410 -25 0 0 0.25 0.25 {}
+beats N2. The WBL contact is
+shared with the mirrored row,
+hence half the drain} 1410 -25 0 0 0.25 0.25 {}
 T {Read port} 1840 -160 0 0 0.4 0.4 {}
 L 4 1840 -120 2680 -120 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1880 0 0 0 {name=PR
@@ -146,7 +149,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 W=1
 L=0.15
-ad=0.29 as=0.29 pd=2.58 ps=2.58
+ad=0.145 as=0.29 pd=1.29 ps=2.58
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 2340 0 0 0 {name=l_NRA_g lab=RWL}
 N 2380 -30 2380 -50 {lab=RBL}
@@ -157,4 +160,5 @@ N 2380 0 2500 0 {lab=VSS}
 C {lab_pin.sym} 2500 0 0 1 {name=l_NRA_b lab=VSS}
 T {Low-Vt read access keeps the
 weak high on RBL above the
-receiver trip} 2570 -25 0 0 0.25 0.25 {}
+receiver trip. RBL contact
+shared with the mirrored row} 2570 -25 0 0 0.25 0.25 {}

@@ -18,8 +18,8 @@ C {iopin.sym} -380 80 0 0 {name=p_VDDV lab=VDDV}
 C {iopin.sym} -380 120 0 0 {name=p_VSS lab=VSS}
 T {Receiver and keeper} 0 -160 0 0 0.4 0.4 {}
 L 4 0 -120 840 -120 {}
-C {sky130_fd_pr/pfet_01v8.sym} 40 0 0 0 {name=PI
-model=pfet_01v8
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 40 0 0 0 {name=PI
+model=pfet_01v8_hvt
 spiceprefix=X
 W=0.42
 L=0.5
@@ -32,8 +32,10 @@ N 60 -30 60 -50 {lab=VDDV}
 C {lab_pin.sym} 60 -50 0 1 {name=l_PI_s lab=VDDV}
 N 60 0 180 0 {lab=VDD}
 C {lab_pin.sym} 180 0 0 1 {name=l_PI_b lab=VDD}
-T {Weak pull-up skews the trip
-low} 250 -25 0 0 0.25 0.25 {}
+T {Weak high-Vt pull-up skews the
+trip low, and stays nearly off
+while RBL sits at its weak high,
+to avoid a crowbar current} 250 -25 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 40 170 0 0 {name=NI
 model=nfet_01v8_lvt
 spiceprefix=X

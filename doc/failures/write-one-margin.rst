@@ -18,8 +18,8 @@ Fix
 ---
 
 The Q-to-QB inverter was skewed low with a wide low-Vt pull-down (3 um)
-against a weak high-Vt pull-up, the access device was widened to 3.5 um of
-low-Vt, and the Q-side pull-down was lengthened to 3 um. The QB-to-Q
+against a weak high-Vt pull-up, the access device was made low-Vt and 2 um
+wide, and the Q-side pull-down was lengthened to 3 um. The QB-to-Q
 inverter keeps a standard-Vt pull-up, so it trips high and the hold
-butterfly stays balanced. The schematic's margin at snfp is now in
-README.md, table 3.
+butterfly stays balanced. The schematic's margin at snfp is in the results
+table of README.md.

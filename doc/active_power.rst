@@ -1,0 +1,70 @@
+============
+Active power
+============
+
+1. Result
+=========
+
+Active power is measured by ``power`` at tt, 1.8 V and 27 C, with a write
+and a read of different rows every cycle at 100 MHz and the checkerboard
+and its inverse alternating, averaged over 20 cycles after five of warm-up.
+The specification allows 0.4 mW. The schematic with estimated wire loads
+gives 0.522 mW, so the row stands in ``signoff/pending``.
+
+2. Consumers
+============
+
+The supply was split by block in a copy of the macro top with a zero-volt
+source in each block's supply, over five cycles (45 ns to 95 ns) of the
+same traffic, after the second attempt below. The table gives the mean
+power of each block.
+
+================================  ==========
+Block                             Power (uW)
+================================  ==========
+Write drivers and WBL             163
+Data, WE and address flops        97
+Latches on VDD                    62
+Read decoder and its flops        46
+Array read inverters and RBL      46
+Read receivers                    47
+Write decoder and WWL             43
+Isolation stage and RDATA         35
+Write phase gate and buffer       23
+Clock buffers                     20
+Always-on cells                   3
+Total                             584
+================================  ==========
+
+The write bit lines dominate. Every WBL swings once a cycle in this
+traffic, and each carries 16 access drains, their gate overlap and the
+selected cell's storage node. Without the write drivers the rest alone
+comes to 0.42 mW.
+
+3. Attempts
+===========
+
+The attempts so far, with the run that gave each figure, are listed below.
+
+==  ==========================================================  ==========  =====================================
+No  Change                                                      Power (mW)  Run
+==  ==========================================================  ==========  =====================================
+1   First cut                                                   0.628       ``signoff sim ... power --corner tt``
+2   Q pull-up 0.5 um long, bit-line contacts shared with the    0.584       split copy above, 45 ns to 95 ns
+    mirrored row, high-Vt receiver pull-up
+3   Write access device 2 um instead of 3.5 um                  0.522       ``signoff run``, ``power`` at tt
+==  ==========================================================  ==========  =====================================
+
+The second attempt cut the latch's fight on a write of zero and the
+receiver's crowbar current while RBL sits at its weak high. The third cut
+the WBL capacitance, and the write-one margin at snfp fell from 0.208 V to
+0.170 V in a one-cell DC sweep, still far above five sigma.
+
+4. Next steps
+=============
+
+Further savings must come from the write bit lines. A write driver that
+leaves WBL alone when the column's data does not change would not help
+this traffic, which changes every bit each cycle. Shorter bit lines from
+the drawn array and a smaller access device together with a lower trip on
+the Q side are the candidates.
