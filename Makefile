@@ -25,9 +25,13 @@ generated:
 	$(PYTHON) scripts/gen_netlists.py
 	$(PYTHON) scripts/gen_benches.py
 
+GENERATED := spice/ammportfile_array.spice spice/ammportfile_wdec.spice \
+             spice/ammportfile_rdec.spice spice/ammportfile_columns.spice \
+             $(wildcard benches/*_stimulus.spice)
+
 # The generated files are committed, so a stale one fails here.
 check-generated: generated
-	git diff --exit-code -- spice benches
+	git diff --exit-code -- $(GENERATED)
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -48,7 +48,7 @@ if stored < supply / 2
   echo "error: the read cell lost its one"
 end
 echo "ceiling_v = $&ceiling_v"
-dc vin 0 $&supply 1m
+dc vin 0 $&supply 5m
 meas dc trip_v when v(xrx.rxb)=v(rx_in)
 let headroom_v = op1.ceiling_v - trip_v
 echo "headroom_v = $&headroom_v"
