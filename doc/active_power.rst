@@ -9,7 +9,8 @@ Active power is measured by ``power`` at tt, 1.8 V and 27 C, with a write
 and a read of different rows every cycle at 100 MHz and the checkerboard
 and its inverse alternating, averaged over 20 cycles after five of warm-up.
 The specification allows 0.4 mW. The schematic with estimated wire loads
-gives 0.522 mW, so the row stands in ``signoff/pending``.
+gives 0.522 mW in run C1 of README.md, section 4, so the row stands in
+``signoff/pending``.
 
 2. Consumers
 ============
@@ -52,7 +53,7 @@ No  Change                                                      Power (mW)  Run
 1   First cut                                                   0.628       ``signoff sim ... power --corner tt``
 2   Q pull-up 0.5 um long, bit-line contacts shared with the    0.584       split copy above, 45 ns to 95 ns
     mirrored row, high-Vt receiver pull-up
-3   Write access device 2 um instead of 3.5 um                  0.522       ``signoff run``, ``power`` at tt
+3   Write access device 2 um instead of 3.5 um                  0.522       run C1, ``power`` at tt
 ==  ==========================================================  ==========  =====================================
 
 The second attempt cut the latch's fight on a write of zero and the

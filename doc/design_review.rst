@@ -76,7 +76,10 @@ the test or run that covers it. A run named here is a bench of
        the write phase and RDATA.
      - ``wake`` writes at the SLEEP capture edge and reads the word back
        after wake, with WE held high and a garbage word while READY is
-       low. The logic bench with a scoreboard host is not built yet.
+       low. ``seq_bench`` checks the RTL against a scoreboard host over
+       SLEEP pulses of one to four cycles, reversal during wake and reset
+       released with SLEEP high, and catches the planted fault
+       ``tests/faults/seq_ready_late.patch``.
    * - DR-7
      - high
      - CLK runs in power-down, and three clocked always-on flops alone
@@ -90,11 +93,12 @@ the test or run that covers it. A run named here is a bench of
      - VDDV stays near full through a short simulated sleep, so no bench
        tests recharge from a collapsed VDDV, and a natural decay at ff
        would take microseconds of simulation.
-     - The benches enter power-down through the sequencer and then empty
-       VDDV with a bench device once the header is off.
-     - ``wake`` prints VDDV when SLEEP falls, held below 75 mV by the
-       project's rows wake_start_vddv and wake_late_start_vddv. The long
-       entry from full activity at ff is not run yet.
+     - The benches enter power-down through the sequencer. Once the header
+       is off, a bench device holds VDDV at 0 V until just before SLEEP
+       falls in ``wake``, and empties it once in ``sleep``.
+     - ``wake`` prints VDDV when SLEEP falls, held within 75 mV of 0 V by
+       the project's rows wake_start_vddv and wake_late_start_vddv. The
+       long entry from full activity at ff is not run yet.
    * - DR-9
      - medium
      - Clock and flops cost about 1.85 pJ per cycle at tt against 1.0 pJ
@@ -113,9 +117,10 @@ the test or run that covers it. A run named here is a bench of
      - The sequencer of the d_cosim bench cannot be set asleep by .ic, so
        the sleep and wake benches ran with VDDV still charged, hiding the
        header's off current and its recovery.
-     - As for DR-8. The sleep bench also checks VDDV where its average
-       starts.
-     - ``sleep`` with the project's row sleep_start_vddv, and ``wake`` with
+     - As for DR-8. VDDV settles near 0.3 V at ff, where the header's off
+       current meets the leakage of the VDDV domain, so ``sleep`` averages
+       its current only after that.
+     - ``sleep`` with the project's row sleep_vddv_drift, and ``wake`` with
        wake_start_vddv and wake_late_start_vddv.
    * - DR-12
      - high

@@ -1,0 +1,141 @@
+# ammportfile
+
+ammportfile is a 16-word by 16-bit register file with one write port and one read port, built at transistor level on SKY130 for 1.5 V to 1.95 V and -40 °C to 85 °C. It holds the packet-descriptor queue of a network switch port: ingress writes one descriptor while egress reads another in the same 100 MHz cycle, and an idle port sleeps with its contents kept. Each bit is an 8T cell whose write half is a latch written through one low-Vt NMOS device from a single write bit line, and whose read half is an inverter on VDDV driving the read bit line through a low-Vt NMOS device, so the read needs no precharge. A PMOS header gates VDDV, which feeds the periphery and the cells' read inverters, while the latches stay on VDD.
+
+The design is at its first whole circuit. Every block is a first cut at transistor level, simulated as a schematic with estimated wire loads, and nothing is drawn yet. The verdict of the sign-off run is SIGNOFF OPEN, because active power and the model stand in `signoff/pending`.
+
+## 1. Block diagram
+
+The macro contains these blocks. Leaf cells are xschem schematics in `xschem/`, the levels above are SPICE in `spice/`, and the sequencer is SystemVerilog in `rtl/`.
+
+```
+   WADDR WE WDATA          RADDR          CLK  SLEEP  RESET_N
+     |    |   |              |              |     |      |
+  +--v----v---v--+     +-----v-----+     +--v-----v------v--+
+  | input flops, |     | predecode |     | sequencer (VDD)  |--> READY
+  | write phase  |     | and flops |     +---+----+-----+---+
+  +--+--------+--+     +-----+-----+         |    |     | HDR_OFF
+     |        |              |          CLAMP|    |ACCESS v
+  +--v------+ |        +-----v-----+         |    |  +----------+
+  | write   | |        | read      |         |    |  | header   |--> VDDV
+  | decoder |<|--------| decoder   |<--------+    |  +----------+
+  +--+------+ | CLAMP  +-----+-----+         |    |
+     | 16 WWL |              | 16 RWL        |    |
+  +--v--------|--------------v--+            |    |
+  |     16 x 16 8T array        |            |    |
+  +--+--------|-------------+---+            |    |
+     | 16 WBL |             | 16 RBL         |    |
+  +--v--------v--+   +------v-------------+  |    |
+  | write        |<--| receivers, half    |<-+----+
+  | drivers      |   | keepers, isolation |
+  +--------------+   +------+-------------+
+                            v RDATA[15:0]
+```
+
+| Block | Cell | Contents |
+|---|---|---|
+| Bitcell | `ammportfile_bitcell` | Latch on VDD with a low trip on the Q side for the write of one, low-Vt write and read access devices, read inverter on VDDV |
+| Array | `ammportfile_array` | 16 x 16 cells typed out by `scripts/gen_netlists.py`, with estimated wire capacitance on every WBL, RBL, WWL and RWL |
+| Row decoders | `ammportfile_predec`, `ammportfile_wldrv` | 2-to-4 predecoders with an enable, a NAND2 and a NOR2 driver per row whose NMOS clamps the wordline while CLAMP is high |
+| Write driver | `ammportfile_wdrv` | Tristate inverter per column on VDDV, enabled in the low phase of an access that READY qualified |
+| Read receiver | `ammportfile_rx` | Skewed inverter with a low-Vt input, PMOS half-keeper, and an isolation NOR on VDD that forces RDATA low outside an access |
+| Header | `ammportfile_header` | 20 high-Vt PMOS segments of 5 um between VDD and VDDV |
+| Control | kit cells | sky130_fd_sc_hd input flops on VDDV with a clock buffer per port, the write phase gate, the always-on clock-hold OR gate and the CLAMP, HDR_OFF and OFF buffers |
+| Sequencer | `ammportfile_seq` | Power-mode state machine, run in every macro testbench through d_cosim with Verilator |
+
+## 2. Pins
+
+Every input is captured at the rising edge of CLK, except RESET_N, whose assertion is asynchronous. SLEEP must change within 2.5 ns after CLK rises.
+
+| Pin | Direction | Width | Function |
+|---|---|---|---|
+| CLK | in | 1 | clock, 100 MHz, running in power-down too |
+| WE | in | 1 | write enable |
+| WADDR | in | 4 | write row |
+| WDATA | in | 16 | write data |
+| RADDR | in | 4 | read row, read every cycle |
+| RDATA | out | 16 | read data, flow-through, low unless READY was high at the edge |
+| SLEEP | in | 1 | power-down request |
+| RESET_N | in | 1 | sequencer reset, low active |
+| READY | out | 1 | the next edge accepts an access |
+| VDD, VSS | supply | | always-on supply and ground |
+
+## 3. Operation
+
+An access is performed exactly when READY is high at its rising edge. The read path is static: the captured read row drives one RWL for the whole cycle, and RDATA follows one access time after the edge. The write happens while CLK is low. A read and a write of the same row in one cycle give undefined RDATA for that cycle.
+
+At the edge that captures SLEEP high, READY falls and the access of that edge completes. One edge later CLAMP rises, which clamps all 32 wordlines low, and one edge after that the sequencer is asleep, so HDR_OFF (asleep AND SLEEP) turns the header off and holds the sequencer's clock high. SLEEP falling turns the header on at once, and the first edge that captures SLEEP low releases CLAMP and raises READY. The sequencer's access flop holds READY as it was at each edge, and it gates both the write phase and RDATA of the cycle that follows.
+
+## 4. Results
+
+The table below lists every row of the specification and the project's own rows. `signoff/pending` lists every row and part that is not met or not built, with its reason and best figure.
+
+Run C1 is `signoff run signoff/ammportfile.toml` inside `.ci/run` on a clean clone of commit f5b07eb, on this machine (8 cores, ngspice 45, sky130A). Analog figures come from the schematic with estimated wire loads, the sequencer's from its RTL and its routed netlist; no figure comes from an extracted layout or the model yet.
+
+| Row | Limit | Value | Worst corner | Source | Run |
+|---|---|---|---|---|---|
+| func_tt, march errors at typical | 0 bits | 0 | tt | schematic | C1 |
+| func, march errors | 0 bits | 0 at every corner | all five | schematic | C1 |
+| t_access, clock to RDATA | at most 5 ns | 4.54 ns | ss, -40 °C | schematic | C1 |
+| t_access_stretch | at most 3.5 ns (stretch) | 4.54 ns, missed | ss, -40 °C | schematic | C1 |
+| write1_margin, mean less 5 sigma (200 samples) | at least 0 V | 0.105 V (mean 0.170 V, sigma 13.0 mV) | snfp | schematic | C1 |
+| hold_snm, mean less 6 sigma (200 samples, 1.5 V) | at least 0.15 V | 0.333 V (mean 0.373 V, sigma 6.7 mV) | fnsp | schematic | C1 |
+| i_sleep, power-down current | at most 5 uA | 1.73 uA | ff | schematic, sequencer leakage from Liberty | C1 |
+| t_wake, wake to ready | at most 20 ns | 10.99 ns | ss | schematic | C1 |
+| wake_errors | 0 bits | 0 at every corner | all five | schematic | C1 |
+| p_active, active power | at most 0.4 mW | 0.522 mW, missed | tt | schematic | C1 |
+| model_access_error | at most 15 % | not built | | model | |
+| vmin_1ppm_stretch | at most 1.4 V (stretch) | not built | | model | |
+| seq_bench_failures | 0 | 0 | | RTL | C1 |
+| seq_reset_unknowns | 0 | 0 | | RTL | C1 |
+| seq_setup_slack, 5 % derate | at least 0 ns | 2.173 ns | slow | routed netlist | C1 |
+| seq_hold_slack, 5 % derate | at least 0 ns | 0.257 ns | fast | routed netlist | C1 |
+| seq_route_violations | 0 | 0 | | routed layout | C1 |
+| read_headroom, mean less 4 sigma (own row) | at least 0.15 V | 0.374 V (mean 0.435 V, sigma 15.3 mV) | snfp | schematic | C1 |
+| t_wake_late, SLEEP late in its window (own row) | at most 20 ns | 9.06 ns | ss | schematic | C1 |
+| VDDV when SLEEP falls (own rows) | within 75 mV of 0 | -26 mV | ff | schematic | C1 |
+| VDDV drift while i_sleep is averaged (own row) | at most 50 mV | 29 mV | ff | schematic | C1 |
+
+The hold margin is shown at its worst corner. At the other corners, mean less 6 sigma is 0.408 V (tt), 0.450 V (ss), 0.342 V (ff) and 0.487 V (snfp). Access ranges from 1.06 ns at ff to 4.54 ns at ss and -40 °C, and the access bench also prints the delay of each stage.
+
+The corners are those of the specification's sign-off configuration.
+
+| Corner | Kit section | Supply (V) | Temperature (°C) |
+|---|---|---|---|
+| tt | tt | 1.8 | 27 |
+| ss | ss | 1.5 | -40 |
+| ff | ff | 1.95 | 85 |
+| snfp | fs (slow NMOS, fast PMOS) | 1.5 | -40 |
+| fnsp | sf (fast NMOS, slow PMOS) | 1.5 | 85 |
+
+## 5. Use
+
+`make` builds the sequencer's Verilator library and the leaf netlists, then runs the march testbench at the typical corner. `make test` is what CI runs: it builds everything from source, checks that the committed generated netlists and stimulus match their generators, runs the Python tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
+
+The project needs these tools on the path: ngspice 45 with its XSPICE code models and `vlnggen`, Verilator, Icarus Verilog, xschem, Yosys and OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, GNU make, Python 3 with numpy and pytest (`requirements.txt`, installed by `.ci/run`), the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
+
+## 6. Simulation time
+
+Each testbench's run time at one corner is listed below, taken from run C1 of section 4. The whole of CI took 2,002 s (33 minutes) on 8 cores.
+
+| Testbench | Runs in CI | Time of one run (s) | Corner of the timed run |
+|---|---|---|---|
+| march (64 cycles) | 5 | 1106 | tt |
+| wake (two sleeps, 32 reads) | 5 | 698 | tt |
+| power (28 cycles) | 1 | 433 | tt |
+| sleep (30 cycles) | 1 | 230 | ff |
+| access (4 cycles) | 10 | 110 | tt, 85 °C |
+| readhead (DC, 200 samples) | 200 | 2.4 | snfp |
+| write1 (DC, 200 samples) | 200 | 1.1 | snfp |
+| hold (DC, 200 samples per corner) | 1000 | 0.9 | tt |
+| seq_flow, seq_bench, seq_reset | 1 each | about 70 in all | |
+
+Each time is the wall time of one single-threaded ngspice run in run C1, taken from its log files while the other cores were busy, so it bounds the CPU time from above. The simulations of run C1 add up to 12,500 s. The planted faults rerun the access row at every corner and the sequencer bench, which took 224 s of the wall time.
+
+## 7. Documents
+
+| Document | Contents |
+|---|---|
+| `doc/design_review.rst` | review findings DR-1 to DR-14, with their fixes and the runs that cover them |
+| `doc/active_power.rst` | the attempts on active power and their figures |
+| `doc/failures/` | one note for each design failure met, with its cause and fix |
