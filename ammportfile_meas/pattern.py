@@ -162,7 +162,6 @@ def wake_expected():
 
 
 # The sleep bench empties VDDV once and then lets it settle where the
-# header's off current meets the leakage of the VDDV domain, which takes
-# about 70 ns at ff. The current is averaged over 20 cycles after that.
+# header's off current meets the leakage of the VDDV domain. benches/sleep.sp
+# averages the current over 20 cycles from 100 ns on.
 SLEEP_DISCHARGE_NS = [(27.0, 32.0)]
-SLEEP_AVERAGE_NS = (100.0, 300.0)

@@ -59,7 +59,8 @@ No  Change                                                      Power (mW)  Run
 The second attempt cut the latch's fight on a write of zero and the
 receiver's crowbar current while RBL sits at its weak high. The third cut
 the WBL capacitance, and the write-one margin at snfp fell from 0.208 V to
-0.170 V in a one-cell DC sweep, still far above five sigma.
+0.170 V in a one-cell DC sweep of the schematic run outside CI, still far
+above five sigma (run C1 gives a mean of 0.170 V and a sigma of 13 mV).
 
 4. Next steps
 =============

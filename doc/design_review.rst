@@ -117,9 +117,10 @@ the test or run that covers it. A run named here is a bench of
      - The sequencer of the d_cosim bench cannot be set asleep by .ic, so
        the sleep and wake benches ran with VDDV still charged, hiding the
        header's off current and its recovery.
-     - As for DR-8. VDDV settles near 0.3 V at ff, where the header's off
-       current meets the leakage of the VDDV domain, so ``sleep`` averages
-       its current only after that.
+     - As for DR-8. VDDV settles near 0.3 V at ff (0.29 V to 0.32 V over
+       the averaging window of ``sleep`` in run C1 of README.md, on the
+       schematic), where the header's off current meets the leakage of the
+       VDDV domain, so ``sleep`` averages its current only after that.
      - ``sleep`` with the project's row sleep_vddv_drift, and ``wake`` with
        wake_start_vddv and wake_late_start_vddv.
    * - DR-12

@@ -1,8 +1,9 @@
 SLEEP captured one edge early at ff
 ===================================
 
-The first wake testbench at ff read back 24 wrong bits, all in the two
-rows written at the edge that captures SLEEP high. At ff, READY fell
+The first sign-off run of the macro read back 24 wrong bits in the wake
+testbench at ff (schematic), all in the two rows written at the edge that
+captures SLEEP high. At ff, READY fell
 0.28 ns after the edge before that one, so the write was not performed.
 
 Cause

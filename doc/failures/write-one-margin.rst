@@ -2,16 +2,17 @@ Write-one margin below zero at snfp
 ===================================
 
 The first bitcell had a standard-Vt QB pull-down of 0.42 um and high-Vt
-pull-ups of minimum length. Its DC write-one margin at snfp, 1.5 V and
--40 C came out between -0.65 V and -0.26 V over the sizes tried, so no WWL
-up to VDD could write a one.
+pull-ups of minimum length. In one-cell DC sweeps of the schematic at snfp,
+1.5 V and -40 C, run outside CI while sizing, its write-one margin came out
+between -0.65 V and -0.26 V over the sizes tried, so no WWL up to VDD could
+write a one.
 
 Cause
 -----
 
 A one written through one NMOS reaches only WWL less the access device's
 body-affected threshold, about 0.7 V at snfp and -40 C. The Q-to-QB
-inverter tripped at 0.72 V to 0.77 V there, above what the access device
+inverter tripped at 0.72 V to 0.77 V there in the same sweeps, above what the access device
 can deliver, and the long Q-side pull-down took a further share.
 
 Fix

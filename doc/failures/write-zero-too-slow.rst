@@ -1,8 +1,9 @@
 Write of zero lost at typical
 =============================
 
-The first whole-macro march at tt, 1.8 V, read back 372 wrong bits in 64
-cycles. In the waveforms a cell written to zero had Q at 0.11 V while WWL
+The first whole-macro march at tt, 1.8 V, on the schematic and run outside
+CI before the first commit of the cell sizes below, read back 372 wrong
+bits in 64 cycles. In the waveforms a cell written to zero had Q at 0.11 V while WWL
 was high, and Q returned to VDD once WWL fell.
 
 Cause
@@ -19,8 +20,9 @@ Fix
 
 QB's pull-up was shortened to 0.35 um and the Q-side pull-down to 3 um,
 which cuts the gate load on QB by more than half, and the lost write-one
-margin was bought back with a low-Vt QB pull-down. In a one-cell transient
-with a 3 ns wordline pulse, QB now crosses mid-supply 1.2 ns after WWL
-rises at sf and -40 C, the slowest case for this path. The cell sizes were
+margin was bought back with a low-Vt QB pull-down. In a one-cell transient of
+the schematic with a 3 ns wordline pulse, run outside CI while sizing, QB
+now crosses mid-supply 1.2 ns after WWL rises at sf and -40 C, the slowest
+case for this path. The cell sizes were
 chosen from DC sweeps of write-one margin at snfp and hold margin at ff,
 together with that transient.
