@@ -10,7 +10,7 @@ RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 include mk/seq.mk
 include mk/xschem.mk
 
-.PHONY: all build generated check-generated unit test clean seq-bench seq-reset seq-flow
+.PHONY: all build generated check-generated unit test clean seq-bench seq-reset seq-flow capital-path
 
 all: build
 	$(SIGNOFF) sim signoff/ammportfile.toml march --corner tt
@@ -40,7 +40,7 @@ check-generated: generated
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: build check-generated unit
+test: build check-generated unit capital-path
 	@for config in $(RUNS); do \
 	    echo "== $(SIGNOFF) run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
@@ -63,3 +63,23 @@ seq-flow:
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Clone under a path with capital letters
+# ------------------------------------------------------------------------------
+
+# ngspice once lowercased the sequencer library's path, so one macro bench
+# is run from a copy of the tracked tree under such a path.
+CAPITAL_DIR := build/CapitalPath/Clone
+
+capital-path:
+	rm -rf build/CapitalPath
+	mkdir -p $(CAPITAL_DIR)
+	git ls-files -z | xargs -0 cp --parents -t $(CAPITAL_DIR)
+	$(MAKE) -C $(CAPITAL_DIR) seq leaf > build/CapitalPath/build.log 2>&1 \
+	    || { cat build/CapitalPath/build.log; exit 1; }
+	cd $(CAPITAL_DIR) && $(SIGNOFF) sim signoff/ammportfile.toml access --corner tt \
+	    --at temp=27 --out build/signoff/capital -j 1 > ../sim.log 2>&1 \
+	    || { cat ../sim.log; exit 1; }
+	grep -E '^row t_access, met' build/CapitalPath/sim.log \
+	    || { cat build/CapitalPath/sim.log; exit 1; }

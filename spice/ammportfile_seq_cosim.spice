@@ -8,8 +8,9 @@
 * ============================================================================
 
 * d_cosim opens its library relative to the working folder, never through
-* sourcepath, so make writes the absolute path into this file.
-.include ../build/seq/ammportfile_seq_cosim_path.spice
+* sourcepath, so make writes the model card of the core, with the library's
+* absolute path, into this file.
+.include ../build/seq/ammportfile_seq_cosim_model.spice
 
 * ============================================================================
 * Liberty timing
@@ -79,9 +80,6 @@ ain [clk_frac reset_frac sleep_frac] [clk_d reset_d sleep_d] seq_adc
 
 * Sequencer
 acore [clk_d reset_d sleep_d] [ready_q clamp_n_q hdr_off_q access_q] seq_core
-.model seq_core d_cosim
-+ simulation = {ammportfile_seq_lib}
-+ delay      = 10p
 
 * Output delays
 * CLAMP leaves the core inverted, so its delay stage is an inverter
