@@ -1,30 +1,111 @@
-* write1.sp  write-one margin of one bitcell by a DC wordline sweep
+* write1.sp  write-one margin within the macro's write pulse
 * ==============================================================================
-* write1.sp  write-one margin of one bitcell by a DC wordline sweep
+* write1.sp  write-one margin within the macro's write pulse
 * ==============================================================================
 
-* WBL sits at VDD less the 30 mV that the header may drop while active, as
-* WWL would in the macro. WWL is swept to 1.5 VDD so that a cell that cannot
-* be written still flips somewhere and reads a negative margin.
+* The pulse width and the VDDV droop are the macro's own at snfp, as printed
+* by benches/wtiming.sp, whose rows hold the macro to them.
+.param pulse = 4.7n
+.param droop = 0.038
+.param level = {vdd}
+.param edge  = 0.15n
+.param start = 1n
+.param lag   = 0.3n
+.param cwire = 13f
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
 
 Vdd  vdd  0 {vdd}
-Vwbl wbl  0 {vdd - 0.03}
-Vwwl wwl  0 0
-Vrwl rwl  0 0
+Vddv vddv 0 {vdd - droop}
 
-Xcell wbl wwl rbl rwl vdd vddv 0 ammportfile_bitcell
-Vddv vddv 0 {vdd - 0.03}
-Crbl rbl  0 13f
+* ------------------------------------------------------------------------------
+* Column under test
+* ------------------------------------------------------------------------------
 
-.nodeset v(xcell.q)=0 v(xcell.qb)={vdd}
-.csparam supply = {vdd}
+* The driver is enabled for the pulse with DB low, which drives a one. WWL
+* rises a decoder delay later, and its high level is searched.
+Vdb  db  0 0
+Ven  en  0 pwl(0 0 {start} 0 {start + edge} {vdd - droop}
++              {start + lag + pulse} {vdd - droop} {start + lag + pulse + edge} 0)
+Xdrv db en wbl vdd vddv 0 ammportfile_wdrv
+Vwwl wwl 0 pwl(0 0 {start + lag - edge / 2} 0 {start + lag + edge / 2} {level}
++              {start + lag + pulse - edge / 2} {level} {start + lag + pulse + edge / 2} 0)
+
+Xcell wbl wwl 0 0 vdd vddv 0 ammportfile_bitcell
+
+* Other rows of the column, holding zero, as the access devices that load
+* WBL: 17 drains of the cell's NA, each shared with the mirrored row
+Xrows wbl 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=68 l=0.15 ad=9.86 as=19.72 pd=72.93 ps=145.86
+Cwbl  wbl 0 {cwire}
+
+.ic v(xcell.q)=0 v(xcell.qb)={vdd} v(wbl)=0
+
+* ------------------------------------------------------------------------------
+* Write of zero
+* ------------------------------------------------------------------------------
+
+* A cell holding one is written zero through its own driver, with WWL at
+* VDDV for the same pulse
+Vdb0   db0   0 {vdd - droop}
+Xdrv0  db0 en wbl0 vdd vddv 0 ammportfile_wdrv
+Vwwl0  wwl0  0 pwl(0 0 {start + lag - edge / 2} 0 {start + lag + edge / 2} {vdd - droop}
++                  {start + lag + pulse - edge / 2} {vdd - droop} {start + lag + pulse + edge / 2} 0)
+Xzero  wbl0 wwl0 0 0 vdd vddv 0 ammportfile_bitcell
+Xrows0 wbl0 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=68 l=0.15 ad=9.86 as=19.72 pd=72.93 ps=145.86
+Cwbl0  wbl0 0 {cwire}
+.ic v(xzero.q)={vdd} v(xzero.qb)=0 v(wbl0)={vdd}
+
+.csparam supply     = {vdd}
+.csparam vddv_level = {vdd - droop}
+.csparam wwl_rise   = {start + lag}
+.csparam stop       = {start + lag + pulse + 3n}
+
+* ------------------------------------------------------------------------------
+* Search of the WWL level
+* ------------------------------------------------------------------------------
 
 .control
 let top = 1.5 * supply
 let half = supply / 2
-dc vwwl 0 $&top 1m
-meas dc wwl_flip when v(xcell.q)=$&half rise=1
-let margin_v = supply - 0.03 - wwl_flip
+
+* Search state lives in shell variables, because every tran opens a plot
+* of its own and the vectors of the last one are out of reach.
+set high = $&top
+let bound = 0.3 * supply
+set low = $&bound
+set mid = $&half
+alterparam level = $high
+reset
+tran 20p $&stop 0 100p uic
+meas tran t_flip0 when v(xzero.qb)=$&half rise=1
+let t_write0_ns = (t_flip0 - wwl_rise) * 1e9
+* A zero that is lost once WWL falls was never written, and reads as a
+* write far beyond the pulse.
+let kept = v(xzero.q)[length(v(xzero.q)) - 1]
+if kept > $mid
+  let t_write0_ns = 99
+end
+echo "t_write0_ns = $&t_write0_ns"
+
+* Bisection between a level that writes a one and one that does not, to
+* about 2 mV
+repeat 10
+  let middle = ($low + $high) / 2
+  set level = $&middle
+  alterparam level = $level
+  reset
+  tran 20p $&stop 0 100p uic
+  let written = v(xcell.q)[length(v(xcell.q)) - 1]
+  if written > $mid
+    set high = $level
+  else
+    set low = $level
+  end
+  destroy all
+end
+let margin_v = vddv_level - $high
 echo "margin_v = $&margin_v"
 .endc
 

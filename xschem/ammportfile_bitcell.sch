@@ -41,9 +41,9 @@ rises too slowly to write a zero} 250 -25 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 40 170 0 0 {name=N1
 model=nfet_01v8_lvt
 spiceprefix=X
-W=3
+W=5
 L=0.15
-ad=0.87 as=0.87 pd=6.58 ps=6.58
+ad=1.45 as=1.45 pd=10.58 ps=10.58
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 20 170 0 0 {name=l_N1_g lab=Q}
 N 60 140 60 120 {lab=QB}
@@ -53,13 +53,15 @@ C {lab_pin.sym} 60 220 0 1 {name=l_N1_s lab=VSS}
 N 60 170 180 170 {lab=VSS}
 C {lab_pin.sym} 180 170 0 1 {name=l_N1_b lab=VSS}
 T {Wide low-Vt QB pull-down, sets
-that low trip against the
-shorter P1} 250 145 0 0 0.25 0.25 {}
+that low trip against P1 and
+pulls QB down fast once Q is
+past it. 5, so a one is written
+within the pulse at snfp} 250 145 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=P2
 model=pfet_01v8
 spiceprefix=X
 W=0.42
-L=0.5
+L=0.15
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 500 0 0 0 {name=l_P2_g lab=QB}
@@ -72,8 +74,9 @@ C {lab_pin.sym} 660 0 0 1 {name=l_P2_b lab=VDD}
 T {Standard-Vt Q pull-up,
 finishes a write of one and
 trips the QB-to-Q inverter
-high. Long, so a write of zero
-fights it less} 730 -25 0 0 0.25 0.25 {}
+high. Minimum length, so Q
+follows QB's fall quickly. NA
+still overpowers it for a zero} 730 -25 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 170 0 0 {name=N2
 model=nfet_01v8
 spiceprefix=X
@@ -96,9 +99,9 @@ L 4 1160 -120 1520 -120 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=NA
 model=nfet_01v8_lvt
 spiceprefix=X
-W=2
+W=4
 L=0.15
-ad=0.29 as=0.58 pd=2.29 ps=4.58
+ad=0.58 as=1.16 pd=4.29 ps=8.58
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1180 0 0 0 {name=l_NA_g lab=WWL}
 N 1220 -30 1220 -50 {lab=WBL}
@@ -109,7 +112,9 @@ N 1220 0 1340 0 {lab=VSS}
 C {lab_pin.sym} 1340 0 0 1 {name=l_NA_b lab=VSS}
 T {Low-Vt write access passes a
 one high enough at 1.5 V and
-beats N2. The WBL contact is
+beats N2. 4, so a one is
+written within the pulse at
+snfp. The WBL contact is
 shared with the mirrored row,
 hence half the drain} 1410 -25 0 0 0.25 0.25 {}
 T {Read port} 1840 -160 0 0 0.4 0.4 {}
