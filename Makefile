@@ -10,7 +10,7 @@ RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 include mk/seq.mk
 include mk/xschem.mk
 
-.PHONY: all build generated check-generated unit test clean seq-bench seq-reset seq-flow capital-path
+.PHONY: all build generated check-generated unit test clean seq-bench seq-reset seq-flow capital-path sleep-entry march-worst
 
 all: build
 	$(SIGNOFF) sim signoff/ammportfile.toml march --corner tt
@@ -40,7 +40,7 @@ check-generated: generated
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: build check-generated unit capital-path
+test: build check-generated unit capital-path sleep-entry march-worst
 	@for config in $(RUNS); do \
 	    echo "== $(SIGNOFF) run $$config"; \
 	    $(SIGNOFF) run $$config || exit 1; \
@@ -83,3 +83,33 @@ capital-path:
 	    || { cat ../sim.log; exit 1; }
 	grep -E '^row t_access, met' build/CapitalPath/sim.log \
 	    || { cat build/CapitalPath/sim.log; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Long runs outside CI
+# ------------------------------------------------------------------------------
+
+LONG := tests/long/ammportfile_long.toml
+
+# Power-down entered from full activity at ff, VDDV left to settle for 4 us
+sleep-entry: build
+	$(SIGNOFF) sim $(LONG) sleep_entry --corner ff --out build/signoff/sleep-entry -j 1
+
+# The march at snfp with one cell as weak as the worst write-one sample.
+# That sample's margin loss against the nominal cell is held as a drop of
+# its wordline, which lowers its margin by exactly that much. 23 mV is the
+# loss of the worst of the 200 samples in the write1 run of doc/failures.
+WORST_DROP := 0.023
+WORST_DIR  := build/worst/tree
+
+march-worst:
+	rm -rf build/worst
+	mkdir -p $(WORST_DIR)
+	git ls-files -z | xargs -0 cp --parents -t $(WORST_DIR)
+	sed -i -e 's/^Xr7c5 WBL5 WWL7 /Xr7c5 WBL5 WWL7_weak /' \
+	    -e 's/^\.ends/Vweak WWL7 WWL7_weak $(WORST_DROP)\n.ends/' \
+	    $(WORST_DIR)/spice/ammportfile_array.spice
+	grep -q '^Xr7c5 WBL5 WWL7_weak ' $(WORST_DIR)/spice/ammportfile_array.spice
+	$(MAKE) -C $(WORST_DIR) build > build/worst/build.log 2>&1 \
+	    || { cat build/worst/build.log; exit 1; }
+	cd $(WORST_DIR) && $(SIGNOFF) sim signoff/ammportfile.toml march --corner snfp \
+	    --schematic --out build/signoff/worst -j 1
