@@ -14,14 +14,9 @@ import sys
 ROWS = 16
 COLUMNS = 16
 
-# Estimated wire loads until the array is drawn. The cell is planned at about
-# 6 um by 4 um, so a bit line spans 64 um and a wordline 96 um of metal at
-# about 0.2 fF/um with its neighbours.
+# Estimated wire loads of the periphery. The array's own wiring comes from
+# its drawn layout, so the array netlist carries none.
 WIRE_FF = {
-    "WBL": 13.0,
-    "RBL": 13.0,
-    "WWL": 20.0,
-    "RWL": 20.0,
     "PREDECODE": 10.0,
 }
 
@@ -38,22 +33,32 @@ def names(stem, count):
 
 
 def array():
-    lines = banner("ammportfile_array.spice", "16 x 16 array of 8T cells")
+    """The array as drawn: 16 x 16 cells in a ring of dummies.
+
+    Two dummy rows sit on the real bit lines, so every bit line carries 18
+    cells, and two dummy columns have bit lines of their own. Every dummy's
+    wordlines, and the dummy columns' bit lines, are tied to VSS.
+    """
+    lines = banner("ammportfile_array.spice", "16 x 16 array of 8T cells in a dummy ring")
     ports = " ".join([names("WBL", COLUMNS), names("RBL", COLUMNS),
                       names("WWL", ROWS), names("RWL", ROWS), "VDD VDDV VSS"])
     lines.append(f".subckt ammportfile_array {ports}")
+    lines.append("* cells")
     for row in range(ROWS):
         for column in range(COLUMNS):
             lines.append(f"Xr{row}c{column} WBL{column} WWL{row} RBL{column} RWL{row} "
                          f"VDD VDDV VSS ammportfile_bitcell")
     lines.append("")
-    lines.append("* wire loads")
-    for column in range(COLUMNS):
-        lines.append(f"Cwbl{column} WBL{column} VSS {WIRE_FF['WBL']}f")
-        lines.append(f"Crbl{column} RBL{column} VSS {WIRE_FF['RBL']}f")
-    for row in range(ROWS):
-        lines.append(f"Cwwl{row} WWL{row} VSS {WIRE_FF['WWL']}f")
-        lines.append(f"Crwl{row} RWL{row} VSS {WIRE_FF['RWL']}f")
+    lines.append("* dummy rows on the real bit lines")
+    for side in ("bottom", "top"):
+        for column in range(COLUMNS):
+            lines.append(f"Xd{side}c{column} WBL{column} VSS RBL{column} VSS "
+                         f"VDD VDDV VSS ammportfile_bitcell")
+    lines.append("")
+    lines.append("* dummy columns, corners included")
+    for side in ("left", "right"):
+        for row in range(ROWS + 2):
+            lines.append(f"Xd{side}r{row} VSS VSS VSS VSS VDD VDDV VSS ammportfile_bitcell")
     lines.append(".ends")
     return lines
 
