@@ -150,8 +150,8 @@ set edge     0.25
 set slot_gap 0.45
 
 # Horizontal rows, in um from the VSS edge
-set y_rwl   0.52
-set y_wwl   0.98
+set y_rwl   0.56
+set y_wwl   1.04
 set n_base  [expr {$y_wwl + 0.40}]
 set n_width 0.0
 foreach name {N1 N2 NA NR NRA} {
@@ -168,7 +168,7 @@ foreach name {P1 P2 PR} {
 }
 set p_top   [expr {$p_base + $p_width}]
 set y_vddv  [expr {$p_top + 0.35}]
-set height  [expr {$y_vddv + 0.50}]
+set height  [expr {$y_vddv + 0.56}]
 array set trunk_y [list Q $y_q QB $y_qb RD $y_rd]
 
 # Gate centre to the core edges of a device, in um
@@ -300,8 +300,10 @@ foreach slot $slots centre $centres {
                 }
             }
         }
-        rect poly [expr {min($contact_x, $rx0)}] [expr {$row - 0.175}] \
-                  [expr {max($contact_x, $rx1)}] [expr {$row + 0.175}]
+        # The pad's poly reaches up to the PMOS endcap, to leave no notch
+        # under it.
+        rect poly [expr {min($contact_x - 0.135, $rx0, $px0)}] [expr {$row - 0.175}] \
+                  [expr {max($contact_x + 0.135, $rx1, $px1)}] [expr {max($row + 0.175, $py0 - 0.13)}]
         polystack $contact_x $row 0
         tap $gnet $contact_x $row
     }
@@ -337,9 +339,10 @@ foreach net {VSS VDD VDDV} {
 # Horizontal lines: rails shared with the mirrored neighbour, wordlines, VDDV
 rect metal1 0 -0.24 $width 0.24
 rect metal1 0 [expr {$height - 0.24}] $width [expr {$height + 0.24}]
-foreach y [list $y_rwl $y_wwl $y_vddv] {
+foreach y [list $y_rwl $y_wwl] {
     rect metal1 0 [expr {$y - 0.115}] $width [expr {$y + 0.115}]
 }
+rect metal1 0 [expr {$y_vddv - 0.16}] $width [expr {$y_vddv + 0.16}]
 
 # Vertical bit lines and the VSS shield between them
 set x_wbl [dict get $bitline_x WBL]
@@ -434,7 +437,7 @@ for {set b 0} {$b <= $rows} {incr b} {
 }
 for {set r 0} {$r < $rows} {incr r} {
     set y [row_y $r $y_vddv]
-    rect metal1 0 [expr {$y - 0.115}] $array_width [expr {$y + 0.115}]
+    rect metal1 0 [expr {$y - 0.16}] $array_width [expr {$y + 0.16}]
 }
 
 # Wordlines through the tap columns between real cells. The tap columns next
@@ -528,7 +531,7 @@ for {set r 1} {$r < $rows - 1} {incr r} {
 }
 port_label VSS  metal1 [expr {$array_width / 2.0}] 0.0 1.0 0.48
 port_label VDD  metal1 [expr {$array_width / 2.0}] $height 1.0 0.48
-port_label VDDV metal1 [expr {$array_width / 2.0}] [row_y 0 $y_vddv] 1.0 0.23
+port_label VDDV metal1 [expr {$array_width / 2.0}] [row_y 0 $y_vddv] 1.0 0.32
 
 # ------------------------------------------------------------------------------
 # Output
