@@ -9,13 +9,14 @@ RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 
 include mk/seq.mk
 include mk/xschem.mk
+include mk/layout.mk
 
 .PHONY: all build generated check-generated unit test clean seq-bench seq-reset seq-flow capital-path
 
 all: build
 	$(SIGNOFF) sim signoff/ammportfile.toml march --corner tt
 
-build: seq leaf
+build: seq leaf layout
 
 # ------------------------------------------------------------------------------
 # Generated netlists and stimulus

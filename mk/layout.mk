@@ -1,0 +1,41 @@
+# ----------------------------------------------------------------------------
+# layout.mk
+# Drawn array, written by Magic from the netlisted bitcell
+# ----------------------------------------------------------------------------
+
+LAYOUT_ROOT   := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
+LAYOUT_BUILD  := build/layout
+LAYOUT_RC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_GDS    := $(LAYOUT_BUILD)/ammportfile_array.gds
+
+.PHONY: layout layout-png clean-layout
+
+layout: $(LAYOUT_GDS)
+
+# ============================================================================
+# Array
+# ============================================================================
+
+# The script reads the device sizes from the netlisted bitcell, so a change
+# of W or L there redraws the array. Magic keeps running after a Tcl error in
+# batch, so the log is checked as well as the GDS.
+$(LAYOUT_GDS): $(LAYOUT_ROOT)/layout/ammportfile_array.tcl \
+               $(XSCHEM_BUILD)/ammportfile_bitcell.spice $(LAYOUT_ROOT)/mk/layout.mk
+	test -f $(LAYOUT_RC) || { echo "$(LAYOUT_RC) not found" >&2; exit 1; }
+	rm -rf $(LAYOUT_BUILD)
+	mkdir -p $(LAYOUT_BUILD)
+	BITCELL_NETLIST=$(XSCHEM_BUILD)/ammportfile_bitcell.spice LAYOUT_OUT=$(LAYOUT_BUILD) \
+	    magic -dnull -noconsole -rcfile $(LAYOUT_RC) $(LAYOUT_ROOT)/layout/ammportfile_array.tcl \
+	    < /dev/null > $(LAYOUT_BUILD)/magic.log 2>&1 \
+	    || { cat $(LAYOUT_BUILD)/magic.log; exit 1; }
+	! grep -E '^Error|can.t read|invalid command|wrong # args' $(LAYOUT_BUILD)/magic.log \
+	    || { rm -f $@; exit 1; }
+	test -f $@
+	cat $(LAYOUT_BUILD)/ammportfile_array.size
+
+# Picture for the documents, committed as doc/array_layout.png
+layout-png: $(LAYOUT_GDS)
+	python3 scripts/layout_png.py $(LAYOUT_GDS) ammportfile_array doc/array_layout.png 900
+
+clean-layout:
+	rm -rf $(LAYOUT_BUILD)
