@@ -33,9 +33,9 @@ $(LAYOUT_GDS): $(LAYOUT_ROOT)/layout/ammportfile_array.tcl \
 	test -f $@
 	cat $(LAYOUT_BUILD)/ammportfile_array.size
 
-# Picture for the documents, committed as doc/array_layout.png
+# Corner of the array with the dummy ring, committed as doc/array_layout.png
 layout-png: $(LAYOUT_GDS)
-	python3 scripts/layout_png.py $(LAYOUT_GDS) ammportfile_array doc/array_layout.png 900
+	python3 scripts/layout_png.py $(LAYOUT_GDS) ammportfile_array doc/array_layout.png 900 0 0 30 24
 
 clean-layout:
 	rm -rf $(LAYOUT_BUILD)

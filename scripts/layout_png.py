@@ -2,9 +2,8 @@
 # ==============================================================================
 # layout_png.py  renders a GDS cell to a PNG
 # ==============================================================================
-"""Usage: layout_png.py GDS CELL PNG [WIDTH_PX]."""
+"""Usage: layout_png.py GDS CELL PNG [WIDTH_PX [X0 Y0 X1 Y1]], window in um."""
 
-import os
 import sys
 
 import klayout.db as db
@@ -28,6 +27,7 @@ LAYERS = [
 def main():
     gds, cell, png = sys.argv[1:4]
     width = int(sys.argv[4]) if len(sys.argv) > 4 else 1000
+    window = [float(value) for value in sys.argv[5:9]]
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -42,9 +42,10 @@ def main():
         props.dither_pattern = 5 if layer in (64, 68, 69) else 2
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+    box = db.DBox(*window) if window else view.cellview(index).cell.dbbox()
     height = max(1, int(width * box.height() / box.width()))
+    view.resize(width, height)
+    view.zoom_box(box)
     view.save_image(png, width, height)
     print(f"{png}: {width} x {height} px, {box.width():.2f} x {box.height():.2f} um", file=sys.stderr)
 
