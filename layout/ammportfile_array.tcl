@@ -74,7 +74,9 @@ foreach name {N1 N2 NA NR NRA P1 P2 PR} {
 
 # Every device is one finger with its gate contacts left off, because the
 # gates are joined and contacted in the cell's own poly between the bands.
-proc device {name} {
+# A turned device is rotated by 90 degrees, its diffusions below and above
+# its gate.
+proc device {name {turned 0}} {
     global sizes
     lassign [dict get $sizes $name] model w l
     set cell [magic::gencell_makecell sky130::$model w $w l $l nf 1 m 1 \
@@ -96,21 +98,31 @@ proc device {name} {
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
         if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} continue
         lassign [lmap v [list $x0 $y0 $x1 $y1] {expr {$v * $scale}}] x0 y0 x1 y1
+        if {$turned} {
+            lassign [list [expr {-$y1}] $x0 [expr {-$y0}] $x1] x0 y0 x1 y1
+        }
+        set r [list $x0 $y0 $x1 $y1]
         switch -regexp -- $layer {
             {^checkpaint$} { }
-            {^nwell$}      { dict lappend geometry well [list $x0 $y0 $x1 $y1] }
-            {^(n|p)mos}    { dict set geometry gate [list $x0 $y0 $x1 $y1]
-                             dict lappend geometry core [list $x0 $y0 $x1 $y1] }
-            {^(n|p)diffc$} { dict lappend geometry contacts [list $x0 $y0 $x1 $y1]
-                             dict lappend geometry core [list $x0 $y0 $x1 $y1] }
-            default        { dict lappend geometry core [list $x0 $y0 $x1 $y1] }
+            {^nwell$}      { dict lappend geometry well $r }
+            {^(n|p)mos}    { dict set geometry gate $r
+                             dict lappend geometry diff $r
+                             dict lappend geometry core $r }
+            {^(n|p)diffc$} { dict lappend geometry contacts $r
+                             dict lappend geometry diff $r
+                             dict lappend geometry core $r }
+            {^(n|p)diff$}  { dict lappend geometry diff $r
+                             dict lappend geometry core $r }
+            default        { dict lappend geometry core $r }
         }
     }
     close $handle
 
-    set core [extent [dict get $geometry core]]
-    dict set geometry core $core
-    dict set geometry contacts [lsort -integer -index 0 [dict get $geometry contacts]]
+    dict set geometry turned $turned
+    dict set geometry core [extent [dict get $geometry core]]
+    dict set geometry diff [extent [dict get $geometry diff]]
+    dict set geometry contacts [lsort -integer -index [expr {$turned ? 1 : 0}] \
+                                    [dict get $geometry contacts]]
     if {[dict exists $geometry well]} {
         dict set geometry well [extent [dict get $geometry well]]
     }
@@ -127,8 +139,9 @@ proc extent {rects} {
     return [list $x0 $y0 $x1 $y1]
 }
 
+# N2 is long and narrow, so it stands on its side beside its gate riser.
 foreach name {N1 N2 NA NR NRA P1 P2 PR} {
-    set geometry($name) [device $name]
+    set geometry($name) [device $name [expr {$name eq "N2"}]]
 }
 
 # ------------------------------------------------------------------------------
@@ -136,26 +149,34 @@ foreach name {N1 N2 NA NR NRA P1 P2 PR} {
 # ------------------------------------------------------------------------------
 
 # Slots from left to right, NMOS below and PMOS above, with the nets of the
-# left and right diffusion of each device. The gate net of a slot is joined
-# in poly across the gap between the bands.
+# left and right diffusion of each device (bottom and top for the turned
+# N2). The gate net of a slot is joined in poly across the gap between the
+# bands.
 set slots {
     {NA  {}  WBL Q    {}    {}   WWL}
-    {N2  P2  Q   VSS  Q     VDD  QB}
+    {N2  P2  VSS Q    Q     VDD  QB}
     {N1  P1  VSS QB   VDD   QB   Q}
     {NR  PR  VSS RD   VDDV  RD   QB}
     {NRA {}  RD  RBL  {}    {}   RWL}
 }
 
-set edge     0.25
+# The edge leaves room for a VSS shield between the RBL tracks of a
+# mirrored pair.
+set edge     0.30
 set slot_gap 0.45
 
 # Horizontal rows, in um from the VSS edge
 set y_rwl   0.56
 set y_wwl   1.04
 set n_base  [expr {$y_wwl + 0.40}]
+proc diff_height {name} {
+    global geometry
+    lassign [dict get $geometry($name) diff] x0 y0 x1 y1
+    return [um [expr {$y1 - $y0}]]
+}
 set n_width 0.0
 foreach name {N1 N2 NA NR NRA} {
-    set n_width [expr {max($n_width, [lindex [dict get $sizes $name] 1])}]
+    set n_width [expr {max($n_width, [diff_height $name])}]
 }
 set n_top   [expr {$n_base + $n_width}]
 set y_rd    [expr {$n_top + 0.30}]
@@ -164,7 +185,7 @@ set y_q     [expr {$y_qb + 0.46}]
 set p_base  [expr {$y_q + 0.42}]
 set p_width 0.0
 foreach name {P1 P2 PR} {
-    set p_width [expr {max($p_width, [lindex [dict get $sizes $name] 1])}]
+    set p_width [expr {max($p_width, [diff_height $name])}]
 }
 set p_top   [expr {$p_base + $p_width}]
 set y_vddv  [expr {$p_top + 0.35}]
@@ -180,15 +201,26 @@ proc reach {name} {
     return [list [um [expr {$centre - $cx0}]] [um [expr {$cx1 - $centre}]]]
 }
 
+# A turned NMOS has its gate riser on its right, at the PMOS gate's width,
+# and the PMOS above stands on that riser.
+proc pmos_offset {nname pname} {
+    global geometry
+    if {$pname eq "" || ![dict get $geometry($nname) turned]} { return 0.0 }
+    lassign [dict get $geometry($nname) gate] gx0 gy0 gx1 gy1
+    lassign [dict get $geometry($pname) gate] px0 py0 px1 py1
+    return [um [expr {($gx1 - $gx0) / 2 + [u 0.08] + ($px1 - $px0) / 2}]]
+}
+
 set x $edge
 set centres {}
 foreach slot $slots {
     lassign $slot nname pname
-    set left 0.0; set right 0.0
-    foreach name [list $nname $pname] {
-        if {$name eq ""} continue
-        lassign [reach $name] a b
-        set left [expr {max($left, $a)}]; set right [expr {max($right, $b)}]
+    set offset [pmos_offset $nname $pname]
+    lassign [reach $nname] left right
+    if {$pname ne ""} {
+        lassign [reach $pname] a b
+        set left [expr {max($left, $a - $offset)}]
+        set right [expr {max($right, $b + $offset)}]
     }
     set centre [expr {$x + $left}]
     lappend centres $centre
@@ -209,9 +241,11 @@ box values 0 0 0 0
 proc place {name x base} {
     global geometry
     lassign [dict get $geometry($name) gate] gx0 gy0 gx1 gy1
+    lassign [dict get $geometry($name) diff] dx0 dy0 dx1 dy1
     set dx [expr {[u $x] - ($gx0 + $gx1) / 2}]
-    set dy [expr {[u $base] - $gy0}]
-    getcell [dict get $geometry($name) cell] child 0 0 parent $dx $dy
+    set dy [expr {[u $base] - $dy0}]
+    set orient [expr {[dict get $geometry($name) turned] ? "90" : "0"}]
+    getcell [dict get $geometry($name) cell] $orient child 0 0 parent $dx $dy
     set contacts {}
     foreach c [dict get $geometry($name) contacts] {
         lassign $c x0 y0 x1 y1
@@ -262,8 +296,10 @@ foreach slot $slots centre $centres {
 
     # PMOS and its diffusion nets
     set pgate {}
+    set pcontacts {}
     if {$pname ne ""} {
-        lassign [place $pname $centre $p_base] pcontacts pgate
+        set offset [pmos_offset $nname $pname]
+        lassign [place $pname [expr {$centre + $offset}] $p_base] pcontacts pgate
         foreach contact $pcontacts net [list $pleft $pright] {
             switch -- $net {
                 VDD     { riser VDD $contact $height }
@@ -281,11 +317,18 @@ foreach slot $slots centre $centres {
         polystack [expr {($gx0 + $gx1) / 2.0}] $row
     } else {
         lassign $pgate px0 py0 px1 py1
-        set rx0 [expr {max($gx0, $px0)}]; set rx1 [expr {min($gx1, $px1)}]
-        if {$rx1 - $rx0 < 0.15} {
-            set rx0 [expr {min($gx0, $px0)}]; set rx1 [expr {max($gx1, $px1)}]
+        if {[dict get $geometry($nname) turned]} {
+            # Riser beside the turned gate, from its endcap up
+            set rx0 $px0; set rx1 $px1
+            rect poly $rx0 $gy0 $rx1 $py0
+            rect poly $gx1 $gy0 $rx0 $gy1
+        } else {
+            set rx0 [expr {max($gx0, $px0)}]; set rx1 [expr {min($gx1, $px1)}]
+            if {$rx1 - $rx0 < 0.1499} {
+                set rx0 [expr {min($gx0, $px0)}]; set rx1 [expr {max($gx1, $px1)}]
+            }
+            rect poly $rx0 $gy1 $rx1 $py0
         }
-        rect poly $rx0 $gy1 $rx1 $py0
         set row $trunk_y($gnet)
 
         # Keep the contact clear of any li that passes the row on the right.
@@ -360,7 +403,7 @@ save ammportfile_bitcell
 # ------------------------------------------------------------------------------
 
 set rows       18
-set tap_width  0.9
+set tap_width  1.2
 
 # Columns from left to right: a tap column, the left dummy, a tap column, then
 # pairs of mirrored bit columns between tap columns, the right dummy and a
@@ -474,8 +517,8 @@ foreach column $placed {
 foreach column $placed {
     lassign $column name x0
     if {$name ne "tap"} continue
-    set x_vdd  [expr {$x0 + 0.21}]
-    set x_vddv [expr {$x0 + $tap_width - 0.21}]
+    set x_vdd  [expr {$x0 + 0.37}]
+    set x_vddv [expr {$x0 + $tap_width - 0.37}]
     foreach x [list $x_vdd $x_vddv] {
         rect metal2 [expr {$x - 0.16}] -0.16 [expr {$x + 0.16}] [expr {$array_height + 0.16}]
     }
@@ -484,6 +527,20 @@ foreach column $placed {
     }
     for {set r 0} {$r < $rows} {incr r} {
         via1 $x_vddv [row_y $r $y_vddv]
+    }
+}
+
+# VSS shield between the RBL tracks of each mirrored pair, landed on every
+# VSS rail by a via as narrow as the gap allows
+foreach column $placed {
+    lassign $column name x0 flip
+    if {$name eq "tap" || $name eq "D" || $flip} continue
+    set x [expr {$x0 + $width}]
+    rect metal2 [expr {$x - 0.07}] -0.16 [expr {$x + 0.07}] [expr {$array_height + 0.16}]
+    for {set b 0} {$b <= $rows} {incr b 2} {
+        set y [expr {$b * $height}]
+        centred via1   $x $y 0.26 0.26
+        centred metal2 $x $y 0.26 0.32
     }
 }
 
