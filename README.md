@@ -2,7 +2,7 @@
 
 ammportfile is a 16-word by 16-bit register file with one write port and one read port, built at transistor level on SKY130 for 1.5 V to 1.95 V and -40 °C to 85 °C. It holds the packet-descriptor queue of a network switch port: ingress writes one descriptor while egress reads another in the same 100 MHz cycle, and an idle port sleeps with its contents kept. Each bit is an 8T cell whose write half is a latch written through one low-Vt NMOS device from a single write bit line, and whose read half is an inverter on VDDV driving the read bit line through a low-Vt NMOS device, so the read needs no precharge. A PMOS header gates VDDV, which feeds the periphery and the cells' read inverters, while the latches stay on VDD.
 
-The design is at its first whole circuit. Every block is a first cut at transistor level, simulated as a schematic with estimated wire loads, and nothing is drawn yet. The verdict of the sign-off run is SIGNOFF OPEN, because active power and the model stand in `signoff/pending`.
+The design is at its first whole circuit. Every block is a first cut at transistor level, simulated as a schematic with estimated wire loads. The array is drawn in Magic with a ring of dummy cells, clean in DRC and LVS and signed off alone by `signoff/array.toml`, but the macro benches still simulate its schematic (`doc/array_layout.rst`). The verdict of the sign-off run is SIGNOFF OPEN, because active power and the model stand in `signoff/pending`.
 
 ## 1. Block diagram
 
@@ -35,7 +35,7 @@ The macro contains these blocks. Leaf cells are xschem schematics in `xschem/`, 
 | Block | Cell | Contents |
 |---|---|---|
 | Bitcell | `ammportfile_bitcell` | Latch on VDD with a low trip on the Q side for the write of one, low-Vt write and read access devices, read inverter on VDDV |
-| Array | `ammportfile_array` | 16 x 16 cells typed out by `scripts/gen_netlists.py`, with estimated wire capacitance on every WBL, RBL, WWL and RWL |
+| Array | `ammportfile_array` | 16 x 16 cells in a ring of dummy cells, drawn by `layout/ammportfile_array.tcl` and typed out as drawn by `scripts/gen_netlists.py`. The estimated wire capacitance of every WBL, RBL, WWL and RWL sits on the columns and decoders until the macro benches take the extracted array |
 | Row decoders | `ammportfile_predec`, `ammportfile_wldrv` | 2-to-4 predecoders with an enable, a NAND2 and a NOR2 driver per row whose NMOS clamps the wordline while CLAMP is high |
 | Write driver | `ammportfile_wdrv` | Tristate inverter per column on VDDV, enabled in the low phase of an access that READY qualified |
 | Read receiver | `ammportfile_rx` | Skewed inverter with a low-Vt input, PMOS half-keeper, and an isolation NOR on VDD that forces RDATA low outside an access |
@@ -110,9 +110,9 @@ The corners are those of the specification's sign-off configuration.
 
 ## 5. Use
 
-`make` builds the sequencer's Verilator library and the leaf netlists, then runs the march testbench at the typical corner. `make test` is what CI runs: it builds everything from source, checks that the committed generated netlists and stimulus match their generators, runs the Python tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
+`make` builds the sequencer's Verilator library, the leaf netlists and the array's layout, then runs the march testbench at the typical corner. `make layout` alone draws the array into `build/layout/`, and `make layout-png` redraws `doc/array_layout.png` with KLayout's Python module. `make test` is what CI runs: it builds everything from source, checks that the committed generated netlists and stimulus match their generators, runs the Python tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
 
-The project needs these tools on the path: ngspice 45 with its XSPICE code models and `vlnggen`, Verilator, Icarus Verilog, xschem, Yosys and OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, GNU make, Python 3 with numpy and pytest (`requirements.txt`, installed by `.ci/run`), the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
+The project needs these tools on the path: ngspice 45 with its XSPICE code models and `vlnggen`, Verilator, Icarus Verilog, xschem, Magic, Yosys and OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, GNU make, Python 3 with numpy and pytest (`requirements.txt`, installed by `.ci/run`), the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
 
 ## 6. Simulation time
 
@@ -129,8 +129,9 @@ Each testbench's run time at one corner is listed below, taken from run C1 of se
 | write1 (DC, 200 samples) | 200 | 1.1 | snfp |
 | hold (DC, 200 samples per corner) | 1000 | 0.9 | tt |
 | seq_flow, seq_bench, seq_reset | 1 each | about 70 in all | |
+| array_read (DC, `signoff/array.toml`) | 3 | 20 | tt |
 
-Each time is the wall time of one single-threaded ngspice run in run C1, taken from its log files while the other cores were busy, so it bounds the CPU time from above. The simulations of run C1 add up to 12,500 s. The planted faults rerun the access row at every corner and the sequencer bench, which took 224 s of the wall time.
+Each time is the wall time of one single-threaded ngspice run in run C1, taken from its log files while the other cores were busy, so it bounds the CPU time from above. The simulations of run C1 add up to 12,500 s. The planted faults rerun the access row at every corner and the sequencer bench, which took 224 s of the wall time. The array_read time is the CPU time of `signoff sim` with the extraction included, measured alone in run L1 of `doc/array_layout.rst`, with a peak of 1.65 GB.
 
 ## 7. Documents
 
@@ -138,4 +139,5 @@ Each time is the wall time of one single-threaded ngspice run in run C1, taken f
 |---|---|
 | `doc/design_review.rst` | review findings DR-1 to DR-14, with their fixes and the runs that cover them |
 | `doc/active_power.rst` | the attempts on active power and their figures |
+| `doc/array_layout.rst` | the drawn array, its size, extracted wiring and sign-off |
 | `doc/failures/` | one note for each design failure met, with its cause and fix |
