@@ -405,13 +405,16 @@ save ammportfile_bitcell
 set rows       18
 set tap_width  1.2
 
-# Columns from left to right: a tap column, the left dummy, a tap column, then
-# pairs of mirrored bit columns between tap columns, the right dummy and a
-# last tap column. A tap column every two bit columns keeps every diffusion
-# within the 15 um latch-up distance of a tap.
+# Columns from left to right: a tap column, the left dummy, a tap column,
+# then groups of bit columns between tap columns, the right dummy and a last
+# tap column. A group holds four bit columns where every diffusion then stays
+# within the 15 um latch-up distance of a tap, and two where the cell has
+# grown too wide for that.
+set group [expr {2 * $width + $tap_width / 2.0 < 14.8 ? 4 : 2}]
 set columns {tap D tap}
-for {set c 0} {$c < 16} {incr c 2} {
-    lappend columns $c [expr {$c + 1}] tap
+for {set c 0} {$c < 16} {incr c} {
+    lappend columns $c
+    if {($c + 1) % $group == 0} { lappend columns tap }
 }
 lappend columns D tap
 
