@@ -19,28 +19,33 @@ over the VSS rail and the PMOS devices in a band under the VDD rail, and
 the devices of one slot share their gate poly across the gap between the
 bands. From left to right the slots hold the write access device NA, the
 inverter N2 and P2, the inverter N1 and P1, the read inverter NR and PR,
-and the read access device NRA. The gap carries the trunks of Q, QB and the
+and the read access device NRA. N2, 3 um long, is turned on its side, with
+its gate brought up to P2 by a poly riser beside it. The gap carries the trunks of Q, QB and the
 read node on metal1, which the diffusions reach in li. The wordlines run
 under the NMOS band, and the VDDV line runs under the VDD rail.
 
 Rows are mirrored, so neighbouring rows share the VSS and VDD rails, the
 n-well and the substrate. Columns are mirrored in pairs, so WBL lies on the
 outer edge of each pair and RBL on the inner edge. Each cell carries a VSS
-shield on metal2 between its WBL and its RBL.
+shield on metal2 between its WBL and its RBL, and a second VSS shield runs
+between the two RBL tracks of each pair.
 
 The array is set in a ring of dummy cells. Two dummy rows sit on the real
 bit lines, so every bit line carries 18 cells, and a dummy column stands at
 each side with bit lines of its own. Every dummy wordline and every dummy
 column's bit line is tied to VSS through the shield. A tap column with a
-p-tap on every VSS rail and an n-tap on every VDD rail stands beside every
-pair of bit columns and beside each dummy column, and carries the VDD and
-VDDV straps on metal2. The tap columns next to the dummy columns leave the
+p-tap on every VSS rail and an n-tap on every VDD rail stands after every
+four bit columns and beside each dummy column, and carries the VDD and
+VDDV straps on metal2. The script falls back to a tap column after every
+two bit columns when the cell grows too wide for the 15 um latch-up
+distance. The tap columns next to the dummy columns leave the
 wordlines open, which separates the dummies' wordlines from the real ones.
 The schematic of the array, ``spice/ammportfile_array.spice``, is typed out
 by ``scripts/gen_netlists.py`` exactly as drawn.
 
 The figure below shows the lower left corner of the array, with the left
-dummy column, two tap columns, bit columns 0 and 1 and the lower dummy row.
+dummy column between two tap columns, bit columns 0 to 2 and the lower
+dummy row.
 ``make layout-png`` draws it.
 
 .. image:: array_layout.png
@@ -54,6 +59,7 @@ The lines of the array use these layers.
 Line                       Layer    Direction   Width (um)
 =========================  =======  ==========  ============================
 WBL, RBL, VSS shield       metal2   vertical    0.32
+Shield between paired RBL  metal2   vertical    0.14
 VDD and VDDV straps        metal2   vertical    0.32, in every tap column
 VSS and VDD rails          metal1   horizontal  0.48, shared by two rows
 WWL, RWL                   metal1   horizontal  0.23
@@ -78,46 +84,55 @@ VSS              metal1   first VSS rail
 3. Size
 =======
 
-The sizes below come from the drawn layout at the bitcell sizes of commit
-of this document. The array area divided by its 256 bits is compared with
-a flip-flop array of sky130_fd_sc_hd cells, which takes about 55 um2 a bit
-when placed.
+The sizes below come from the drawn layout of run L1 (section 5). The
+array area divided by its 256 bits is compared with a flip-flop array of
+sky130_fd_sc_hd cells, which takes about 55 um2 a bit when placed.
 
-==============================  =================
+==============================  ===================
 Quantity                        Value
-==============================  =================
-Cell                            9.00 x 7.99 um
-Array with dummies and taps     171.90 x 143.82 um
-Area per bit                    96.6 um2
+==============================  ===================
+Cell                            6.94 x 8.57 um
+Array with dummies and taps     133.32 x 154.26 um
+Area per bit                    80.3 um2
 Flip-flop array, per bit        about 55 um2
-==============================  =================
+==============================  ===================
 
-The drawn array takes about 1.75 times the area of a flip-flop array. The
-0.42/3 um QB-side pull-down N2 alone sets 3.6 um of the cell's width, and
-the 3 um wide N1 sets the height of the NMOS band. Turning N2 on its side
-and giving N1 two fingers are the first steps to a smaller cell.
+The drawn array takes about 1.5 times the area of a flip-flop array. The
+dummy ring and the tap columns take 26 % of it. In the cell, the NMOS band
+is as tall as N2 on its side (3.6 um), and the gap between the bands holds
+three trunks of metal1. Two fingers for N1 and for NA, with N2 folded into
+the gap, are the next steps to a smaller cell.
+
+The script was also run with every width and length of the bitcell scaled
+by 1.5 and by 0.5 (at least the kit's minimum), and with widths and lengths
+scaled apart (1.5 and 0.7, 0.7 and 1.5). All four arrays were clean in DRC
+and matched in LVS through ``signoff run --only drc,lvs``. The largest
+gave 113.9 um2 a bit and the smallest 59.5 um2 a bit.
 
 4. Extracted wiring
 ===================
 
 The capacitances below are the sums of the capacitors that Magic extracts
-on each line (``signoff extract signoff/array.toml``, parasitics "c"), and
-so hold the wiring alone. The junctions of the cells on a line are in the
-device models. The schematic's estimates are given for comparison.
+on each line (``signoff extract signoff/array.toml`` on the commit of run
+L1, parasitics "c"), and so hold the wiring alone. The
+junctions of the cells on a line are in the device models. The schematic's
+estimates are given for comparison.
 
-======  ==========  =========  ===============================================
-Line    Estimate    Extracted  Largest parts
-======  ==========  =========  ===============================================
-WBL     13 fF       27.9 fF    13.3 fF to VDDV or 14.0 fF to VDD (strap beside it), 6.3 fF to VSS
-RBL     13 fF       24.1 fF    10.4 fF to the RBL of the mirrored column, 6.2 fF to VSS
-WWL     20 fF       29.8 fF    14.1 fF to the RWL of its row, 8.6 fF to VSS
-RWL     20 fF       39.2 fF    22.3 fF to VSS, 14.1 fF to the WWL of its row
-======  ==========  =========  ===============================================
+======  ========  =========  ==================================================
+Line    Estimate  Extracted  Largest parts
+======  ========  =========  ==================================================
+WBL     13 fF     26.6 fF    10.5 fF to the next WBL, or 11.1 fF to 11.4 fF to the strap of the next tap column, and 6.3 fF to 7.3 fF to VSS
+RBL     13 fF     30.2 fF    21.6 fF to VSS, mostly the shields, and 1.0 fF to the RBL of the mirrored column
+WWL     20 fF     23.9 fF    10.4 fF to the RWL of its row, 7.8 fF to VSS
+RWL     20 fF     30.3 fF    17.5 fF to VSS, 10.4 fF to the WWL of its row
+======  ========  =========  ==================================================
 
-Every line is loaded more than estimated. The coupling of 10.4 fF between
-the two RBL of a mirrored pair means that a falling RBL pulls its
-neighbour, which may sit at its weak high, so a shield between the pair's
-RBL tracks is needed before the array is signed off in the macro.
+Every line is loaded more than estimated. Without the shield between the
+paired RBL tracks, an earlier drawing of the array had 10.4 fF between
+them, so a falling RBL pulled its neighbour at its weak high; the shield
+trades that for load to VSS. The WWL and RWL of a row run side by side on
+metal1, so a rising RWL lifts the WWL of its row, which its driver holds
+low.
 
 5. Verification
 ===============
@@ -138,16 +153,30 @@ schematic (``readhead`` at nominal mismatch), so the bound is 0.84 V.
 The planted fault ``tests/faults/missing_tap_column.patch`` leaves out the
 tap column between bit columns 7 and 8, and DRC must fail.
 
-The results of run L1 (``signoff run signoff/array.toml``) are given
-below. Every figure comes from the extracted layout.
+The results of run L1 are given below. Run L1 is ``signoff run
+signoff/array.toml`` on commit 54c25b1, alone on this machine with two
+cores, and took 58 s of CPU (34 s of wall time, 1.65 GB at most). Every
+figure comes from the extracted layout.
 
-================================  ===============  ==========================
+================================  ===============  ==============================
 Check                             Limit            Result
-================================  ===============  ==========================
+================================  ===============  ==============================
 DRC, KLayout and Magic full       0 errors         0
 LVS                               match            match, 2,592 devices
-RBL ceiling, tt                   at least 0.84 V  1.451 V
+RBL ceiling, tt                   at least 0.84 V  1.450 V
 RBL ceiling, ss                   at least 0.84 V  1.005 V
 RBL ceiling, ff                   at least 0.84 V  1.601 V
-Missing tap column                DRC fails        caught (LU.3, 36 errors)
-================================  ===============  ==========================
+Missing tap column                DRC fails        caught (LU.2, 720 errors, LU.3, 432)
+================================  ===============  ==============================
+
+6. In the macro
+===============
+
+The macro benches still simulate the array's schematic, with the estimated
+loads of section 4 placed on the ports of the columns and decoders. The
+array's layout key cannot join ``signoff/ammportfile.toml`` yet, because the
+benches set the latches by ``.ic`` on nets such as
+``xtb.xdut.xarray.xr0c0.q``, and the sign-off command renames such a net for
+the flat extracted netlist (to ``xr0c0_q``) only where the deck instantiates
+the extracted cell itself. ngspice then stops with ".ic syntax error". The
+item stands in ``signoff/pending``.
