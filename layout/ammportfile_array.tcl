@@ -169,11 +169,13 @@ set slot_gap 0.45
 set y_rwl   0.56
 set y_wwl   1.04
 set n_base  [expr {$y_wwl + 0.40}]
+
 proc diff_height {name} {
     global geometry
     lassign [dict get $geometry($name) diff] x0 y0 x1 y1
     return [um [expr {$y1 - $y0}]]
 }
+
 set n_width 0.0
 foreach name {N1 N2 NA NR NRA} {
     set n_width [expr {max($n_width, [diff_height $name])}]
@@ -208,7 +210,7 @@ proc pmos_offset {nname pname} {
     if {$pname eq "" || ![dict get $geometry($nname) turned]} { return 0.0 }
     lassign [dict get $geometry($nname) gate] gx0 gy0 gx1 gy1
     lassign [dict get $geometry($pname) gate] px0 py0 px1 py1
-    return [um [expr {($gx1 - $gx0) / 2 + [u 0.08] + ($px1 - $px0) / 2}]]
+    return [um [expr {($gx1 - $gx0) / 2.0 + [u 0.08] + ($px1 - $px0) / 2.0}]]
 }
 
 set x $edge
@@ -477,8 +479,8 @@ for {set b 0} {$b <= $rows} {incr b} {
     set y [expr {$b * $height}]
     rect metal1 0 [expr {$y - 0.24}] $array_width [expr {$y + 0.24}]
     if {$b % 2} {
-        set reach [expr {$height - $well_bottom}]
-        rect nwell 0 [expr {$y - $reach}] $array_width [expr {$y + $reach}]
+        set well_reach [expr {$height - $well_bottom}]
+        rect nwell 0 [expr {$y - $well_reach}] $array_width [expr {$y + $well_reach}]
     }
 }
 for {set r 0} {$r < $rows} {incr r} {
