@@ -394,7 +394,7 @@ set x_wbl [dict get $bitline_x WBL]
 set x_rbl [dict get $bitline_x RBL]
 set x_shield [lindex $centres 2]
 foreach x [list $x_wbl $x_shield $x_rbl] {
-    rect metal2 [expr {$x - 0.16}] -0.2 [expr {$x + 0.16}] [expr {$height + 0.2}]
+    rect metal2 [expr {$x - 0.07}] -0.2 [expr {$x + 0.07}] [expr {$height + 0.2}]
 }
 via1 $x_shield 0.0
 
