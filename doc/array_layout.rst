@@ -20,9 +20,10 @@ the devices of one slot share their gate poly across the gap between the
 bands. From left to right the slots hold the write access device NA, the
 inverter N2 and P2, the inverter N1 and P1, the read inverter NR and PR,
 and the read access device NRA. N2, 3 um long, is turned on its side, with
-its gate brought up to P2 by a poly riser beside it. The gap carries the trunks of Q, QB and the
-read node on metal1, which the diffusions reach in li. The wordlines run
-under the NMOS band, and the VDDV line runs under the VDD rail.
+its gate brought up to P2 by a poly riser beside it. The gap carries the
+trunks of Q, QB and the read node on metal1, which the diffusions reach in
+li. The wordlines run under the NMOS band, and the VDDV line runs under the
+VDD rail.
 
 Rows are mirrored, so neighbouring rows share the VSS and VDD rails, the
 n-well and the substrate. Columns are mirrored in pairs, so WBL lies on the
@@ -35,18 +36,17 @@ bit lines, so every bit line carries 18 cells, and a dummy column stands at
 each side with bit lines of its own. Every dummy wordline and every dummy
 column's bit line is tied to VSS through the shield. A tap column with a
 p-tap on every VSS rail and an n-tap on every VDD rail stands after every
-four bit columns and beside each dummy column, and carries the VDD and
-VDDV straps on metal2. The script falls back to a tap column after every
-two bit columns when the cell grows too wide for the 15 um latch-up
-distance. The tap columns next to the dummy columns leave the
-wordlines open, which separates the dummies' wordlines from the real ones.
-The schematic of the array, ``spice/ammportfile_array.spice``, is typed out
-by ``scripts/gen_netlists.py`` exactly as drawn.
+four bit columns and beside each dummy column, and carries the VDD and VDDV
+straps on metal2. The script falls back to a tap column after every two bit
+columns when the cell grows too wide for the 15 um latch-up distance. The
+tap columns next to the dummy columns leave the wordlines open, which
+separates the dummies' wordlines from the real ones. The schematic of the
+array, ``spice/ammportfile_array.spice``, is typed out by
+``scripts/gen_netlists.py`` exactly as drawn.
 
 The figure below shows the lower left corner of the array, with the left
 dummy column between two tap columns, bit columns 0 to 2 and the lower
-dummy row.
-``make layout-png`` draws it.
+dummy row. ``make layout-png`` draws it.
 
 .. image:: array_layout.png
 
@@ -58,8 +58,8 @@ The lines of the array use these layers.
 =========================  =======  ==========  ============================
 Line                       Layer    Direction   Width (um)
 =========================  =======  ==========  ============================
-WBL, RBL, VSS shield       metal2   vertical    0.32
-Shield between paired RBL  metal2   vertical    0.14
+WBL, RBL, VSS shield       metal2   vertical    0.14, 0.32 at vias
+Shield between paired RBL  metal2   vertical    0.14, 0.26 at vias
 VDD and VDDV straps        metal2   vertical    0.32, in every tap column
 VSS and VDD rails          metal1   horizontal  0.48, shared by two rows
 WWL, RWL                   metal1   horizontal  0.23
@@ -121,15 +121,15 @@ estimates are given for comparison.
 ======  ========  =========  ==================================================
 Line    Estimate  Extracted  Largest parts
 ======  ========  =========  ==================================================
-WBL     13 fF     26.6 fF    10.5 fF to the next WBL, or 11.1 fF to 11.4 fF to the strap of the next tap column, and 6.3 fF to 7.3 fF to VSS
-RBL     13 fF     30.2 fF    21.6 fF to VSS, mostly the shields, and 1.0 fF to the RBL of the mirrored column
-WWL     20 fF     23.9 fF    10.4 fF to the RWL of its row, 7.8 fF to VSS
-RWL     20 fF     30.3 fF    17.5 fF to VSS, 10.4 fF to the WWL of its row
+WBL     13 fF     24.4 fF    9.1 fF to the next WBL, or 9.9 fF to 10.3 fF to the strap of the next tap column, and 6.0 fF to 6.9 fF to VSS
+RBL     13 fF     26.4 fF    19.1 fF to VSS, mostly the shields, and 1.0 fF to the RBL of the mirrored column
+WWL     20 fF     23.2 fF    10.4 fF to the RWL of its row, 7.6 fF to VSS
+RWL     20 fF     29.8 fF    17.4 fF to VSS, 10.4 fF to the WWL of its row
 ======  ========  =========  ==================================================
 
 Every line is loaded more than estimated. Without the shield between the
 paired RBL tracks, an earlier drawing of the array had 10.4 fF between
-them, so a falling RBL pulled its neighbour at its weak high; the shield
+them, so a falling RBL pulled its neighbour at its weak high. The shield
 trades that for load to VSS. The WWL and RWL of a row run side by side on
 metal1, so a rising RWL lifts the WWL of its row, which its driver holds
 low.
@@ -154,8 +154,10 @@ The planted fault ``tests/faults/missing_tap_column.patch`` leaves out the
 tap column between bit columns 7 and 8, and DRC must fail.
 
 The results of run L1 are given below. Run L1 is ``signoff run
-signoff/array.toml`` on commit 54c25b1, alone on this machine with two
-cores, and took 58 s of CPU (34 s of wall time, 1.65 GB at most). Every
+signoff/array.toml`` on commit 39600ca, alone on this machine with two
+cores, and took 61 s of CPU (41 s of wall time, 1.65 GB at most). The
+extracted wiring of the whole array (``ammportfile_array.wiring_fF``) is
+4,205 fF. Every
 figure comes from the extracted layout.
 
 ================================  ===============  ==============================
@@ -180,3 +182,33 @@ benches set the latches by ``.ic`` on nets such as
 the flat extracted netlist (to ``xr0c0_q``) only where the deck instantiates
 the extracted cell itself. ngspice then stops with ".ic syntax error". The
 item stands in ``signoff/pending``.
+
+To see the drawn array's effect on the read path, the access deck that
+``signoff sim`` prepared with the array's layout key was copied, its ``.ic``
+names were changed by hand to the flat form, and ngspice was run on it
+alone with the start-up file that ``signoff`` writes (runs X1 and X2).
+Runs S1 and S2 are ``signoff sim signoff/ammportfile.toml access`` on the
+schematic at the same points, with the estimated loads. All four are on
+the commit of run L1. The table gives the worst case of each point and its
+stages.
+
+=======================  ============  ============  ============  ============
+Delay                    tt, 85 C      tt, 85 C      ss, -40 C     ss, -40 C
+                         schematic S1  extracted X1  schematic S2  extracted X2
+=======================  ============  ============  ============  ============
+Clock to RDATA, worst    1.444 ns      1.838 ns      4.587 ns      6.462 ns
+Worst case               read of 0     read of 0     read of 1     read of 1
+Clock to RWL             0.696 ns      0.795 ns      1.583 ns      1.835 ns
+RWL to RBL               0.193 ns      0.403 ns      1.158 ns      2.207 ns
+RBL to receiver          0.408 ns      0.489 ns      0.719 ns      0.772 ns
+RBL to RDATA             0.555 ns      0.639 ns      1.846 ns      2.420 ns
+=======================  ============  ============  ============  ============
+
+With the drawn array the read of one at ss and -40 C takes 6.46 ns, so the
+macro misses the specification's 5 ns access once the array is extracted.
+Most of the loss is the cell's weak pull of RBL towards its ceiling, which
+slows in proportion to the RBL load, and that load is twice the estimate.
+The drawn array's loads must therefore be taken into the sizing of the
+read path (read access device, receiver trip and RWL driver) before the
+layout key joins the macro's list. Runs X1 and X2 took 304 s and 272 s of
+CPU and 3.0 GB at most each, against 87 s and 98 s for runs S1 and S2.
