@@ -98,7 +98,7 @@ Run C1 is `signoff run signoff/ammportfile.toml` inside `.ci/run` on a clean clo
 
 The hold margin is shown at its worst corner. At the other corners, mean less 6 sigma is 0.408 V (tt), 0.450 V (ss), 0.342 V (ff) and 0.487 V (snfp). Access ranges from 1.06 ns at ff to 4.54 ns at ss and -40 °C, and the access bench also prints the delay of each stage.
 
-Run C1 predates the dummy ring, which adds two unselected cells to every bit line of the schematic array. The drawn array is signed off alone by `signoff/array.toml`, whose own row holds the RBL ceiling of an extracted column at 0.84 V or more at tt, ss and ff. Run L1 of `doc/array_layout.rst` gives 1.005 V at ss from the extracted layout.
+Run C1 predates the dummy ring, which adds two unselected cells to every bit line of the schematic array. The drawn array is signed off alone by `signoff/array.toml`, whose own row holds the RBL ceiling of an extracted column at 0.84 V or more at tt, ss and ff. Run L1 of `doc/array_layout.rst` gives 1.005 V at ss from the extracted layout. An access run by hand with the extracted array in the macro gives 6.46 ns at ss and -40 °C against 4.59 ns on the schematic (section 6 of that document), so the read path must be sized for the drawn loads before the array's layout key joins `signoff/ammportfile.toml`.
 
 The corners are those of the specification's sign-off configuration.
 
