@@ -14,9 +14,10 @@ import sys
 ROWS = 16
 COLUMNS = 16
 
-# Estimated wire loads until the array is drawn. The cell is planned at about
-# 6 um by 4 um, so a bit line spans 64 um and a wordline 96 um of metal at
-# about 0.2 fF/um with its neighbours.
+# Estimated wire loads. The array netlist is the drawn array and carries no
+# capacitors, or LVS would fail. Its lines' estimates stand on the ports of
+# the columns and decoders until the macro benches simulate the extracted
+# array, and must go when the array's layout key joins the macro's list.
 WIRE_FF = {
     "WBL": 13.0,
     "RBL": 13.0,
@@ -38,22 +39,32 @@ def names(stem, count):
 
 
 def array():
-    lines = banner("ammportfile_array.spice", "16 x 16 array of 8T cells")
+    """The array as drawn: 16 x 16 cells in a ring of dummies.
+
+    Two dummy rows sit on the real bit lines, so every bit line carries 18
+    cells, and two dummy columns have bit lines of their own. Every dummy's
+    wordlines, and the dummy columns' bit lines, are tied to VSS.
+    """
+    lines = banner("ammportfile_array.spice", "16 x 16 array of 8T cells in a dummy ring")
     ports = " ".join([names("WBL", COLUMNS), names("RBL", COLUMNS),
                       names("WWL", ROWS), names("RWL", ROWS), "VDD VDDV VSS"])
     lines.append(f".subckt ammportfile_array {ports}")
+    lines.append("* cells")
     for row in range(ROWS):
         for column in range(COLUMNS):
             lines.append(f"Xr{row}c{column} WBL{column} WWL{row} RBL{column} RWL{row} "
                          f"VDD VDDV VSS ammportfile_bitcell")
     lines.append("")
-    lines.append("* wire loads")
-    for column in range(COLUMNS):
-        lines.append(f"Cwbl{column} WBL{column} VSS {WIRE_FF['WBL']}f")
-        lines.append(f"Crbl{column} RBL{column} VSS {WIRE_FF['RBL']}f")
-    for row in range(ROWS):
-        lines.append(f"Cwwl{row} WWL{row} VSS {WIRE_FF['WWL']}f")
-        lines.append(f"Crwl{row} RWL{row} VSS {WIRE_FF['RWL']}f")
+    lines.append("* dummy rows on the real bit lines")
+    for side in ("bottom", "top"):
+        for column in range(COLUMNS):
+            lines.append(f"Xd{side}c{column} WBL{column} VSS RBL{column} VSS "
+                         f"VDD VDDV VSS ammportfile_bitcell")
+    lines.append("")
+    lines.append("* dummy columns, corners included")
+    for side in ("left", "right"):
+        for row in range(ROWS + 2):
+            lines.append(f"Xd{side}r{row} VSS VSS VSS VSS VDD VDDV VSS ammportfile_bitcell")
     lines.append(".ends")
     return lines
 
@@ -72,6 +83,12 @@ def predecode_loads(lines, prefix):
             lines.append(f"C{prefix}{half}{index} {prefix}{half}{index} VSS {WIRE_FF['PREDECODE']}f")
 
 
+def wordline_loads(lines, stem):
+    lines.append("* array wire loads")
+    for row in range(ROWS):
+        lines.append(f"C{stem.lower()}{row} {stem}{row} VSS {WIRE_FF[stem]}f")
+
+
 def write_decoder():
     lines = banner("ammportfile_wdec.spice", "write row decoder with clamps")
     lines.append(f".subckt ammportfile_wdec A0 A1 A2 A3 WPH CLAMP {names('WWL', ROWS)} VDD VDDV VSS")
@@ -79,6 +96,7 @@ def write_decoder():
     lines.append("Xhigh A2 A3 WPH WH0 WH1 WH2 WH3 VDD VDDV VSS ammportfile_predec")
     row_drivers(lines, "W", "CLAMP", "WWL")
     predecode_loads(lines, "W")
+    wordline_loads(lines, "WWL")
     lines.append(".ends")
     return lines
 
@@ -98,6 +116,7 @@ def read_decoder():
     lines.append("")
     row_drivers(lines, "R", "CLAMP", "RWL")
     predecode_loads(lines, "R")
+    wordline_loads(lines, "RWL")
     lines.append(".ends")
     return lines
 
@@ -110,6 +129,11 @@ def columns():
     for column in range(COLUMNS):
         lines.append(f"Xwdrv{column} DB{column} WEN WBL{column} VDD VDDV VSS ammportfile_wdrv")
         lines.append(f"Xrx{column} RBL{column} OFF RDATA{column} VDD VDDV VSS ammportfile_rx")
+    lines.append("")
+    lines.append("* array wire loads")
+    for column in range(COLUMNS):
+        lines.append(f"Cwbl{column} WBL{column} VSS {WIRE_FF['WBL']}f")
+        lines.append(f"Crbl{column} RBL{column} VSS {WIRE_FF['RBL']}f")
     lines.append(".ends")
     return lines
 
