@@ -98,6 +98,14 @@ def access_contents():
     return contents([0xAAAA] * (pattern.ROWS - 1) + [0x5555])
 
 
+def wtiming_contents():
+    """Row 0 holds 0xAAAA and row 15 0x5555, so both writes flip every cell."""
+    words = [pattern.checkerboard(row) for row in range(pattern.ROWS)]
+    words[0] = 0xAAAA
+    words[pattern.ROWS - 1] = 0x5555
+    return contents(words)
+
+
 def initial_contents():
     return contents([pattern.initial(row) for row in range(pattern.ROWS)])
 
@@ -132,6 +140,7 @@ def main():
     write_block("sleep", edge_stimulus(asleep) + [drain(pattern.SLEEP_DISCHARGE_NS)] + [""]
                 + initial_contents())
     write_block("access", access_contents())
+    write_block("wtiming", wtiming_contents())
 
 
 if __name__ == "__main__":

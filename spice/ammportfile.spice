@@ -28,7 +28,11 @@ Xheader HDR_GATE VDD VDDV ammportfile_header
 * Clocks and input flops on VDDV
 * ------------------------------------------------------------------------------
 
-Xwclk CLK VSS VSS VDD VDDV WCLK sky130_fd_sc_hd__clkbuf_4
+* The write flops take CLK one buffer later than the write phase gate, so
+* at the edge that ends a write the drivers let go of WBL and the enable
+* leaves the predecoders before new data and address leave the flops.
+Xwdly CLK VSS VSS VDD VDDV wclk_early sky130_fd_sc_hd__clkbuf_1
+Xwclk wclk_early VSS VSS VDD VDDV WCLK sky130_fd_sc_hd__clkbuf_4
 Xrclk CLK VSS VSS VDD VDDV RCLK sky130_fd_sc_hd__clkbuf_4
 
 Xwe WCLK WE VSS VSS VDD VDDV we_q sky130_fd_sc_hd__dfxtp_1
@@ -55,10 +59,24 @@ Xwdata13 WCLK WDATA13 VSS VSS VDD VDDV wd13 db13 sky130_fd_sc_hd__dfxbp_1
 Xwdata14 WCLK WDATA14 VSS VSS VDD VDDV wd14 db14 sky130_fd_sc_hd__dfxbp_1
 Xwdata15 WCLK WDATA15 VSS VSS VDD VDDV wd15 db15 sky130_fd_sc_hd__dfxbp_1
 
+* Write phase timer
+* A toggle flop on WCLK stands in for the write address flops, and the
+* latch holds its value from before the edge, so their XOR rises one flop
+* delay after each edge and falls when CLK falls.
+* The delay buffer keeps the next write's drivers off WBL until the last
+* row's WWL has fallen. Without it the lead was 0.15 ns at ff, because
+* WWL falls 0.4 ns behind WPH there.
+Xtoggle WCLK toggle_qn VSS VSS VDD VDDV toggle_q toggle_qn sky130_fd_sc_hd__dfxbp_1
+Xtoghold toggle_q CLK VSS VSS VDD VDDV toggle_held sky130_fd_sc_hd__dlxtn_1
+Xwtimer toggle_q toggle_held VSS VSS VDD VDDV wtimer sky130_fd_sc_hd__xor2_1
+Xwstart wtimer VSS VSS VDD VDDV wstart sky130_fd_sc_hd__clkdlybuf4s25_1
+
 * Write phase
-* The write runs while CLK is low, and only for an access that READY
-* qualified at the edge.
-Xwphase WCLK we_q access VSS VSS VDD VDDV wph_raw sky130_fd_sc_hd__and3b_1
+* The phase opens when the timer fires and closes at the next rising edge
+* of CLK. CLK falling cannot close it, because the timer falls only after
+* CLK has.
+Xwopen wstart CLK VSS VSS VDD VDDV wopen sky130_fd_sc_hd__nand2b_1
+Xwphase wopen we_q access VSS VSS VDD VDDV wph_raw sky130_fd_sc_hd__and3_1
 Xwphbuf wph_raw VSS VSS VDD VDDV WPH sky130_fd_sc_hd__buf_4
 
 * ------------------------------------------------------------------------------

@@ -37,10 +37,10 @@ The macro contains these blocks. Leaf cells are xschem schematics in `xschem/`, 
 | Bitcell | `ammportfile_bitcell` | Latch on VDD with a low trip on the Q side for the write of one, low-Vt write and read access devices, read inverter on VDDV |
 | Array | `ammportfile_array` | 16 x 16 cells typed out by `scripts/gen_netlists.py`, with estimated wire capacitance on every WBL, RBL, WWL and RWL |
 | Row decoders | `ammportfile_predec`, `ammportfile_wldrv` | 2-to-4 predecoders with an enable, a NAND2 and a NOR2 driver per row whose NMOS clamps the wordline while CLAMP is high |
-| Write driver | `ammportfile_wdrv` | Tristate inverter per column on VDDV, enabled in the low phase of an access that READY qualified |
+| Write driver | `ammportfile_wdrv` | Tristate inverter per column on VDDV, enabled by the write pulse of an access that READY qualified |
 | Read receiver | `ammportfile_rx` | Skewed inverter with a low-Vt input, PMOS half-keeper, and an isolation NOR on VDD that forces RDATA low outside an access |
 | Header | `ammportfile_header` | 20 high-Vt PMOS segments of 5 um between VDD and VDDV |
-| Control | kit cells | sky130_fd_sc_hd input flops on VDDV with a clock buffer per port, the write phase gate, the always-on clock-hold OR gate and the CLAMP, HDR_OFF and OFF buffers |
+| Control | kit cells | sky130_fd_sc_hd input flops on VDDV with a clock buffer per port, the write pulse timer and phase gate, the always-on clock-hold OR gate and the CLAMP, HDR_OFF and OFF buffers |
 | Sequencer | `ammportfile_seq` | Power-mode state machine, run in every macro testbench through d_cosim with Verilator |
 
 ## 2. Pins
@@ -62,7 +62,7 @@ Every input is captured at the rising edge of CLK, except RESET_N, whose asserti
 
 ## 3. Operation
 
-An access is performed exactly when READY is high at its rising edge. The read path is static: the captured read row drives one RWL for the whole cycle, and RDATA follows one access time after the edge. The write happens while CLK is low. A read and a write of the same row in one cycle give undefined RDATA for that cycle.
+An access is performed exactly when READY is high at its rising edge. The read path is static: the captured read row drives one RWL for the whole cycle, and RDATA follows one access time after the edge. The write happens in a pulse that opens once the captured write address has settled, timed by a replica of the write flops, and closes at the next rising edge of CLK (`doc/write_timing.rst`). A read and a write of the same row in one cycle give undefined RDATA for that cycle.
 
 At the edge that captures SLEEP high, READY falls and the access of that edge completes. One edge later CLAMP rises, which clamps all 32 wordlines low, and one edge after that the sequencer is asleep, so HDR_OFF (asleep AND SLEEP) turns the header off and holds the sequencer's clock high. SLEEP falling turns the header on at once, and the first edge that captures SLEEP low releases CLAMP and raises READY. The sequencer's access flop holds READY as it was at each edge, and it gates both the write phase and RDATA of the cycle that follows.
 
@@ -138,4 +138,5 @@ Each time is the wall time of one single-threaded ngspice run in run C1, taken f
 |---|---|
 | `doc/design_review.rst` | review findings DR-1 to DR-14, with their fixes and the runs that cover them |
 | `doc/active_power.rst` | the attempts on active power and their figures |
+| `doc/write_timing.rst` | the write pulse, its timer and its margins at every corner |
 | `doc/failures/` | one note for each design failure met, with its cause and fix |
