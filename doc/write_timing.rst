@@ -138,3 +138,25 @@ level.
 
 The four cells of the timer and the extra clock buffer are clocked every
 cycle and add to active power, which has not been measured again.
+
+CLK now also drives the phase gate, the timer's latch and the first write
+clock buffer, and the heavier CLK net costs the read. In ``access`` at ss
+and -40 C, run through ``signoff sim`` outside CI, clock to RDATA rose from
+4.54 ns on commit 522d23b to 4.58 ns on this circuit, all of it in the
+clock-to-RWL stage (1.58 ns against 1.62 ns).
+
+6. Regression
+=============
+
+The march, wake and access benches were run again on this circuit through
+``signoff sim`` outside CI, with the results below.
+
+==========  ===============  ==================================
+Bench       Corner           Result
+==========  ===============  ==================================
+march       tt               0 errors in 64 cycles
+march       ff               0 errors in 64 cycles
+march       ss               0 errors in 64 cycles
+wake        tt               0 errors, wake to ready 10.39 ns
+access      ss, -40 C        4.58 ns
+==========  ===============  ==================================

@@ -125,12 +125,14 @@ Each testbench's run time at one corner is listed below, taken from run C1 of se
 | power (28 cycles) | 1 | 433 | tt |
 | sleep (30 cycles) | 1 | 230 | ff |
 | access (4 cycles) | 10 | 110 | tt, 85 °C |
+| wtiming (4 cycles) | 8 | 120 | ss, -40 °C |
+| celltrip (DC) | 5 | 0.7 | all five |
 | readhead (DC, 200 samples) | 200 | 2.4 | snfp |
 | write1 (DC, 200 samples) | 200 | 1.1 | snfp |
 | hold (DC, 200 samples per corner) | 1000 | 0.9 | tt |
 | seq_flow, seq_bench, seq_reset | 1 each | about 70 in all | |
 
-Each time is the wall time of one single-threaded ngspice run in run C1, taken from its log files while the other cores were busy, so it bounds the CPU time from above. The simulations of run C1 add up to 12,500 s. The planted faults rerun the access row at every corner and the sequencer bench, which took 224 s of the wall time.
+Each time is the wall time of one single-threaded ngspice run in run C1, taken from its log files while the other cores were busy, so it bounds the CPU time from above. The simulations of run C1 add up to 12,500 s. The planted faults rerun the access row at every corner and the sequencer bench, which took 224 s of the wall time. The wtiming and celltrip rows came later. Their times are the user CPU time of `signoff sim` in run W1 of `doc/write_timing.rst`, and a wtiming run peaks at 2.66 GB.
 
 ## 7. Documents
 
