@@ -137,19 +137,20 @@ bridges, not from transistors, until the sequencer runs at transistor
 level.
 
 The four cells of the timer and the extra clock buffer are clocked every
-cycle and add to active power, which has not been measured again.
+cycle. In ``power`` at tt, run through ``signoff sim`` outside CI, active
+power rose from 0.522 mW on commit 522d23b to 0.539 mW on this circuit.
 
 CLK now also drives the phase gate, the timer's latch and the first write
 clock buffer, and the heavier CLK net costs the read. In ``access`` at ss
 and -40 C, run through ``signoff sim`` outside CI, clock to RDATA rose from
-4.54 ns on commit 522d23b to 4.58 ns on this circuit, all of it in the
+4.54 ns on commit 522d23b to 4.58 ns on this circuit, most of it in the
 clock-to-RWL stage (1.58 ns against 1.62 ns).
 
 6. Regression
 =============
 
-The march, wake and access benches were run again on this circuit through
-``signoff sim`` outside CI, with the results below.
+The march, wake, access, sleep and power benches were run again on this
+circuit through ``signoff sim`` outside CI, with the results below.
 
 ==========  ===============  ==================================
 Bench       Corner           Result
@@ -159,4 +160,6 @@ march       ff               0 errors in 64 cycles
 march       ss               0 errors in 64 cycles
 wake        tt               0 errors, wake to ready 10.39 ns
 access      ss, -40 C        4.58 ns
+sleep       ff               1.74 uA
+power       tt               0.539 mW
 ==========  ===============  ==================================
