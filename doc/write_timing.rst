@@ -140,6 +140,13 @@ The four cells of the timer and the extra clock buffer are clocked every
 cycle. In ``power`` at tt, run through ``signoff sim`` outside CI, active
 power rose from 0.522 mW on commit 522d23b to 0.539 mW on this circuit.
 
+The drivers release WBL ahead of the new data, but not by much on the PMOS
+side. In a copy of ``wtiming`` with the data flops' outputs probed, run
+outside CI at ff, 1.95 V and 85 C, WPH fell through half supply 0.25 ns
+after the edge, the drivers' inverted enable rose 0.32 ns after it, and the
+first data bit changed 0.40 ns after it. WBL did not move until the next
+pulse. A later WCLK would widen that gap and narrow the pulse by as much.
+
 CLK now also drives the phase gate, the timer's latch and the first write
 clock buffer, and the heavier CLK net costs the read. In ``access`` at ss
 and -40 C, run through ``signoff sim`` outside CI, clock to RDATA rose from
