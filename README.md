@@ -37,10 +37,10 @@ The macro contains these blocks. Leaf cells are xschem schematics in `xschem/`, 
 | Bitcell | `ammportfile_bitcell` | Latch on VDD with a low trip on the Q side for the write of one, low-Vt write and read access devices, read inverter on VDDV |
 | Array | `ammportfile_array` | 16 x 16 cells in a ring of dummy cells, drawn by `layout/ammportfile_array.tcl` and typed out as drawn by `scripts/gen_netlists.py`. The estimated wire capacitance of every WBL, RBL, WWL and RWL sits on the columns and decoders until the macro benches take the extracted array |
 | Row decoders | `ammportfile_predec`, `ammportfile_wldrv` | 2-to-4 predecoders with an enable, a NAND2 and a NOR2 driver per row whose NMOS clamps the wordline while CLAMP is high |
-| Write driver | `ammportfile_wdrv` | Tristate inverter per column on VDDV, enabled in the low phase of an access that READY qualified |
+| Write driver | `ammportfile_wdrv` | Tristate inverter per column on VDDV, enabled by the write pulse of an access that READY qualified |
 | Read receiver | `ammportfile_rx` | Skewed inverter with a low-Vt input, PMOS half-keeper, and an isolation NOR on VDD that forces RDATA low outside an access |
 | Header | `ammportfile_header` | 20 high-Vt PMOS segments of 5 um between VDD and VDDV |
-| Control | kit cells | sky130_fd_sc_hd input flops on VDDV with a clock buffer per port, the write phase gate, the always-on clock-hold OR gate and the CLAMP, HDR_OFF and OFF buffers |
+| Control | kit cells | sky130_fd_sc_hd input flops on VDDV with a clock buffer per port, the write pulse timer and phase gate, the always-on clock-hold OR gate and the CLAMP, HDR_OFF and OFF buffers |
 | Sequencer | `ammportfile_seq` | Power-mode state machine, run in every macro testbench through d_cosim with Verilator |
 
 ## 2. Pins
@@ -62,7 +62,7 @@ Every input is captured at the rising edge of CLK, except RESET_N, whose asserti
 
 ## 3. Operation
 
-An access is performed exactly when READY is high at its rising edge. The read path is static: the captured read row drives one RWL for the whole cycle, and RDATA follows one access time after the edge. The write happens while CLK is low. A read and a write of the same row in one cycle give undefined RDATA for that cycle.
+An access is performed exactly when READY is high at its rising edge. The read path is static: the captured read row drives one RWL for the whole cycle, and RDATA follows one access time after the edge. The write happens in a pulse that opens once the captured write address has settled, timed by a replica of the write flops, and closes at the next rising edge of CLK (`doc/write_timing.rst`). A read and a write of the same row in one cycle give undefined RDATA for that cycle.
 
 At the edge that captures SLEEP high, READY falls and the access of that edge completes. One edge later CLAMP rises, which clamps all 32 wordlines low, and one edge after that the sequencer is asleep, so HDR_OFF (asleep AND SLEEP) turns the header off and holds the sequencer's clock high. SLEEP falling turns the header on at once, and the first edge that captures SLEEP low releases CLAMP and raises READY. The sequencer's access flop holds READY as it was at each edge, and it gates both the write phase and RDATA of the cycle that follows.
 
@@ -127,6 +127,8 @@ Each testbench's run time at one corner is listed below, taken from run C1 of se
 | power (28 cycles) | 1 | 433 | tt |
 | sleep (30 cycles) | 1 | 230 | ff |
 | access (4 cycles) | 10 | 110 | tt, 85 °C |
+| wtiming (4 cycles) | 8 | 120 | ss, -40 °C |
+| celltrip (DC) | 5 | 0.7 | all five |
 | readhead (DC, 200 samples) | 200 | 2.4 | snfp |
 | write1 (DC, 200 samples) | 200 | 1.1 | snfp |
 | hold (DC, 200 samples per corner) | 1000 | 0.9 | tt |
@@ -134,6 +136,7 @@ Each testbench's run time at one corner is listed below, taken from run C1 of se
 | array_read (DC, `signoff/array.toml`) | 3 | 20 | tt |
 
 Each time is the wall time of one single-threaded ngspice run in run C1, taken from its log files while the other cores were busy, so it bounds the CPU time from above. The simulations of run C1 add up to 12,500 s. The planted faults rerun the access row at every corner and the sequencer bench, which took 224 s of the wall time. The array_read time is the CPU time of `signoff sim` with the extraction included, measured alone in run L1 of `doc/array_layout.rst`, with a peak of 1.65 GB.
+Each time is the wall time of one single-threaded ngspice run in run C1, taken from its log files while the other cores were busy, so it bounds the CPU time from above. The simulations of run C1 add up to 12,500 s. The planted faults rerun the access row at every corner and the sequencer bench, which took 224 s of the wall time. The wtiming and celltrip rows came later. Their times are the user CPU time of `signoff sim` in run W1 of `doc/write_timing.rst`, and a wtiming run peaks at 2.66 GB.
 
 ## 7. Documents
 
@@ -142,4 +145,5 @@ Each time is the wall time of one single-threaded ngspice run in run C1, taken f
 | `doc/design_review.rst` | review findings DR-1 to DR-14, with their fixes and the runs that cover them |
 | `doc/active_power.rst` | the attempts on active power and their figures |
 | `doc/array_layout.rst` | the drawn array, its size, extracted wiring and sign-off |
+| `doc/write_timing.rst` | the write pulse, its timer and its margins at every corner |
 | `doc/failures/` | one note for each design failure met, with its cause and fix |
