@@ -153,3 +153,82 @@ DR-11 to DR-14 come from the second reading of the plan. Candidates that
 could not be shown failing were a conflict between hold margin and
 write-one margin across corners, a race between CLAMP and the write phase
 gate at wake, and VDDV inrush.
+
+
+2. Review of the first whole circuit
+===================================
+
+The first whole circuit was rerun outside CI, its netlists and benches
+were read, and the revised plan for corners, mismatch and the drawn array
+was read once more against them. The findings below come from that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR-15
+     - high
+     - The write-one margin was a DC sweep, which lets a write take
+       forever. Within the macro's own 4.7 ns pulse and 38 mV of VDDV
+       droop at snfp, mean less 5 sigma was about -29 mV.
+     - The write pulse opens once the write address has settled and
+       closes at the next edge (8.5 ns at snfp), and the cell writes a one
+       faster (NA 4 um, N1 5 um, P2 at minimum length). Attempts in
+       ``doc/failures/write-one-within-pulse.rst``.
+     - ``write1`` searches the WWL level within an 8.4 ns pulse with VDDV
+       45 mV low, 200 samples at snfp (locked rows and goal). The rows
+       wtiming_pulse and wtiming_droop hold the macro to that pulse and
+       droop. ``write1dc`` prints the DC margin, and the row write0_time
+       bounds the write of zero in every sample.
+   * - DR-16
+     - high
+     - The first circuit's sign-off spent about 12,500 s of CPU, which a
+       two-core CI machine would run for over 100 minutes.
+     - Cycles, reads and harness devices beyond the specification's
+       pattern were cut, the receiver fault reruns one access point, and
+       CI sets signoff's parallel runs from the cores and the memory.
+     - The simulation-time table of ``README.md``, made by
+       ``scripts/sim_time.py`` from the logs of the sign-off run.
+   * - DR-17
+     - high
+     - Replacing the bitcell by the drawn array in the sign-off list
+       would leave write1, hold and readhead without a cell definition.
+     - The bitcell stays listed with its schematic alone. The array
+       joins the list with its layout key.
+     - ``write1``, ``hold`` and ``readhead`` in every sign-off run. The
+       array's layout key is not in the macro's list yet (see
+       ``signoff/pending``).
+   * - DR-18
+     - high
+     - The data flops and the write phase gate shared one clock buffer,
+       so at ff the next word could reach WBL 50 to 90 ps before the old
+       WWL fell, and a pulse that starts after the edge could race the
+       write address at ss.
+     - The write flops take CLK one buffer later than the phase gate, and
+       the pulse is opened by a toggle-flop replica of the address flops
+       through a delay buffer.
+     - ``wtiming``: rows wtiming_release_lead (ff at both temperature
+       ends and at 1.5 V), wtiming_start_margin (ss, snfp),
+       wtiming_q_zero_peak (ff) and wtiming_wwl_glitch (every corner).
+   * - DR-19
+     - medium
+     - Taps at the row ends alone leave the middle of the array beyond
+       the latch-up distance, and with mirrored rows a missing row of
+       taps is not caught.
+     - Tap columns at most every four bit columns.
+     - ``signoff/array.toml``: Magic's full DRC, clean, and the planted
+       fault that drops one tap column, caught.
+   * - DR-20
+     - medium
+     - A drawn array with a dummy ring has more devices than a 16 x 16
+       schematic, so LVS fails, and every bit line carries 18 cells.
+     - The ring is typed into the array's schematic exactly as drawn,
+       with its wordlines at VSS.
+     - LVS of ``signoff/array.toml``. Access with the dummy rows held
+       opposite waits for the extracted array in the macro benches.
+
