@@ -41,39 +41,43 @@ Xsleepflop SLEEP_CLK SLEEP_SRC VSS VSS VDDTB VDDTB SLEEP sky130_fd_sc_hd__dfxtp_
 * Macro
 Xdut CLK WE WADDR0 WADDR1 WADDR2 WADDR3 WDATA0 WDATA1 WDATA2 WDATA3 WDATA4 WDATA5 WDATA6 WDATA7 WDATA8 WDATA9 WDATA10 WDATA11 WDATA12 WDATA13 WDATA14 WDATA15 RADDR0 RADDR1 RADDR2 RADDR3 SLEEP RESET_N RDATA0 RDATA1 RDATA2 RDATA3 RDATA4 RDATA5 RDATA6 RDATA7 RDATA8 RDATA9 RDATA10 RDATA11 RDATA12 RDATA13 RDATA14 RDATA15 READY VDD VSS ammportfile
 
-* RDATA loads: a capture flop D pin and 10 fF of wire each
+* RDATA loads
+* The two timed columns drive a real capture flop. The other outputs see the
+* flop's D pin as the largest capacitance that the kit's Liberty gives it
+* (1.81 fF at ff_100C_1v95), which saves 15 clocked flops in every macro run.
+* Each output also carries 10 fF of wire.
 Xload0 CLK RDATA0 VSS VSS VDDTB VDDTB load_q0 sky130_fd_sc_hd__dfxtp_1
-Cload0 RDATA0 VSS 10f
 Xload1 CLK RDATA1 VSS VSS VDDTB VDDTB load_q1 sky130_fd_sc_hd__dfxtp_1
-Cload1 RDATA1 VSS 10f
-Xload2 CLK RDATA2 VSS VSS VDDTB VDDTB load_q2 sky130_fd_sc_hd__dfxtp_1
-Cload2 RDATA2 VSS 10f
-Xload3 CLK RDATA3 VSS VSS VDDTB VDDTB load_q3 sky130_fd_sc_hd__dfxtp_1
-Cload3 RDATA3 VSS 10f
-Xload4 CLK RDATA4 VSS VSS VDDTB VDDTB load_q4 sky130_fd_sc_hd__dfxtp_1
-Cload4 RDATA4 VSS 10f
-Xload5 CLK RDATA5 VSS VSS VDDTB VDDTB load_q5 sky130_fd_sc_hd__dfxtp_1
-Cload5 RDATA5 VSS 10f
-Xload6 CLK RDATA6 VSS VSS VDDTB VDDTB load_q6 sky130_fd_sc_hd__dfxtp_1
-Cload6 RDATA6 VSS 10f
-Xload7 CLK RDATA7 VSS VSS VDDTB VDDTB load_q7 sky130_fd_sc_hd__dfxtp_1
-Cload7 RDATA7 VSS 10f
-Xload8 CLK RDATA8 VSS VSS VDDTB VDDTB load_q8 sky130_fd_sc_hd__dfxtp_1
-Cload8 RDATA8 VSS 10f
-Xload9 CLK RDATA9 VSS VSS VDDTB VDDTB load_q9 sky130_fd_sc_hd__dfxtp_1
-Cload9 RDATA9 VSS 10f
-Xload10 CLK RDATA10 VSS VSS VDDTB VDDTB load_q10 sky130_fd_sc_hd__dfxtp_1
-Cload10 RDATA10 VSS 10f
-Xload11 CLK RDATA11 VSS VSS VDDTB VDDTB load_q11 sky130_fd_sc_hd__dfxtp_1
-Cload11 RDATA11 VSS 10f
-Xload12 CLK RDATA12 VSS VSS VDDTB VDDTB load_q12 sky130_fd_sc_hd__dfxtp_1
-Cload12 RDATA12 VSS 10f
-Xload13 CLK RDATA13 VSS VSS VDDTB VDDTB load_q13 sky130_fd_sc_hd__dfxtp_1
-Cload13 RDATA13 VSS 10f
-Xload14 CLK RDATA14 VSS VSS VDDTB VDDTB load_q14 sky130_fd_sc_hd__dfxtp_1
-Cload14 RDATA14 VSS 10f
-Xload15 CLK RDATA15 VSS VSS VDDTB VDDTB load_q15 sky130_fd_sc_hd__dfxtp_1
-Cload15 RDATA15 VSS 10f
-Xreadyload CLK READY VSS VSS VDDTB VDDTB ready_q sky130_fd_sc_hd__dfxtp_1
+Cpin2   RDATA2  VSS 1.81f
+Cpin3   RDATA3  VSS 1.81f
+Cpin4   RDATA4  VSS 1.81f
+Cpin5   RDATA5  VSS 1.81f
+Cpin6   RDATA6  VSS 1.81f
+Cpin7   RDATA7  VSS 1.81f
+Cpin8   RDATA8  VSS 1.81f
+Cpin9   RDATA9  VSS 1.81f
+Cpin10  RDATA10 VSS 1.81f
+Cpin11  RDATA11 VSS 1.81f
+Cpin12  RDATA12 VSS 1.81f
+Cpin13  RDATA13 VSS 1.81f
+Cpin14  RDATA14 VSS 1.81f
+Cpin15  RDATA15 VSS 1.81f
+Cready  READY   VSS 1.81f
+Cwire0  RDATA0  VSS 10f
+Cwire1  RDATA1  VSS 10f
+Cwire2  RDATA2  VSS 10f
+Cwire3  RDATA3  VSS 10f
+Cwire4  RDATA4  VSS 10f
+Cwire5  RDATA5  VSS 10f
+Cwire6  RDATA6  VSS 10f
+Cwire7  RDATA7  VSS 10f
+Cwire8  RDATA8  VSS 10f
+Cwire9  RDATA9  VSS 10f
+Cwire10 RDATA10 VSS 10f
+Cwire11 RDATA11 VSS 10f
+Cwire12 RDATA12 VSS 10f
+Cwire13 RDATA13 VSS 10f
+Cwire14 RDATA14 VSS 10f
+Cwire15 RDATA15 VSS 10f
 
 .ends ammportfile_tb

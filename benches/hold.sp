@@ -47,6 +47,8 @@ let q_of_qb_wbl1 = dc4.q_of_qb
 set wr_singlescale
 set wr_vecnames
 wrdata hold_vtc.txt qb_of_q_wbl0 q_of_qb_wbl0 qb_of_q_wbl1 q_of_qb_wbl1
+* CPU time and peak memory for scripts/sim_time.py
+shell python3 $ROOT/scripts/run_usage.py
 .endc
 
 .end

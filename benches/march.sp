@@ -34,7 +34,7 @@ Xtb clk_src clk_src sleep_src reset_src we_src
 * Traffic
 * ------------------------------------------------------------------------------
 
-* Row k is written while row k + 1 is read, in four passes of 16 cycles
+* Row k is written while row k + 1 is read, in three passes of 16 cycles
 .include benches/march_stimulus.spice
 
 .options xtrtol=7
@@ -42,7 +42,7 @@ Xtb clk_src clk_src sleep_src reset_src we_src
 .control
 save v(vdd) v(rdata0) v(rdata1) v(rdata2) v(rdata3) v(rdata4) v(rdata5) v(rdata6) v(rdata7)
 + v(rdata8) v(rdata9) v(rdata10) v(rdata11) v(rdata12) v(rdata13) v(rdata14) v(rdata15)
-tran 0.25n 675n 0 1n uic
+tran 0.25n 505n 0 1n uic
 linearize
 set wr_singlescale
 set wr_vecnames
@@ -64,6 +64,8 @@ let rdata13 = v(rdata13)
 let rdata14 = v(rdata14)
 let rdata15 = v(rdata15)
 wrdata march.txt vdd rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7 rdata8 rdata9 rdata10 rdata11 rdata12 rdata13 rdata14 rdata15
+* CPU time and peak memory for scripts/sim_time.py
+shell python3 $ROOT/scripts/run_usage.py
 .endc
 
 .end

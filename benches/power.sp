@@ -48,6 +48,8 @@ let supply_power = -v(vdd) * i(vdd)
 meas tran p_macro avg supply_power from=75n to=275n
 let p_active_mw = p_macro * 1e3
 echo "p_active_mw = $&p_active_mw"
+* CPU time and peak memory for scripts/sim_time.py
+shell python3 $ROOT/scripts/run_usage.py
 .endc
 
 .end

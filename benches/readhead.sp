@@ -52,6 +52,8 @@ dc vin 0 $&supply 5m
 meas dc trip_v when v(xrx.rxb)=v(rx_in)
 let headroom_v = op1.ceiling_v - trip_v
 echo "headroom_v = $&headroom_v"
+* CPU time and peak memory for scripts/sim_time.py
+shell python3 $ROOT/scripts/run_usage.py
 .endc
 
 .end

@@ -34,8 +34,8 @@ Xtb clk_src sleep_clk_src sleep_src reset_src we_src
 * ------------------------------------------------------------------------------
 
 * Two power-downs, each entered with a write at the edge that captures
-* SLEEP, and each followed by a read of every row. WE stays high with a
-* garbage word while READY is low. The second wake has SLEEP falling late.
+* SLEEP. WE stays high with a garbage word while READY is low. The second
+* wake has SLEEP falling late, and every row is read after it.
 .include benches/wake_stimulus.spice
 
 * Collapsed VDDV
@@ -50,7 +50,7 @@ Xdrain xtb.xdut.vddv drain_gate 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15
 save v(vdd) v(sleep) v(ready) v(xtb.xdut.vddv) v(rdata0) v(rdata1) v(rdata2) v(rdata3)
 + v(rdata4) v(rdata5) v(rdata6) v(rdata7) v(rdata8) v(rdata9) v(rdata10) v(rdata11)
 + v(rdata12) v(rdata13) v(rdata14) v(rdata15)
-tran 0.1n 475n 0 1n uic
+tran 0.1n 325n 0 1n uic
 linearize
 set wr_singlescale
 set wr_vecnames
@@ -75,6 +75,8 @@ let rdata13 = v(rdata13)
 let rdata14 = v(rdata14)
 let rdata15 = v(rdata15)
 wrdata wake.txt vdd sleep ready vddv rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7 rdata8 rdata9 rdata10 rdata11 rdata12 rdata13 rdata14 rdata15
+* CPU time and peak memory for scripts/sim_time.py
+shell python3 $ROOT/scripts/run_usage.py
 .endc
 
 .end

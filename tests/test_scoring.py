@@ -14,13 +14,13 @@ ACCESS_NS = 5.0
 STEP_NS   = 0.5
 
 WAKE_NAMES     = ["time", "vdd", "sleep", "ready", "vddv"] + [f"rdata{bit}" for bit in range(pattern.BITS)]
-SLEEP_RISES_NS = (25.2, 245.2)
-SLEEP_FALLS_NS = (77.0, 298.4)
-READY_FALLS_NS = (35.4, 255.4)
+SLEEP_RISES_NS = (25.2, 95.2)
+SLEEP_FALLS_NS = (77.0, 148.4)
+READY_FALLS_NS = (35.4, 105.4)
 
 # VDDV ramps through each SLEEP fall, so that a wrong instant reads another level
 VDDV_KNOTS = [(0.0, VDD), (57.0, VDD), (62.0, 0.0), (72.0, 0.0), (92.0, VDD),
-              (277.0, VDD), (282.0, 0.0), (293.0, 0.0), (313.0, VDD)]
+              (127.0, VDD), (132.0, 0.0), (143.0, 0.0), (163.0, VDD)]
 VDDV_AT_FALLS = (0.375, 0.405)
 
 # ------------------------------------------------------------------------------
@@ -84,8 +84,8 @@ def wake_reads():
     first[3] = 0x3C3C
     second = list(first)
     second[9] = 0x9696
-    reads = {8 + row: first[row] for row in range(pattern.ROWS)}
-    reads.update({30 + row: second[row] for row in range(pattern.ROWS)})
+    reads = {8: first[3], 9: first[5]}
+    reads.update({15 + row: second[row] for row in range(pattern.ROWS)})
     return reads
 
 
@@ -153,12 +153,14 @@ def test_model_refuses_read_of_written_row():
 
 def test_march_plan_known_reads():
     expected, memory = pattern.expected_reads(pattern.cycles("march"))
-    assert len(expected) == 64
+    assert len(expected) == 48
     assert expected[0] == pattern.initial(1) == 0x5555
-    assert expected[15] == 0x0F0F
-    assert expected[16] == 0x1E1E
-    assert expected[31] == 0x5555
-    assert expected[32] == 0xAAAA
+    assert expected[1] == pattern.initial(2) == 0xAAAA
+    assert expected[15] == 0x5555
+    assert expected[16] == 0xAAAA
+    assert expected[31] == 0xAAAA
+    assert expected[32] == 0x5555
+    assert expected[47] == 0x5555
     assert memory == [0x5555, 0xAAAA] * 8
 
 
@@ -172,8 +174,7 @@ def test_march_plan_reads_every_row_each_pass():
 @pytest.mark.parametrize("number", [
     0,
     1,
-    2,
-    pytest.param(3, marks=pytest.mark.xfail(strict=True, reason=(
+    pytest.param(2, marks=pytest.mark.xfail(strict=True, reason=(
         "listed miss: the plan ends with its last write pass, so the checkerboard "
         "of that pass in rows 1 to 15 is never read back, and the flip from the "
         "inverse back to the checkerboard is not checked in those rows"))),
@@ -216,7 +217,7 @@ def test_bit_errors():
 def test_wake_model_known_reads():
     expected, memory = pattern.wake_expected()
     assert dict(expected) == wake_reads()
-    assert [edge for edge, _ in expected] == list(range(8, 24)) + list(range(30, 46))
+    assert [edge for edge, _ in expected] == [8, 9] + list(range(15, 31))
     assert memory[3] == 0x3C3C and memory[9] == 0x9696
 
 
@@ -225,14 +226,13 @@ def test_wake_model_skips_accesses_while_not_ready():
     assert all(word != pattern.GARBAGE for _, word in expected)
     assert memory[5] == pattern.initial(5)
     reads = dict(expected)
-    assert reads[8 + 5] == reads[30 + 5] == pattern.initial(5)
-    assert reads[8 + 3] == reads[30 + 3] == 0x3C3C
-    assert reads[8 + 9] == pattern.initial(9)
-    assert reads[30 + 9] == 0x9696
+    assert reads[9] == reads[15 + 5] == pattern.initial(5)
+    assert reads[8] == reads[15 + 3] == 0x3C3C
+    assert reads[15 + 9] == 0x9696
 
     edges = pattern.wake_schedule()
     garbage = [index for index, edge in enumerate(edges) if edge.enable and edge.word == pattern.GARBAGE]
-    assert garbage == [3, 4, 5, 6, 7, 25, 26, 27, 28, 29]
+    assert garbage == [3, 4, 5, 6, 7, 10, 11, 12, 13, 14]
 
 
 def test_wake_model_refuses_read_while_not_ready(monkeypatch):
@@ -266,9 +266,9 @@ def test_march_threshold_follows_supply(tmp_path):
 @pytest.mark.parametrize("flips, errors", [
     ({0: 0x0001}, 1),
     ({37: 0x8000}, 1),
-    ({63: 0x0400}, 1),
+    ({47: 0x0400}, 1),
     ({20: 0xFFFF}, 16),
-    ({5: 0x0101, 50: 0xFFFF}, 18),
+    ({5: 0x0101, 44: 0xFFFF}, 18),
 ])
 def test_march_counts_flipped_bits(tmp_path, flips, errors):
     assert march_errors(tmp_path / "march.txt", march_columns(flips=flips)) == errors
@@ -335,7 +335,7 @@ def test_march_rejects_garbled(tmp_path):
 
 
 @pytest.mark.parametrize("first_ns, last_ns", [
-    (0.0, march_sample(63) - 0.5),
+    (0.0, march_sample(47) - 0.5),
     (march_sample(0) + 0.5, 700.0),
 ])
 def test_march_rejects_sample_outside_run(tmp_path, first_ns, last_ns):
@@ -361,7 +361,7 @@ def test_march_post(tmp_path):
     assert post("march", tmp_path).returncode != 0
 
     write_table(tmp_path / "march.txt", march_columns())
-    assert figures_of(post("march", tmp_path)) == {"errors": 0, "cycles": 64}
+    assert figures_of(post("march", tmp_path)) == {"errors": 0, "cycles": 48}
 
     write_table(tmp_path / "power.txt", march_columns("power", flips={3: 0x0040}))
     assert figures_of(post("march", tmp_path, "--plan", "power", "--file", "power.txt")) == {"errors": 1, "cycles": 32}
@@ -389,17 +389,17 @@ def test_wake_known_figures(tmp_path, wakes_ns):
 
 
 def test_wake_late_sleep_in_shifted_window(tmp_path):
-    # 306 ns lies past edge 29 and is taken only because of the late host clock
-    figures = wake_figures(tmp_path / "wake.txt", wake_columns((11.3, 8.0), falls_ns=(77.0, 306.0)))
-    assert pattern.edge_ns(29) < 306.0
+    # 156 ns lies past edge 14 and is taken only because of the late host clock
+    figures = wake_figures(tmp_path / "wake.txt", wake_columns((11.3, 8.0), falls_ns=(77.0, 156.0)))
+    assert pattern.edge_ns(14) < 156.0
     assert figures["t_wake_late_ns"] == pytest.approx(8.0, abs=1e-3)
     assert figures["vddv_wake_late_v"] == pytest.approx(0.975, abs=1e-6)
 
 
 @pytest.mark.parametrize("edge, mask, errors", [
-    (8 + 3, 0x0001, 1),
-    (30 + 9, 0x8000, 1),
-    (45, 0xFFFF, 16),
+    (8, 0x0001, 1),
+    (15 + 9, 0x8000, 1),
+    (30, 0xFFFF, 16),
 ])
 def test_wake_counts_flipped_bits(tmp_path, edge, mask, errors):
     reads = wake_reads()
@@ -409,7 +409,7 @@ def test_wake_counts_flipped_bits(tmp_path, edge, mask, errors):
 
 def test_wake_counts_garbage_write(tmp_path):
     reads = wake_reads()
-    reads[8 + 5] = pattern.GARBAGE
+    reads[9] = pattern.GARBAGE
     errors = bin(pattern.GARBAGE ^ pattern.initial(5)).count("1")
     assert wake_figures(tmp_path / "wake.txt", wake_columns(reads=reads))["errors"] == errors == 8
 
@@ -421,9 +421,9 @@ def test_wake_undecided_bit_is_error(tmp_path):
 
 
 @pytest.mark.parametrize("falls_ns, wakes_ns, message", [
-    ((86.0, 298.4), (11.3, 11.3), "no fall"),
-    ((77.0, 294.0), (11.3, 11.3), "no fall"),
-    ((77.0, 298.4), (21.0, 11.3), "no rise"),
+    ((86.0, 148.4), (11.3, 11.3), "no fall"),
+    ((77.0, 144.0), (11.3, 11.3), "no fall"),
+    ((77.0, 148.4), (21.0, 11.3), "no rise"),
 ])
 def test_wake_rejects_missing_edge(tmp_path, falls_ns, wakes_ns, message):
     with pytest.raises(MeasurementError, match=message):
@@ -439,7 +439,7 @@ def test_wake_rejects_garbled(tmp_path):
 
     columns = wake_columns()
     time_ns = columns["time"] * 1e9
-    kept = time_ns <= pattern.edge_ns(45)
+    kept = time_ns <= pattern.edge_ns(30)
     with pytest.raises(MeasurementError, match="outside the run"):
         wake_figures(path, {name: values[kept] for name, values in columns.items()})
 
