@@ -2,15 +2,16 @@
 # Makefile  build, march at typical, and the CI test
 # ==============================================================================
 
-PYTHON  ?= python3
-SIGNOFF ?= signoff
+PYTHON       ?= python3
+SIGNOFF      ?= signoff
+SIGNOFF_JOBS ?=
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 
 include mk/seq.mk
 include mk/xschem.mk
 
-.PHONY: all build generated check-generated unit test clean seq-bench seq-reset seq-flow capital-path
+.PHONY: all build generated check-generated unit test sim-time clean seq-bench seq-reset seq-flow capital-path
 
 all: build
 	$(SIGNOFF) sim signoff/ammportfile.toml march --corner tt
@@ -43,10 +44,15 @@ unit:
 test: build check-generated unit capital-path
 	@for config in $(RUNS); do \
 	    echo "== $(SIGNOFF) run $$config"; \
-	    $(SIGNOFF) run $$config || exit 1; \
+	    $(SIGNOFF) run $(if $(SIGNOFF_JOBS),-j $(SIGNOFF_JOBS)) $$config || exit 1; \
 	done
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# CPU time and peak memory of the last sign-off run's simulations, from the
+# line that every deck leaves in its log
+sim-time:
+	$(PYTHON) scripts/sim_time.py build/signoff/ammportfile
 
 # ------------------------------------------------------------------------------
 # Sequencer logic

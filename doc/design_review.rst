@@ -129,10 +129,12 @@ the test or run that covers it. A run named here is a bench of
        write that also lands in another row, such as a decoder that drops
        WADDR[3].
      - While row k is written, row k + 1 is read, so each word is read 15
-       cycles after its write. A pass of words unique to each row catches
-       rows of equal parity, which the checkerboard writes alike.
-     - ``march``: unique words, checkerboard, inverse, checkerboard, 64
-       cycles scored against a model of the array.
+       cycles after its write. The array starts with the inverse, so the
+       first checkerboard pass reads any row that a faulty decoder has
+       written early, rows of equal parity included.
+     - ``march``: checkerboard, inverse, checkerboard, 48 cycles scored
+       against a model of the array, and the decoder faults of
+       tests/test_scoring.py.
    * - DR-13
      - high
      - No bench measured the weak-high read margin with mismatch, so a
