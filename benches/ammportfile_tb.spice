@@ -48,6 +48,12 @@ Xdut CLK WE WADDR0 WADDR1 WADDR2 WADDR3 WDATA0 WDATA1 WDATA2 WDATA3 WDATA4 WDATA
 * Each output also carries 10 fF of wire.
 Xload0 CLK RDATA0 VSS VSS VDDTB VDDTB load_q0 sky130_fd_sc_hd__dfxtp_1
 Xload1 CLK RDATA1 VSS VSS VDDTB VDDTB load_q1 sky130_fd_sc_hd__dfxtp_1
+
+* The clock pins of the 15 flops left out stay on CLK, at the largest
+* Liberty value (1.925 fF at ff_100C_1v95), because the slew of CLK sets
+* the macro's clock-to-RWL delay. Without them, access at ss came out 88 ps
+* early.
+Cclkpins CLK VSS 28.9f
 Cpin2   RDATA2  VSS 1.81f
 Cpin3   RDATA3  VSS 1.81f
 Cpin4   RDATA4  VSS 1.81f
