@@ -116,21 +116,26 @@ The project needs these tools on the path: ngspice 45 with its XSPICE code model
 
 ## 6. Simulation time
 
-Each testbench's run time at one corner is listed below, taken from run C1 of section 4. The whole of CI took 2,002 s (33 minutes) on 8 cores.
+CI may run on a machine of 2 cores and 24 GiB, and its limit is 120 minutes, so the simulations of one sign-off run, planted faults included, must add up to at most 9,000 s of CPU time. Every macro and one-cell deck ends by printing the CPU time and peak resident memory of its own ngspice process (`scripts/run_usage.py`). After the sign-off, `.ci/run` runs `make sim-time`, which collects those lines from `build/signoff/ammportfile` into a table of the form below, and fails on a run whose line is missing or garbled. `.ci/run` also passes `signoff run -j` the smaller of the number of cores and one run per 3 GiB of available memory, because a whole-macro run holds about 2,400 MiB.
 
-| Testbench | Runs in CI | Time of one run (s) | Corner of the timed run |
+The table below comes from measurement run M1, which is `signoff run signoff/ammportfile.toml -j 2` on a copy of commit 4ed31ad on this machine (8 cores shared with other jobs), with the usage line added to `benches/write1.sp` for that run only. It covers every corner and sample of each bench. The final CI run will replace it.
+
+| Testbench | Runs | CPU time (s) | Peak memory (MiB) |
 |---|---|---|---|
-| march (64 cycles) | 5 | 1106 | tt |
-| wake (two sleeps, 32 reads) | 5 | 698 | tt |
-| power (28 cycles) | 1 | 433 | tt |
-| sleep (30 cycles) | 1 | 230 | ff |
-| access (4 cycles) | 10 | 110 | tt, 85 °C |
-| readhead (DC, 200 samples) | 200 | 2.4 | snfp |
-| write1 (DC, 200 samples) | 200 | 1.1 | snfp |
-| hold (DC, 200 samples per corner) | 1000 | 0.9 | tt |
-| seq_flow, seq_bench, seq_reset | 1 each | about 70 in all | |
+| march (48 cycles) | 5 | 3277 | 2365 |
+| wake (two sleeps, 18 reads) | 5 | 1797 | 2366 |
+| access (4 cycles) | 10 | 692 | 2370 |
+| power (28 cycles) | 1 | 308 | 2365 |
+| sleep (30 cycles) | 1 | 146 | 2365 |
+| hold (DC, 200 samples per corner) | 1000 | 633 | 34 |
+| readhead (DC, 200 samples) | 200 | 401 | 114 |
+| write1 (DC, 200 samples) | 200 | 184 | 34 |
+| access under the receiver fault (ss, -40 °C) | 1 | 61 | 2380 |
+| total | 1423 | 7498 | 2380 |
 
-Each time is the wall time of one single-threaded ngspice run in run C1, taken from its log files while the other cores were busy, so it bounds the CPU time from above. The simulations of run C1 add up to 12,500 s. The planted faults rerun the access row at every corner and the sequencer bench, which took 224 s of the wall time.
+The command benches of the sequencer (seq_bench, seq_reset, seq_flow) run no ngspice deck and are not in the table. They took about 70 s of wall time in run C1. Signoff's own work around each run (netlists, post scripts) is not counted either. It came to about 0.4 s for each one-cell run (1,093 s in all against 688 s of ngspice for the 1,000 hold runs), about 550 s over the 1,400 one-cell runs of a sign-off.
+
+Commit 23304db, after M1, puts the clock pins of the capture flops left out of the bench harness back on CLK as one capacitor (`doc/failures/bench-clock-load.rst`). It adds no device. With it, access took 67 s to 78 s of CPU time a run, wake at tt 317 s and sleep at ff 147 s, within the spread of M1.
 
 ## 7. Documents
 
