@@ -32,6 +32,8 @@ if stored < supply / 2
   echo "error: the read cell lost its one"
 end
 echo "ceiling_v = $&ceiling_v"
+* CPU time and peak memory for scripts/sim_time.py
+shell python3 $ROOT/scripts/run_usage.py
 .endc
 
 .end

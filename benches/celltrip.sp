@@ -19,6 +19,8 @@ Rq    force_q xcell.q 1m
 .control
 dc vq 0 $&supply 1m
 meas dc trip_v when v(xcell.qb)=v(xcell.q) fall=1
+* CPU time and peak memory for scripts/sim_time.py
+shell python3 $ROOT/scripts/run_usage.py
 .endc
 
 .end

@@ -66,6 +66,8 @@ let vddv_last_drift_v = abs(vddv_4us_v - vddv_3us_v)
 echo "vddv_last_drift_v = $&vddv_last_drift_v"
 let i_sleep_ua = (-i_last + seq_leakage_a) * 1e6
 echo "i_sleep_ua = $&i_sleep_ua"
+* CPU time and peak memory for scripts/sim_time.py
+shell python3 $ROOT/scripts/run_usage.py
 .endc
 
 .end

@@ -107,6 +107,8 @@ repeat 10
 end
 let margin_v = vddv_level - $high
 echo "margin_v = $&margin_v"
+* CPU time and peak memory for scripts/sim_time.py
+shell python3 $ROOT/scripts/run_usage.py
 .endc
 
 .end

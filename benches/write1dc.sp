@@ -26,6 +26,8 @@ dc vwwl 0 $&top 1m
 meas dc wwl_flip when v(xcell.q)=$&half rise=1
 let margin_v = supply - 0.03 - wwl_flip
 echo "dc_margin_v = $&margin_v"
+* CPU time and peak memory for scripts/sim_time.py
+shell python3 $ROOT/scripts/run_usage.py
 .endc
 
 .end

@@ -143,6 +143,8 @@ wrdata wtiming.txt clk vdd vddv wwla wwlb en enb wbl0 wbl1 wbl2 wbl3 wbl4 wbl5
 + addr3 addr4 addr5 addr6 addr7 qzero0 qzero1 qzero2 qzero3 qzero4 qzero5
 + qzero6 qzero7 idle0 idle1 idle2 idle3 idle4 idle5 idle6 idle7 idle8 idle9
 + idle10 idle11 idle12 idle13
+* CPU time and peak memory for scripts/sim_time.py
+shell python3 $ROOT/scripts/run_usage.py
 .endc
 
 .end
