@@ -105,7 +105,8 @@ sleep-entry: build
 # The march at snfp with one cell as weak as the worst write-one sample.
 # That sample's margin loss against the nominal cell is held as a drop of
 # its wordline, which lowers its margin by exactly that much. 23 mV is the
-# loss of the worst of the 200 samples in the write1 run of doc/failures.
+# worst of the 200 fixed-seed samples of write1 at snfp (124.3 mV) against
+# the cell at nominal mismatch (147.2 mV).
 WORST_DROP := 0.023
 WORST_DIR  := build/worst/tree
 
