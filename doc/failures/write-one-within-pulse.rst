@@ -20,12 +20,12 @@ Attempts
 --------
 
 Each attempt below was a one-column transient of the schematic at snfp
-(the deck of benches/write1.sp, run outside CI as sizing runs S1 at nominal
-mismatch and S2 with 40 fixed seeds), with VDDV 38 mV low. The margin is
+(the deck of benches/write1.sp, run outside CI as sizing runs WS1 at nominal
+mismatch and WS2 with 40 fixed seeds), with VDDV 38 mV low. The margin is
 VDDV less the lowest WWL level that leaves the cell holding a one.
 
 The first table changes one size at a time from the first cell, at nominal
-mismatch (run S1).
+mismatch (run WS1).
 
 =====================================  ===============  ===============
 Change from the first cell             4.7 ns (mV)      7 ns (mV)
@@ -45,7 +45,7 @@ A longer pulse alone gains slowly, and a weaker P1 or N2 gains nothing,
 because both add gate load to the nodes that must move. A wider N1 pulls QB
 down harder at the same overdrive, a wider NA lifts Q further past the
 trip, and a short P2 finishes the flip once QB starts to fall. The second
-table combines them (run S1).
+table combines them (run WS1).
 
 =====================================  ===============  ===============
 NA, N1 width and P2 length (um)        4.7 ns (mV)      7 ns (mV)
@@ -60,7 +60,7 @@ NA, N1 width and P2 length (um)        4.7 ns (mV)      7 ns (mV)
 Fix
 ---
 
-NA is 4 um, N1 5 um and P2 0.42/0.15. With 40 samples (run S2) the margin
+NA is 4 um, N1 5 um and P2 0.42/0.15. With 40 samples (run WS2) the margin
 is 123.2 mV mean and 9.7 mV sigma within the 4.7 ns pulse (74.5 mV at mean
 less 5 sigma), and 145.3 mV and 10.4 mV within 7 ns. The mismatch falls
 with the larger devices. The side effects, from the same runs at nominal
@@ -72,9 +72,12 @@ Figure                                 first cell       fixed cell
 hold margin, fnsp, 1.5 V (V)           0.374            0.352
 hold margin, ff, 1.5 V (V)             0.408            0.357
 cell leakage holding zero, ff (nA)     12.4             5.7
+write of zero at snfp (ns)             1.10             1.56
 =====================================  ===============  ===============
 
-The leakage was taken at 1.95 V and 85 C with WBL at mid-supply. The wider
+The leakage was taken at 1.95 V and 85 C with WBL at mid-supply. The write
+of zero is the time from WWL rising to QB past mid-supply within the 4.7 ns
+pulse, slower with the larger QB pull-down but far inside the pulse. The wider
 N1 pulls a zero lower, so the cell leaks less than before even though its
 low-Vt devices are wider. The hold margin's Q-low lobe shrinks with the
 lower trip, and stays far above the 0.15 V goal. The 200-sample figures of
