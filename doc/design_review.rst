@@ -45,9 +45,9 @@ the test or run that covers it. A run named here is a bench of
      - Margin measured with WWL and WBL at VDD less 30 mV. Low-Vt access
        device, low-Vt wide QB pull-down against a weak high-Vt pull-up,
        long Q-side pull-down.
-     - ``write1`` at snfp, 200 samples (locked rows and goal). A march at
-       snfp with the worst sample's mismatch held is not run yet and
-       stands in ``signoff/pending``.
+     - ``write1`` at snfp, 200 samples (locked rows and goal).
+       ``make march-worst`` (run E2 of ``doc/long_runs.rst``) runs the
+       march at snfp with one cell as weak as the worst sample.
    * - DR-4
      - high
      - Read access at ss, 1.5 V and -40 C summed to about 5.4 ns from the
@@ -97,8 +97,9 @@ the test or run that covers it. A run named here is a bench of
        is off, a bench device holds VDDV at 0 V until just before SLEEP
        falls in ``wake``, and empties it once in ``sleep``.
      - ``wake`` prints VDDV when SLEEP falls, held within 75 mV of 0 V by
-       the project's rows wake_start_vddv and wake_late_start_vddv. The
-       long entry from full activity at ff is not run yet.
+       the project's rows wake_start_vddv and wake_late_start_vddv.
+       ``make sleep-entry`` (run E1 of ``doc/long_runs.rst``) enters
+       power-down from full activity at ff and runs 4 us.
    * - DR-9
      - medium
      - Clock and flops cost about 1.85 pJ per cycle at tt against 1.0 pJ
