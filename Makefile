@@ -22,7 +22,8 @@ build: seq leaf layout
 # Generated netlists and stimulus
 # ------------------------------------------------------------------------------
 
-generated:
+# The array is typed out flat from the netlisted bitcell.
+generated: $(XSCHEM_BUILD)/ammportfile_bitcell.spice
 	$(PYTHON) scripts/gen_netlists.py
 	$(PYTHON) scripts/gen_benches.py
 

@@ -17,17 +17,17 @@ Xdut 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl
 + vdd vddv 0 ammportfile_array
 
-.nodeset v(xdut.xr0c0.q)=0 v(xdut.xr1c0.q)=0 v(xdut.xr2c0.q)=0 v(xdut.xr3c0.q)=0 v(xdut.xr4c0.q)=0
-.nodeset v(xdut.xr5c0.q)=0 v(xdut.xr6c0.q)=0 v(xdut.xr7c0.q)=0 v(xdut.xr8c0.q)=0 v(xdut.xr9c0.q)=0
-.nodeset v(xdut.xr10c0.q)=0 v(xdut.xr11c0.q)=0 v(xdut.xr12c0.q)=0 v(xdut.xr13c0.q)=0 v(xdut.xr14c0.q)=0
-.nodeset v(xdut.xr15c0.q)={vdd} v(xdut.xr15c0.qb)=0
+.nodeset v(xdut.xr0c0_q)=0 v(xdut.xr1c0_q)=0 v(xdut.xr2c0_q)=0 v(xdut.xr3c0_q)=0 v(xdut.xr4c0_q)=0
+.nodeset v(xdut.xr5c0_q)=0 v(xdut.xr6c0_q)=0 v(xdut.xr7c0_q)=0 v(xdut.xr8c0_q)=0 v(xdut.xr9c0_q)=0
+.nodeset v(xdut.xr10c0_q)=0 v(xdut.xr11c0_q)=0 v(xdut.xr12c0_q)=0 v(xdut.xr13c0_q)=0 v(xdut.xr14c0_q)=0
+.nodeset v(xdut.xr15c0_q)={vdd} v(xdut.xr15c0_qb)=0
 
 .csparam supply = {vdd}
 
 .control
 op
 let ceiling_v = v(rbl0)
-let stored = v(xdut.xr15c0.q)
+let stored = v(xdut.xr15c0_q)
 if stored < supply / 2
   echo "error: the read cell lost its one"
 end

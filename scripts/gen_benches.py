@@ -108,8 +108,8 @@ def contents(words):
         cells = []
         for bit in range(pattern.BITS):
             high = (word >> bit) & 1
-            cells.append(f"v(xtb.xdut.xarray.xr{row}c{bit}.q)={'{vdd}' if high else 0}")
-            cells.append(f"v(xtb.xdut.xarray.xr{row}c{bit}.qb)={0 if high else '{vdd}'}")
+            cells.append(f"v(xtb.xdut.xarray.xr{row}c{bit}_q)={'{vdd}' if high else 0}")
+            cells.append(f"v(xtb.xdut.xarray.xr{row}c{bit}_qb)={0 if high else '{vdd}'}")
         for start in range(0, len(cells), 4):
             lines.append(".ic " + " ".join(cells[start:start + 4]))
     return lines

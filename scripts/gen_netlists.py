@@ -5,7 +5,8 @@
 """Writes spice/ammportfile_array.spice, _wdec, _rdec and _columns.
 
 The outputs are committed beside this script and carry a line saying that they
-are generated. Run it from the project root after a change to a row or column.
+are generated. Run it from the project root after `make leaf`, because the
+array is typed out flat from the netlisted bitcell.
 """
 
 import pathlib
@@ -26,6 +27,8 @@ WIRE_FF = {
     "PREDECODE": 10.0,
 }
 
+BITCELL = pathlib.Path("build/xschem/ammportfile_bitcell.spice")
+
 BANNER = "* " + "=" * 78
 
 
@@ -38,6 +41,35 @@ def names(stem, count):
     return " ".join(f"{stem}{index}" for index in range(count))
 
 
+def bitcell(path):
+    """(ports, [(device, nodes, rest of the line)]) of the netlisted bitcell."""
+    ports, devices = None, []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            ports = words[2:]
+        elif words[0][0] in "Xx" and ports is not None:
+            model = next(index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__"))
+            devices.append((words[0][1:], words[1:model], " ".join(words[model:])))
+    if not ports or not devices:
+        raise SystemExit(f"{path}: no bitcell subcircuit, run make leaf first")
+    return ports, devices
+
+
+def expand(cell, instance, nets):
+    """One bitcell typed out flat. Inner nets are named instance_net, which is
+    the name that the extraction gives them, so one .ic name reaches both."""
+    ports, devices = cell
+    lines = []
+    for device, nodes, rest in devices:
+        wired = [nets[ports.index(node)] if node in ports else f"{instance}_{node}".lower()
+                 for node in nodes]
+        lines.append(f"{instance}_{device} {' '.join(wired)} {rest}")
+    return lines
+
+
 def array():
     """The array as drawn: 16 x 16 cells in a ring of dummies.
 
@@ -45,6 +77,7 @@ def array():
     cells, and two dummy columns have bit lines of their own. Every dummy's
     wordlines, and the dummy columns' bit lines, are tied to VSS.
     """
+    cell = bitcell(BITCELL)
     lines = banner("ammportfile_array.spice", "16 x 16 array of 8T cells in a dummy ring")
     ports = " ".join([names("WBL", COLUMNS), names("RBL", COLUMNS),
                       names("WWL", ROWS), names("RWL", ROWS), "VDD VDDV VSS"])
@@ -52,19 +85,19 @@ def array():
     lines.append("* cells")
     for row in range(ROWS):
         for column in range(COLUMNS):
-            lines.append(f"Xr{row}c{column} WBL{column} WWL{row} RBL{column} RWL{row} "
-                         f"VDD VDDV VSS ammportfile_bitcell")
+            lines += expand(cell, f"xr{row}c{column}", [f"WBL{column}", f"WWL{row}", f"RBL{column}",
+                                                       f"RWL{row}", "VDD", "VDDV", "VSS"])
     lines.append("")
     lines.append("* dummy rows on the real bit lines")
     for side in ("bottom", "top"):
         for column in range(COLUMNS):
-            lines.append(f"Xd{side}c{column} WBL{column} VSS RBL{column} VSS "
-                         f"VDD VDDV VSS ammportfile_bitcell")
+            lines += expand(cell, f"xd{side}c{column}", [f"WBL{column}", "VSS", f"RBL{column}",
+                                                        "VSS", "VDD", "VDDV", "VSS"])
     lines.append("")
     lines.append("* dummy columns, corners included")
     for side in ("left", "right"):
         for row in range(ROWS + 2):
-            lines.append(f"Xd{side}r{row} VSS VSS VSS VSS VDD VDDV VSS ammportfile_bitcell")
+            lines += expand(cell, f"xd{side}r{row}", ["VSS", "VSS", "VSS", "VSS", "VDD", "VDDV", "VSS"])
     lines.append(".ends")
     return lines
 
