@@ -15,17 +15,10 @@ import sys
 ROWS = 16
 COLUMNS = 16
 
-# Estimated wire loads. The array netlist is the drawn array and carries no
-# capacitors, or LVS would fail. Its lines' estimates stand on the ports of
-# the columns and decoders until the macro benches simulate the extracted
-# array, and must go when the array's layout key joins the macro's list.
-WIRE_FF = {
-    "WBL": 13.0,
-    "RBL": 13.0,
-    "WWL": 20.0,
-    "RWL": 20.0,
-    "PREDECODE": 10.0,
-}
+# Estimated wire load of each predecoded line. The bit lines and wordlines
+# carry none here, because the macro benches take them from the extracted
+# array.
+PREDECODE_FF = 10.0
 
 BITCELL = pathlib.Path("build/xschem/ammportfile_bitcell.spice")
 
@@ -113,13 +106,7 @@ def row_drivers(lines, prefix, clamp, wordline):
 def predecode_loads(lines, prefix):
     for half in "LH":
         for index in range(4):
-            lines.append(f"C{prefix}{half}{index} {prefix}{half}{index} VSS {WIRE_FF['PREDECODE']}f")
-
-
-def wordline_loads(lines, stem):
-    lines.append("* array wire loads")
-    for row in range(ROWS):
-        lines.append(f"C{stem.lower()}{row} {stem}{row} VSS {WIRE_FF[stem]}f")
+            lines.append(f"C{prefix}{half}{index} {prefix}{half}{index} VSS {PREDECODE_FF}f")
 
 
 def write_decoder():
@@ -129,7 +116,6 @@ def write_decoder():
     lines.append("Xhigh A2 A3 WPH WH0 WH1 WH2 WH3 VDD VDDV VSS ammportfile_predec")
     row_drivers(lines, "W", "CLAMP", "WWL")
     predecode_loads(lines, "W")
-    wordline_loads(lines, "WWL")
     lines.append(".ends")
     return lines
 
@@ -149,7 +135,6 @@ def read_decoder():
     lines.append("")
     row_drivers(lines, "R", "CLAMP", "RWL")
     predecode_loads(lines, "R")
-    wordline_loads(lines, "RWL")
     lines.append(".ends")
     return lines
 
@@ -162,11 +147,6 @@ def columns():
     for column in range(COLUMNS):
         lines.append(f"Xwdrv{column} DB{column} WEN WBL{column} VDD VDDV VSS ammportfile_wdrv")
         lines.append(f"Xrx{column} RBL{column} OFF RDATA{column} VDD VDDV VSS ammportfile_rx")
-    lines.append("")
-    lines.append("* array wire loads")
-    for column in range(COLUMNS):
-        lines.append(f"Cwbl{column} WBL{column} VSS {WIRE_FF['WBL']}f")
-        lines.append(f"Crbl{column} RBL{column} VSS {WIRE_FF['RBL']}f")
     lines.append(".ends")
     return lines
 

@@ -122,9 +122,9 @@ L 4 1840 -120 2680 -120 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1880 0 0 0 {name=PR
 model=pfet_01v8
 spiceprefix=X
-W=1
+W=2
 L=0.15
-ad=0.29 as=0.29 pd=2.58 ps=2.58
+ad=0.58 as=0.58 pd=4.58 ps=4.58
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1860 0 0 0 {name=l_PR_g lab=QB}
 N 1900 30 1900 50 {lab=RD}
@@ -137,9 +137,9 @@ T {Read inverter pull-up on VDDV} 2090 -25 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 170 0 0 {name=NR
 model=nfet_01v8
 spiceprefix=X
-W=0.84
+W=1.26
 L=0.15
-ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1860 170 0 0 {name=l_NR_g lab=QB}
 N 1900 140 1900 120 {lab=RD}
@@ -152,9 +152,9 @@ T {Read inverter pull-down} 2090 145 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2360 0 0 0 {name=NRA
 model=nfet_01v8_lvt
 spiceprefix=X
-W=1
+W=2
 L=0.15
-ad=0.145 as=0.29 pd=1.29 ps=2.58
+ad=0.29 as=0.58 pd=2.29 ps=4.58
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 2340 0 0 0 {name=l_NRA_g lab=RWL}
 N 2380 -30 2380 -50 {lab=RBL}

@@ -39,9 +39,9 @@ to avoid a crowbar current} 250 -25 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 40 170 0 0 {name=NI
 model=nfet_01v8_lvt
 spiceprefix=X
-W=1
+W=1.5
 L=0.15
-ad=0.29 as=0.29 pd=2.58 ps=2.58
+ad=0.435 as=0.435 pd=3.58 ps=3.58
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 20 170 0 0 {name=l_NI_g lab=RBL}
 N 60 140 60 120 {lab=RXB}
@@ -75,9 +75,9 @@ L 4 1160 -120 2000 -120 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=PO1
 model=pfet_01v8
 spiceprefix=X
-W=1.5
+W=2.5
 L=0.15
-ad=0.435 as=0.435 pd=3.58 ps=3.58
+ad=0.725 as=0.725 pd=5.58 ps=5.58
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1180 0 0 0 {name=l_PO1_g lab=OFF}
 N 1220 30 1220 50 {lab=ISO}
@@ -92,9 +92,9 @@ sized for a dfxtp_1 D pin and
 C {sky130_fd_pr/pfet_01v8.sym} 1200 170 0 0 {name=PO2
 model=pfet_01v8
 spiceprefix=X
-W=1.5
+W=2.5
 L=0.15
-ad=0.435 as=0.435 pd=3.58 ps=3.58
+ad=0.725 as=0.725 pd=5.58 ps=5.58
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1180 170 0 0 {name=l_PO2_g lab=RXB}
 N 1220 200 1220 220 {lab=RDATA}
