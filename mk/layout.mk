@@ -7,10 +7,12 @@ LAYOUT_ROOT   := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 LAYOUT_BUILD  := build/layout
 LAYOUT_RC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_GDS    := $(LAYOUT_BUILD)/ammportfile_array.gds
+LAYOUT_SIM    := $(LAYOUT_BUILD)/ammportfile_array_sim.spice
+SIGNOFF       ?= signoff
 
 .PHONY: layout layout-png clean-layout
 
-layout: $(LAYOUT_GDS)
+layout: $(LAYOUT_GDS) $(LAYOUT_SIM)
 
 # ============================================================================
 # Array
@@ -32,6 +34,19 @@ $(LAYOUT_GDS): $(LAYOUT_ROOT)/layout/ammportfile_array.tcl \
 	    || { rm -f $@; exit 1; }
 	test -f $@
 	cat $(LAYOUT_BUILD)/ammportfile_array.size
+
+# ============================================================================
+# Extracted array of the macro benches
+# ============================================================================
+
+# Magic's extraction, with the couplings under 0.1 fF grounded so that the
+# macro runs stay within the sign-off's CPU budget. The sign-off command
+# extracts the GDS again and checks this netlist against it.
+$(LAYOUT_SIM): $(LAYOUT_GDS) $(LAYOUT_ROOT)/spice/ammportfile_array.spice \
+               $(LAYOUT_ROOT)/scripts/reduce_coupling.py
+	$(SIGNOFF) extract signoff/array.toml ammportfile_array > $(LAYOUT_BUILD)/extract.log 2>&1 \
+	    || { cat $(LAYOUT_BUILD)/extract.log; exit 1; }
+	python3 scripts/reduce_coupling.py build/extracted/ammportfile_array.spice $@
 
 # Corner of the array with the dummy ring, committed as doc/array_layout.png
 layout-png: $(LAYOUT_GDS)

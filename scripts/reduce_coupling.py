@@ -1,0 +1,85 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# reduce_coupling.py  grounds the array's smallest coupling capacitors
+# ==============================================================================
+"""Writes the extracted array that the macro benches simulate.
+
+Magic couples every line of the array to every cell it crosses through
+thousands of capacitors under 0.1 fF. They hold about 5 % of the wiring, but
+tie the bit lines, the wordlines and the cells into one block that the
+sparse solver fills in, so an extracted macro run took three times the CPU of
+the schematic one. Each of them is moved to ground at both of its ends, which
+keeps the capacitance of every net, and the larger ones stay as they are.
+
+Usage: reduce_coupling.py EXTRACTED OUTPUT [GROUND]
+"""
+
+import collections
+import pathlib
+import re
+import sys
+
+THRESHOLD_F = 0.1e-15
+SUFFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def farads(word):
+    match = re.fullmatch(r"([-+0-9.e]+)([afpnum]?)f?", word.lower())
+    if not match:
+        raise SystemExit(f"not a capacitance: {word}")
+    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
+
+
+def reduce(lines, ground):
+    """Lines of the netlist with small couplings moved to ground."""
+    kept, grounded = [], collections.defaultdict(float)
+    moved = 0
+    ground_names = {ground.lower(), "0", "gnd"}
+    for line in lines:
+        words = line.split()
+        if words and words[0][0] in "Cc" and len(words) >= 4:
+            first, second, value = words[1], words[2], farads(words[3])
+            coupling = first.lower() not in ground_names and second.lower() not in ground_names
+            if coupling and first.lower() != second.lower() and value < THRESHOLD_F:
+                grounded[first] += value
+                grounded[second] += value
+                moved += 1
+                continue
+        kept.append(line)
+
+    if not grounded:
+        return kept, moved
+
+    # Ground capacitors go in just before the subcircuit ends
+    end = max(index for index, line in enumerate(kept) if line.lower().startswith(".ends"))
+    added = [f"Cgnd{index} {net} {ground} {value:.6g}" for index, (net, value) in enumerate(sorted(grounded.items()))]
+    return kept[:end] + added + kept[end:], moved
+
+
+def main():
+    if len(sys.argv) not in (3, 4):
+        raise SystemExit(__doc__.strip().splitlines()[-1])
+    source, target = pathlib.Path(sys.argv[1]), pathlib.Path(sys.argv[2])
+    ground = sys.argv[3] if len(sys.argv) == 4 else "VSS"
+    text = source.read_text()
+    if ".subckt" not in text.lower():
+        raise SystemExit(f"{source}: no subcircuit")
+
+    # Continuation lines are joined first, so every capacitor is one line
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+
+    reduced, moved = reduce(lines, ground)
+    header = [f"* Written by scripts/reduce_coupling.py from {source.name}: {moved} coupling",
+              f"* capacitors under {THRESHOLD_F * 1e15:g} fF moved to {ground} at both ends."]
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text("\n".join(header + reduced) + "\n")
+    print(f"{target}: {moved} coupling capacitors grounded")
+
+
+if __name__ == "__main__":
+    main()
