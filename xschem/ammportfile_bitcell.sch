@@ -133,7 +133,9 @@ N 1900 -30 1900 -50 {lab=VDDV}
 C {lab_pin.sym} 1900 -50 0 1 {name=l_PR_s lab=VDDV}
 N 1900 0 2020 0 {lab=VDD}
 C {lab_pin.sym} 2020 0 0 1 {name=l_PR_b lab=VDD}
-T {Read inverter pull-up on VDDV} 2090 -25 0 0 0.25 0.25 {}
+T {Read inverter pull-up on VDDV,
+2 wide to lift the drawn RBL
+load within the access budget} 2090 -25 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 170 0 0 {name=NR
 model=nfet_01v8
 spiceprefix=X
@@ -148,7 +150,9 @@ N 1900 200 1900 220 {lab=VSS}
 C {lab_pin.sym} 1900 220 0 1 {name=l_NR_s lab=VSS}
 N 1900 170 2020 170 {lab=VSS}
 C {lab_pin.sym} 2020 170 0 1 {name=l_NR_b lab=VSS}
-T {Read inverter pull-down} 2090 145 0 0 0.25 0.25 {}
+T {Read inverter pull-down, 1.26
+keeps a read of zero well ahead
+of a read of one} 2090 145 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2360 0 0 0 {name=NRA
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -165,5 +169,7 @@ N 2380 0 2500 0 {lab=VSS}
 C {lab_pin.sym} 2500 0 0 1 {name=l_NRA_b lab=VSS}
 T {Low-Vt read access keeps the
 weak high on RBL above the
-receiver trip. RBL contact
-shared with the mirrored row} 2570 -25 0 0 0.25 0.25 {}
+receiver trip. 2 wide, because
+the drawn RBL carries 34 fF.
+RBL contact shared with the
+mirrored row} 2570 -25 0 0 0.25 0.25 {}

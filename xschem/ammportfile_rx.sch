@@ -52,7 +52,9 @@ N 60 170 180 170 {lab=VSS}
 C {lab_pin.sym} 180 170 0 1 {name=l_NI_b lab=VSS}
 T {Low-Vt input puts the trip
 near the NMOS threshold, below
-the weak high on RBL} 250 145 0 0 0.25 0.25 {}
+the weak high on RBL. 1.5 pulls
+RXB down fast once RBL is past
+the trip} 250 145 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=PK
 model=pfet_01v8
 spiceprefix=X
@@ -88,7 +90,8 @@ N 1220 0 1340 0 {lab=VDD}
 C {lab_pin.sym} 1340 0 0 1 {name=l_PO1_b lab=VDD}
 T {Isolation NOR pull-up on VDD,
 sized for a dfxtp_1 D pin and
-10 fF} 1410 -25 0 0 0.25 0.25 {}
+10 fF while RXB is still
+falling slowly} 1410 -25 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 170 0 0 {name=PO2
 model=pfet_01v8
 spiceprefix=X
@@ -105,7 +108,8 @@ N 1220 170 1340 170 {lab=VDD}
 C {lab_pin.sym} 1340 170 0 1 {name=l_PO2_b lab=VDD}
 T {Isolation NOR pull-up on VDD,
 sized for a dfxtp_1 D pin and
-10 fF} 1410 145 0 0 0.25 0.25 {}
+10 fF while RXB is still
+falling slowly} 1410 145 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 340 0 0 {name=NO1
 model=nfet_01v8
 spiceprefix=X
