@@ -42,7 +42,9 @@ columns when the cell grows too wide for the 15 um latch-up distance. The
 tap columns next to the dummy columns leave the wordlines open, which
 separates the dummies' wordlines from the real ones. The schematic of the
 array, ``spice/ammportfile_array.spice``, is typed out by
-``scripts/gen_netlists.py`` exactly as drawn.
+``scripts/gen_netlists.py`` exactly as drawn. It is flat: each cell is
+expanded from the netlisted bitcell, and its inner nets are named as the
+extraction names them (``xr15c0_q``, ``xr15c0_qb``, ``xr15c0_rd``).
 
 The figure below shows the lower left corner of the array, with the left
 dummy column between two tap columns, bit columns 0 to 2 and the lower
@@ -84,55 +86,58 @@ VSS              metal1   first VSS rail
 3. Size
 =======
 
-The sizes below come from the drawn layout of run L1 (section 5). The
-array area divided by its 256 bits is compared with a flip-flop array of
-sky130_fd_sc_hd cells, which takes about 55 um2 a bit when placed.
+The sizes below come from the drawn layout of run L2 (section 5), with the
+read devices of section 6. The array area divided by its 256 bits is
+compared with a flip-flop array of sky130_fd_sc_hd cells, which takes about
+55 um2 a bit when placed.
 
 ==============================  ===================
 Quantity                        Value
 ==============================  ===================
-Cell                            6.94 x 8.57 um
-Array with dummies and taps     133.32 x 154.26 um
-Area per bit                    80.3 um2
+Cell                            6.59 x 10.99 um
+Array with dummies and taps     127.02 x 197.82 um
+Area per bit                    98.2 um2
 Flip-flop array, per bit        about 55 um2
 ==============================  ===================
 
-The drawn array takes about 1.5 times the area of a flip-flop array. The
-dummy ring and the tap columns take 26 % of it. In the cell, the NMOS band
-is as tall as N2 on its side (3.6 um), and the gap between the bands holds
-three trunks of metal1. Two fingers for N1 and for NA, with N2 folded into
-the gap, are the next steps to a smaller cell.
+The drawn array takes about 1.8 times the area of a flip-flop array. The
+2 um read inverter pull-up sets the height of the PMOS band, and the NMOS
+band is as tall as N2 on its side (3.6 um). Two fingers for the wide
+devices, with N2 folded into the gap between the bands, are the next steps
+to a smaller cell.
 
 The script was also run with every width and length of the bitcell scaled
 by 1.5 and by 0.5 (at least the kit's minimum), and with widths and lengths
 scaled apart (1.5 and 0.7, 0.7 and 1.5). All four arrays were clean in DRC
-and matched in LVS through ``signoff run --only drc,lvs``. The largest
-gave 113.9 um2 a bit and the smallest 59.5 um2 a bit.
+and matched in LVS through ``signoff run --only drc,lvs``. That was done on
+an earlier cell, whose arrays gave 59.5 to 113.9 um2 a bit.
 
 4. Extracted wiring
 ===================
 
-The capacitances below are the sums of the capacitors that Magic extracts
-on each line (``signoff extract signoff/array.toml`` on the commit of run
-L1, parasitics "c"), and so hold the wiring alone. The
-junctions of the cells on a line are in the device models. The schematic's
-estimates are given for comparison.
+The capacitances below are the sums of every capacitor that Magic extracts
+on each line, couplings to the cells' inner nets included, averaged over
+the 16 lines of each kind (``signoff extract signoff/array.toml`` on the
+commit of run L2, parasitics "c"). The junctions and gates of the cells on
+a line are in the device models. The cell of run L1, before the read
+devices were widened, is given by the same sum for comparison, with the
+estimates that the schematic carried before the macro took the drawn array.
 
-======  ========  =========  ==================================================
-Line    Estimate  Extracted  Largest parts
-======  ========  =========  ==================================================
-WBL     13 fF     24.4 fF    9.1 fF to the next WBL, or 9.9 fF to 10.3 fF to the strap of the next tap column, and 6.0 fF to 6.9 fF to VSS
-RBL     13 fF     26.4 fF    19.1 fF to VSS, mostly the shields, and 1.0 fF to the RBL of the mirrored column
-WWL     20 fF     23.2 fF    10.4 fF to the RWL of its row, 7.6 fF to VSS
-RWL     20 fF     29.8 fF    17.4 fF to VSS, 10.4 fF to the WWL of its row
-======  ========  =========  ==================================================
+======  ========  =======  =======  ==============================================
+Line    Estimate  Cell L1  Cell L2  Largest parts, cell L2
+======  ========  =======  =======  ==============================================
+WBL     13 fF     30.5 fF  32.2 fF  8.2 fF to VSS, 6.6 fF to the next WBL, 8.6 fF to the straps of VDD and VDDV
+RBL     13 fF     29.7 fF  33.9 fF  23.9 fF to VSS, mostly the shields, 1.6 fF to the RBL of the mirrored column
+WWL     20 fF     23.0 fF  22.9 fF  9.9 fF to the RWL of its row, 7.7 fF to VSS
+RWL     20 fF     28.7 fF  29.0 fF  16.8 fF to VSS, 9.9 fF to the WWL of its row
+======  ========  =======  =======  ==============================================
 
-Every line is loaded more than estimated. Without the shield between the
-paired RBL tracks, an earlier drawing of the array had 10.4 fF between
-them, so a falling RBL pulled its neighbour at its weak high. The shield
-trades that for load to VSS. The WWL and RWL of a row run side by side on
-metal1, so a rising RWL lifts the WWL of its row, which its driver holds
-low.
+Every line is loaded more than estimated, and the taller cell of run L2
+lengthens the bit lines. Without the shield between the paired RBL tracks,
+an earlier drawing of the array had 10.4 fF between them, so a falling RBL
+pulled its neighbour at its weak high. The shield trades that for load to
+VSS. The WWL and RWL of a row run side by side on metal1, so a rising RWL
+lifts the WWL of its row, which its driver holds low.
 
 5. Verification
 ===============
@@ -141,23 +146,22 @@ low.
 -40 C, high resistance and capacitance) and ff (1.95 V, 85 C, low
 resistance and capacitance). It requires zero DRC errors in the kit's
 KLayout deck and in Magic's full rules, latch-up included, an LVS match
-against the schematic and the bitcell, and one row on the extracted array.
+against the flat schematic, and one row on the extracted array.
 
 The row is taken by ``benches/array_read.sp``, a DC read of column 0 in
 which row 15 reads a one while the other 15 rows of the column hold zero,
 with VDDV and RWL 30 mV below VDD. It prints the RBL ceiling, which must
 clear the receiver trip by the 150 mV that the read budget keeps. The
-receiver trips at 0.597 V (tt), 0.685 V (ss) and 0.583 V (ff) on the
-schematic (``readhead`` at nominal mismatch), so the bound is 0.84 V.
+receiver tripped at 0.597 V (tt), 0.685 V (ss) and 0.583 V (ff) on the
+schematic of run C1, so the bound is 0.84 V.
 
 The planted fault ``tests/faults/missing_tap_column.patch`` leaves out the
 tap column between bit columns 7 and 8, and DRC must fail.
 
-The results of run L1 are given below. Run L1 is ``signoff run
-signoff/array.toml`` on commit 39600ca, alone on this machine with two
-cores, and took 61 s of CPU (41 s of wall time, 1.65 GB at most). The
-extracted wiring of the whole array (``ammportfile_array.wiring_fF``) is
-4,205 fF. Every
+The results of run L2 are given below. Run L2 is ``signoff run
+signoff/array.toml`` on the tree of commit 683554e, on one core beside
+other work, and took 54 s of CPU (1.65 GB at most). The extracted wiring
+of the whole array (``ammportfile_array.wiring_fF``) is 4,918 fF. Every
 figure comes from the extracted layout.
 
 ================================  ===============  ==============================
@@ -166,49 +170,81 @@ Check                             Limit            Result
 DRC, KLayout and Magic full       0 errors         0
 LVS                               match            match, 2,592 devices
 RBL ceiling, tt                   at least 0.84 V  1.450 V
-RBL ceiling, ss                   at least 0.84 V  1.005 V
-RBL ceiling, ff                   at least 0.84 V  1.601 V
-Missing tap column                DRC fails        caught (LU.2, 720 errors, LU.3, 432)
+RBL ceiling, ss                   at least 0.84 V  1.036 V
+RBL ceiling, ff                   at least 0.84 V  1.557 V
+Missing tap column                DRC fails        caught
 ================================  ===============  ==============================
 
 6. In the macro
 ===============
 
-The macro benches still simulate the array's schematic, with the estimated
-loads of section 4 placed on the ports of the columns and decoders. The
-array's layout key cannot join ``signoff/ammportfile.toml`` yet, because the
-benches set the latches by ``.ic`` on nets such as
-``xtb.xdut.xarray.xr0c0.q``, and the sign-off command renames such a net for
-the flat extracted netlist (to ``xr0c0_q``) only where the deck instantiates
-the extracted cell itself. ngspice then stops with ".ic syntax error". The
-item stands in ``signoff/pending``.
+6.1 Netlist
+-----------
 
-To see the drawn array's effect on the read path, the access deck that
-``signoff sim`` prepared with the array's layout key was copied, its ``.ic``
-names were changed by hand to the flat form, and ngspice was run on it
-alone with the start-up file that ``signoff`` writes (runs X1 and X2).
-Runs S1 and S2 are ``signoff sim signoff/ammportfile.toml access`` on the
-schematic at the same points, with the estimated loads. All four are on
-the commit of run L1. The table gives the worst case of each point and its
-stages.
+Every macro bench simulates the extracted array, through its layout key in
+``signoff/ammportfile.toml``, and the columns and decoders carry no wire
+estimate for the bit lines and wordlines. The benches set the latches by
+``.ic`` on the flat names of section 1 (``xtb.xdut.xarray.xr15c0_q``),
+which reach the schematic and the extracted array alike.
 
-=======================  ============  ============  ============  ============
-Delay                    tt, 85 C      tt, 85 C      ss, -40 C     ss, -40 C
-                         schematic S1  extracted X1  schematic S2  extracted X2
-=======================  ============  ============  ============  ============
-Clock to RDATA, worst    1.444 ns      1.838 ns      4.587 ns      6.462 ns
-Worst case               read of 0     read of 0     read of 1     read of 1
-Clock to RWL             0.696 ns      0.795 ns      1.583 ns      1.835 ns
-RWL to RBL               0.193 ns      0.403 ns      1.158 ns      2.207 ns
-RBL to receiver          0.408 ns      0.489 ns      0.719 ns      0.772 ns
-RBL to RDATA             0.555 ns      0.639 ns      1.846 ns      2.420 ns
-=======================  ============  ============  ============  ============
+The nets of the dummy cells carry no names in the extraction. The two dummy
+cells of a column, and all the cells of the dummy columns, are
+interchangeable in the netlist, so the match cannot tell them apart. The
+access bench therefore cannot hold the dummy rows opposite to the read, and
+they keep whatever state their latches take at the start of the run.
 
-With the drawn array the read of one at ss and -40 C takes 6.46 ns, so the
-macro misses the specification's 5 ns access once the array is extracted.
-Most of the loss is the cell's weak pull of RBL towards its ceiling, which
-slows in proportion to the RBL load, and that load is twice the estimate.
-The drawn array's loads must therefore be taken into the sizing of the
-read path (read access device, receiver trip and RWL driver) before the
-layout key joins the macro's list. Runs X1 and X2 took 304 s and 272 s of
-CPU and 3.0 GB at most each, against 87 s and 98 s for runs S1 and S2.
+Magic couples every line to every cell that it crosses, through 7,130
+capacitors under 0.1 fF that hold 178 fF of the array's 4,918 fF. Those
+couplings tie the bit lines, the wordlines and the cells into one block that
+the sparse solver fills in. In runs D1 and D2, 20 ns of the access deck at
+ss on the cell of run L1, the extracted array and its schematic took the
+same 1,120 iterations and 260 time points, but the extracted matrix held
+72,311 entries after fill-in against 19,779, and its factorisation took
+67 s against 9.4 s (125 s and 49 s of CPU in all).
+``scripts/reduce_coupling.py`` therefore moves every coupling under 0.1 fF
+to ground at both of its ends, which keeps the capacitance of every net,
+and ``make layout`` writes the result from Magic's extraction. The sign-off
+command simulates that netlist (its ``extracted`` key), after checking it
+against the layout and against its own extraction's capacitance. On the
+same deck at ss and -40 C, access moved by 1.5 ps (runs X4 and X5) while
+the CPU time fell from 305 s to 108 s.
+
+6.2 Read access
+---------------
+
+The read path was resized for the drawn loads. The cell's read access
+device and read inverter pull-up went from 1 um to 2 um and its pull-down
+from 0.84 um to 1.26 um, the receiver's input device from 1 um to 1.5 um,
+and the pull-ups of its output NOR from 1.5 um to 2.5 um. The write side of
+the cell and the wordline drivers are unchanged.
+
+Run X3 is the access bench at ss and -40 C with the extracted array of run
+L1 and no wire estimates, before the resizing. Runs X5 to X8 are
+``signoff sim signoff/ammportfile.toml access`` on commit 99a7869, with the
+netlist of section 6.1, at the four points of the specification's worst
+corners. The table gives the worst case of each run and its stages. Every
+figure comes from the extracted array with the schematic periphery.
+
+=================  ============  ============  ============  ============  ============
+Delay              X3 ss, -40 C  X5 ss, -40 C  X6 ss, 85 C   X7 snfp,      X8 snfp,
+                                                             -40 C         85 C
+=================  ============  ============  ============  ============  ============
+Clock to RDATA     5.656 ns      4.448 ns      2.815 ns      3.450 ns      2.568 ns
+Worst case         read of 1     read of 1     read of 1     read of 1     read of 0
+Clock to RWL       1.647 ns      1.774 ns      1.417 ns      1.188 ns      1.080 ns
+RWL to RBL         1.747 ns      1.404 ns      0.862 ns      0.713 ns      0.402 ns
+RBL to receiver    0.775 ns      0.572 ns      0.271 ns      1.092 ns      0.764 ns
+RBL to RDATA       2.262 ns      1.271 ns      0.536 ns      1.549 ns      1.086 ns
+=================  ============  ============  ============  ============  ============
+
+Access is at most 4.45 ns, at ss and -40 C, against the 5 ns of the
+specification. Before the resizing, the read of one raised RBL only a few
+tens of millivolts past the receiver trip within the cycle, so the receiver
+output fell slowly and the output NOR waited for it. The wider read devices
+lift RBL faster and further, and the wider receiver input and NOR pull-ups
+take the output across sooner. The widened access devices add 16 gates to
+each RWL, which costs 0.13 ns from the clock to RWL at ss and -40 C.
+
+Runs X1 and X2 of an earlier edition of this document, 6.46 ns at ss and
+-40 C, kept the wire estimates on the columns and decoders while the
+extracted array brought its own wiring, so their lines were loaded twice.

@@ -19,8 +19,17 @@ RBL went from 1.16 ns to 2.21 ns, and the RWL driver and the receiver lost
 Fix
 ---
 
-None is made yet. The read path (read access device, receiver trip and RWL
-driver) is to be sized against the extracted loads, and the bit-line
-tracks already run at minimum width between their vias. The array's layout
-key stays out of ``signoff/ammportfile.toml`` until then, and the item
-stands in ``signoff/pending``.
+Part of the loss was the bench's own. The wire estimates still stood on
+the ports of the columns and decoders while the extracted array brought its
+wiring, so every line was loaded twice. Without them the read of one took
+5.66 ns (run X3 of ``doc/array_layout.rst``, section 6.2), with RBL
+crossing the receiver trip by only a few tens of millivolts and the
+receiver output falling slowly into the output NOR.
+
+The read access device and the read inverter pull-up of the cell were
+widened from 1 um to 2 um and its pull-down from 0.84 um to 1.26 um, the
+receiver input from 1 um to 1.5 um and the NOR pull-ups from 1.5 um to
+2.5 um. Access with the extracted array is then at most 4.45 ns, at ss and
+-40 C (runs X5 to X8 of the same section). The array's layout key is in
+``signoff/ammportfile.toml``, and the wire estimates of the bit lines and
+wordlines are gone.
