@@ -2,7 +2,7 @@
 
 ammportfile is a 16-word by 16-bit register file with one write port and one read port, built at transistor level on SKY130 for 1.5 V to 1.95 V and -40 °C to 85 °C. It holds the packet-descriptor queue of a network switch port: ingress writes one descriptor while egress reads another in the same 100 MHz cycle, and an idle port sleeps with its contents kept. Each bit is an 8T cell whose write half is a latch written through one low-Vt NMOS device from a single write bit line, and whose read half is an inverter on VDDV driving the read bit line through a low-Vt NMOS device, so the read needs no precharge. A PMOS header gates VDDV, which feeds the periphery and the cells' read inverters, while the latches stay on VDD.
 
-The design is at its first whole circuit. Every block is a first cut at transistor level, simulated as a schematic with estimated wire loads. The array is drawn in Magic with a ring of dummy cells, clean in DRC and LVS and signed off alone by `signoff/array.toml`, but the macro benches still simulate its schematic (`doc/array_layout.rst`). The verdict of the sign-off run is SIGNOFF OPEN, because active power and the model stand in `signoff/pending`.
+The design is at its first whole circuit. Every block is a first cut at transistor level, simulated as a schematic with estimated wire loads. The array is drawn in Magic with a ring of dummy cells, clean in DRC and LVS and signed off alone by `signoff/array.toml`, and the macro benches simulate its extraction (`doc/array_layout.rst`). The verdict of the sign-off run is SIGNOFF OPEN, because active power and the model stand in `signoff/pending`.
 
 ## 1. Block diagram
 
@@ -35,7 +35,7 @@ The macro contains these blocks. Leaf cells are xschem schematics in `xschem/`, 
 | Block | Cell | Contents |
 |---|---|---|
 | Bitcell | `ammportfile_bitcell` | Latch on VDD with a low trip on the Q side for the write of one, low-Vt write and read access devices, read inverter on VDDV |
-| Array | `ammportfile_array` | 16 x 16 cells in a ring of dummy cells, drawn by `layout/ammportfile_array.tcl` and typed out as drawn by `scripts/gen_netlists.py`. The estimated wire capacitance of every WBL, RBL, WWL and RWL sits on the columns and decoders until the macro benches take the extracted array |
+| Array | `ammportfile_array` | 16 x 16 cells in a ring of dummy cells, drawn by `layout/ammportfile_array.tcl` and typed out flat as drawn by `scripts/gen_netlists.py`. The macro benches simulate its extraction, with the couplings under 0.1 fF grounded by `scripts/reduce_coupling.py` |
 | Row decoders | `ammportfile_predec`, `ammportfile_wldrv` | 2-to-4 predecoders with an enable, a NAND2 and a NOR2 driver per row whose NMOS clamps the wordline while CLAMP is high |
 | Write driver | `ammportfile_wdrv` | Tristate inverter per column on VDDV, enabled in the low phase of an access that READY qualified |
 | Read receiver | `ammportfile_rx` | Skewed inverter with a low-Vt input, PMOS half-keeper, and an isolation NOR on VDD that forces RDATA low outside an access |
@@ -98,7 +98,7 @@ Run C1 is `signoff run signoff/ammportfile.toml` inside `.ci/run` on a clean clo
 
 The hold margin is shown at its worst corner. At the other corners, mean less 6 sigma is 0.408 V (tt), 0.450 V (ss), 0.342 V (ff) and 0.487 V (snfp). Access ranges from 1.06 ns at ff to 4.54 ns at ss and -40 °C, and the access bench also prints the delay of each stage.
 
-Run C1 predates the dummy ring, which adds two unselected cells to every bit line of the schematic array. The drawn array is signed off alone by `signoff/array.toml`, whose own row holds the RBL ceiling of an extracted column at 0.84 V or more at tt, ss and ff. Run L1 of `doc/array_layout.rst` gives 1.005 V at ss from the extracted layout. An access run by hand with the extracted array in the macro gives 6.46 ns at ss and -40 °C against 4.59 ns on the schematic (section 6 of that document), so the read path must be sized for the drawn loads before the array's layout key joins `signoff/ammportfile.toml`.
+Run C1 predates the dummy ring, the extracted array in the macro benches and the wider read path. The drawn array is signed off alone by `signoff/array.toml`, whose own row holds the RBL ceiling of an extracted column at 0.84 V or more at tt, ss and ff. Run L2 of `doc/array_layout.rst` gives 1.036 V at ss from the extracted layout. With the extracted array in the macro, the read path was resized for the drawn loads, and access at ss and snfp at both temperatures is at most 4.45 ns, at ss and -40 °C (runs X5 to X8 of that document, section 6.2). On the same cell, the read headroom at snfp is 0.439 V at mean less 4 sigma (mean 0.486 V, sigma 11.7 mV, run R2, `signoff sim signoff/ammportfile.toml readhead --corner snfp` on commit 99a7869, schematic).
 
 The corners are those of the specification's sign-off configuration.
 
@@ -112,7 +112,7 @@ The corners are those of the specification's sign-off configuration.
 
 ## 5. Use
 
-`make` builds the sequencer's Verilator library, the leaf netlists and the array's layout, then runs the march testbench at the typical corner. `make layout` alone draws the array into `build/layout/`, and `make layout-png` redraws `doc/array_layout.png` with KLayout's Python module. `make test` is what CI runs: it builds everything from source, checks that the committed generated netlists and stimulus match their generators, runs the Python tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
+`make` builds the sequencer's Verilator library, the leaf netlists and the array's layout, then runs the march testbench at the typical corner. `make layout` alone draws the array into `build/layout/` and writes the extracted netlist that the macro benches simulate, and `make layout-png` redraws `doc/array_layout.png` with KLayout's Python module. `make test` is what CI runs: it builds everything from source, checks that the committed generated netlists and stimulus match their generators, runs the Python tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
 
 The project needs these tools on the path: ngspice 45 with its XSPICE code models and `vlnggen`, Verilator, Icarus Verilog, xschem, Magic, Yosys and OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, GNU make, Python 3 with numpy and pytest (`requirements.txt`, installed by `.ci/run`), the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
 
