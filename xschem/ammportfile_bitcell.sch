@@ -122,9 +122,9 @@ L 4 1840 -120 2680 -120 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1880 0 0 0 {name=PR
 model=pfet_01v8
 spiceprefix=X
-W=2
+W=1.26
 L=0.15
-ad=0.58 as=0.58 pd=4.58 ps=4.58
+ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1860 0 0 0 {name=l_PR_g lab=QB}
 N 1900 30 1900 50 {lab=RD}
@@ -133,15 +133,15 @@ N 1900 -30 1900 -50 {lab=VDDV}
 C {lab_pin.sym} 1900 -50 0 1 {name=l_PR_s lab=VDDV}
 N 1900 0 2020 0 {lab=VDD}
 C {lab_pin.sym} 2020 0 0 1 {name=l_PR_b lab=VDD}
-T {Read inverter pull-up on VDDV,
-2 wide to lift the drawn RBL
-load within the access budget} 2090 -25 0 0 0.25 0.25 {}
+T {Read inverter pull-up on VDDV.
+2 read only 26 ps faster at ss
+and cost height and power} 2090 -25 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 170 0 0 {name=NR
 model=nfet_01v8
 spiceprefix=X
-W=1.26
+W=0.84
 L=0.15
-ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1860 170 0 0 {name=l_NR_g lab=QB}
 N 1900 140 1900 120 {lab=RD}
@@ -150,9 +150,7 @@ N 1900 200 1900 220 {lab=VSS}
 C {lab_pin.sym} 1900 220 0 1 {name=l_NR_s lab=VSS}
 N 1900 170 2020 170 {lab=VSS}
 C {lab_pin.sym} 2020 170 0 1 {name=l_NR_b lab=VSS}
-T {Read inverter pull-down, 1.26
-keeps a read of zero well ahead
-of a read of one} 2090 145 0 0 0.25 0.25 {}
+T {Read inverter pull-down} 2090 145 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2360 0 0 0 {name=NRA
 model=nfet_01v8_lvt
 spiceprefix=X
