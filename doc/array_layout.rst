@@ -86,23 +86,23 @@ VSS              metal1   first VSS rail
 3. Size
 =======
 
-The sizes below come from the drawn layout of run L2 (section 5), with the
-read devices of section 6. The array area divided by its 256 bits is
+The sizes below come from the drawn layout of run L3 (section 5), with the
+read devices of section 6.2. The array area divided by its 256 bits is
 compared with a flip-flop array of sky130_fd_sc_hd cells, which takes about
 55 um2 a bit when placed.
 
 ==============================  ===================
 Quantity                        Value
 ==============================  ===================
-Cell                            6.59 x 10.99 um
-Array with dummies and taps     127.02 x 197.82 um
-Area per bit                    98.2 um2
+Cell                            6.59 x 10.25 um
+Array with dummies and taps     127.02 x 184.50 um
+Area per bit                    91.5 um2
 Flip-flop array, per bit        about 55 um2
 ==============================  ===================
 
-The drawn array takes about 1.8 times the area of a flip-flop array. The
-2 um read inverter pull-up sets the height of the PMOS band, and the NMOS
-band is as tall as N2 on its side (3.6 um). Two fingers for the wide
+The drawn array takes about 1.7 times the area of a flip-flop array. The
+read inverter pull-up (1.26 um) sets the height of the PMOS band, and the
+NMOS band is as tall as N2 on its side (3.6 um). Two fingers for the wide
 devices, with N2 folded into the gap between the bands, are the next steps
 to a smaller cell.
 
@@ -118,22 +118,22 @@ an earlier cell, whose arrays gave 59.5 to 113.9 um2 a bit.
 The capacitances below are the sums of every capacitor that Magic extracts
 on each line, couplings to the cells' inner nets included, averaged over
 the 16 lines of each kind (``signoff extract signoff/array.toml`` on the
-commit of run L2, parasitics "c"). The junctions and gates of the cells on
-a line are in the device models. The cell of run L1, before the read
-devices were widened, is given by the same sum for comparison, with the
+commit of run L3, parasitics "c"). The junctions and gates of the cells on
+a line are in the device models. The array before the read devices were
+widened (commit a434666) is given by the same sum for comparison, with the
 estimates that the schematic carried before the macro took the drawn array.
 
 ======  ========  =======  =======  ==============================================
-Line    Estimate  Cell L1  Cell L2  Largest parts, cell L2
+Line    Estimate  Before   After    Largest parts, after
 ======  ========  =======  =======  ==============================================
-WBL     13 fF     30.5 fF  32.2 fF  8.2 fF to VSS, 6.6 fF to the next WBL, 8.6 fF to the straps of VDD and VDDV
-RBL     13 fF     29.7 fF  33.9 fF  23.9 fF to VSS, mostly the shields, 1.6 fF to the RBL of the mirrored column
+WBL     13 fF     30.5 fF  30.9 fF  8.0 fF to VSS, 6.3 fF to the next WBL, 8.0 fF to the straps of VDD and VDDV
+RBL     13 fF     29.7 fF  32.2 fF  22.6 fF to VSS, mostly the shields, 1.6 fF to the RBL of the mirrored column
 WWL     20 fF     23.0 fF  22.9 fF  9.9 fF to the RWL of its row, 7.7 fF to VSS
 RWL     20 fF     28.7 fF  29.0 fF  16.8 fF to VSS, 9.9 fF to the WWL of its row
 ======  ========  =======  =======  ==============================================
 
-Every line is loaded more than estimated, and the taller cell of run L2
-lengthens the bit lines. Without the shield between the paired RBL tracks,
+Every line is loaded more than estimated, and the taller cell lengthens
+the bit lines. Without the shield between the paired RBL tracks,
 an earlier drawing of the array had 10.4 fF between them, so a falling RBL
 pulled its neighbour at its weak high. The shield trades that for load to
 VSS. The WWL and RWL of a row run side by side on metal1, so a rising RWL
@@ -158,10 +158,10 @@ schematic of run C1, so the bound is 0.84 V.
 The planted fault ``tests/faults/missing_tap_column.patch`` leaves out the
 tap column between bit columns 7 and 8, and DRC must fail.
 
-The results of run L2 are given below. Run L2 is ``signoff run
-signoff/array.toml`` on the tree of commit 683554e, on one core beside
-other work, and took 54 s of CPU (1.65 GB at most). The extracted wiring
-of the whole array (``ammportfile_array.wiring_fF``) is 4,918 fF. Every
+The results of run L3 are given below. Run L3 is ``signoff run
+signoff/array.toml`` on commit 28a20d4, on one core beside other work, and
+took 64 s of CPU (1.65 GB at most). The extracted wiring of the whole
+array (``ammportfile_array.wiring_fF``) is 4,606 fF. Every
 figure comes from the extracted layout.
 
 ================================  ===============  ==============================
@@ -193,58 +193,90 @@ interchangeable in the netlist, so the match cannot tell them apart. The
 access bench therefore cannot hold the dummy rows opposite to the read, and
 they keep whatever state their latches take at the start of the run.
 
-Magic couples every line to every cell that it crosses, through 7,130
-capacitors under 0.1 fF that hold 178 fF of the array's 4,918 fF. Those
+Magic couples every line to every cell that it crosses, through 7,448
+capacitors under 0.1 fF that hold 209 fF of the array's 4,606 fF. Those
 couplings tie the bit lines, the wordlines and the cells into one block that
 the sparse solver fills in. In runs D1 and D2, 20 ns of the access deck at
-ss on the cell of run L1, the extracted array and its schematic took the
-same 1,120 iterations and 260 time points, but the extracted matrix held
-72,311 entries after fill-in against 19,779, and its factorisation took
-67 s against 9.4 s (125 s and 49 s of CPU in all).
+ss on the array of commit a434666, the extracted array and its schematic
+took the same 1,120 iterations and 260 time points, but the extracted
+matrix held 72,311 entries after fill-in against 19,779, and its
+factorisation took 67 s against 9.4 s (125 s and 49 s of CPU in all).
 ``scripts/reduce_coupling.py`` therefore moves every coupling under 0.1 fF
 to ground at both of its ends, which keeps the capacitance of every net,
 and ``make layout`` writes the result from Magic's extraction. The sign-off
 command simulates that netlist (its ``extracted`` key), after checking it
 against the layout and against its own extraction's capacitance. On the
-same deck at ss and -40 C, access moved by 1.5 ps (runs X4 and X5) while
-the CPU time fell from 305 s to 108 s.
+access deck at ss and -40 C, with the read inverter of run X4 below,
+access moved by 1.5 ps (4.4496 ns in run X4 with every coupling, 4.4481 ns
+in run X5 with the reduced netlist) while the CPU time of the run fell
+from 305 s to 108 s.
 
 6.2 Read access
 ---------------
 
 The read path was resized for the drawn loads. The cell's read access
-device and read inverter pull-up went from 1 um to 2 um and its pull-down
-from 0.84 um to 1.26 um, the receiver's input device from 1 um to 1.5 um,
-and the pull-ups of its output NOR from 1.5 um to 2.5 um. The write side of
-the cell and the wordline drivers are unchanged.
+device went from 1 um to 2 um, the receiver's input device from 1 um to
+1.5 um, and the pull-ups of its output NOR from 1.5 um to 2.5 um. The write
+side of the cell and the wordline drivers are unchanged. Runs X4 and X5
+also widened the read inverter (pull-up 2 um, pull-down 1.26 um), which
+read only 26 ps faster at ss and -40 C than run X6 and cost 0.74 um of cell
+height and 0.018 mW of active power, so it was left at 1.26 um and 0.84 um.
+The receiver and NOR alone matter too: with them at their old sizes and
+the wider access device, access at ss and -40 C was 5.03 ns.
 
-Run X3 is the access bench at ss and -40 C with the extracted array of run
-L1 and no wire estimates, before the resizing. Runs X5 to X8 are
-``signoff sim signoff/ammportfile.toml access`` on commit 99a7869, with the
-netlist of section 6.1, at the four points of the specification's worst
+Run X3 is the access bench at ss and -40 C with the extracted array of
+commit a434666 and no wire estimates, before the resizing. Runs X6 to X9
+are ``signoff sim signoff/ammportfile.toml access`` on commit 28a20d4, with
+the netlist of section 6.1, at the four points of the specification's worst
 corners. The table gives the worst case of each run and its stages. Every
 figure comes from the extracted array with the schematic periphery.
 
 =================  ============  ============  ============  ============  ============
-Delay              X3 ss, -40 C  X5 ss, -40 C  X6 ss, 85 C   X7 snfp,      X8 snfp,
+Delay              X3 ss, -40 C  X6 ss, -40 C  X7 ss, 85 C   X8 snfp,      X9 snfp,
                                                              -40 C         85 C
 =================  ============  ============  ============  ============  ============
-Clock to RDATA     5.656 ns      4.448 ns      2.815 ns      3.450 ns      2.568 ns
+Clock to RDATA     5.656 ns      4.474 ns      2.815 ns      3.489 ns      2.716 ns
 Worst case         read of 1     read of 1     read of 1     read of 1     read of 0
-Clock to RWL       1.647 ns      1.774 ns      1.417 ns      1.188 ns      1.080 ns
-RWL to RBL         1.747 ns      1.404 ns      0.862 ns      0.713 ns      0.402 ns
-RBL to receiver    0.775 ns      0.572 ns      0.271 ns      1.092 ns      0.764 ns
-RBL to RDATA       2.262 ns      1.271 ns      0.536 ns      1.549 ns      1.086 ns
+Clock to RWL       1.647 ns      1.777 ns      1.420 ns      1.188 ns      1.079 ns
+RWL to RBL         1.747 ns      1.438 ns      0.827 ns      0.684 ns      0.490 ns
+RBL to receiver    0.775 ns      0.565 ns      0.290 ns      1.160 ns      0.823 ns
+RBL to RDATA       2.262 ns      1.259 ns      0.568 ns      1.617 ns      1.146 ns
 =================  ============  ============  ============  ============  ============
 
-Access is at most 4.45 ns, at ss and -40 C, against the 5 ns of the
-specification. Before the resizing, the read of one raised RBL only a few
-tens of millivolts past the receiver trip within the cycle, so the receiver
-output fell slowly and the output NOR waited for it. The wider read devices
-lift RBL faster and further, and the wider receiver input and NOR pull-ups
-take the output across sooner. The widened access devices add 16 gates to
-each RWL, which costs 0.13 ns from the clock to RWL at ss and -40 C.
+Access is at most 4.47 ns, at ss and -40 C, against the 5 ns of the
+specification. Before the resizing, the read of one raised RBL only about
+50 mV past the receiver trip within the cycle, so the receiver output fell
+slowly and the output NOR waited for it. The wider access device lifts RBL
+faster and further, and the wider receiver input and NOR pull-ups take the
+output across sooner. The wider access devices add 16 gates to each RWL,
+which costs 0.13 ns from the clock to RWL at ss and -40 C.
 
 Runs X1 and X2 of an earlier edition of this document, 6.46 ns at ss and
 -40 C, kept the wire estimates on the columns and decoders while the
 extracted array brought its own wiring, so their lines were loaded twice.
+
+6.3 Other rows
+--------------
+
+The rows below were rerun on the resized cell and, for comparison, on the
+array of commit a434666. Read headroom and write-one margin are one-cell
+runs of the schematic with 200 mismatch samples at snfp. Active power and
+the march are macro runs at tt with the extracted array. The hold margin is
+a DC butterfly of the latch, which the read devices do not load, so it was
+not rerun.
+
+================================  ==================  ==================
+Row                               Before (a434666)    After (28a20d4)
+================================  ==================  ==================
+Read headroom, mean less 4 sigma  not rerun           0.439 V (run R2)
+Write-one margin, mean less 5 s.  0.0737 V (W1)       0.0729 V (W2)
+Write of zero, slowest sample     1.726 ns (W1)       1.750 ns (W2)
+Active power                      0.826 mW (P1)       0.875 mW (P3)
+March errors                      not rerun           MARCHB
+================================  ==================  ==================
+
+The read headroom of run R2 has a mean of 0.486 V and a sigma of 11.7 mV,
+and run C1 of README.md gave 0.374 V on an earlier cell. The write-one
+margin of run W2 has a mean of 0.121 V and a sigma of 9.7 mV. Active power
+was already over the specification's 0.4 mW, and the wider read path adds
+0.049 mW to it. Run P2, with the read inverter of run X4, gave 0.893 mW.

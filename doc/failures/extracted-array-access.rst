@@ -26,10 +26,9 @@ wiring, so every line was loaded twice. Without them the read of one took
 crossing the receiver trip by only a few tens of millivolts and the
 receiver output falling slowly into the output NOR.
 
-The read access device and the read inverter pull-up of the cell were
-widened from 1 um to 2 um and its pull-down from 0.84 um to 1.26 um, the
+The read access device of the cell was widened from 1 um to 2 um, the
 receiver input from 1 um to 1.5 um and the NOR pull-ups from 1.5 um to
-2.5 um. Access with the extracted array is then at most 4.45 ns, at ss and
--40 C (runs X5 to X8 of the same section). The array's layout key is in
+2.5 um. Access with the extracted array is then at most 4.47 ns, at ss and
+-40 C (runs X6 to X9 of the same section). The array's layout key is in
 ``signoff/ammportfile.toml``, and the wire estimates of the bit lines and
 wordlines are gone.

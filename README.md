@@ -98,7 +98,7 @@ Run C1 is `signoff run signoff/ammportfile.toml` inside `.ci/run` on a clean clo
 
 The hold margin is shown at its worst corner. At the other corners, mean less 6 sigma is 0.408 V (tt), 0.450 V (ss), 0.342 V (ff) and 0.487 V (snfp). Access ranges from 1.06 ns at ff to 4.54 ns at ss and -40 °C, and the access bench also prints the delay of each stage.
 
-Run C1 predates the dummy ring, the extracted array in the macro benches and the wider read path. The drawn array is signed off alone by `signoff/array.toml`, whose own row holds the RBL ceiling of an extracted column at 0.84 V or more at tt, ss and ff. Run L2 of `doc/array_layout.rst` gives 1.036 V at ss from the extracted layout. With the extracted array in the macro, the read path was resized for the drawn loads, and access at ss and snfp at both temperatures is at most 4.45 ns, at ss and -40 °C (runs X5 to X8 of that document, section 6.2). On the same cell, the read headroom at snfp is 0.439 V at mean less 4 sigma (mean 0.486 V, sigma 11.7 mV, run R2, `signoff sim signoff/ammportfile.toml readhead --corner snfp` on commit 99a7869, schematic).
+Run C1 predates the dummy ring, the extracted array in the macro benches and the wider read path. The drawn array is signed off alone by `signoff/array.toml`, whose own row holds the RBL ceiling of an extracted column at 0.84 V or more at tt, ss and ff. Run L3 of `doc/array_layout.rst` gives 1.036 V at ss from the extracted layout. With the extracted array in the macro, the read path was resized for the drawn loads, and access at ss and snfp at both temperatures is at most 4.47 ns, at ss and -40 °C (runs X6 to X9 of that document, section 6.2). Its section 6.3 gives the read headroom, write-one margin, active power and march of the resized cell. Active power with the extracted array is 0.875 mW at tt.
 
 The corners are those of the specification's sign-off configuration.
 
