@@ -249,7 +249,9 @@ specification. Before the resizing, the read of one raised RBL only about
 slowly and the output NOR waited for it. The wider access device lifts RBL
 faster and further, and the wider receiver input and NOR pull-ups take the
 output across sooner. The wider access devices add 16 gates to each RWL,
-which costs 0.13 ns from the clock to RWL at ss and -40 C.
+which costs 0.13 ns from the clock to RWL at ss and -40 C. The planted
+receiver fault (``tests/faults/receiver_skew.patch``) still fails the
+access row, at 5.75 ns at ss and -40 C (run F1).
 
 Runs X1 and X2 of an earlier edition of this document, 6.46 ns at ss and
 -40 C, kept the wire estimates on the columns and decoders while the
@@ -265,15 +267,15 @@ the march are macro runs at tt with the extracted array. The hold margin is
 a DC butterfly of the latch, which the read devices do not load, so it was
 not rerun.
 
-================================  ==================  ==================
-Row                               Before (a434666)    After (28a20d4)
-================================  ==================  ==================
-Read headroom, mean less 4 sigma  not rerun           0.439 V (run R2)
-Write-one margin, mean less 5 s.  0.0737 V (W1)       0.0729 V (W2)
-Write of zero, slowest sample     1.726 ns (W1)       1.750 ns (W2)
-Active power                      0.826 mW (P1)       0.875 mW (P3)
-March errors                      not rerun           MARCHB
-================================  ==================  ==================
+====================================  ==================  ==================
+Row                                   Before (a434666)    After (28a20d4)
+====================================  ==================  ==================
+Read headroom, mean less 4 sigma      not rerun           0.439 V (run R2)
+Write-one margin, mean less 5 sigma   0.0737 V (run W1)   0.0729 V (run W2)
+Write of zero, slowest sample         1.726 ns (run W1)   1.750 ns (run W2)
+Active power                          0.826 mW (run P1)   0.875 mW (run P3)
+March errors                          not rerun           MARCHB
+====================================  ==================  ==================
 
 The read headroom of run R2 has a mean of 0.486 V and a sigma of 11.7 mV,
 and run C1 of README.md gave 0.374 V on an earlier cell. The write-one
