@@ -274,11 +274,11 @@ Read headroom, mean less 4 sigma      not rerun           0.439 V (run R2)
 Write-one margin, mean less 5 sigma   0.0737 V (run W1)   0.0729 V (run W2)
 Write of zero, slowest sample         1.726 ns (run W1)   1.750 ns (run W2)
 Active power                          0.826 mW (run P1)   0.875 mW (run P3)
-March errors                          not rerun           MARCHB
+March errors, 64 cycles              not rerun           0 (run M2)
 ====================================  ==================  ==================
 
 The read headroom of run R2 has a mean of 0.486 V and a sigma of 11.7 mV,
 and run C1 of README.md gave 0.374 V on an earlier cell. The write-one
 margin of run W2 has a mean of 0.121 V and a sigma of 9.7 mV. Active power
 was already over the specification's 0.4 mW, and the wider read path adds
-0.049 mW to it. Run P2, with the read inverter of run X4, gave 0.893 mW.
+0.049 mW to it. Run P2, with the read inverter of run X4, gave 0.893 mW. Run M2 took 1,111 s of CPU, against 1,061 s for run M1, the same march on the cell of run X4.

@@ -135,7 +135,7 @@ Each testbench's run time at one corner is listed below, taken from run C1 of se
 
 Each time is the wall time of one single-threaded ngspice run in run C1, taken from its log files while the other cores were busy, so it bounds the CPU time from above. The simulations of run C1 add up to 12,500 s. The planted faults rerun the access row at every corner and the sequencer bench, which took 224 s of the wall time. The array_read time is the CPU time of `signoff sim` with the extraction included, measured alone in run L1 of `doc/array_layout.rst`, with a peak of 1.65 GB.
 
-With the extracted array in the macro benches, the macro runs cost what the schematic ones did, because the couplings under 0.1 fF are grounded (`doc/array_layout.rst`, section 6.1). Measured with `/usr/bin/time` around `signoff sim`, one access run at ss and -40 °C took 95 s of CPU (run X6), the march at tt 1,061 s (on the cell with the wider read inverter), power at tt 448 s (run P3), and each held 2.96 GB at most. Before the couplings were grounded, the same access run took 305 s.
+With the extracted array in the macro benches, the macro runs cost what the schematic ones did, because the couplings under 0.1 fF are grounded (`doc/array_layout.rst`, section 6.1). Measured with `/usr/bin/time` around `signoff sim`, one access run at ss and -40 °C took 95 s of CPU (run X6), the march at tt 1,111 s with no error (run M2), power at tt 448 s (run P3), and each held 2.96 GB at most. Before the couplings were grounded, the same access run took 305 s.
 
 ## 7. Documents
 
