@@ -5,7 +5,8 @@
 """Writes spice/ammportfile_array.spice, _wdec, _rdec and _columns.
 
 The outputs are committed beside this script and carry a line saying that they
-are generated. Run it from the project root after a change to a row or column.
+are generated. Run it from the project root after `make leaf`, because the
+array is typed out flat from the netlisted bitcell.
 """
 
 import pathlib
@@ -14,17 +15,12 @@ import sys
 ROWS = 16
 COLUMNS = 16
 
-# Estimated wire loads. The array netlist is the drawn array and carries no
-# capacitors, or LVS would fail. Its lines' estimates stand on the ports of
-# the columns and decoders until the macro benches simulate the extracted
-# array, and must go when the array's layout key joins the macro's list.
-WIRE_FF = {
-    "WBL": 13.0,
-    "RBL": 13.0,
-    "WWL": 20.0,
-    "RWL": 20.0,
-    "PREDECODE": 10.0,
-}
+# Estimated wire load of each predecoded line. The bit lines and wordlines
+# carry none here, because the macro benches take them from the extracted
+# array.
+PREDECODE_FF = 10.0
+
+BITCELL = pathlib.Path("build/xschem/ammportfile_bitcell.spice")
 
 BANNER = "* " + "=" * 78
 
@@ -38,6 +34,35 @@ def names(stem, count):
     return " ".join(f"{stem}{index}" for index in range(count))
 
 
+def bitcell(path):
+    """(ports, [(device, nodes, rest of the line)]) of the netlisted bitcell."""
+    ports, devices = None, []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            ports = words[2:]
+        elif words[0][0] in "Xx" and ports is not None:
+            model = next(index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__"))
+            devices.append((words[0][1:], words[1:model], " ".join(words[model:])))
+    if not ports or not devices:
+        raise SystemExit(f"{path}: no bitcell subcircuit, run make leaf first")
+    return ports, devices
+
+
+def expand(cell, instance, nets):
+    """One bitcell typed out flat. Inner nets are named instance_net, which is
+    the name that the extraction gives them, so one .ic name reaches both."""
+    ports, devices = cell
+    lines = []
+    for device, nodes, rest in devices:
+        wired = [nets[ports.index(node)] if node in ports else f"{instance}_{node}".lower()
+                 for node in nodes]
+        lines.append(f"{instance}_{device} {' '.join(wired)} {rest}")
+    return lines
+
+
 def array():
     """The array as drawn: 16 x 16 cells in a ring of dummies.
 
@@ -45,6 +70,7 @@ def array():
     cells, and two dummy columns have bit lines of their own. Every dummy's
     wordlines, and the dummy columns' bit lines, are tied to VSS.
     """
+    cell = bitcell(BITCELL)
     lines = banner("ammportfile_array.spice", "16 x 16 array of 8T cells in a dummy ring")
     ports = " ".join([names("WBL", COLUMNS), names("RBL", COLUMNS),
                       names("WWL", ROWS), names("RWL", ROWS), "VDD VDDV VSS"])
@@ -52,19 +78,19 @@ def array():
     lines.append("* cells")
     for row in range(ROWS):
         for column in range(COLUMNS):
-            lines.append(f"Xr{row}c{column} WBL{column} WWL{row} RBL{column} RWL{row} "
-                         f"VDD VDDV VSS ammportfile_bitcell")
+            lines += expand(cell, f"xr{row}c{column}", [f"WBL{column}", f"WWL{row}", f"RBL{column}",
+                                                       f"RWL{row}", "VDD", "VDDV", "VSS"])
     lines.append("")
     lines.append("* dummy rows on the real bit lines")
     for side in ("bottom", "top"):
         for column in range(COLUMNS):
-            lines.append(f"Xd{side}c{column} WBL{column} VSS RBL{column} VSS "
-                         f"VDD VDDV VSS ammportfile_bitcell")
+            lines += expand(cell, f"xd{side}c{column}", [f"WBL{column}", "VSS", f"RBL{column}",
+                                                        "VSS", "VDD", "VDDV", "VSS"])
     lines.append("")
     lines.append("* dummy columns, corners included")
     for side in ("left", "right"):
         for row in range(ROWS + 2):
-            lines.append(f"Xd{side}r{row} VSS VSS VSS VSS VDD VDDV VSS ammportfile_bitcell")
+            lines += expand(cell, f"xd{side}r{row}", ["VSS", "VSS", "VSS", "VSS", "VDD", "VDDV", "VSS"])
     lines.append(".ends")
     return lines
 
@@ -80,13 +106,7 @@ def row_drivers(lines, prefix, clamp, wordline):
 def predecode_loads(lines, prefix):
     for half in "LH":
         for index in range(4):
-            lines.append(f"C{prefix}{half}{index} {prefix}{half}{index} VSS {WIRE_FF['PREDECODE']}f")
-
-
-def wordline_loads(lines, stem):
-    lines.append("* array wire loads")
-    for row in range(ROWS):
-        lines.append(f"C{stem.lower()}{row} {stem}{row} VSS {WIRE_FF[stem]}f")
+            lines.append(f"C{prefix}{half}{index} {prefix}{half}{index} VSS {PREDECODE_FF}f")
 
 
 def write_decoder():
@@ -96,7 +116,6 @@ def write_decoder():
     lines.append("Xhigh A2 A3 WPH WH0 WH1 WH2 WH3 VDD VDDV VSS ammportfile_predec")
     row_drivers(lines, "W", "CLAMP", "WWL")
     predecode_loads(lines, "W")
-    wordline_loads(lines, "WWL")
     lines.append(".ends")
     return lines
 
@@ -116,7 +135,6 @@ def read_decoder():
     lines.append("")
     row_drivers(lines, "R", "CLAMP", "RWL")
     predecode_loads(lines, "R")
-    wordline_loads(lines, "RWL")
     lines.append(".ends")
     return lines
 
@@ -129,11 +147,6 @@ def columns():
     for column in range(COLUMNS):
         lines.append(f"Xwdrv{column} DB{column} WEN WBL{column} VDD VDDV VSS ammportfile_wdrv")
         lines.append(f"Xrx{column} RBL{column} OFF RDATA{column} VDD VDDV VSS ammportfile_rx")
-    lines.append("")
-    lines.append("* array wire loads")
-    for column in range(COLUMNS):
-        lines.append(f"Cwbl{column} WBL{column} VSS {WIRE_FF['WBL']}f")
-        lines.append(f"Crbl{column} RBL{column} VSS {WIRE_FF['RBL']}f")
     lines.append(".ends")
     return lines
 

@@ -122,9 +122,9 @@ L 4 1840 -120 2680 -120 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1880 0 0 0 {name=PR
 model=pfet_01v8
 spiceprefix=X
-W=1
+W=1.26
 L=0.15
-ad=0.29 as=0.29 pd=2.58 ps=2.58
+ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1860 0 0 0 {name=l_PR_g lab=QB}
 N 1900 30 1900 50 {lab=RD}
@@ -133,7 +133,9 @@ N 1900 -30 1900 -50 {lab=VDDV}
 C {lab_pin.sym} 1900 -50 0 1 {name=l_PR_s lab=VDDV}
 N 1900 0 2020 0 {lab=VDD}
 C {lab_pin.sym} 2020 0 0 1 {name=l_PR_b lab=VDD}
-T {Read inverter pull-up on VDDV} 2090 -25 0 0 0.25 0.25 {}
+T {Read inverter pull-up on VDDV.
+2 read only 26 ps faster at ss
+and cost height and power} 2090 -25 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 170 0 0 {name=NR
 model=nfet_01v8
 spiceprefix=X
@@ -152,9 +154,9 @@ T {Read inverter pull-down} 2090 145 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2360 0 0 0 {name=NRA
 model=nfet_01v8_lvt
 spiceprefix=X
-W=1
+W=2
 L=0.15
-ad=0.145 as=0.29 pd=1.29 ps=2.58
+ad=0.29 as=0.58 pd=2.29 ps=4.58
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 2340 0 0 0 {name=l_NRA_g lab=RWL}
 N 2380 -30 2380 -50 {lab=RBL}
@@ -165,5 +167,7 @@ N 2380 0 2500 0 {lab=VSS}
 C {lab_pin.sym} 2500 0 0 1 {name=l_NRA_b lab=VSS}
 T {Low-Vt read access keeps the
 weak high on RBL above the
-receiver trip. RBL contact
-shared with the mirrored row} 2570 -25 0 0 0.25 0.25 {}
+receiver trip. 2 wide, because
+the drawn RBL carries 34 fF.
+RBL contact shared with the
+mirrored row} 2570 -25 0 0 0.25 0.25 {}

@@ -39,9 +39,9 @@ to avoid a crowbar current} 250 -25 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 40 170 0 0 {name=NI
 model=nfet_01v8_lvt
 spiceprefix=X
-W=1
+W=1.5
 L=0.15
-ad=0.29 as=0.29 pd=2.58 ps=2.58
+ad=0.435 as=0.435 pd=3.58 ps=3.58
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 20 170 0 0 {name=l_NI_g lab=RBL}
 N 60 140 60 120 {lab=RXB}
@@ -52,7 +52,9 @@ N 60 170 180 170 {lab=VSS}
 C {lab_pin.sym} 180 170 0 1 {name=l_NI_b lab=VSS}
 T {Low-Vt input puts the trip
 near the NMOS threshold, below
-the weak high on RBL} 250 145 0 0 0.25 0.25 {}
+the weak high on RBL. 1.5 pulls
+RXB down fast once RBL is past
+the trip} 250 145 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=PK
 model=pfet_01v8
 spiceprefix=X
@@ -75,9 +77,9 @@ L 4 1160 -120 2000 -120 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=PO1
 model=pfet_01v8
 spiceprefix=X
-W=1.5
+W=2.5
 L=0.15
-ad=0.435 as=0.435 pd=3.58 ps=3.58
+ad=0.725 as=0.725 pd=5.58 ps=5.58
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1180 0 0 0 {name=l_PO1_g lab=OFF}
 N 1220 30 1220 50 {lab=ISO}
@@ -88,13 +90,14 @@ N 1220 0 1340 0 {lab=VDD}
 C {lab_pin.sym} 1340 0 0 1 {name=l_PO1_b lab=VDD}
 T {Isolation NOR pull-up on VDD,
 sized for a dfxtp_1 D pin and
-10 fF} 1410 -25 0 0 0.25 0.25 {}
+10 fF while RXB is still
+falling slowly} 1410 -25 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 170 0 0 {name=PO2
 model=pfet_01v8
 spiceprefix=X
-W=1.5
+W=2.5
 L=0.15
-ad=0.435 as=0.435 pd=3.58 ps=3.58
+ad=0.725 as=0.725 pd=5.58 ps=5.58
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1180 170 0 0 {name=l_PO2_g lab=RXB}
 N 1220 200 1220 220 {lab=RDATA}
@@ -105,7 +108,8 @@ N 1220 170 1340 170 {lab=VDD}
 C {lab_pin.sym} 1340 170 0 1 {name=l_PO2_b lab=VDD}
 T {Isolation NOR pull-up on VDD,
 sized for a dfxtp_1 D pin and
-10 fF} 1410 145 0 0 0.25 0.25 {}
+10 fF while RXB is still
+falling slowly} 1410 145 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 340 0 0 {name=NO1
 model=nfet_01v8
 spiceprefix=X
