@@ -115,10 +115,10 @@ march-worst:
 	rm -rf build/worst
 	mkdir -p $(WORST_DIR)
 	git ls-files -z | xargs -0 cp --parents -t $(WORST_DIR)
-	sed -i -e 's/^Xr7c5 WBL5 WWL7 /Xr7c5 WBL5 WWL7_weak /' \
+	sed -i -e 's/^xr7c5_NA WBL5 WWL7 /xr7c5_NA WBL5 WWL7_weak /' \
 	    -e 's/^\.ends/Vweak WWL7 WWL7_weak $(WORST_DROP)\n.ends/' \
 	    $(WORST_DIR)/spice/ammportfile_array.spice
-	grep -q '^Xr7c5 WBL5 WWL7_weak ' $(WORST_DIR)/spice/ammportfile_array.spice
+	grep -q '^xr7c5_NA WBL5 WWL7_weak ' $(WORST_DIR)/spice/ammportfile_array.spice
 	$(MAKE) -C $(WORST_DIR) build > build/worst/build.log 2>&1 \
 	    || { cat build/worst/build.log; exit 1; }
 	cd $(WORST_DIR) && $(SIGNOFF) sim signoff/ammportfile.toml march --corner snfp \

@@ -3,9 +3,10 @@
 * readhead.sp  read headroom, RBL ceiling above the receiver trip
 * ==============================================================================
 
-* One column: row 15 reads a one while the other 15 rows hold zero. With the
-* keeper not yet on, RBL stops a threshold below VDDV, and that ceiling must
-* clear the receiver trip. VDDV sits 30 mV low, as the header allows.
+* One column of 18 cells: row 15 reads a one while the 15 other rows and the
+* two dummy rows hold zero. With the keeper not yet on, RBL stops a
+* threshold below VDDV, and that ceiling must clear the receiver trip. VDDV
+* sits 30 mV low, as the header allows. RBL carries its extracted wiring.
 
 Vdd  vdd  0 {vdd}
 Vddv vddv 0 {vdd - 0.03}
@@ -27,11 +28,14 @@ X12 0 0 rbl 0   vdd vddv 0 ammportfile_bitcell
 X13 0 0 rbl 0   vdd vddv 0 ammportfile_bitcell
 X14 0 0 rbl 0   vdd vddv 0 ammportfile_bitcell
 X15 0 0 rbl rwl vdd vddv 0 ammportfile_bitcell
-Crbl rbl 0 13f
+X16 0 0 rbl 0   vdd vddv 0 ammportfile_bitcell
+X17 0 0 rbl 0   vdd vddv 0 ammportfile_bitcell
+Crbl rbl 0 26f
 
 .nodeset v(x0.q)=0  v(x1.q)=0  v(x2.q)=0  v(x3.q)=0  v(x4.q)=0
 .nodeset v(x5.q)=0  v(x6.q)=0  v(x7.q)=0  v(x8.q)=0  v(x9.q)=0
 .nodeset v(x10.q)=0 v(x11.q)=0 v(x12.q)=0 v(x13.q)=0 v(x14.q)=0
+.nodeset v(x16.q)=0 v(x17.q)=0
 .nodeset v(x15.q)={vdd} v(x15.qb)=0
 
 * Receiver alone, its input swept for the trip
