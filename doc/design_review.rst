@@ -203,9 +203,8 @@ was read once more against them. The findings below come from that review.
        would leave write1, hold and readhead without a cell definition.
      - The bitcell stays listed with its schematic alone. The array
        joins the list with its layout key.
-     - ``write1``, ``hold`` and ``readhead`` in every sign-off run. The
-       array's layout key is not in the macro's list yet (see
-       ``signoff/pending``).
+     - ``write1``, ``hold`` and ``readhead`` in every sign-off run, beside
+       the macro benches, which simulate the extracted array.
    * - DR-18
      - high
      - The data flops and the write phase gate shared one clock buffer,
@@ -232,6 +231,8 @@ was read once more against them. The findings below come from that review.
        schematic, so LVS fails, and every bit line carries 18 cells.
      - The ring is typed into the array's schematic exactly as drawn,
        with its wordlines at VSS.
-     - LVS of ``signoff/array.toml``. Access with the dummy rows held
-       opposite waits for the extracted array in the macro benches.
+     - LVS of ``signoff/array.toml``, and ``readhead`` with 17 unselected
+       cells. The dummy cells' nets carry no names in the extraction, so
+       ``access`` cannot hold the dummy rows opposite yet (listed in
+       ``signoff/pending``).
 
