@@ -42,7 +42,7 @@ Xtb clk_src clk_src sleep_src reset_src we_src
 .control
 save v(vdd) v(rdata0) v(rdata1) v(rdata2) v(rdata3) v(rdata4) v(rdata5) v(rdata6) v(rdata7)
 + v(rdata8) v(rdata9) v(rdata10) v(rdata11) v(rdata12) v(rdata13) v(rdata14) v(rdata15)
-tran 0.25n 505n 0 1n uic
+tran 0.25n 505n 0 0.2n uic
 linearize
 set wr_singlescale
 set wr_vecnames

@@ -43,7 +43,7 @@ Xtb clk_src clk_src sleep_src reset_src we_src
 
 .control
 save v(vdd) i(vdd)
-tran 0.1n 280n 0 1n uic
+tran 0.1n 280n 0 0.2n uic
 let supply_power = -v(vdd) * i(vdd)
 meas tran p_macro avg supply_power from=75n to=275n
 let p_active_mw = p_macro * 1e3

@@ -50,7 +50,7 @@ Xdrain xtb.xdut.vddv drain_gate 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15
 
 .control
 save v(vdd) i(vdd) v(xtb.xdut.vddv) v(xtb.xdut.hdr_gate)
-tran 0.1n 301n 0 1n uic
+tran 0.1n 301n 0 0.2n uic
 meas tran i_macro avg i(vdd) from=100n to=300n
 meas tran vddv_start_v find v(xtb.xdut.vddv) at=100n
 meas tran vddv_end_v find v(xtb.xdut.vddv) at=300n

@@ -70,3 +70,26 @@ leaves WBL alone when the column's data does not change would not help
 this traffic, which changes every bit each cycle. Shorter bit lines from
 the drawn array and a smaller access device together with a lower trip on
 the Q side are the candidates.
+
+5. Cost of the write of one within the pulse
+============================================
+
+The write of one within the macro's own pulse needed a wider access
+device again (NA 4 um) and a wider QB pull-down (N1 5 um), see
+``doc/failures/write-one-within-pulse.rst``. Both add to the charge that
+every write moves, and the longer write pulse adds a little, so active
+power rose as listed below. A short Q pull-up (0.42/0.15) was tried with
+them and taken back, because a written zero fights it until QB rises.
+
+==  ==========================================================  ==========  =====================================
+#   Cell and write phase                                        p_active    Run
+==  ==========================================================  ==========  =====================================
+3   NA 2 um, N1 3 um, P2 0.42/0.5, low-phase write              0.522       run C1, ``power`` at tt
+4   NA 4 um, N1 5 um, P2 0.42/0.15, self-timed pulse            0.660       run C2, ``power`` at tt
+5   NA 4 um, N1 5 um, P2 0.42/0.5, self-timed pulse             0.625       run C3, ``power`` at tt
+==  ==========================================================  ==========  =====================================
+
+The row was already unmet, and the write-one goal takes precedence. The
+cell's write devices are now the largest single lever on active power, so
+a change of write scheme (for example a write assist that lets NA shrink)
+is the candidate for the next attempt.

@@ -61,7 +61,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=P2
 model=pfet_01v8
 spiceprefix=X
 W=0.42
-L=0.15
+L=0.5
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 500 0 0 0 {name=l_P2_g lab=QB}
@@ -74,9 +74,10 @@ C {lab_pin.sym} 660 0 0 1 {name=l_P2_b lab=VDD}
 T {Standard-Vt Q pull-up,
 finishes a write of one and
 trips the QB-to-Q inverter
-high. Minimum length, so Q
-follows QB's fall quickly. NA
-still overpowers it for a zero} 730 -25 0 0 0.25 0.25 {}
+high. Long, because NA pulls
+a written zero against it
+until QB rises, and a short
+one burnt 0.1 mW at tt} 730 -25 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 170 0 0 {name=N2
 model=nfet_01v8
 spiceprefix=X

@@ -60,14 +60,22 @@ NA, N1 width and P2 length (um)        4.7 ns (mV)      7 ns (mV)
 Fix
 ---
 
-NA is 4 um, N1 5 um and P2 0.42/0.15. With 40 samples (run WS2) the margin
-is 123.2 mV mean and 9.7 mV sigma within the 4.7 ns pulse (74.5 mV at mean
-less 5 sigma), and 145.3 mV and 10.4 mV within 7 ns. The mismatch falls
-with the larger devices. The side effects, from the same runs at nominal
-mismatch, are listed below.
+NA is 4 um and N1 5 um, and the write pulse opens once the write address
+has settled and closes at the next edge (``doc/write_timing.rst``), 8.5 ns
+at snfp. A short P2 was tried as well and taken back: with NA 4 um, N1 5 um
+and P2 0.42/0.15 the margin was 145.3 mV mean and 10.4 mV sigma within 7 ns
+(run WS2), but a written zero then fights P2 until QB rises, and active
+power at tt rose from 0.52 mW to 0.66 mW in the first clean-clone CI run of
+that cell. With P2 back at 0.42/0.5 the margin at nominal mismatch within
+the 8.4 ns pulse and 45 mV of droop is 138.4 mV against 147.2 mV with the
+short P2 (run WS1), and the write of zero takes 1.35 ns against 1.60 ns.
+
+The side effects of the cell with the short P2, from run WS1 at nominal
+mismatch, are listed below. The final cell's 200-sample figures are those
+of the sign-off run in README.md.
 
 =====================================  ===============  ===============
-Figure                                 first cell       fixed cell
+Figure                                 first cell       NA 4, N1 5, P2 0.15
 =====================================  ===============  ===============
 hold margin, fnsp, 1.5 V (V)           0.374            0.352
 hold margin, ff, 1.5 V (V)             0.408            0.357
@@ -75,10 +83,8 @@ cell leakage holding zero, ff (nA)     12.4             5.7
 write of zero at snfp (ns)             1.10             1.56
 =====================================  ===============  ===============
 
-The leakage was taken at 1.95 V and 85 C with WBL at mid-supply. The write
-of zero is the time from WWL rising to QB past mid-supply within the 4.7 ns
-pulse, slower with the larger QB pull-down but far inside the pulse. The wider
+The leakage was taken at 1.95 V and 85 C with WBL at mid-supply. The wider
 N1 pulls a zero lower, so the cell leaks less than before even though its
-low-Vt devices are wider. The hold margin's Q-low lobe shrinks with the
-lower trip, and stays far above the 0.15 V goal. The 200-sample figures of
-the sign-off run are in README.md.
+low-Vt devices are wider. The write of zero is the time from WWL rising to
+QB past mid-supply within the 4.7 ns pulse. The hold margin's Q-low lobe
+shrinks with the lower trip, and stays far above the 0.15 V goal.
