@@ -181,7 +181,7 @@ was read once more against them. The findings below come from that review.
        droop at snfp, mean less 5 sigma was about -29 mV.
      - The write pulse opens once the write address has settled and
        closes at the next edge (8.5 ns at snfp), and the cell writes a one
-       faster (NA 4 um, N1 5 um, P2 at minimum length). Attempts in
+       faster (NA 4 um, N1 5 um). Attempts in
        ``doc/failures/write-one-within-pulse.rst``.
      - ``write1`` searches the WWL level within an 8.4 ns pulse with VDDV
        45 mV low, 200 samples at snfp (locked rows and goal). The rows
