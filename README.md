@@ -2,7 +2,7 @@
 
 ammportfile is a 16-word by 16-bit register file with one write port and one read port, built at transistor level on SKY130 for 1.5 V to 1.95 V and -40 °C to 85 °C. It holds the packet-descriptor queue of a network switch port: ingress writes one descriptor while egress reads another in the same 100 MHz cycle, and an idle port sleeps with its contents kept. Each bit is an 8T cell whose write half is a latch written through one low-Vt NMOS device from a single write bit line, and whose read half is an inverter on VDDV driving the read bit line through a low-Vt NMOS device, so the read needs no precharge. A PMOS header gates VDDV, which feeds the periphery and the cells' read inverters, while the latches stay on VDD.
 
-The design is at its first whole circuit. Every block is a first cut at transistor level, simulated as a schematic with estimated wire loads. The array is drawn in Magic with a ring of dummy cells, clean in DRC and LVS and signed off alone by `signoff/array.toml`, but the macro benches still simulate its schematic (`doc/array_layout.rst`). The verdict of the sign-off run is SIGNOFF OPEN, because active power and the model stand in `signoff/pending`.
+The design has passed its first whole circuit and the review of it. Every block is at transistor level and simulated as a schematic with estimated wire loads. The write of a one is judged within the macro's own self-timed write pulse, and the corners have been crossed once outside CI (`doc/crossings.rst`). The array is drawn in Magic with a ring of dummy cells, clean in DRC and LVS and signed off alone by `signoff/array.toml` (`doc/array_layout.rst`), but the macro benches still simulate its schematic, because the read path has not yet been sized for the drawn loads in this tree. The verdict of the sign-off run is SIGNOFF OPEN, because active power and the model stand in `signoff/pending`.
 
 ## 1. Block diagram
 
@@ -112,7 +112,7 @@ The corners are those of the specification's sign-off configuration.
 
 ## 5. Use
 
-`make` builds the sequencer's Verilator library, the leaf netlists and the array's layout, then runs the march testbench at the typical corner. `make layout` alone draws the array into `build/layout/`, and `make layout-png` redraws `doc/array_layout.png` with KLayout's Python module. `make test` is what CI runs: it builds everything from source, checks that the committed generated netlists and stimulus match their generators, runs the Python tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
+`make` builds the sequencer's Verilator library, the leaf netlists and the array's layout, then runs the march testbench at the typical corner. `make layout` alone draws the array into `build/layout/`, and `make layout-png` redraws `doc/array_layout.png` with KLayout's Python module. `make test` is what CI runs: it builds everything from source, checks that the committed generated netlists and stimulus match their generators, runs the Python tests, runs one macro testbench from a copy of the tree under a path with capital letters (`make capital-path`), runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. Two long runs stay outside CI as make targets with their results in `doc/long_runs.rst`: `make sleep-entry` and `make march-worst`. The corner crossings of `doc/crossings.rst` are run with `signoff sim tests/long/ammportfile_crossings.toml BENCH --corner NAME`.
 
 The project needs these tools on the path: ngspice 45 with its XSPICE code models and `vlnggen`, Verilator, Icarus Verilog, xschem, Magic, Yosys and OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, GNU make, Python 3 with numpy and pytest (`requirements.txt`, installed by `.ci/run`), the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
 
@@ -143,8 +143,10 @@ Commit 23304db, after M1, puts the clock pins of the capture flops left out of t
 
 | Document | Contents |
 |---|---|
-| `doc/design_review.rst` | review findings DR-1 to DR-14, with their fixes and the runs that cover them |
+| `doc/design_review.rst` | review findings DR-1 to DR-20, with their fixes and the runs that cover them |
 | `doc/active_power.rst` | the attempts on active power and their figures |
 | `doc/array_layout.rst` | the drawn array, its size, extracted wiring and sign-off |
 | `doc/write_timing.rst` | the write pulse, its timer and its margins at every corner |
+| `doc/crossings.rst` | the corner crossings run once outside CI and their results |
+| `doc/long_runs.rst` | the power-down entry from full activity and the march with the worst write-one cell, kept as make targets |
 | `doc/failures/` | one note for each design failure met, with its cause and fix |
