@@ -70,35 +70,42 @@ At the edge that captures SLEEP high, READY falls and the access of that edge co
 
 The table below lists every row of the specification and the project's own rows. `signoff/pending` lists every row and part that is not met or not built, with its reason and best figure.
 
-Run C1 is `signoff run signoff/ammportfile.toml` inside `.ci/run` on a clean clone of commit f5b07eb, on this machine (8 cores, ngspice 45, sky130A). Analog figures come from the schematic with estimated wire loads, the sequencer's from its RTL and its routed netlist; no figure comes from an extracted layout or the model yet.
+Run C3 is `.ci/run` on a clean clone of commit 8c1d5c9, beside a copy of the shared lock, on this machine (8 cores, ngspice 45, sky130A). Analog figures come from the schematic with estimated wire loads, the sequencer's from its RTL and its routed netlist. No figure comes from an extracted layout or the model yet. Run C3 stopped at one project row, wtiming_droop (45.4 mV against the 45 mV at which write1 then searched), so the write-one search now runs with VDDV 50 mV low and the row bounds the droop at 50 mV. Run W4 is that write1 bench alone through `signoff sim`, on the commit that follows 8c1d5c9 with this change.
 
 | Row | Limit | Value | Worst corner | Source | Run |
 |---|---|---|---|---|---|
-| func_tt, march errors at typical | 0 bits | 0 | tt | schematic | C1 |
-| func, march errors | 0 bits | 0 at every corner | all five | schematic | C1 |
-| t_access, clock to RDATA | at most 5 ns | 4.54 ns | ss, -40 °C | schematic | C1 |
-| t_access_stretch | at most 3.5 ns (stretch) | 4.54 ns, missed | ss, -40 °C | schematic | C1 |
-| write1_margin, mean less 5 sigma (200 samples) | at least 0 V | 0.105 V (mean 0.170 V, sigma 13.0 mV) | snfp | schematic | C1 |
-| hold_snm, mean less 6 sigma (200 samples, 1.5 V) | at least 0.15 V | 0.333 V (mean 0.373 V, sigma 6.7 mV) | fnsp | schematic | C1 |
-| i_sleep, power-down current | at most 5 uA | 1.73 uA | ff | schematic, sequencer leakage from Liberty | C1 |
-| t_wake, wake to ready | at most 20 ns | 10.99 ns | ss | schematic | C1 |
-| wake_errors | 0 bits | 0 at every corner | all five | schematic | C1 |
-| p_active, active power | at most 0.4 mW | 0.522 mW, missed | tt | schematic | C1 |
+| func_tt, march errors at typical | 0 bits | 0 | tt | schematic | C3 |
+| func, march errors | 0 bits | 0 at every corner | all five | schematic | C3 |
+| t_access, clock to RDATA | at most 5 ns | 4.61 ns | ss, -40 °C | schematic | C3 |
+| t_access_stretch | at most 3.5 ns (stretch) | 4.61 ns, missed | ss, -40 °C | schematic | C3 |
+| write1 goal, mean less 5 sigma within the 8.4 ns pulse (200 samples) | at least 0 V | 0.085 V (mean 0.1323 V, sigma 9.5 mV, VDDV 50 mV low) | snfp | schematic | W4 |
+| hold_snm, mean less 6 sigma (200 samples, 1.5 V) | at least 0.15 V | 0.330 V (mean 0.365 V, sigma 5.8 mV) | fnsp | schematic | C3 |
+| i_sleep, power-down current | at most 5 uA | 0.77 uA | ff | schematic, sequencer leakage from Liberty | C3 |
+| t_wake, wake to ready | at most 20 ns | 11.13 ns | snfp | schematic | C3 |
+| wake_errors | 0 bits | 0 at every corner | all five | schematic | C3 |
+| p_active, active power | at most 0.4 mW | 0.625 mW, missed | tt | schematic | C3 |
 | model_access_error | at most 15 % | not built | | model | |
 | vmin_1ppm_stretch | at most 1.4 V (stretch) | not built | | model | |
-| seq_bench_failures | 0 | 0 | | RTL | C1 |
-| seq_reset_unknowns | 0 | 0 | | RTL | C1 |
-| seq_setup_slack, 5 % derate | at least 0 ns | 2.173 ns | slow | routed netlist | C1 |
-| seq_hold_slack, 5 % derate | at least 0 ns | 0.257 ns | fast | routed netlist | C1 |
-| seq_route_violations | 0 | 0 | | routed layout | C1 |
-| read_headroom, mean less 4 sigma (own row) | at least 0.15 V | 0.374 V (mean 0.435 V, sigma 15.3 mV) | snfp | schematic | C1 |
-| t_wake_late, SLEEP late in its window (own row) | at most 20 ns | 9.06 ns | ss | schematic | C1 |
-| VDDV when SLEEP falls (own rows) | within 75 mV of 0 | -26 mV | ff | schematic | C1 |
-| VDDV drift while i_sleep is averaged (own row) | at most 50 mV | 29 mV | ff | schematic | C1 |
+| seq_bench_failures | 0 | 0 | | RTL | C3 |
+| seq_reset_unknowns | 0 | 0 | | RTL | C3 |
+| seq_setup_slack, 5 % derate | at least 0 ns | 2.173 ns | slow | routed netlist | C3 |
+| seq_hold_slack, 5 % derate | at least 0 ns | 0.257 ns | fast | routed netlist | C3 |
+| seq_route_violations | 0 | 0 | | routed layout | C3 |
+| read_headroom, mean less 4 sigma (own row) | at least 0.15 V | 0.374 V (mean 0.435 V, sigma 15.3 mV) | snfp | schematic | C3 |
+| write0_time, every one of 200 samples (own row) | at most 2.35 ns | 1.49 ns | snfp | schematic | C3 |
+| write1 DC margin, mean and sigma (own stretch rows) | printed | 0.233 V, 10.2 mV | snfp | schematic | C3 |
+| wtiming_pulse (own row) | at least 8.4 ns | 8.51 ns | snfp | schematic | C3 |
+| wtiming_droop (own row) | at most 50 mV | 45.4 mV | snfp | schematic | C3 |
+| wtiming_release_lead (own rows) | at least 0.1 ns | 0.262 ns | ff, 85 °C | schematic | C3 |
+| wtiming_start_margin (own row) | at least 0 ns | 1.46 ns | snfp | schematic | C3 |
+| wtiming_q_zero_peak (own row) | at most 0.2 V | 0.4 mV | ff | schematic | C3 |
+| wtiming_wwl_glitch (own row) | at most 0.1 V | 25 mV | ff | schematic | C3 |
+| t_access_ss_cold (own row) | at most 5 ns | 4.61 ns | ss, -40 °C | schematic | C3 |
+| t_wake_late, SLEEP late in its window (own row) | at most 20 ns | 9.14 ns | ss | schematic | C3 |
+| VDDV when SLEEP falls (own rows) | within 75 mV of 0 | -20 mV | ss | schematic | C3 |
+| VDDV drift while i_sleep is averaged (own row) | at most 50 mV | 20 mV | ff | schematic | C3 |
 
-The hold margin is shown at its worst corner. At the other corners, mean less 6 sigma is 0.408 V (tt), 0.450 V (ss), 0.342 V (ff) and 0.487 V (snfp). Access ranges from 1.06 ns at ff to 4.54 ns at ss and -40 °C, and the access bench also prints the delay of each stage.
-
-Run C1 predates the dummy ring, which adds two unselected cells to every bit line of the schematic array. The drawn array is signed off alone by `signoff/array.toml`, whose own row holds the RBL ceiling of an extracted column at 0.84 V or more at tt, ss and ff. Run L1 of `doc/array_layout.rst` gives 1.005 V at ss from the extracted layout. An access run by hand with the extracted array in the macro gives 6.46 ns at ss and -40 °C against 4.59 ns on the schematic (section 6 of that document), so the read path must be sized for the drawn loads before the array's layout key joins `signoff/ammportfile.toml`.
+The hold margin is shown at its worst corner. At the other corners, mean less 6 sigma is 0.402 V (tt), 0.434 V (ss), 0.364 V (ff) and 0.477 V (snfp). Access ranges from 1.08 ns at ff to 4.61 ns at ss and -40 °C, and the access bench also prints the delay of each stage. The write-one margin within the pulse was 0.090 V at mean less 5 sigma in run C3 (mean 0.1376 V, sigma 9.5 mV, with VDDV 45 mV low), against -0.029 V for the first cell within its 4.7 ns pulse (`doc/failures/write-one-within-pulse.rst`).
 
 The corners are those of the specification's sign-off configuration.
 
@@ -120,24 +127,29 @@ The project needs these tools on the path: ngspice 45 with its XSPICE code model
 
 CI may run on a machine of 2 cores and 24 GiB, and its limit is 120 minutes, so the simulations of one sign-off run, planted faults included, must add up to at most 9,000 s of CPU time. Every macro and one-cell deck ends by printing the CPU time and peak resident memory of its own ngspice process (`scripts/run_usage.py`). After the sign-off, `.ci/run` runs `make sim-time`, which collects those lines from `build/signoff/ammportfile` into a table of the form below, and fails on a run whose line is missing or garbled. `.ci/run` also passes `signoff run -j` the smaller of the number of cores and one run per 3 GiB of available memory, because a whole-macro run holds about 2,400 MiB.
 
-The table below comes from measurement run M1, which is `signoff run signoff/ammportfile.toml -j 2` on a copy of commit 4ed31ad on this machine (8 cores shared with other jobs), with the usage line added to `benches/write1.sp` for that run only. It covers every corner and sample of each bench. The final CI run will replace it.
+The table below comes from run C3 of section 4 (`make sim-time` on its sign-off folder). The CPU times were taken with six runs at once on 8 cores, so they include some slowdown from the shared machine.
 
-| Testbench | Runs | CPU time (s) | Peak memory (MiB) |
-|---|---|---|---|
-| march (48 cycles) | 5 | 3277 | 2365 |
-| wake (two sleeps, 18 reads) | 5 | 1797 | 2366 |
-| access (4 cycles) | 10 | 692 | 2370 |
-| power (28 cycles) | 1 | 308 | 2365 |
-| sleep (30 cycles) | 1 | 146 | 2365 |
-| hold (DC, 200 samples per corner) | 1000 | 633 | 34 |
-| readhead (DC, 200 samples) | 200 | 401 | 114 |
-| write1 (DC, 200 samples) | 200 | 184 | 34 |
-| access under the receiver fault (ss, -40 °C) | 1 | 61 | 2380 |
-| total | 1423 | 7498 | 2380 |
+| Testbench | Fault | Runs | CPU time (s) | Peak memory (MiB) |
+|---|---|---|---|---|
+| access |  | 10 | 1083 | 2745 |
+| celltrip |  | 5 | 3 | 34 |
+| hold |  | 1000 | 638 | 34 |
+| march |  | 5 | 4591 | 2740 |
+| power |  | 1 | 533 | 2739 |
+| readhead |  | 200 | 460 | 114 |
+| sleep |  | 1 | 298 | 2740 |
+| wake |  | 5 | 3458 | 2740 |
+| write1 |  | 200 | 186 | 49 |
+| write1dc |  | 200 | 176 | 34 |
+| wtiming |  | 8 | 793 | 2742 |
+| access | receiver_skew | 1 | 93 | 2755 |
+| total | | 1636 | 12310 | 2755 |
+| seq_bench |  | command | not measured | not measured |
+| seq_flow |  | command | not measured | not measured |
+| seq_reset |  | command | not measured | not measured |
+| seq_bench | seq_ready_late | command | not measured | not measured |
 
-The command benches of the sequencer (seq_bench, seq_reset, seq_flow) run no ngspice deck and are not in the table. They took about 70 s of wall time in run C1. Signoff's own work around each run (netlists, post scripts) is not counted either. It came to about 0.4 s for each one-cell run (1,093 s in all against 688 s of ngspice for the 1,000 hold runs), about 550 s over the 1,400 one-cell runs of a sign-off.
-
-Commit 23304db, after M1, puts the clock pins of the capture flops left out of the bench harness back on CLK as one capacitor (`doc/failures/bench-clock-load.rst`). It adds no device. With it, access took 67 s to 78 s of CPU time a run, wake at tt 317 s and sleep at ff 147 s, within the spread of M1.
+The simulations of run C3 add up to 12,310 s of CPU time, over the 9,000 s that a two-core CI machine allows, so the budget is not met and stands in `signoff/pending`. Measurement run M1 (`signoff run -j 2` on a copy of commit 4ed31ad, before the write pulse and the time-step change) added up to 7,498 s. The wake and march decks grew most, because they now take steps of at most 0.1 ns and 0.2 ns (`doc/failures/macro-time-step.rst`) and their runs overlapped more in run C3. Signoff's own work around each run is not counted, about 0.4 s for each one-cell run.
 
 ## 7. Documents
 
