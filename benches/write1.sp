@@ -6,7 +6,7 @@
 * The pulse width and the VDDV droop are the macro's own at snfp, as printed
 * by benches/wtiming.sp, whose rows hold the macro to them.
 .param pulse = 8.4n
-.param droop = 0.050
+.param droop = 0.045
 .param level = {vdd}
 .param edge  = 0.15n
 .param start = 1n

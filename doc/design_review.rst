@@ -184,7 +184,7 @@ was read once more against them. The findings below come from that review.
        faster (NA 4 um, N1 5 um). Attempts in
        ``doc/failures/write-one-within-pulse.rst``.
      - ``write1`` searches the WWL level within an 8.4 ns pulse with VDDV
-       50 mV low, 200 samples at snfp (locked rows and goal). The rows
+       45 mV low, 200 samples at snfp (locked rows and goal). The rows
        wtiming_pulse and wtiming_droop hold the macro to that pulse and
        droop. ``write1dc`` prints the DC margin, and the row write0_time
        bounds the write of zero in every sample.

@@ -39,7 +39,7 @@ The macro contains these blocks. Leaf cells are xschem schematics in `xschem/`, 
 | Row decoders | `ammportfile_predec`, `ammportfile_wldrv` | 2-to-4 predecoders with an enable, a NAND2 and a NOR2 driver per row whose NMOS clamps the wordline while CLAMP is high |
 | Write driver | `ammportfile_wdrv` | Tristate inverter per column on VDDV, enabled by the write pulse of an access that READY qualified |
 | Read receiver | `ammportfile_rx` | Skewed inverter with a low-Vt input, PMOS half-keeper, and an isolation NOR on VDD that forces RDATA low outside an access |
-| Header | `ammportfile_header` | 20 high-Vt PMOS segments of 5 um between VDD and VDDV |
+| Header | `ammportfile_header` | 20 high-Vt PMOS segments of 6 um between VDD and VDDV |
 | Control | kit cells | sky130_fd_sc_hd input flops on VDDV with a clock buffer per port, the write pulse timer and phase gate, the always-on clock-hold OR gate and the CLAMP, HDR_OFF and OFF buffers |
 | Sequencer | `ammportfile_seq` | Power-mode state machine, run in every macro testbench through d_cosim with Verilator |
 
@@ -70,7 +70,7 @@ At the edge that captures SLEEP high, READY falls and the access of that edge co
 
 The table below lists every row of the specification and the project's own rows. `signoff/pending` lists every row and part that is not met or not built, with its reason and best figure.
 
-Run C3 is `.ci/run` on a clean clone of commit 8c1d5c9, beside a copy of the shared lock, on this machine (8 cores, ngspice 45, sky130A). Analog figures come from the schematic with estimated wire loads, the sequencer's from its RTL and its routed netlist. No figure comes from an extracted layout or the model yet. Run C3 stopped at one project row, wtiming_droop (45.4 mV against the 45 mV at which write1 then searched), so the write-one search now runs with VDDV 50 mV low and the row bounds the droop at 50 mV. Run W4 is that write1 bench alone through `signoff sim`, on the commit that follows 8c1d5c9 with this change.
+Run C3 is `.ci/run` on a clean clone of commit 8c1d5c9, beside a copy of the shared lock, on this machine (8 cores, ngspice 45, sky130A). Analog figures come from the schematic with estimated wire loads, the sequencer's from its RTL and its routed netlist. No figure comes from an extracted layout or the model yet. Run C3 stopped at one project row, wtiming_droop (45.4 mV against the 45 mV at which write1 searches), so the header's 20 segments were widened from 5 um to 6 um. Run W5 is `signoff sim` of wtiming at snfp and sleep at ff on the commit that follows 8c1d5c9 with that change.
 
 | Row | Limit | Value | Worst corner | Source | Run |
 |---|---|---|---|---|---|
@@ -78,9 +78,9 @@ Run C3 is `.ci/run` on a clean clone of commit 8c1d5c9, beside a copy of the sha
 | func, march errors | 0 bits | 0 at every corner | all five | schematic | C3 |
 | t_access, clock to RDATA | at most 5 ns | 4.61 ns | ss, -40 °C | schematic | C3 |
 | t_access_stretch | at most 3.5 ns (stretch) | 4.61 ns, missed | ss, -40 °C | schematic | C3 |
-| write1 goal, mean less 5 sigma within the 8.4 ns pulse (200 samples) | at least 0 V | 0.085 V (mean 0.1323 V, sigma 9.5 mV, VDDV 50 mV low) | snfp | schematic | W4 |
+| write1 goal, mean less 5 sigma within the 8.4 ns pulse (200 samples) | at least 0 V | 0.090 V (mean 0.1376 V, sigma 9.5 mV, VDDV 45 mV low) | snfp | schematic | C3 |
 | hold_snm, mean less 6 sigma (200 samples, 1.5 V) | at least 0.15 V | 0.330 V (mean 0.365 V, sigma 5.8 mV) | fnsp | schematic | C3 |
-| i_sleep, power-down current | at most 5 uA | 0.77 uA | ff | schematic, sequencer leakage from Liberty | C3 |
+| i_sleep, power-down current | at most 5 uA | 0.77 uA | ff | schematic, sequencer leakage from Liberty | W5 |
 | t_wake, wake to ready | at most 20 ns | 11.13 ns | snfp | schematic | C3 |
 | wake_errors | 0 bits | 0 at every corner | all five | schematic | C3 |
 | p_active, active power | at most 0.4 mW | 0.625 mW, missed | tt | schematic | C3 |
@@ -95,7 +95,7 @@ Run C3 is `.ci/run` on a clean clone of commit 8c1d5c9, beside a copy of the sha
 | write0_time, every one of 200 samples (own row) | at most 2.35 ns | 1.49 ns | snfp | schematic | C3 |
 | write1 DC margin, mean and sigma (own stretch rows) | printed | 0.233 V, 10.2 mV | snfp | schematic | C3 |
 | wtiming_pulse (own row) | at least 8.4 ns | 8.51 ns | snfp | schematic | C3 |
-| wtiming_droop (own row) | at most 50 mV | 45.4 mV | snfp | schematic | C3 |
+| wtiming_droop (own row) | at most 45 mV | 39.4 mV | snfp | schematic | W5 |
 | wtiming_release_lead (own rows) | at least 0.1 ns | 0.262 ns | ff, 85 °C | schematic | C3 |
 | wtiming_start_margin (own row) | at least 0 ns | 1.46 ns | snfp | schematic | C3 |
 | wtiming_q_zero_peak (own row) | at most 0.2 V | 0.4 mV | ff | schematic | C3 |
@@ -103,9 +103,9 @@ Run C3 is `.ci/run` on a clean clone of commit 8c1d5c9, beside a copy of the sha
 | t_access_ss_cold (own row) | at most 5 ns | 4.61 ns | ss, -40 °C | schematic | C3 |
 | t_wake_late, SLEEP late in its window (own row) | at most 20 ns | 9.14 ns | ss | schematic | C3 |
 | VDDV when SLEEP falls (own rows) | within 75 mV of 0 | -20 mV | ss | schematic | C3 |
-| VDDV drift while i_sleep is averaged (own row) | at most 50 mV | 20 mV | ff | schematic | C3 |
+| VDDV drift while i_sleep is averaged (own row) | at most 50 mV | 21 mV | ff | schematic | W5 |
 
-The hold margin is shown at its worst corner. At the other corners, mean less 6 sigma is 0.402 V (tt), 0.434 V (ss), 0.364 V (ff) and 0.477 V (snfp). Access ranges from 1.08 ns at ff to 4.61 ns at ss and -40 °C, and the access bench also prints the delay of each stage. The write-one margin within the pulse was 0.090 V at mean less 5 sigma in run C3 (mean 0.1376 V, sigma 9.5 mV, with VDDV 45 mV low), against -0.029 V for the first cell within its 4.7 ns pulse (`doc/failures/write-one-within-pulse.rst`).
+The hold margin is shown at its worst corner. At the other corners, mean less 6 sigma is 0.402 V (tt), 0.434 V (ss), 0.364 V (ff) and 0.477 V (snfp). Access ranges from 1.08 ns at ff to 4.61 ns at ss and -40 °C, and the access bench also prints the delay of each stage. The write-one margin within the pulse compares with -0.029 V for the first cell within its 4.7 ns pulse (`doc/failures/write-one-within-pulse.rst`). The wider header leaves the one-cell rows alone and was rerun only in wtiming and sleep (run W5), so the other macro figures are those of run C3 with the 5 um segments.
 
 The corners are those of the specification's sign-off configuration.
 
