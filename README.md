@@ -70,7 +70,7 @@ At the edge that captures SLEEP high, READY falls and the access of that edge co
 
 The table below lists every row of the specification and the project's own rows. `signoff/pending` lists every row and part that is not met or not built, with its reason and best figure.
 
-Run C3 is `.ci/run` on a clean clone of commit 8c1d5c9, beside a copy of the shared lock, on this machine (8 cores, ngspice 45, sky130A). Analog figures come from the schematic with estimated wire loads, the sequencer's from its RTL and its routed netlist. No figure comes from an extracted layout or the model yet. Run C3 stopped at one project row, wtiming_droop (45.4 mV against the 45 mV at which write1 searches), so the header's 20 segments were widened from 5 um to 6 um. Run W5 is `signoff sim` of wtiming at snfp and sleep at ff on the commit that follows 8c1d5c9 with that change.
+Run C3 is `.ci/run` on a clean clone of commit 8c1d5c9, beside a copy of the shared lock, on this machine (8 cores, ngspice 45, sky130A). Analog figures come from the schematic with estimated wire loads, the sequencer's from its RTL and its routed netlist. No figure comes from an extracted layout or the model yet. Run C3 stopped at one project row, wtiming_droop (45.4 mV against the 45 mV at which write1 searches), so the header's 20 segments were widened from 5 um to 6 um, and write1 then took the drawn array's extracted WBL wiring (24.4 fF) in place of the 13 fF estimate. Run W5 is `signoff sim` of wtiming and write1 at snfp and sleep at ff on the commit that follows 8c1d5c9 with that change.
 
 | Row | Limit | Value | Worst corner | Source | Run |
 |---|---|---|---|---|---|
@@ -78,7 +78,7 @@ Run C3 is `.ci/run` on a clean clone of commit 8c1d5c9, beside a copy of the sha
 | func, march errors | 0 bits | 0 at every corner | all five | schematic | C3 |
 | t_access, clock to RDATA | at most 5 ns | 4.61 ns | ss, -40 °C | schematic | C3 |
 | t_access_stretch | at most 3.5 ns (stretch) | 4.61 ns, missed | ss, -40 °C | schematic | C3 |
-| write1 goal, mean less 5 sigma within the 8.4 ns pulse (200 samples) | at least 0 V | 0.090 V (mean 0.1376 V, sigma 9.5 mV, VDDV 45 mV low) | snfp | schematic | C3 |
+| write1 goal, mean less 5 sigma within the 8.4 ns pulse (200 samples) | at least 0 V | 0.089 V (mean 0.1369 V, sigma 9.6 mV, VDDV 45 mV low, WBL with its extracted 24.4 fF) | snfp | schematic | W5 |
 | hold_snm, mean less 6 sigma (200 samples, 1.5 V) | at least 0.15 V | 0.330 V (mean 0.365 V, sigma 5.8 mV) | fnsp | schematic | C3 |
 | i_sleep, power-down current | at most 5 uA | 0.77 uA | ff | schematic, sequencer leakage from Liberty | W5 |
 | t_wake, wake to ready | at most 20 ns | 11.13 ns | snfp | schematic | C3 |
@@ -92,7 +92,7 @@ Run C3 is `.ci/run` on a clean clone of commit 8c1d5c9, beside a copy of the sha
 | seq_hold_slack, 5 % derate | at least 0 ns | 0.257 ns | fast | routed netlist | C3 |
 | seq_route_violations | 0 | 0 | | routed layout | C3 |
 | read_headroom, mean less 4 sigma (own row) | at least 0.15 V | 0.374 V (mean 0.435 V, sigma 15.3 mV) | snfp | schematic | C3 |
-| write0_time, every one of 200 samples (own row) | at most 2.35 ns | 1.49 ns | snfp | schematic | C3 |
+| write0_time, every one of 200 samples (own row) | at most 2.35 ns | 1.63 ns | snfp | schematic | W5 |
 | write1 DC margin, mean and sigma (own stretch rows) | printed | 0.233 V, 10.2 mV | snfp | schematic | C3 |
 | wtiming_pulse (own row) | at least 8.4 ns | 8.51 ns | snfp | schematic | C3 |
 | wtiming_droop (own row) | at most 45 mV | 39.4 mV | snfp | schematic | W5 |
