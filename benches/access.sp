@@ -33,7 +33,8 @@ Xtb clk_src clk_src sleep_src reset_src 0 0 0 0 0
 * ------------------------------------------------------------------------------
 
 * Row 14 is read at the 25 ns edge and row 15 at the 35 ns edge, which is
-* timed. Both columns swing against 15 rows that hold the other value.
+* timed. Both columns swing against 15 rows and the two dummy rows that hold
+* the other value.
 Vraddr0 raddr_src0 0 pwl(0 0 26n 0 26.1n {vdd})
 Vraddr1 raddr_src1 0 {vdd}
 Vraddr2 raddr_src2 0 {vdd}

@@ -372,6 +372,7 @@ dict for {net points} $taps {
     }
     rect metal1 [expr {[lindex $xs 0] - 0.145}] [expr {$row - 0.145}] \
                 [expr {[lindex $xs end] + 0.145}] [expr {$row + 0.145}]
+    set trunk_x($net) [lindex $xs 0]
 }
 
 # Supply landings
@@ -591,6 +592,23 @@ for {set r 1} {$r < $rows - 1} {incr r} {
     port_label WWL$k metal1 [expr {$first_real + 0.4}] [row_y $r $y_wwl] 0.6 0.23
     port_label RWL$k metal1 [expr {$first_real + 0.4}] [row_y $r $y_rwl] 0.6 0.23
 }
+# The dummy rows' latches are alike in the netlist, so their nodes carry
+# labels that let the match name them and the access bench set them.
+foreach column $placed {
+    lassign $column name x0 flip
+    if {$name eq "tap" || $name eq "D"} continue
+    foreach r [list 0 [expr {$rows - 1}]] side {bottom top} {
+        foreach net {Q QB} {
+            set x [column_x $x0 $flip $trunk_x($net)]
+            set y [row_y $r $trunk_y($net)]
+            centred metal1 $x $y 0.29 0.29
+            box values [u [expr {$x - 0.145}]] [u [expr {$y - 0.145}]] \
+                       [u [expr {$x + 0.145}]] [u [expr {$y + 0.145}]]
+            label xd${side}c${name}_[string tolower $net] c metal1
+        }
+    }
+}
+
 port_label VSS  metal1 [expr {$array_width / 2.0}] 0.0 1.0 0.48
 port_label VDD  metal1 [expr {$array_width / 2.0}] $height 1.0 0.48
 port_label VDDV metal1 [expr {$array_width / 2.0}] [row_y 0 $y_vddv] 1.0 0.32

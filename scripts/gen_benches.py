@@ -94,8 +94,8 @@ def drain(windows):
 
 
 def access_contents():
-    """Row 15 holds 0x5555 and every other row 0xAAAA."""
-    return contents([0xAAAA] * (pattern.ROWS - 1) + [0x5555])
+    """Row 15 holds 0x5555 and every other row, the dummy rows too, 0xAAAA."""
+    return contents([0xAAAA] * (pattern.ROWS - 1) + [0x5555], dummy_word=0xAAAA)
 
 
 def wtiming_contents():
@@ -110,14 +110,19 @@ def initial_contents():
     return contents([pattern.initial(row) for row in range(pattern.ROWS)])
 
 
-def contents(words):
+def contents(words, dummy_word=None):
+    """.ic lines for the latches, by row, and for the two dummy rows on the
+    bit lines when dummy_word is given."""
+    rows = [(f"r{row}", word) for row, word in enumerate(words)]
+    if dummy_word is not None:
+        rows += [("dbottom", dummy_word), ("dtop", dummy_word)]
     lines = []
-    for row, word in enumerate(words):
+    for name, word in rows:
         cells = []
         for bit in range(pattern.BITS):
             high = (word >> bit) & 1
-            cells.append(f"v(xtb.xdut.xarray.xr{row}c{bit}_q)={'{vdd}' if high else 0}")
-            cells.append(f"v(xtb.xdut.xarray.xr{row}c{bit}_qb)={0 if high else '{vdd}'}")
+            cells.append(f"v(xtb.xdut.xarray.x{name}c{bit}_q)={'{vdd}' if high else 0}")
+            cells.append(f"v(xtb.xdut.xarray.x{name}c{bit}_qb)={0 if high else '{vdd}'}")
         for start in range(0, len(cells), 4):
             lines.append(".ic " + " ".join(cells[start:start + 4]))
     return lines
