@@ -52,7 +52,12 @@ if stored < supply / 2
   echo "error: the read cell lost its one"
 end
 echo "ceiling_v = $&ceiling_v"
-dc vin 0 $&supply 5m
+* Coarse sweep for the trip, then a fine one around it
+dc vin 0 $&supply 25m
+meas dc coarse_trip_v when v(xrx.rxb)=v(rx_in)
+let fine_from = coarse_trip_v - 0.025
+let fine_to = coarse_trip_v + 0.025
+dc vin $&fine_from $&fine_to 1m
 meas dc trip_v when v(xrx.rxb)=v(rx_in)
 let headroom_v = op1.ceiling_v - trip_v
 echo "headroom_v = $&headroom_v"

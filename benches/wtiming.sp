@@ -69,11 +69,11 @@ save v(clk) v(vdd) v(xtb.xdut.vddv) v(xtb.xdut.wwl0) v(xtb.xdut.wwl15)
 + v(xtb.xdut.wbl13) v(xtb.xdut.wbl14) v(xtb.xdut.wbl15) v(xtb.xdut.wa0)
 + v(xtb.xdut.wa1) v(xtb.xdut.wa2) v(xtb.xdut.wa3) v(xtb.xdut.xwdec.xlow.a0b)
 + v(xtb.xdut.xwdec.xlow.a1b) v(xtb.xdut.xwdec.xhigh.a0b)
-+ v(xtb.xdut.xwdec.xhigh.a1b) v(xtb.xdut.xarray.xr0c1.q)
-+ v(xtb.xdut.xarray.xr0c3.q) v(xtb.xdut.xarray.xr0c5.q)
-+ v(xtb.xdut.xarray.xr0c7.q) v(xtb.xdut.xarray.xr0c9.q)
-+ v(xtb.xdut.xarray.xr0c11.q) v(xtb.xdut.xarray.xr0c13.q)
-+ v(xtb.xdut.xarray.xr0c15.q) v(xtb.xdut.wwl1) v(xtb.xdut.wwl2)
++ v(xtb.xdut.xwdec.xhigh.a1b) v(xtb.xdut.xarray.xr0c1_q)
++ v(xtb.xdut.xarray.xr0c3_q) v(xtb.xdut.xarray.xr0c5_q)
++ v(xtb.xdut.xarray.xr0c7_q) v(xtb.xdut.xarray.xr0c9_q)
++ v(xtb.xdut.xarray.xr0c11_q) v(xtb.xdut.xarray.xr0c13_q)
++ v(xtb.xdut.xarray.xr0c15_q) v(xtb.xdut.wwl1) v(xtb.xdut.wwl2)
 + v(xtb.xdut.wwl3) v(xtb.xdut.wwl4) v(xtb.xdut.wwl5) v(xtb.xdut.wwl6)
 + v(xtb.xdut.wwl7) v(xtb.xdut.wwl8) v(xtb.xdut.wwl9) v(xtb.xdut.wwl10)
 + v(xtb.xdut.wwl11) v(xtb.xdut.wwl12) v(xtb.xdut.wwl13) v(xtb.xdut.wwl14)
@@ -116,14 +116,14 @@ let addr4 = v(xtb.xdut.xwdec.xlow.a0b)
 let addr5 = v(xtb.xdut.xwdec.xlow.a1b)
 let addr6 = v(xtb.xdut.xwdec.xhigh.a0b)
 let addr7 = v(xtb.xdut.xwdec.xhigh.a1b)
-let qzero0 = v(xtb.xdut.xarray.xr0c1.q)
-let qzero1 = v(xtb.xdut.xarray.xr0c3.q)
-let qzero2 = v(xtb.xdut.xarray.xr0c5.q)
-let qzero3 = v(xtb.xdut.xarray.xr0c7.q)
-let qzero4 = v(xtb.xdut.xarray.xr0c9.q)
-let qzero5 = v(xtb.xdut.xarray.xr0c11.q)
-let qzero6 = v(xtb.xdut.xarray.xr0c13.q)
-let qzero7 = v(xtb.xdut.xarray.xr0c15.q)
+let qzero0 = v(xtb.xdut.xarray.xr0c1_q)
+let qzero1 = v(xtb.xdut.xarray.xr0c3_q)
+let qzero2 = v(xtb.xdut.xarray.xr0c5_q)
+let qzero3 = v(xtb.xdut.xarray.xr0c7_q)
+let qzero4 = v(xtb.xdut.xarray.xr0c9_q)
+let qzero5 = v(xtb.xdut.xarray.xr0c11_q)
+let qzero6 = v(xtb.xdut.xarray.xr0c13_q)
+let qzero7 = v(xtb.xdut.xarray.xr0c15_q)
 let idle0 = v(xtb.xdut.wwl1)
 let idle1 = v(xtb.xdut.wwl2)
 let idle2 = v(xtb.xdut.wwl3)

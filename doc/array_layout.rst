@@ -187,11 +187,14 @@ estimate for the bit lines and wordlines. The benches set the latches by
 ``.ic`` on the flat names of section 1 (``xtb.xdut.xarray.xr15c0_q``),
 which reach the schematic and the extracted array alike.
 
-The nets of the dummy cells carry no names in the extraction. The two dummy
-cells of a column, and all the cells of the dummy columns, are
-interchangeable in the netlist, so the match cannot tell them apart. The
-access bench therefore cannot hold the dummy rows opposite to the read, and
-they keep whatever state their latches take at the start of the run.
+The two dummy cells of a column are alike in the netlist, and so are all
+the cells of the dummy columns, so the match cannot tell them apart and
+leaves their nets unnamed. The latch nodes of the two dummy rows therefore
+carry labels in the layout's top cell (``xdbottomc3_q``, ``xdtopc3_qb``),
+on a patch of metal1 over the cell's own trunk, and the extraction names
+them as the schematic does. The access bench sets both dummy rows opposite
+to the timed read. The cells of the dummy columns touch no real bit line
+and stay unnamed.
 
 Magic couples every line to every cell that it crosses, through 7,448
 capacitors under 0.1 fF that hold 209 fF of the array's 4,606 fF. Those

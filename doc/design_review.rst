@@ -230,9 +230,10 @@ was read once more against them. The findings below come from that review.
      - A drawn array with a dummy ring has more devices than a 16 x 16
        schematic, so LVS fails, and every bit line carries 18 cells.
      - The ring is typed into the array's schematic exactly as drawn,
-       with its wordlines at VSS.
-     - LVS of ``signoff/array.toml``, and ``readhead`` with 17 unselected
-       cells. The dummy cells' nets carry no names in the extraction, so
-       ``access`` cannot hold the dummy rows opposite yet (listed in
-       ``signoff/pending``).
+       with its wordlines at VSS. The latch nodes of the two dummy rows
+       carry labels in the layout, so the extraction names them as the
+       schematic does.
+     - LVS of ``signoff/array.toml``, ``readhead`` with 17 unselected
+       cells, and ``access`` with both dummy rows set opposite to the
+       timed read.
 
