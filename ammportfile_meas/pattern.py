@@ -159,5 +159,5 @@ def wake_expected():
 
 # The sleep bench empties VDDV once and then lets it settle where the
 # header's off current meets the leakage of the VDDV domain. benches/sleep.sp
-# averages the current over 20 cycles from 100 ns on.
-SLEEP_DISCHARGE_NS = [(27.0, 32.0)]
+# averages the current over 20 cycles from 300 ns on.
+SLEEP_DISCHARGE_NS = [(47.0, 52.0)]

@@ -34,9 +34,11 @@ Xraddrbuf2 RADDR_SRC2 VSS VSS VDDTB VDDTB RADDR2 sky130_fd_sc_hd__buf_2
 Xraddrbuf3 RADDR_SRC3 VSS VSS VDDTB VDDTB RADDR3 sky130_fd_sc_hd__buf_2
 
 * SLEEP comes from a host flop, clocked by its own copy of the clock so
-* that a bench can launch it anywhere in the legal window
+* that a bench can launch it anywhere in the legal window. The flop is reset
+* with the macro, because a flop that powers up holding a one put the macro
+* to sleep at the first edge after reset.
 Xsleepclk SLEEP_CLK_SRC VSS VSS VDDTB VDDTB SLEEP_CLK sky130_fd_sc_hd__clkbuf_4
-Xsleepflop SLEEP_CLK SLEEP_SRC VSS VSS VDDTB VDDTB SLEEP sky130_fd_sc_hd__dfxtp_1
+Xsleepflop SLEEP_CLK SLEEP_SRC RESET_N VSS VSS VDDTB VDDTB SLEEP sky130_fd_sc_hd__dfrtp_1
 
 * Macro
 Xdut CLK WE WADDR0 WADDR1 WADDR2 WADDR3 WDATA0 WDATA1 WDATA2 WDATA3 WDATA4 WDATA5 WDATA6 WDATA7 WDATA8 WDATA9 WDATA10 WDATA11 WDATA12 WDATA13 WDATA14 WDATA15 RADDR0 RADDR1 RADDR2 RADDR3 SLEEP RESET_N RDATA0 RDATA1 RDATA2 RDATA3 RDATA4 RDATA5 RDATA6 RDATA7 RDATA8 RDATA9 RDATA10 RDATA11 RDATA12 RDATA13 RDATA14 RDATA15 READY VDD VSS ammportfile

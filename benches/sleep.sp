@@ -29,14 +29,16 @@ Xtb clk_src clk_src sleep_src reset_src we_src
 + rdata8 rdata9 rdata10 rdata11 rdata12 rdata13 rdata14 rdata15
 + ready sleep clk vdd vddtb 0 ammportfile_tb
 
-* SLEEP is requested from the start, so the macro goes to sleep at the
-* first edge after reset
+* SLEEP is launched at the first edge after reset, so the header turns off
+* at the fourth (45 ns)
 .include benches/sleep_stimulus.spice
 
 * Settled VDDV
 * Once the header is off, a bench device empties VDDV. VDDV then settles
 * where the header's off current meets the leakage of the VDDV domain,
-* which a long power-down reaches from above only after microseconds.
+* which a long power-down reaches from above only after microseconds. The
+* extracted array's VDDV wiring slows the rise, so the current is averaged
+* from 300 ns on.
 Xdrain xtb.xdut.vddv drain_gate 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15
 
 * Sequencer leakage
@@ -50,11 +52,11 @@ Xdrain xtb.xdut.vddv drain_gate 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15
 
 .control
 save v(vdd) i(vdd) v(xtb.xdut.vddv) v(xtb.xdut.hdr_gate)
-tran 0.1n 301n 0 0.2n uic
-meas tran i_macro avg i(vdd) from=100n to=300n
-meas tran vddv_start_v find v(xtb.xdut.vddv) at=100n
-meas tran vddv_end_v find v(xtb.xdut.vddv) at=300n
-meas tran header_gate_v min v(xtb.xdut.hdr_gate) from=100n to=300n
+tran 0.1n 501n 0 0.2n uic
+meas tran i_macro avg i(vdd) from=300n to=500n
+meas tran vddv_start_v find v(xtb.xdut.vddv) at=300n
+meas tran vddv_end_v find v(xtb.xdut.vddv) at=500n
+meas tran header_gate_v min v(xtb.xdut.hdr_gate) from=300n to=500n
 let vddv_drift_v = abs(vddv_end_v - vddv_start_v)
 echo "vddv_drift_v = $&vddv_drift_v"
 let i_sleep_ua = (-i_macro + seq_leakage_a) * 1e6

@@ -50,7 +50,7 @@ Xdrain xtb.xdut.vddv drain_gate 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15
 save v(vdd) v(sleep) v(ready) v(xtb.xdut.vddv) v(rdata0) v(rdata1) v(rdata2) v(rdata3)
 + v(rdata4) v(rdata5) v(rdata6) v(rdata7) v(rdata8) v(rdata9) v(rdata10) v(rdata11)
 + v(rdata12) v(rdata13) v(rdata14) v(rdata15)
-tran 0.1n 325n 0 0.1n uic
+tran 0.1n 325n 0 0.2n uic
 linearize
 set wr_singlescale
 set wr_vecnames

@@ -141,7 +141,7 @@ def main():
     write_block("wake", edge_stimulus(pattern.wake_schedule()) + [""]
                 + [sleep_clock(pattern.WAKE_LATE_SHIFT_NS, pattern.WAKE_LATE_FROM_NS, pattern.WAKE_END_NS)]
                 + [drain(pattern.WAKE_DISCHARGE_NS)] + [""] + initial_contents())
-    asleep = [pattern.Edge(sleep=1) for _ in range(31)]
+    asleep = [pattern.Edge(sleep=1) for _ in range(51)]
     write_block("sleep", edge_stimulus(asleep) + [drain(pattern.SLEEP_DISCHARGE_NS)] + [""]
                 + initial_contents())
     write_block("access", access_contents())

@@ -1,0 +1,34 @@
+VDDV still rising while the power-down current is averaged
+==========================================================
+
+With the extracted array in the macro, the sleep bench at ff failed the
+project's row sleep_vddv_drift: VDDV rose 64 mV (0.153 V to 0.216 V)
+over the averaging window of 100 ns to 300 ns, against 50 mV (run I1 of
+``doc/array_layout.rst``, section 6.4). On the schematic it rose 21 mV.
+
+Cause
+-----
+
+After the bench device empties VDDV, the header's off current charges the
+domain back up to the level where it meets the domain's leakage. The drawn
+array adds the VDDV wiring and the read inverters' diffusion as extracted,
+so the domain charges more slowly. The current also rises as VDDV settles,
+so the early window read low. A run of the sleep deck to 1 us (run S1, on
+the same netlist) gave these averages.
+
+==============  ==================  ================
+Window          Mean current        VDDV at its end
+==============  ==================  ================
+100 to 300 ns   0.559 uA            0.216 V
+400 to 600 ns   0.719 uA            0.232 V
+600 to 800 ns   0.747 uA            0.234 V
+800 to 1000 ns  0.767 uA            0.234 V
+==============  ==================  ================
+
+Fix
+---
+
+The sleep bench runs to 501 ns and averages from 300 ns to 500 ns, where
+VDDV moves by about 15 mV. The current of the last window of run S1,
+0.77 uA before the sequencer's leakage is added, is within 7 % of that
+figure, so the bench's window no longer reads low by a quarter.
