@@ -23,6 +23,13 @@ its row's WWL high for the whole pulse.
 Fix
 ---
 
-The largest step is 0.2 ns in the march, power and sleep decks and 0.1 ns in
-the wake deck. The march at snfp took 949 s of CPU time at 0.2 ns against
-904 s at 1 ns, because the circuit's own edges already bound most steps.
+The largest step is 0.2 ns in the march, power, sleep and wake decks. The
+wake deck first took 0.1 ns. Its failure at fnsp turned out to come from
+the bench's host flop, which powered up holding SLEEP high, and not from
+the step (``doc/failures/bench-sleep-flop-start.rst``). With that flop
+reset, the wake deck at 0.2 ns read every word back at all five corners
+with the extracted array (run K3 of ``doc/array_layout.rst``, section 6.4),
+and its wake times moved by at most 90 ps (1 %) from run I1 at 0.1 ns.
+
+The march at snfp took 949 s of CPU time at 0.2 ns against 904 s at 1 ns,
+because the circuit's own edges already bound most steps.

@@ -28,7 +28,12 @@ Window          Mean current        VDDV at its end
 Fix
 ---
 
-The sleep bench runs to 501 ns and averages from 300 ns to 500 ns, where
-VDDV moves by about 15 mV. The current of the last window of run S1,
-0.77 uA before the sequencer's leakage is added, is within 7 % of that
-figure, so the bench's window no longer reads low by a quarter.
+The sleep bench runs to 501 ns and averages from 300 ns to 500 ns. With the
+host flop's reset of ``doc/failures/bench-sleep-flop-start.rst`` in the
+same commit, the macro enters power-down through its full sequence, the
+header turns off at 45 ns and VDDV is emptied from 47 ns to 52 ns. In run
+S3 (``signoff sim`` of sleep at ff on commit 3c59f30) VDDV moved 1.5 mV
+over the window, from 0.302 V to 0.304 V, and the power-down current came
+to 1.07 uA with the sequencer's leakage. Run S1 entered power-down at the
+first edge after reset from the powered-up SLEEP, so its settled level and
+current are not those of the full sequence.
