@@ -85,7 +85,7 @@ capital-path:
 	rm -rf build/CapitalPath
 	mkdir -p $(CAPITAL_DIR)
 	git ls-files -z | xargs -0 cp --parents -t $(CAPITAL_DIR)
-	$(MAKE) -C $(CAPITAL_DIR) seq leaf > build/CapitalPath/build.log 2>&1 \
+	$(MAKE) -C $(CAPITAL_DIR) seq leaf layout > build/CapitalPath/build.log 2>&1 \
 	    || { cat build/CapitalPath/build.log; exit 1; }
 	cd $(CAPITAL_DIR) && $(SIGNOFF) sim signoff/ammportfile.toml access --corner tt \
 	    --at temp=27 --out build/signoff/capital -j 1 > ../sim.log 2>&1 \

@@ -93,3 +93,26 @@ The row was already unmet, and the write-one goal takes precedence. The
 cell's write devices are now the largest single lever on active power, so
 a change of write scheme (for example a write assist that lets NA shrink)
 is the candidate for the next attempt.
+
+6. With the extracted array
+===========================
+
+The drawn array replaces the estimated wire loads with its extracted
+wiring and adds the junctions of the cells as drawn, and the read path was
+widened for those loads (``doc/array_layout.rst``, section 6.2). Every
+figure below is ``power`` at tt with the extracted array and the schematic
+periphery.
+
+==  ==========================================================  ==========  =====================================
+#   Cell, read path and bench                                   p_active    Run
+==  ==========================================================  ==========  =====================================
+6   row 5 cell, first read path                                 0.826       run P1 of ``doc/array_layout.rst``
+7   row 5 cell, resized read path                               0.875       run P3 of ``doc/array_layout.rst``
+8   as row 7, header segments 6 um, dummy rows set              0.848       run I1 of ``doc/array_layout.rst``
+==  ==========================================================  ==========  =====================================
+
+The extracted bit lines and wordlines carry about twice the estimated
+wiring (WBL 24.4 fF against 13 fF), so the write bit lines, which swing
+fully on every bit of every write, take most of the increase. Row 8 is
+lower than row 7 for reasons that were not isolated; the two runs differ in
+the header, the dummy rows' state and the machine's load.

@@ -285,3 +285,32 @@ and run C1 of README.md gave 0.374 V on an earlier cell. The write-one
 margin of run W2 has a mean of 0.121 V and a sigma of 9.7 mV. Active power
 was already over the specification's 0.4 mW, and the wider read path adds
 0.049 mW to it. Run P2, with the read inverter of run X4, gave 0.893 mW. Run M2 took 1,111 s of CPU, against 1,061 s for run M1, the same march on the cell of run X4.
+
+6.4 Sign-off with the extracted array
+-------------------------------------
+
+The runs below put the extracted array into the whole sign-off. Run I1 is
+``signoff run signoff/ammportfile.toml -j 7`` on commit 624e150, the first
+with the dummy rows labelled. It failed on two things, which were mended
+before run C4.
+
+=====  ==================================================  ==================================================
+Run    What was run                                        Result
+=====  ==================================================  ==================================================
+I1     the whole sign-off, commit 624e150                  wtiming gave no value, because its deck probed the
+                                                           cells' hierarchical nodes; sleep_vddv_drift 64 mV
+                                                           at ff against 50 mV; every other row as before,
+                                                           access 4.475 ns at ss and -40 C
+S1     the sleep deck of run I1 at ff, to 1 us             VDDV still rising through 300 ns
+                                                           (``doc/failures/sleep-drift-extracted.rst``)
+K2     wake at a 0.2 ns largest step, five corners         16 bits wrong at fnsp, from the host flop's
+                                                           power-up (``doc/failures/bench-sleep-flop-start.rst``)
+K3     wake at 0.2 ns with the host flop reset             no error at any corner, t_wake 11.10 ns at snfp
+S3     sleep at ff, averaged from 300 ns to 500 ns         VDDV drift 1.5 mV, i_sleep 1.07 uA
+=====  ==================================================  ==================================================
+
+Runs K2, K3 and S3 are ``signoff sim`` on the working tree of commit
+3c59f30. A sign-off of that commit with two runs at once was stopped after
+its first two marches, which took 1,062 s (ss) and 1,014 s (tt) of CPU
+time, more than with seven at once in run I1 (891 s and 836 s), so running
+fewer at once did not lower the CPU time that a run is charged.
