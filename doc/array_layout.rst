@@ -86,21 +86,22 @@ VSS              metal1   first VSS rail
 3. Size
 =======
 
-The sizes below come from the drawn layout of run L3 (section 5), with the
-read devices of section 6.2. The array area divided by its 256 bits is
+The sizes below come from the drawn layout of run L4, ``make layout`` on
+commit cf57646, with the write devices of the cell that writes a one
+within its pulse (NA 4 um, N1 5 um) and the read devices of section 6.2. The array area divided by its 256 bits is
 compared with a flip-flop array of sky130_fd_sc_hd cells, which takes about
 55 um2 a bit when placed.
 
 ==============================  ===================
 Quantity                        Value
 ==============================  ===================
-Cell                            6.59 x 10.25 um
-Array with dummies and taps     127.02 x 184.50 um
-Area per bit                    91.5 um2
+Cell                            6.94 x 10.25 um
+Array with dummies and taps     133.32 x 184.50 um
+Area per bit                    96.1 um2
 Flip-flop array, per bit        about 55 um2
 ==============================  ===================
 
-The drawn array takes about 1.7 times the area of a flip-flop array. The
+The drawn array takes about 1.75 times the area of a flip-flop array. The
 read inverter pull-up (1.26 um) sets the height of the PMOS band, and the
 NMOS band is as tall as N2 on its side (3.6 um). Two fingers for the wide
 devices, with N2 folded into the gap between the bands, are the next steps
