@@ -315,3 +315,8 @@ Runs K2, K3 and S3 are ``signoff sim`` on the working tree of commit
 its first two marches, which took 1,062 s (ss) and 1,014 s (tt) of CPU
 time, more than with seven at once in run I1 (891 s and 836 s), so running
 fewer at once did not lower the CPU time that a run is charged.
+
+Run C4 of ``README.md`` is the clean-clone CI run of commit cf57646, with
+both failures of run I1 mended. Every macro bench simulated the extracted
+array, every row of the specification that is built was met but active
+power, and its figures are those of the README's results.

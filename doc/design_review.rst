@@ -193,8 +193,12 @@ was read once more against them. The findings below come from that review.
      - The first circuit's sign-off spent about 12,500 s of CPU, which a
        two-core CI machine would run for over 100 minutes.
      - Cycles, reads and harness devices beyond the specification's
-       pattern were cut, the receiver fault reruns one access point, and
-       CI sets signoff's parallel runs from the cores and the memory.
+       pattern were cut, the receiver fault reruns one access point, the
+       extracted array's smallest couplings are grounded, and CI sets
+       signoff's parallel runs from the cores and the memory. Not met: run
+       C4 of ``README.md`` took 12,017 s, and the runs that the
+       specification requires take about 9,700 s of that (listed in
+       ``signoff/pending``).
      - The simulation-time table of ``README.md``, made by
        ``scripts/sim_time.py`` from the logs of the sign-off run.
    * - DR-17

@@ -2,7 +2,7 @@
 
 ammportfile is a 16-word by 16-bit register file with one write port and one read port, built at transistor level on SKY130 for 1.5 V to 1.95 V and -40 °C to 85 °C. It holds the packet-descriptor queue of a network switch port: ingress writes one descriptor while egress reads another in the same 100 MHz cycle, and an idle port sleeps with its contents kept. Each bit is an 8T cell whose write half is a latch written through one low-Vt NMOS device from a single write bit line, and whose read half is an inverter on VDDV driving the read bit line through a low-Vt NMOS device, so the read needs no precharge. A PMOS header gates VDDV, which feeds the periphery and the cells' read inverters, while the latches stay on VDD.
 
-The design has passed its first whole circuit and the review of it. Every block is at transistor level. The write of a one is judged within the macro's own self-timed write pulse, and the corners have been crossed once outside CI (`doc/crossings.rst`). The array is drawn in Magic with a ring of dummy cells, clean in DRC and LVS and signed off alone by `signoff/array.toml`, and the macro benches simulate its extraction (`doc/array_layout.rst`). The verdict of the sign-off run is SIGNOFF OPEN, because active power and the model stand in `signoff/pending`.
+The design has passed its first whole circuit and the review of it. Every block is at transistor level. The write of a one is judged within the macro's own self-timed write pulse, and the corners have been crossed once outside CI (`doc/crossings.rst`). The array is drawn in Magic with a ring of dummy cells, clean in DRC and LVS and signed off alone by `signoff/array.toml`, and every macro bench simulates its extraction (`doc/array_layout.rst`). The verdict of the sign-off run is SIGNOFF OPEN, because active power, the model and the CI time budget stand in `signoff/pending`.
 
 ## 1. Block diagram
 
@@ -70,44 +70,54 @@ At the edge that captures SLEEP high, READY falls and the access of that edge co
 
 The table below lists every row of the specification and the project's own rows. `signoff/pending` lists every row and part that is not met or not built, with its reason and best figure.
 
-Run C3 is `.ci/run` on a clean clone of commit 8c1d5c9, beside a copy of the shared lock, on this machine (8 cores, ngspice 45, sky130A). Analog figures come from the schematic with estimated wire loads, the sequencer's from its RTL and its routed netlist. No figure comes from an extracted layout or the model yet. Run C3 stopped at one project row, wtiming_droop (45.4 mV against the 45 mV at which write1 searches), so the header's 20 segments were widened from 5 um to 6 um, and write1 then took the drawn array's extracted WBL wiring (24.4 fF) in place of the 13 fF estimate. Run W5 is `signoff sim` of wtiming and write1 at snfp and sleep at ff on the commit that follows 8c1d5c9 with that change.
+Run C4 is `.ci/run` on a clean clone of commit cf57646, beside a copy of the shared lock, on this machine (8 cores, ngspice 45, sky130A). The macro rows simulate the extracted array (Magic's extraction, couplings under 0.1 fF grounded) with the periphery as schematic and its wire loads estimated, and the sign-off command labels them schematic because the periphery is not drawn. The one-cell and one-column rows (write1, hold, readhead) simulate the bitcell's schematic, as the specification asks, with the extracted wiring of the bit lines where the bench has a bit line. The sequencer's rows come from its RTL and its routed netlist. No figure comes from the model yet.
 
 | Row | Limit | Value | Worst corner | Source | Run |
 |---|---|---|---|---|---|
-| func_tt, march errors at typical | 0 bits | 0 | tt | schematic | C3 |
-| func, march errors | 0 bits | 0 at every corner | all five | schematic | C3 |
-| t_access, clock to RDATA | at most 5 ns | 4.61 ns | ss, -40 °C | schematic | C3 |
-| t_access_stretch | at most 3.5 ns (stretch) | 4.61 ns, missed | ss, -40 °C | schematic | C3 |
-| write1 goal, mean less 5 sigma within the 8.4 ns pulse (200 samples) | at least 0 V | 0.089 V (mean 0.1369 V, sigma 9.6 mV, VDDV 45 mV low, WBL with its extracted 24.4 fF) | snfp | schematic | W5 |
-| hold_snm, mean less 6 sigma (200 samples, 1.5 V) | at least 0.15 V | 0.330 V (mean 0.365 V, sigma 5.8 mV) | fnsp | schematic | C3 |
-| i_sleep, power-down current | at most 5 uA | 0.77 uA | ff | schematic, sequencer leakage from Liberty | W5 |
-| t_wake, wake to ready | at most 20 ns | 11.13 ns | snfp | schematic | C3 |
-| wake_errors | 0 bits | 0 at every corner | all five | schematic | C3 |
-| p_active, active power | at most 0.4 mW | 0.625 mW, missed | tt | schematic | C3 |
+| func_tt, march errors at typical | 0 bits | 0 | tt | extracted array | C4 |
+| func, march errors | 0 bits | 0 at every corner | all five | extracted array | C4 |
+| t_access, clock to RDATA, other rows and dummy rows opposite | at most 5 ns | 4.47 ns | ss, -40 °C | extracted array | C4 |
+| t_access_stretch | at most 3.5 ns (stretch) | 4.47 ns, missed | ss, -40 °C | extracted array | C4 |
+| write1 goal, mean less 5 sigma within the 8.4 ns pulse (200 samples) | at least 0 V | 0.088 V (mean 0.1364 V, sigma 9.6 mV, VDDV 45 mV low, WBL with its extracted 24.4 fF) | snfp | schematic | C4 |
+| hold_snm, mean less 6 sigma (200 samples, 1.5 V) | at least 0.15 V | 0.331 V (mean 0.365 V, sigma 5.8 mV) | fnsp | schematic | C4 |
+| i_sleep, power-down current | at most 5 uA | 1.07 uA | ff | extracted array, sequencer leakage from Liberty | C4 |
+| t_wake, wake to ready | at most 20 ns | 11.10 ns | snfp | extracted array | C4 |
+| wake_errors | 0 bits | 0 at every corner | all five | extracted array | C4 |
+| p_active, active power | at most 0.4 mW | 0.848 mW, missed | tt | extracted array | C4 |
 | model_access_error | at most 15 % | not built | | model | |
 | vmin_1ppm_stretch | at most 1.4 V (stretch) | not built | | model | |
-| seq_bench_failures | 0 | 0 | | RTL | C3 |
-| seq_reset_unknowns | 0 | 0 | | RTL | C3 |
-| seq_setup_slack, 5 % derate | at least 0 ns | 2.173 ns | slow | routed netlist | C3 |
-| seq_hold_slack, 5 % derate | at least 0 ns | 0.257 ns | fast | routed netlist | C3 |
-| seq_route_violations | 0 | 0 | | routed layout | C3 |
-| read_headroom, mean less 4 sigma (own row) | at least 0.15 V | 0.374 V (mean 0.435 V, sigma 15.3 mV) | snfp | schematic | C3 |
-| write0_time, every one of 200 samples (own row) | at most 2.35 ns | 1.63 ns | snfp | schematic | W5 |
-| write1 DC margin, mean and sigma (own stretch rows) | printed | 0.233 V, 10.2 mV | snfp | schematic | C3 |
-| wtiming_pulse (own row) | at least 8.4 ns | 8.51 ns | snfp | schematic | C3 |
-| wtiming_droop (own row) | at most 45 mV | 39.4 mV | snfp | schematic | W5 |
-| wtiming_release_lead (own rows) | at least 0.1 ns | 0.262 ns | ff, 85 °C | schematic | C3 |
-| wtiming_start_margin (own row) | at least 0 ns | 1.46 ns | snfp | schematic | C3 |
-| wtiming_q_zero_peak (own row) | at most 0.2 V | 0.4 mV | ff | schematic | C3 |
-| wtiming_wwl_glitch (own row) | at most 0.1 V | 25 mV | ff | schematic | C3 |
-| t_access_ss_cold (own row) | at most 5 ns | 4.61 ns | ss, -40 °C | schematic | C3 |
-| t_wake_late, SLEEP late in its window (own row) | at most 20 ns | 9.14 ns | ss | schematic | C3 |
-| VDDV when SLEEP falls (own rows) | within 75 mV of 0 | -20 mV | ss | schematic | C3 |
-| VDDV drift while i_sleep is averaged (own row) | at most 50 mV | 21 mV | ff | schematic | W5 |
+| seq_bench_failures | 0 | 0 | | RTL | C4 |
+| seq_reset_unknowns | 0 | 0 | | RTL | C4 |
+| seq_setup_slack, 5 % derate | at least 0 ns | 2.173 ns | slow | routed netlist | C4 |
+| seq_hold_slack, 5 % derate | at least 0 ns | 0.257 ns | fast | routed netlist | C4 |
+| seq_route_violations | 0 | 0 | | routed layout | C4 |
+| read_headroom, mean less 4 sigma (own row) | at least 0.15 V | 0.438 V (mean 0.484 V, sigma 11.5 mV) | snfp | schematic, RBL with its extracted 26 fF | C4 |
+| write0_time, every one of 200 samples (own row) | at most 2.35 ns | 1.65 ns | snfp | schematic | C4 |
+| write1 DC margin, mean and sigma (own stretch rows) | printed | 0.233 V, 10.2 mV | snfp | schematic | C4 |
+| wtiming_pulse (own row) | at least 8.4 ns | 8.46 ns | snfp | extracted array | C4 |
+| wtiming_droop (own row) | at most 45 mV | 36.7 mV | snfp | extracted array | C4 |
+| wtiming_release_lead (own rows) | at least 0.1 ns | 0.264 ns | ff, 85 °C | extracted array | C4 |
+| wtiming_start_margin (own row) | at least 0 ns | 1.44 ns | snfp | extracted array | C4 |
+| wtiming_q_zero_peak (own row) | at most 0.2 V | 3.7 mV | ff | extracted array | C4 |
+| wtiming_wwl_glitch (own row) | at most 0.1 V | 34 mV | ff | extracted array | C4 |
+| t_access_ss_cold (own row) | at most 5 ns | 4.47 ns | ss, -40 °C | extracted array | C4 |
+| t_wake_late, SLEEP late in its window (own row) | at most 20 ns | 9.06 ns | ss | extracted array | C4 |
+| VDDV when SLEEP falls (own rows) | within 75 mV of 0 | -7.7 mV | ss | extracted array | C4 |
+| VDDV drift while i_sleep is averaged (own row) | at most 50 mV | 1.5 mV | ff | extracted array | C4 |
 
-The hold margin is shown at its worst corner. At the other corners, mean less 6 sigma is 0.402 V (tt), 0.434 V (ss), 0.364 V (ff) and 0.477 V (snfp). Access ranges from 1.08 ns at ff to 4.61 ns at ss and -40 °C, and the access bench also prints the delay of each stage. The write-one margin within the pulse compares with -0.029 V for the first cell within its 4.7 ns pulse (`doc/failures/write-one-within-pulse.rst`). The wider header leaves the one-cell rows alone and was rerun only in wtiming and sleep (run W5), so the other macro figures are those of run C3 with the 5 um segments.
+The hold margin is shown at its worst corner. At the other corners, mean less 6 sigma is 0.402 V (tt), 0.434 V (ss), 0.364 V (ff) and 0.477 V (snfp). Access ranges from 1.28 ns at ff and -40 °C to 4.47 ns at ss and -40 °C, and the access bench also prints the delay of each stage. The write-one margin within the pulse compares with -0.029 V for the first cell within its 4.7 ns pulse (`doc/failures/write-one-within-pulse.rst`).
 
-Run C1 predates the dummy ring, the extracted array in the macro benches and the wider read path. The drawn array is signed off alone by `signoff/array.toml`, whose own row holds the RBL ceiling of an extracted column at 0.84 V or more at tt, ss and ff. Run L3 of `doc/array_layout.rst` gives 1.036 V at ss from the extracted layout. With the extracted array in the macro, the read path was resized for the drawn loads, and access at ss and snfp at both temperatures is at most 4.47 ns, at ss and -40 °C (runs X6 to X9 of that document, section 6.2). Its section 6.3 gives the read headroom, write-one margin, active power and march of the resized cell. Active power with the extracted array is 0.875 mW at tt.
+The drawn array takes 96.1 µm² a bit (133.3 µm by 184.5 µm with its dummy ring and tap columns), against about 55 µm² a bit for an array of sky130_fd_sc_hd flip-flops as placed, from the kit's Liberty areas of edfxtp_1 and mux4_1 (run L4, `doc/array_layout.rst`, section 3). `doc/array_layout.png` shows part of it. The array is signed off alone by `signoff/array.toml`, whose own row holds the RBL ceiling of an extracted column at 0.84 V or more at tt, ss and ff. The read path was resized for the drawn loads, and the steps from the schematic to the extracted array are in section 6 of that document.
+
+The documents name earlier whole runs, which are listed below. Each is `.ci/run` on a clean clone, except M1.
+
+| Run | Commit | What it was |
+|---|---|---|
+| C1 | f5b07eb | the first whole circuit on the schematic with estimated wire loads, every row met but active power |
+| M1 | 4ed31ad | `signoff run -j 2` on a copy, to measure the CPU time of every bench |
+| C2 | a65fa00 | the self-timed write pulse, stopped by the wake bench at fnsp (`doc/failures/bench-sleep-flop-start.rst`) |
+| C3 | 8c1d5c9 | the write pulse at 0.2 ns steps, stopped by the write droop row (`doc/failures/header-droop.rst`) |
+| C4 | cf57646 | the extracted array in every macro bench, the results above |
 
 The corners are those of the specification's sign-off configuration.
 
@@ -129,31 +139,31 @@ The project needs these tools on the path: ngspice 45 with its XSPICE code model
 
 CI may run on a machine of 2 cores and 24 GiB, and its limit is 120 minutes, so the simulations of one sign-off run, planted faults included, must add up to at most 9,000 s of CPU time. Every macro and one-cell deck ends by printing the CPU time and peak resident memory of its own ngspice process (`scripts/run_usage.py`). After the sign-off, `.ci/run` runs `make sim-time`, which collects those lines from `build/signoff/ammportfile` into a table of the form below, and fails on a run whose line is missing or garbled. `.ci/run` also passes `signoff run -j` the smaller of the number of cores and one run per 3 GiB of available memory, because a whole-macro run holds about 2,400 MiB.
 
-The table below comes from run C3 of section 4 (`make sim-time` on its sign-off folder). The CPU times were taken with six runs at once on 8 cores, so they include some slowdown from the shared machine.
+The table below comes from run C4 of section 4 (`make sim-time` on its sign-off folder), with seven runs at once on 8 cores.
 
 | Testbench | Fault | Runs | CPU time (s) | Peak memory (MiB) |
 |---|---|---|---|---|
-| access |  | 10 | 1083 | 2745 |
+| access |  | 10 | 1141 | 2749 |
 | celltrip |  | 5 | 3 | 34 |
-| hold |  | 1000 | 638 | 34 |
-| march |  | 5 | 4591 | 2740 |
-| power |  | 1 | 533 | 2739 |
-| readhead |  | 200 | 460 | 114 |
-| sleep |  | 1 | 298 | 2740 |
-| wake |  | 5 | 3458 | 2740 |
-| write1 |  | 200 | 186 | 49 |
-| write1dc |  | 200 | 176 | 34 |
-| wtiming |  | 8 | 793 | 2742 |
-| access | receiver_skew | 1 | 93 | 2755 |
-| total | | 1636 | 12310 | 2755 |
+| hold |  | 1000 | 612 | 34 |
+| march |  | 5 | 4579 | 2744 |
+| power |  | 1 | 514 | 2744 |
+| readhead |  | 200 | 316 | 128 |
+| sleep |  | 1 | 502 | 2745 |
+| wake |  | 5 | 2964 | 2745 |
+| write1 |  | 200 | 184 | 49 |
+| write1dc |  | 200 | 213 | 34 |
+| wtiming |  | 7 | 885 | 2747 |
+| access | receiver_skew | 1 | 103 | 2760 |
+| total | | 1635 | 12017 | 2760 |
 | seq_bench |  | command | not measured | not measured |
 | seq_flow |  | command | not measured | not measured |
 | seq_reset |  | command | not measured | not measured |
 | seq_bench | seq_ready_late | command | not measured | not measured |
 
-The simulations of run C3 add up to 12,310 s of CPU time, over the 9,000 s that a two-core CI machine allows, so the budget is not met and stands in `signoff/pending`. Measurement run M1 (`signoff run -j 2` on a copy of commit 4ed31ad, before the write pulse and the time-step change) added up to 7,498 s. The wake and march decks grew most, because they now take steps of at most 0.1 ns and 0.2 ns (`doc/failures/macro-time-step.rst`) and their runs overlapped more in run C3. Signoff's own work around each run is not counted, about 0.4 s for each one-cell run.
+The simulations of run C4 add up to 12,017 s of CPU time, over the 9,000 s that a two-core CI machine allows, so the budget is not met and stands in `signoff/pending`. The runs that the specification itself requires (the march and the wake at five corners, access at ten points, power and sleep) take about 9,700 s of that at the measured cost of a macro run, so the budget is out of reach without a cheaper macro run. A macro run is charged about 0.15 s to 0.23 s for each time point, about half in evaluating the kit's device models and a third in factoring the matrix, with close to five Newton iterations for each point (measured with ngspice's `rusage all` on the access deck at tt). Running fewer decks at once did not lower that charge: with two at once, the first two marches took 1,062 s and 1,014 s against 891 s and 836 s with seven at once (`doc/array_layout.rst`, section 6.4).
 
-With the extracted array in the macro benches, the macro runs cost what the schematic ones did, because the couplings under 0.1 fF are grounded (`doc/array_layout.rst`, section 6.1). Measured with `/usr/bin/time` around `signoff sim`, one access run at ss and -40 °C took 95 s of CPU (run X6), the march at tt 1,111 s with no error (run M2), power at tt 448 s (run P3), and each held 2.96 GB at most. Before the couplings were grounded, the same access run took 305 s.
+The cuts made so far are listed here with what each saved. The march lost its row-unique pass (64 to 48 cycles), the wake reads every row back once, 15 of 17 RDATA capture flops became their D-pin capacitance, and the receiver fault reruns one access point. Run M1 (`signoff run -j 2` on a copy of commit 4ed31ad) took 7,498 s after those cuts, against 12,500 s for run C1 before them, though the two runs also differ in how many decks ran at once. Grounding the extracted array's couplings under 0.1 fF kept a macro run at the schematic's cost (305 s to 108 s for one access run). The read headroom bench finds the receiver trip with a coarse and a fine sweep (3.0 s to 1.6 s a sample from run I1 of `doc/array_layout.rst` to run C4, the same headroom within 6 µV), the wake deck takes 0.2 ns steps once its host flop was reset (3,192 s to 2,964 s over five corners), and the write timing bench no longer runs the ff corner twice (8 runs to 7). The march keeps its 48 cycles, because its reads 15 cycles after each write are what catch a write decoder that writes two rows (DR-12 of `doc/design_review.rst`). Signoff's own work around each run is not counted, about 0.4 s for each one-cell run.
 
 ## 7. Documents
 
