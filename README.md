@@ -118,6 +118,7 @@ The documents name earlier whole runs, which are listed below. Each is `.ci/run`
 | C2 | a65fa00 | the self-timed write pulse, stopped by the wake bench at fnsp (`doc/failures/bench-sleep-flop-start.rst`) |
 | C3 | 8c1d5c9 | the write pulse at 0.2 ns steps, stopped by the write droop row (`doc/failures/header-droop.rst`) |
 | C4 | cf57646 | the extracted array in every macro bench, the results above |
+| C5 | 8762eb8 | C4 again with the documents of this edition, same verdicts |
 
 The corners are those of the specification's sign-off configuration.
 
@@ -161,7 +162,7 @@ The table below comes from run C4 of section 4 (`make sim-time` on its sign-off 
 | seq_reset |  | command | not measured | not measured |
 | seq_bench | seq_ready_late | command | not measured | not measured |
 
-The simulations of run C4 add up to 12,017 s of CPU time, over the 9,000 s that a two-core CI machine allows, so the budget is not met and stands in `signoff/pending`. The runs that the specification itself requires (the march and the wake at five corners, access at ten points, power and sleep) take about 9,700 s of that at the measured cost of a macro run, so the budget is out of reach without a cheaper macro run. A macro run is charged about 0.15 s to 0.23 s for each time point, about half in evaluating the kit's device models and a third in factoring the matrix, with close to five Newton iterations for each point (measured with ngspice's `rusage all` on the access deck at tt and -40 °C, run T1, ngspice by hand on the deck that signoff wrote). On the same deck a relative tolerance of 2e-3 took 13 % fewer iterations (run T2) and gear integration 13 % more (run T4), and neither was adopted, since the looser tolerance would still leave the total over 9,000 s and would need every figure shown again within its noise. Running fewer decks at once did not lower that charge: with two at once, the first two marches took 1,062 s and 1,014 s against 891 s and 836 s with seven at once (`doc/array_layout.rst`, section 6.4).
+The simulations of run C4 add up to 12,017 s of CPU time, over the 9,000 s that a two-core CI machine allows, so the budget is not met and stands in `signoff/pending`. Run C5, the same `.ci/run` on a clean clone of commit 8762eb8, which differs from C4 only in documents, took 13,350 s, so the charge of the same runs varies by about 10 % with the machine's load. The runs that the specification itself requires (the march and the wake at five corners, access at ten points, power and sleep) take about 9,700 s of that at the measured cost of a macro run, so the budget is out of reach without a cheaper macro run. A macro run is charged about 0.15 s to 0.23 s for each time point, about half in evaluating the kit's device models and a third in factoring the matrix, with close to five Newton iterations for each point (measured with ngspice's `rusage all` on the access deck at tt and -40 °C, run T1, ngspice by hand on the deck that signoff wrote). On the same deck a relative tolerance of 2e-3 took 13 % fewer iterations (run T2) and gear integration 13 % more (run T4), and neither was adopted, since the looser tolerance would still leave the total over 9,000 s and would need every figure shown again within its noise. Running fewer decks at once did not lower that charge: with two at once, the first two marches took 1,062 s and 1,014 s against 891 s and 836 s with seven at once (`doc/array_layout.rst`, section 6.4).
 
 The cuts made so far are listed here with what each saved. The march lost its row-unique pass (64 to 48 cycles), the wake reads every row back once, 15 of 17 RDATA capture flops became their D-pin capacitance, and the receiver fault reruns one access point. Run M1 (`signoff run -j 2` on a copy of commit 4ed31ad) took 7,498 s after those cuts, against 12,500 s for run C1 before them, though the two runs also differ in how many decks ran at once. Grounding the extracted array's couplings under 0.1 fF kept a macro run at the schematic's cost (305 s to 108 s for one access run). The read headroom bench finds the receiver trip with a coarse and a fine sweep (3.0 s to 1.6 s a sample from run I1 of `doc/array_layout.rst` to run C4, the same headroom within 6 µV), the wake deck takes 0.2 ns steps once its host flop was reset (3,192 s to 2,964 s over five corners), and the write timing bench no longer runs the ff corner twice (8 runs to 7). The march keeps its 48 cycles for now, with each word read 15 cycles after its write so that a write decoder that writes two rows is caught (DR-12 of `doc/design_review.rst`). A search of the plan model of `ammportfile_meas/pattern.py`, run once outside CI, found a 36-cycle march that reads each word 4 cycles after its write, with the inverse written in a shuffled row order, and still catches all four decoder faults of `tests/test_scoring.py`. It would save about 1,100 s and leave the total over the budget, and it is not built yet. Signoff's own work around each run is not counted, about 0.4 s for each one-cell run.
 
