@@ -5,14 +5,15 @@
 
 * The pulse width and the VDDV droop are the macro's own at snfp, as printed
 * by benches/wtiming.sp, whose rows hold the macro to them. WBL carries the
-* wiring extracted from the drawn array (doc/array_layout.rst, run L1).
+* wiring extracted from the drawn array, every coupling taken to ground
+* (doc/array_layout.rst, section 4).
 .param pulse = 8.4n
 .param droop = 0.045
 .param level = {vdd}
 .param edge  = 0.15n
 .param start = 1n
 .param lag   = 0.3n
-.param cwire = 24.4f
+.param cwire = 30.9f
 
 * ------------------------------------------------------------------------------
 * Supplies

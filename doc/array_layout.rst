@@ -133,6 +133,11 @@ WWL     20 fF     23.0 fF  22.9 fF  9.9 fF to the RWL of its row, 7.7 fF to VSS
 RWL     20 fF     28.7 fF  29.0 fF  16.8 fF to VSS, 9.9 fF to the WWL of its row
 ======  ========  =======  =======  ==============================================
 
+The same sums on the drawn array of run L4 (section 3), whose cell is
+wider for the write of one, are 30.9 fF (WBL), 32.2 fF (RBL), 23.7 fF (WWL)
+and 30.2 fF (RWL). The write-one bench loads WBL with the 30.9 fF, every
+coupling taken to ground.
+
 Every line is loaded more than estimated, and the taller cell lengthens
 the bit lines. Without the shield between the paired RBL tracks,
 an earlier drawing of the array had 10.4 fF between them, so a falling RBL

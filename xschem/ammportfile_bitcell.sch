@@ -169,6 +169,6 @@ C {lab_pin.sym} 2500 0 0 1 {name=l_NRA_b lab=VSS}
 T {Low-Vt read access keeps the
 weak high on RBL above the
 receiver trip. 2 wide, because
-the drawn RBL carries 34 fF.
+the drawn RBL carries 32 fF.
 RBL contact shared with the
 mirrored row} 2570 -25 0 0 0.25 0.25 {}
