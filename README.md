@@ -70,7 +70,7 @@ At the edge that captures SLEEP high, READY falls and the access of that edge co
 
 The table below lists every row of the specification and the project's own rows. `signoff/pending` lists every row and part that is not met or not built, with its reason and best figure.
 
-Run C4 is `.ci/run` on a clean clone of commit cf57646, beside a copy of the shared lock, on this machine (8 cores, ngspice 45, sky130A). The macro rows simulate the extracted array (Magic's extraction, couplings under 0.1 fF grounded) with the periphery as schematic and its wire loads estimated, and the sign-off command labels them schematic because the periphery is not drawn. The one-cell and one-column rows (write1, hold, readhead) simulate the bitcell's schematic, as the specification asks, with the extracted wiring of the bit lines where the bench has a bit line. The sequencer's rows come from its RTL and its routed netlist. No figure comes from the model yet.
+Run C4 is `.ci/run` on a clean clone of commit cf57646, beside a copy of the shared lock, on this machine (8 cores, ngspice 45, sky130A). The macro rows simulate the extracted array (Magic's extraction, couplings under 0.1 fF grounded) with the periphery as schematic and its wire loads estimated, and the sign-off command labels them schematic because the periphery is not drawn. The one-cell and one-column rows (write1, hold, readhead) simulate the bitcell's schematic, as the specification asks, with the extracted wiring of the bit lines where the bench has a bit line. The sequencer's rows come from its RTL and its routed netlist. No figure comes from the model yet. Run W6 is `signoff sim signoff/ammportfile.toml write1 --corner snfp` on commit 8418332, after C4, which loads WBL with the whole extracted wiring of the present array (30.9 fF, every coupling to ground) in place of the 24.4 fF of an earlier drawing.
 
 | Row | Limit | Value | Worst corner | Source | Run |
 |---|---|---|---|---|---|
@@ -78,7 +78,7 @@ Run C4 is `.ci/run` on a clean clone of commit cf57646, beside a copy of the sha
 | func, march errors | 0 bits | 0 at every corner | all five | extracted array | C4 |
 | t_access, clock to RDATA, other rows and dummy rows opposite | at most 5 ns | 4.47 ns | ss, -40 °C | extracted array | C4 |
 | t_access_stretch | at most 3.5 ns (stretch) | 4.47 ns, missed | ss, -40 °C | extracted array | C4 |
-| write1 goal, mean less 5 sigma within the 8.4 ns pulse (200 samples) | at least 0 V | 0.088 V (mean 0.1364 V, sigma 9.6 mV, VDDV 45 mV low, WBL with its extracted 24.4 fF) | snfp | schematic | C4 |
+| write1 goal, mean less 5 sigma within the 8.4 ns pulse (200 samples) | at least 0 V | 0.089 V (mean 0.1359 V, sigma 9.5 mV, VDDV 45 mV low, WBL with its extracted 30.9 fF) | snfp | schematic | W6 |
 | hold_snm, mean less 6 sigma (200 samples, 1.5 V) | at least 0.15 V | 0.331 V (mean 0.365 V, sigma 5.8 mV) | fnsp | schematic | C4 |
 | i_sleep, power-down current | at most 5 uA | 1.07 uA | ff | extracted array, sequencer leakage from Liberty | C4 |
 | t_wake, wake to ready | at most 20 ns | 11.10 ns | snfp | extracted array | C4 |
@@ -91,8 +91,8 @@ Run C4 is `.ci/run` on a clean clone of commit cf57646, beside a copy of the sha
 | seq_setup_slack, 5 % derate | at least 0 ns | 2.173 ns | slow | routed netlist | C4 |
 | seq_hold_slack, 5 % derate | at least 0 ns | 0.257 ns | fast | routed netlist | C4 |
 | seq_route_violations | 0 | 0 | | routed layout | C4 |
-| read_headroom, mean less 4 sigma (own row) | at least 0.15 V | 0.438 V (mean 0.484 V, sigma 11.5 mV) | snfp | schematic, RBL with its extracted 26 fF | C4 |
-| write0_time, every one of 200 samples (own row) | at most 2.35 ns | 1.65 ns | snfp | schematic | C4 |
+| read_headroom, mean less 4 sigma (own row) | at least 0.15 V | 0.438 V (mean 0.484 V, sigma 11.5 mV) | snfp | schematic, 17 unselected cells on RBL | C4 |
+| write0_time, every one of 200 samples (own row) | at most 2.35 ns | 1.68 ns | snfp | schematic | W6 |
 | write1 DC margin, mean and sigma (own stretch rows) | printed | 0.233 V, 10.2 mV | snfp | schematic | C4 |
 | wtiming_pulse (own row) | at least 8.4 ns | 8.46 ns | snfp | extracted array | C4 |
 | wtiming_droop (own row) | at most 45 mV | 36.7 mV | snfp | extracted array | C4 |
