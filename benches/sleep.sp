@@ -36,9 +36,9 @@ Xtb clk_src clk_src sleep_src reset_src we_src
 * Settled VDDV
 * Once the header is off, a bench device empties VDDV. VDDV then settles
 * where the header's off current meets the leakage of the VDDV domain,
-* which a long power-down reaches from above only after microseconds. The
-* extracted array's VDDV wiring slows the rise, so the current is averaged
-* from 300 ns on.
+* which a long power-down reaches from above only after microseconds. With
+* the extracted array VDDV is still rising at 200 ns, so the current is
+* averaged from 300 ns on.
 Xdrain xtb.xdut.vddv drain_gate 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15
 
 * Sequencer leakage

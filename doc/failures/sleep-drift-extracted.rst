@@ -10,11 +10,13 @@ Cause
 -----
 
 After the bench device empties VDDV, the header's off current charges the
-domain back up to the level where it meets the domain's leakage. The drawn
-array adds the VDDV wiring and the read inverters' diffusion as extracted,
-so the domain charges more slowly. The current also rises as VDDV settles,
-so the early window read low. A run of the sleep deck to 1 us (run S1, on
-the same netlist) gave these averages.
+domain back up to the level where it meets the domain's leakage, and the
+current drawn rises as VDDV settles, so an early window reads low. With
+the extracted array the domain took longer to settle than on the
+schematic. Which part of the drawn array slows it (the VDDV wiring, the
+read inverters' diffusion as drawn, or the dummy ring's cells) was not
+isolated. A run of the sleep deck to 1 us (run S1, on the netlist of run
+I1) gave these averages.
 
 ==============  ==================  ================
 Window          Mean current        VDDV at its end
@@ -37,3 +39,9 @@ over the window, from 0.302 V to 0.304 V, and the power-down current came
 to 1.07 uA with the sequencer's leakage. Run S1 entered power-down at the
 first edge after reset from the powered-up SLEEP, so its settled level and
 current are not those of the full sequence.
+
+Run S4, the sleep deck of run C5 with extra measurements, shows that the
+host flop's reset alone would not have mended the row. VDDV was 0.242 V at
+100 ns, 0.296 V at 200 ns and 0.302 V at 300 ns, so the old window would
+have seen 60 mV of drift, and its mean current was 0.82 uA against
+0.98 uA from 300 ns to 500 ns.
