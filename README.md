@@ -119,6 +119,7 @@ The documents name earlier whole runs, which are listed below. Each is `.ci/run`
 | C3 | 8c1d5c9 | the write pulse at 0.2 ns steps, stopped by the write droop row (`doc/failures/header-droop.rst`) |
 | C4 | cf57646 | the extracted array in every macro bench, the results above |
 | C5 | 8762eb8 | C4 again with the documents of this edition, same verdicts |
+| C6 | 0d577e7 | `.ci/run` on a clean clone with no lock beside it, after the write-one bench took the present WBL wiring (run W6), same verdicts, 11,465 s of simulation CPU |
 
 The corners are those of the specification's sign-off configuration.
 
