@@ -33,8 +33,9 @@ def usage_of(log):
 
 
 def runs(folder):
-    """{(fault or "", bench): [(run, CPU seconds, peak MiB)]} of every deck run,
-    and the names of command benches, whose runs leave no usage line."""
+    """{(fault or "", bench): [(run, CPU seconds, peak MiB)]} of every deck run
+    and of every command run that leaves a usage line, and the names of the
+    command benches that leave none."""
     folder = pathlib.Path(folder)
     if not folder.is_dir():
         raise UsageError(f"{folder}: no such folder")
@@ -47,7 +48,13 @@ def runs(folder):
         fault = parts[parts.index("faults") + 1] if "faults" in parts[:parts.index("spec")] else ""
         bench, run = parts[-2], parts[-1]
         if not (place / "run.sp").is_file():
-            commands.add((fault, bench))
+            # A command bench that runs ngspice itself prints the usage of
+            # all its runs into its own log
+            log = place / "command.log"
+            if log.is_file() and "run usage:" in log.read_text(errors="replace"):
+                table[fault, bench].append((run, *usage_of(log)))
+            else:
+                commands.add((fault, bench))
             continue
         table[fault, bench].append((run, *usage_of(place / "run.log")))
     if not table:

@@ -125,3 +125,28 @@ def test_usage_outside_ngspice():
     done = subprocess.run([sys.executable, str(ROOT / "scripts" / "run_usage.py")], capture_output=True, text=True)
     assert done.returncode != 0
     assert "no ngspice" in done.stdout
+
+
+# ------------------------------------------------------------------------------
+# Command benches that run ngspice themselves
+# ------------------------------------------------------------------------------
+
+def test_command_with_usage_line_is_counted(tmp_path):
+    root = signoff_tree(tmp_path)
+    model = root / "spec" / "model" / "snfp"
+    model.mkdir(parents=True)
+    (model / "header.spice").write_text("* fs\n")
+    (model / "command.log").write_text("access_error_pct = 3.1\n" + usage(260.5, 1480.0) + "\n")
+    table, commands = sim_time.runs(root)
+    assert ("model", "", 1, 260.5, 1480.0) in sim_time.rows(table)
+    assert commands == [("", "seq_bench")]
+
+
+def test_command_with_garbled_usage_line_fails(tmp_path):
+    root = signoff_tree(tmp_path)
+    model = root / "spec" / "model" / "snfp"
+    model.mkdir(parents=True)
+    (model / "header.spice").write_text("* fs\n")
+    (model / "command.log").write_text("run usage: cpu lots\n")
+    with pytest.raises(sim_time.UsageError):
+        sim_time.runs(root)

@@ -1,0 +1,499 @@
+# ==============================================================================
+# bench.py  model bench: block runs, fits and whole-path check
+# ==============================================================================
+
+import json
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+from ammportfile_meas import MeasurementError, parse_number, print_figures, wrdata
+from ammportfile_meas import access, butterfly
+from ammportfile_model import model
+
+ROOT    = pathlib.Path(__file__).resolve().parent.parent
+DECKS   = ROOT / "benches" / "model"
+ACCESS  = ROOT / "benches" / "access.sp"
+
+SUPPLIES = (1.5, 1.725, 1.95)
+SAMPLES  = 50
+
+# One fixed seed for each margin deck, so that every corner and supply
+# draws its own samples and a rerun draws the same ones
+SEEDS = {"write1": 101, "hold": 211, "ceiling": 307, "trip": 401}
+
+# Unselected cells on a read bit line, 15 rows and 2 dummy rows
+UNSELECTED = 17
+
+# Write-one search, as in the write-one bench
+SEARCH_STEPS = 10
+SEARCH_TOP   = 1.5
+SEARCH_FLOOR = 0.3
+
+# VDDV droop while a row is written. The write timing rows hold it to
+# 45 mV at snfp and 1.5 V, and the header's drop grows with the square of
+# the supply, which covers every corner's write timing run (73 mV at ff
+# and 1.95 V against 76 mV here).
+DROOP_V        = 0.045
+DROOP_SUPPLY_V = 1.5
+
+STAGES = ("clk_rwl", "rwl_rbl", "rbl_rdata")
+CASES  = ("read0", "read1")
+
+LABELS = {
+    "write1":   "write-one margin within the write pulse",
+    "hold":     "hold noise margin in power-down",
+    "readhead": "RBL ceiling above the receiver trip",
+}
+
+SPICEINIT = """\
+set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+# The array's nets whose extracted capacitance the blocks carry
+WIRES = {"c_rwl": "RWL15", "c_rbl0": "RBL0", "c_rbl1": "RBL1", "c_wwl": "WWL15", "c_wbl": "WBL0"}
+
+
+# ------------------------------------------------------------------------------
+# Environment
+# ------------------------------------------------------------------------------
+
+def environment():
+    needed = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER",
+              "SIGNOFF_TEMP", "SIGNOFF_PROCESS")
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise MeasurementError(f"not set: {', '.join(missing)}")
+    settings = {name[len("SIGNOFF_"):].lower(): os.environ[name] for name in needed}
+    settings["dir"] = pathlib.Path(settings["dir"])
+    settings["vdd"] = parse_number(settings["vdd"])
+    settings["temp"] = parse_number(settings["temp"])
+    for name in ("header", "netlist"):
+        if not pathlib.Path(settings[name]).is_file():
+            raise MeasurementError(f"no {name} file {settings[name]}")
+    return settings
+
+
+def extracted_wiring(netlist):
+    """Total capacitance on each of the array's nets in WIRES, in farads."""
+    totals = {net.lower(): 0.0 for net in WIRES.values()}
+    inside = False
+    with open(netlist) as handle:
+        for line in handle:
+            fields = line.split()
+            if not fields:
+                continue
+            keyword = fields[0].lower()
+            if keyword == ".subckt":
+                inside = len(fields) > 1 and fields[1].lower() == "ammportfile_array"
+            elif keyword == ".ends":
+                inside = False
+            elif inside and keyword.startswith("c") and len(fields) >= 4:
+                value = parse_number(fields[3])
+                for node in (fields[1].lower(), fields[2].lower()):
+                    if node in totals:
+                        totals[node] += value
+    empty = [net for net, value in totals.items() if value <= 0]
+    if empty:
+        raise MeasurementError(f"{netlist}: no extracted capacitance on {', '.join(empty)}")
+    return {name: totals[net.lower()] for name, net in WIRES.items()}
+
+
+def mismatch_header(header, seed):
+    """The corner's header with the kit's mismatch switched on and a fixed seed."""
+    text = pathlib.Path(header).read_text()
+    switched, count = re.subn(r"(?im)^\.param\s+mc_mm_switch\s*=\s*0\s*$", ".param MC_MM_SWITCH=1", text)
+    if count != 1:
+        raise MeasurementError(f"{header}: expected one MC_MM_SWITCH line, found {count}")
+    switched, count = re.subn(r"(?im)^\.option\s+seed\s*=.*$", f".option seed={seed}", switched)
+    if count != 1:
+        raise MeasurementError(f"{header}: expected one seed option, found {count}")
+    return switched
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def fill(template, **values):
+    text = (DECKS / template).read_text()
+    for name, value in values.items():
+        marker = f"@{name.upper()}@"
+        if marker not in text:
+            raise MeasurementError(f"{template}: no marker {marker}")
+        text = text.replace(marker, str(value))
+    left = re.findall(r"@[A-Z_0-9]+@", text)
+    if left:
+        raise MeasurementError(f"{template}: markers left unfilled: {', '.join(sorted(set(left)))}")
+    return text
+
+
+def with_models(deck, header, netlist):
+    """Put the header and the cells after the deck's title line, and make
+    the deck's own includes absolute. The schematic array is left out,
+    because the cells hold the extracted one."""
+    lines = []
+    for line in deck.splitlines():
+        match = re.match(r"^\.include\s+(\S+)\s*$", line, re.IGNORECASE)
+        if match:
+            if match[1] == "spice/ammportfile_array.spice":
+                continue
+            line = f".include {ROOT / match[1]}"
+        lines.append(line)
+    title, body = lines[0], "\n".join(lines[1:])
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}\n"
+
+
+def simulate(folder, name, deck):
+    """Run one deck in the bench's folder and return its log."""
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
+                              stderr=subprocess.STDOUT, env={**os.environ, "ROOT": str(ROOT)})
+    text = log.read_text(errors="replace")
+    if done.returncode != 0:
+        raise MeasurementError(f"{name}: ngspice exited with {done.returncode}, see {log}")
+    for line in text.splitlines():
+        if re.match(r"^\s*error\b", line, re.IGNORECASE):
+            raise MeasurementError(f"{name}: {line.strip()}")
+    return text
+
+
+def settings_file(path, names):
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.strip():
+                continue
+            name, equals, value = line.partition("=")
+            if not equals or name.strip() not in names:
+                raise MeasurementError(f"{path}:{number}: expected one of {', '.join(names)} = value")
+            values[name.strip()] = parse_number(value)
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasurementError(f"{path}: no value for {', '.join(missing)}")
+    return values
+
+
+def samples_file(path, count):
+    """Sample values from lines 'sample K = VALUE', all K from 0 to count - 1."""
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.strip():
+                continue
+            match = re.match(r"^sample (\d+) = (\S+)\s*$", line)
+            if match is None:
+                raise MeasurementError(f"{path}:{number}: not a sample line: {line.strip()!r}")
+            values[int(match[1])] = parse_number(match[2])
+    if sorted(values) != list(range(count)):
+        raise MeasurementError(f"{path}: expected samples 0 to {count - 1}, found {len(values)}")
+    return [values[index] for index in range(count)]
+
+
+# ------------------------------------------------------------------------------
+# Read path blocks
+# ------------------------------------------------------------------------------
+
+def unselected_cells():
+    """Rows 0 to 13 and the two dummy rows of the two timed columns."""
+    lines, states = [], []
+    for row in [*range(14), "dtop", "dbottom"]:
+        for column, q in ((0, "0"), (1, "{supply}")):
+            name = f"x{row}c{column}"
+            lines.append(f"X{row}c{column} 0 0 rbl_col{column} 0 vdd vddv 0 ammportfile_bitcell")
+            states.append((name, q))
+    return lines, states
+
+
+def blocks_deck(supply, wiring):
+    lines, states = unselected_cells()
+    states += [("x15c0", "{supply}"), ("x14c0", "0"), ("x15c1", "0"), ("x14c1", "{supply}")]
+    conditions = []
+    for name, q in states:
+        qb = "0" if q != "0" else "{supply}"
+        conditions.append(f".ic v({name}.q)={q} v({name}.qb)={qb}")
+    return fill("blocks.sp", supply=supply, c_rwl=f"{wiring['c_rwl']:.4g}",
+                c_rbl0=f"{wiring['c_rbl0']:.4g}", c_rbl1=f"{wiring['c_rbl1']:.4g}",
+                c_wwl=f"{wiring['c_wwl']:.4g}", unselected="\n".join(lines), ic="\n".join(conditions))
+
+
+def stage_delays(vectors, edge, supply, trip):
+    """{case: {stage: seconds}} of the read timed at the edge."""
+    waves = access.per_case(vectors, "read path")
+    result = {}
+    for case in CASES:
+        times = access.measure(vectors["time"], vectors["clk"], waves[case], edge, access.DIRECTIONS[case],
+                               supply, trip, access.WINDOW)
+        result[case] = {"clk_rwl":   times["rwl"] - times["clk"],
+                        "rwl_rbl":   times["rbl"] - times["rwl"],
+                        "rbl_rdata": times["rdata"] - times["rbl"]}
+    return result
+
+
+def write_pulse(vectors, supply):
+    """Width of the written row's WWL at half of VDDV, for the 15 ns edge."""
+    from ammportfile_meas import delay
+    level = supply / 2
+    rise = delay.crossing(vectors["time"], vectors["wwl"], level, "rise", 15e-9, 25e-9)
+    fall = delay.crossing(vectors["time"], vectors["wwl"], level, "fall", rise, 27e-9)
+    return fall - rise
+
+
+def run_blocks(settings, wiring):
+    folder = settings["dir"]
+    delays = {case: {stage: [] for stage in STAGES} for case in CASES}
+    pulses = []
+    for index, supply in enumerate(SUPPLIES):
+        name = f"blocks_{index}"
+        deck = with_models(blocks_deck(supply, wiring), settings["header"], settings["netlist"])
+        simulate(folder, name, deck)
+        table = folder / f"{name}.txt"
+        (folder / "blocks.txt").rename(table)
+        events = settings_file(folder / "blocks_events.txt", ("trip", "vddv"))
+        vectors = wrdata.read(table)
+        for case, stages in stage_delays(vectors, 15e-9, supply, events["trip"]).items():
+            for stage, value in stages.items():
+                delays[case][stage].append(value)
+        pulses.append(write_pulse(vectors, events["vddv"]))
+    return delays, pulses
+
+
+# ------------------------------------------------------------------------------
+# Whole path, the access bench on the extracted array
+# ------------------------------------------------------------------------------
+
+def whole_path_deck(settings):
+    return with_models(ACCESS.read_text(), settings["header"], settings["netlist"])
+
+
+def run_whole_path(settings):
+    folder = settings["dir"]
+    simulate(folder, "whole_path", whole_path_deck(settings))
+    events = access.read_events(folder / access.EVENTS)
+    vectors = wrdata.read(folder / access.FILE)
+    waves = access.per_case(vectors, access.FILE)
+    result = {}
+    for case in CASES:
+        times = access.measure(vectors["time"], vectors["clk"], waves[case], events[case],
+                               access.DIRECTIONS[case], settings["vdd"], events["trip"], access.WINDOW)
+        result[case] = times["rdata"] - times["clk"]
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Margin samples
+# ------------------------------------------------------------------------------
+
+def droop(supply):
+    return DROOP_V * (supply / DROOP_SUPPLY_V) ** 2
+
+
+def write1_deck(supply, pulse, wiring):
+    instances, search = [], []
+    for k in range(SAMPLES):
+        instances += [
+            f"Xdrv{k} db en wbl{k} vdd vddv 0 ammportfile_wdrv",
+            f"Ewwl{k} wwl{k} 0 wwl 0 1",
+            f"Xcell{k} wbl{k} wwl{k} 0 0 vdd vddv 0 ammportfile_bitcell",
+            f"Xrows{k} wbl{k} 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=68 l=0.15 ad=9.86 as=19.72 pd=72.93 ps=145.86",
+            f"Cwbl{k} wbl{k} 0 {{cwire}}",
+            f".ic v(xcell{k}.q)=0 v(xcell{k}.qb)={{supply}} v(wbl{k})=0",
+        ]
+    top, floor, half = SEARCH_TOP * supply, SEARCH_FLOOR * supply, supply / 2
+    search += [f"set high{k} = {top}" for k in range(SAMPLES)]
+    search += [f"set low{k} = {floor}" for k in range(SAMPLES)]
+    search.append(f"repeat {SEARCH_STEPS}")
+    for k in range(SAMPLES):
+        search += [f"  let middle = ($low{k} + $high{k}) / 2",
+                   f"  set middle{k} = $&middle",
+                   f"  alter ewwl{k} gain = $middle{k}"]
+    search.append("  tran 20p $&stop 0 100p uic")
+    for k in range(SAMPLES):
+        search += [f"  let written = v(xcell{k}.q)[length(v(xcell{k}.q)) - 1]",
+                   f"  if written > {half}",
+                   f"    set high{k} = $middle{k}",
+                   "  else",
+                   f"    set low{k} = $middle{k}",
+                   "  end"]
+    search += ["  destroy all", "end"]
+    level = supply - droop(supply)
+    search.append('echo "" > write1_samples.txt')
+    for k in range(SAMPLES):
+        search += [f"let margin = {level} - $high{k}",
+                   f'echo "sample {k} = $&margin" >> write1_samples.txt']
+    return fill("write1.sp", supply=supply, pulse=f"{pulse:.4g}", droop=f"{droop(supply):.4g}",
+                c_wbl=f"{wiring['c_wbl']:.4g}", instances="\n".join(instances), search="\n".join(search))
+
+
+def hold_deck(supply):
+    instances = []
+    for k in range(SAMPLES):
+        instances += [f"X{k} wbl 0 0 0 vdd 0 0 ammportfile_bitcell",
+                      f"Rq{k} force_q x{k}.q 1e12",
+                      f"Rqb{k} force_qb x{k}.qb 1e12"]
+    sweeps = ["set wr_singlescale", "set wr_vecnames"]
+    for case, wbl in (("wbl0", 0), ("wbl1", supply)):
+        sweeps.append(f"alter vwbl dc = {wbl}")
+        for forced, other, source in (("q", "qb", "vq"), ("qb", "q", "vqb")):
+            sweeps += [f"alter r{forced}{k} resistance = 1m" for k in range(SAMPLES)]
+            sweeps.append(f"dc {source} 0 {supply} 5m")
+            names = " ".join(f"v(x{k}.{other})" for k in range(SAMPLES))
+            sweeps.append(f"wrdata hold_{other}_of_{forced}_{case}.txt {names}")
+            sweeps += [f"alter r{forced}{k} resistance = 1e12" for k in range(SAMPLES)]
+    return fill("hold.sp", supply=supply, instances="\n".join(instances), sweeps="\n".join(sweeps))
+
+
+def readhead_decks(supply):
+    """The RBL ceiling deck and the receiver trip deck of the read headroom.
+
+    The trip is swept in a deck of receivers alone, because a sweep that
+    also carries the columns took a hundred times longer.
+    """
+    columns, receivers = [], []
+    for k in range(SAMPLES):
+        columns += [f"X{k} 0 0 rbl{k} rwl vdd vddv 0 ammportfile_bitcell",
+                    f".nodeset v(x{k}.q)={{supply}} v(x{k}.qb)=0"]
+        columns += [f"Xoff{k}_{row} rbl{k} 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 "
+                    "ad=0.29 as=0.58 pd=2.29 ps=4.58" for row in range(UNSELECTED)]
+        receivers.append(f"Xrx{k} rx_in 0 rx_out{k} vdd vddv 0 ammportfile_rx")
+
+    ceiling = ["op", 'echo "" > ceiling_samples.txt']
+    for k in range(SAMPLES):
+        ceiling += [f"let ceiling = v(rbl{k})", f'echo "sample {k} = $&ceiling" >> ceiling_samples.txt']
+    trip = [f"dc vin {0.15 * supply:.4f} {0.75 * supply:.4f} 2m", 'echo "" > trip_samples.txt']
+    for k in range(SAMPLES):
+        trip += [f"meas dc trip{k} when v(xrx{k}.rxb)=v(rx_in)", f'echo "sample {k} = $&trip{k}" >> trip_samples.txt']
+
+    return (fill("readhead.sp", supply=supply, instances="\n".join(columns), measure="\n".join(ceiling)),
+            fill("readhead.sp", supply=supply, instances="\n".join(receivers), measure="\n".join(trip)))
+
+
+def hold_margins(folder):
+    margins = []
+    for k in range(SAMPLES):
+        worst = np.inf
+        for case in ("wbl0", "wbl1"):
+            by_q = wrdata.read(folder / f"hold_qb_of_q_{case}.txt")
+            by_qb = wrdata.read(folder / f"hold_q_of_qb_{case}.txt")
+            worst = min(worst, *butterfly.lobes(by_q["v-sweep"], by_q[f"v(x{k}.qb)"],
+                                                by_qb["v-sweep"], by_qb[f"v(x{k}.q)"]))
+        margins.append(worst)
+    return margins
+
+
+def run_margins(settings, wiring, pulses):
+    folder = settings["dir"]
+    samples = {name: [] for name in LABELS}
+    for index, supply in enumerate(SUPPLIES):
+        ceiling_deck, trip_deck = readhead_decks(supply)
+        found = {}
+        for name, deck in (("write1", write1_deck(supply, pulses[index], wiring)),
+                           ("hold", hold_deck(supply)),
+                           ("ceiling", ceiling_deck),
+                           ("trip", trip_deck)):
+            header = folder / f"header_{name}_{index}.spice"
+            header.write_text(mismatch_header(settings["header"], SEEDS[name] + index))
+            run = f"{name}_{index}"
+            simulate(folder, run, with_models(deck, header, settings["netlist"]))
+            if name == "hold":
+                found[name] = hold_margins(folder)
+            else:
+                found[name] = samples_file(folder / f"{name}_samples.txt", SAMPLES)
+                (folder / f"{name}_samples.txt").rename(folder / f"{run}_samples.txt")
+        samples["write1"].append(found["write1"])
+        samples["hold"].append(found["hold"])
+        samples["readhead"].append([high - low for high, low in zip(found["ceiling"], found["trip"])])
+    return samples
+
+
+# ------------------------------------------------------------------------------
+# Fits and figures
+# ------------------------------------------------------------------------------
+
+def main():
+    started = time.time()
+    settings = environment()
+    folder = settings["dir"]
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    wiring = extracted_wiring(settings["netlist"])
+
+    delays, pulses = run_blocks(settings, wiring)
+    whole = run_whole_path(settings)
+    samples = run_margins(settings, wiring, pulses)
+
+    # Access
+    fits = {case: [model.fit_alpha_power(SUPPLIES, delays[case][stage]) for stage in STAGES] for case in CASES}
+    model_ns = model.access_time(fits, settings["vdd"]) * 1e9
+    transistor_ns = max(whole.values()) * 1e9
+    error = model.error_pct(model_ns, transistor_ns)
+
+    # Bit failure
+    margins = {name: model.margin_fit(SUPPLIES, values) for name, values in samples.items()}
+    vmin, bound = model.vmin(margins)
+
+    # Parameters, per corner
+    print(f"corner {settings['corner']}, {settings['vdd']} V, {settings['temp']} C", file=sys.stderr)
+    for case in CASES:
+        for stage, (k, vt, alpha) in zip(STAGES, fits[case]):
+            print(f"{case} {stage}: k {k * 1e9:.4g} ns, Vt {vt:.3f} V, alpha {alpha:.3f}", file=sys.stderr)
+    for name, fit in margins.items():
+        print(f"{name}: mean {fit['mean_fit'][0]:.4f} V/V x {fit['mean_fit'][1]:+.4f} V, "
+              f"sigma {fit['sigma_fit'][0]:.4f} V/V x {fit['sigma_fit'][1]:+.4f} V", file=sys.stderr)
+    if bound:
+        print(f"vmin_1ppm_v is {bound} {vmin} V, the edge of the search", file=sys.stderr)
+
+    # Access is fitted within the sampled supplies, and the failure curve
+    # runs on below them to show the extrapolation that Vmin may need
+    access_grid = np.round(np.arange(SUPPLIES[0], SUPPLIES[-1] + 1e-9, 0.01), 4)
+    failure_grid = np.round(np.arange(1.3, 2.0 + 1e-9, 0.01), 4)
+    record = {
+        "corner": settings["corner"], "process": settings["process"], "vdd": settings["vdd"],
+        "temp": settings["temp"], "supplies": list(SUPPLIES), "wiring_f": wiring,
+        "write_pulse_ns": [pulse * 1e9 for pulse in pulses],
+        "stages": [{"name": stage, "case": case, "delay_ns": [value * 1e9 for value in delays[case][stage]],
+                    "k_ns": k * 1e9, "vt_v": vt, "alpha": alpha}
+                   for case in CASES for stage, (k, vt, alpha) in zip(STAGES, fits[case])],
+        "access": {"curve_v": access_grid.tolist(),
+                   "curve_ns": [model.access_time(fits, supply) * 1e9 for supply in access_grid],
+                   "model_ns": model_ns, "transistor_ns": transistor_ns, "error_pct": error},
+        "margins": [{"name": name, "label": LABELS[name], "supplies": list(SUPPLIES),
+                     "samples_v": samples[name], **fit} for name, fit in margins.items()],
+        "failure": {"curve_v": failure_grid.tolist(),
+                    "log10_p_bit": [float(np.log10(max(model.bit_failure(margins, supply), 1e-300)))
+                                    for supply in failure_grid]},
+        "vmin_1ppm_v": vmin, "vmin_bound": bound,
+    }
+    (folder / "model.json").write_text(json.dumps(record, indent=1))
+
+    print_figures([
+        ("access_error_pct",   error),
+        ("model_access_ns",    model_ns),
+        ("whole_access_ns",    transistor_ns),
+        ("vmin_1ppm_v",        vmin),
+        ("write_pulse_ns",     pulses[0] * 1e9),
+    ])
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"run usage: cpu {usage.ru_utime + usage.ru_stime:.1f} s, peak {usage.ru_maxrss / 1024:.0f} MiB",
+          file=sys.stderr)
+    print(f"wall {time.time() - started:.0f} s", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasurementError, model.ModelError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,196 @@
+# ==============================================================================
+# test_model.py  access and bit-failure model, known answers
+# ==============================================================================
+
+import math
+
+import numpy as np
+import pytest
+from scipy import stats
+
+from ammportfile_meas import MeasurementError
+from ammportfile_model import bench, model
+
+SUPPLIES = (1.5, 1.725, 1.95)
+
+
+# ------------------------------------------------------------------------------
+# Alpha-power fit
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("k, vt, alpha", [(0.8e-9, 0.45, 1.4), (0.3e-9, 0.30, 1.1), (1.5e-9, 0.60, 1.8)])
+def test_alpha_power_table_is_fitted_back(k, vt, alpha):
+    delays = model.alpha_power(SUPPLIES, k, vt, alpha)
+    fitted = model.fit_alpha_power(SUPPLIES, delays)
+    assert fitted[0] == pytest.approx(k, rel=1e-3)
+    assert fitted[1] == pytest.approx(vt, abs=1e-3)
+    assert fitted[2] == pytest.approx(alpha, abs=1e-3)
+
+
+def test_alpha_power_fit_rejects_bad_delays():
+    with pytest.raises(model.ModelError):
+        model.fit_alpha_power(SUPPLIES, [1e-9, -1e-9, 1e-9])
+    with pytest.raises(model.ModelError):
+        model.fit_alpha_power(SUPPLIES, [1e-9, float("nan"), 1e-9])
+    with pytest.raises(model.ModelError):
+        model.fit_alpha_power(SUPPLIES[:2], [1e-9, 1e-9])
+
+
+# ------------------------------------------------------------------------------
+# Stage sum
+# ------------------------------------------------------------------------------
+
+def test_unequal_stages_sum_in_either_order():
+    stages = [(0.9e-9, 0.5, 1.3), (0.2e-9, 0.3, 1.0), (0.5e-9, 0.6, 1.7)]
+    expected = sum(model.alpha_power(1.6, *stage) for stage in stages)
+    assert model.path_delay(stages, 1.6) == pytest.approx(expected, rel=1e-12)
+    assert model.path_delay(stages[::-1], 1.6) == pytest.approx(expected, rel=1e-12)
+    assert model.path_delay(stages, 1.6) > 2 * model.alpha_power(1.6, *stages[1])
+
+
+def test_access_is_the_slower_case():
+    fast = [(0.2e-9, 0.3, 1.0)]
+    slow = [(0.2e-9, 0.3, 1.0), (0.1e-9, 0.3, 1.0)]
+    assert model.access_time({"read0": fast, "read1": slow}, 1.8) == model.path_delay(slow, 1.8)
+    assert model.access_time({"read0": slow, "read1": fast}, 1.8) == model.path_delay(slow, 1.8)
+
+
+def test_error_pct():
+    assert model.error_pct(4.6, 4.0) == pytest.approx(15.0)
+    assert model.error_pct(3.4, 4.0) == pytest.approx(15.0)
+    with pytest.raises(model.ModelError):
+        model.error_pct(1.0, 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Normal tail and failure probability
+# ------------------------------------------------------------------------------
+
+def test_normal_tail_of_known_mean_and_sigma():
+    # Five sigma of margin leaves 2.8665e-7
+    assert model.tail(0.1, 0.02) == pytest.approx(2.866515719e-7, rel=1e-6)
+    assert model.tail(0.0, 0.02) == pytest.approx(0.5)
+    assert model.tail(-0.04, 0.02) == pytest.approx(stats.norm.cdf(2.0))
+
+
+def flat(mean, sigma):
+    return {"mean_fit": (0.0, mean), "sigma_fit": (0.0, sigma)}
+
+
+def test_bit_fails_when_any_margin_fails():
+    margins = {"a": flat(0.08, 0.02), "b": flat(0.1, 0.02)}
+    first, second = model.tail(0.08, 0.02), model.tail(0.1, 0.02)
+    assert model.bit_failure(margins, 1.5) == pytest.approx(1 - (1 - first) * (1 - second), rel=1e-9)
+
+
+def test_margin_fit_recovers_lines():
+    rng = np.random.default_rng(5)
+    samples = [0.1 + 0.2 * (supply - 1.5) + 0.01 * supply * rng.standard_normal(4000) for supply in SUPPLIES]
+    fit = model.margin_fit(SUPPLIES, samples)
+    assert fit["mean_fit"][0] == pytest.approx(0.2, abs=0.01)
+    assert fit["sigma_fit"][0] == pytest.approx(0.01, abs=0.003)
+
+
+def test_margin_fit_rejects_missing_samples():
+    with pytest.raises(model.ModelError):
+        model.margin_fit(SUPPLIES, [[0.1, 0.2], [0.1], [0.1, 0.2]])
+    with pytest.raises(model.ModelError):
+        model.margin_fit(SUPPLIES, [[0.1, 0.2], [0.1, float("inf")], [0.1, 0.2]])
+
+
+# ------------------------------------------------------------------------------
+# Vmin
+# ------------------------------------------------------------------------------
+
+def test_vmin_of_a_known_margin():
+    # Sigma 10 mV and a mean that reaches z(1e-6) sigma at exactly 1.4 V
+    z = stats.norm.isf(1e-6)
+    slope = 0.2
+    margins = {"write1": {"mean_fit": (slope, z * 0.01 - slope * 1.4), "sigma_fit": (0.0, 0.01)}}
+    value, bound = model.vmin(margins)
+    assert bound == ""
+    assert value == pytest.approx(1.4, abs=1e-5)
+
+
+def test_vmin_reports_the_search_edges():
+    assert model.vmin({"a": flat(-0.1, 0.01)}) == (model.SEARCH_HIGH_V, "at least")
+    assert model.vmin({"a": flat(1.0, 0.01)}) == (model.SEARCH_LOW_V, "at most")
+
+
+# ------------------------------------------------------------------------------
+# Bench input
+# ------------------------------------------------------------------------------
+
+def test_samples_file_reads_every_sample(tmp_path):
+    path = tmp_path / "samples.txt"
+    path.write_text("\nsample 0 = 0.1\nsample 1 = 1.5e-1\nsample 2 = 20m\n")
+    assert bench.samples_file(path, 3) == pytest.approx([0.1, 0.15, 0.02])
+
+
+@pytest.mark.parametrize("text", [
+    "sample 0 = 0.1\nsample 2 = 0.2\n",
+    "sample 0 = 0.1\nsample 1 = 0.2\nsample 2 =\n",
+    "sample 0 = 0.1\nsample 1 = zero\nsample 2 = 0.2\n",
+    "sample 0 = 0.1\ntrip1 measurement failed\nsample 2 = 0.2\n",
+    "",
+])
+def test_missing_or_garbled_samples_fail(tmp_path, text):
+    path = tmp_path / "samples.txt"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        bench.samples_file(path, 3)
+
+
+def test_missing_result_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        bench.samples_file(tmp_path / "absent.txt", 3)
+    with pytest.raises(OSError):
+        bench.settings_file(tmp_path / "absent.txt", ("trip",))
+
+
+def test_settings_file_needs_every_value(tmp_path):
+    path = tmp_path / "events.txt"
+    path.write_text("trip = 0.55\n")
+    with pytest.raises(MeasurementError):
+        bench.settings_file(path, ("trip", "vddv"))
+    path.write_text("trip = 0.55\nvddv = high\n")
+    with pytest.raises(MeasurementError):
+        bench.settings_file(path, ("trip", "vddv"))
+
+
+def test_mismatch_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1 \n.temp 27\n")
+    text = bench.mismatch_header(header, 42)
+    assert ".param MC_MM_SWITCH=1" in text
+    assert ".param MC_PR_SWITCH=0" in text
+    assert ".option seed=42" in text
+    header.write_text("* tt\n.option seed=1\n")
+    with pytest.raises(MeasurementError):
+        bench.mismatch_header(header, 42)
+
+
+def test_extracted_wiring_sums_each_net(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(
+        ".subckt ammportfile_array RWL15 RBL0 RBL1 WWL15 WBL0 VSS\n"
+        "C1 RWL15 VSS 10f\nC2 RWL15 RBL0 2f\nC3 RBL0 VSS 30f\nC4 RBL1 VSS 31f\n"
+        "C5 WWL15 VSS 23f\nC6 WBL0 VSS 3.1e-14\n.ends\n"
+        ".subckt other RWL15 VSS\nC1 RWL15 VSS 1p\n.ends\n")
+    wiring = bench.extracted_wiring(netlist)
+    assert wiring["c_rwl"] == pytest.approx(12e-15)
+    assert wiring["c_rbl0"] == pytest.approx(32e-15)
+    assert wiring["c_wbl"] == pytest.approx(31e-15)
+
+
+def test_extracted_wiring_needs_every_net(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ammportfile_array RWL15 VSS\nC1 RWL15 VSS 10f\n.ends\n")
+    with pytest.raises(MeasurementError):
+        bench.extracted_wiring(netlist)
+
+
+def test_droop_meets_the_write_timing_bound_at_the_bottom_supply():
+    assert bench.droop(1.5) == pytest.approx(0.045)
+    assert bench.droop(1.95) > 0.073
+    assert math.isclose(bench.droop(1.8), 0.045 * 1.44)
