@@ -12,8 +12,8 @@ include mk/seq.mk
 include mk/xschem.mk
 include mk/layout.mk
 
-.PHONY: all build generated check-generated unit test sim-time clean seq-bench seq-reset seq-flow \
-        capital-path sleep-entry march-worst
+.PHONY: all build generated check-generated unit test sim-time datasheet clean seq-bench seq-reset \
+        seq-flow capital-path sleep-entry march-worst
 
 all: build
 	$(SIGNOFF) sim signoff/ammportfile.toml march --corner tt
@@ -56,6 +56,19 @@ test: build check-generated unit capital-path
 # line that every deck leaves in its log
 sim-time:
 	$(PYTHON) scripts/sim_time.py build/signoff/ammportfile
+
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+
+# Tables and plots of doc/datasheet.rst from the last sign-off run, which
+# the tables and figures name (make datasheet RUN=C7)
+DATASHEET_FOLDERS := build/signoff/ammportfile build/signoff/array
+
+datasheet:
+	@test -n "$(RUN)" || { echo "name the sign-off run: make datasheet RUN=NAME" >&2; exit 1; }
+	$(PYTHON) scripts/datasheet_tables.py --run $(RUN) $(DATASHEET_FOLDERS)
+	$(PYTHON) scripts/datasheet_plots.py --run $(RUN) build/signoff/ammportfile
 
 # ------------------------------------------------------------------------------
 # Sequencer logic
