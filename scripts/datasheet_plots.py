@@ -75,7 +75,7 @@ def plot_wake(run, folder, corner, out):
         raise PlotError(str(error)) from None
     time = data["time"] * 1e9
 
-    figure, axes = plt.subplots(len(traces), 1, sharex=True, figsize=SIZE)
+    figure, axes = plt.subplots(len(traces), 1, sharex=True, figsize=SIZE, dpi=DPI)
     for axis, (name, label) in zip(axes, traces):
         axis.plot(time, data[name], color="#2060c0", linewidth=0.9)
         axis.set_ylabel(label, rotation=0, ha="right", va="center", fontsize=8)
@@ -146,7 +146,7 @@ def draw_bus(axis, level, changes):
 def plot_timing(root, out):
     t_access = spec_limit(root, "t_access")
     t_wake = spec_limit(root, "t_wake")
-    figure, axis = plt.subplots(figsize=SIZE)
+    figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
     levels = {lane: len(LANES) - 1 - index for index, lane in enumerate(LANES)}
 
     # Clock and edges
@@ -247,7 +247,7 @@ def ordered(models):
 
 
 def plot_access_supply(run, models, root, out):
-    figure, axis = plt.subplots(figsize=SIZE)
+    figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
     for corner, model in ordered(models):
         access = model["access"]
         colour = COLOURS.get(corner, "#808080")
@@ -267,7 +267,7 @@ def plot_access_supply(run, models, root, out):
 
 def plot_margins(run, models, out):
     names = [margin["name"] for margin in next(iter(models.values()))["margins"]]
-    figure, axes = plt.subplots(1, len(names), figsize=SIZE)
+    figure, axes = plt.subplots(1, len(names), figsize=SIZE, dpi=DPI)
     axes = np.atleast_1d(axes)
     supplies = set()
     for axis, name in zip(axes, names):

@@ -1,0 +1,333 @@
+==================================================
+ammportfile 16 x 16 two-port register file
+==================================================
+
+1. Description
+==============
+
+ammportfile is a register file of 16 words by 16 bits with one write port
+and one read port, built at transistor level on SKY130 for 1.5 V to 1.95 V
+and -40 °C to 85 °C. A write and a read of different rows are performed in
+the same 100 MHz cycle, and the macro can be powered down with its
+contents kept. It serves as the packet-descriptor queue of a network switch
+port.
+
+Each bit is an 8T cell. Its write half is a latch on VDD, written through
+one low-Vt NMOS device from a single write bit line (WBL). Its read half is
+an inverter on VDDV that drives the read bit line (RBL) both ways through a
+low-Vt NMOS device, so the read needs no precharge. A PMOS header gates
+VDDV, which feeds the periphery and the read inverters of the cells, while
+the latches stay on VDD. A power-mode sequencer in SystemVerilog clamps the
+wordlines and turns the header off in power-down.
+
+The macro contains the blocks below.
+
+::
+
+   WADDR WE WDATA          RADDR          CLK  SLEEP  RESET_N
+     |    |   |              |              |     |      |
+  +--v----v---v--+     +-----v-----+     +--v-----v------v--+
+  | input flops, |     | predecode |     | sequencer (VDD)  |--> READY
+  | write phase  |     | and flops |     +---+----+-----+---+
+  +--+--------+--+     +-----+-----+         |    |     | HDR_OFF
+     |        |              |          CLAMP|    |ACCESS v
+  +--v------+ |        +-----v-----+         |    |  +----------+
+  | write   | |        | read      |         |    |  | header   |--> VDDV
+  | decoder |<|--------| decoder   |<--------+    |  +----------+
+  +--+------+ | CLAMP  +-----+-----+         |    |
+     | 16 WWL |              | 16 RWL        |    |
+  +--v--------|--------------v--+            |    |
+  |     16 x 16 8T array        |            |    |
+  +--+--------|-------------+---+            |    |
+     | 16 WBL |             | 16 RBL         |    |
+  +--v--------v--+   +------v-------------+  |    |
+  | write        |<--| receivers, half    |<-+----+
+  | drivers      |   | keepers, isolation |
+  +--------------+   +------+-------------+
+                            v RDATA[15:0]
+
+The blocks and their cells are listed in the following table.
+
+================  ================================================  =======================================================
+Block             Cell                                              Contents
+================  ================================================  =======================================================
+Bitcell           ``ammportfile_bitcell``                           latch on VDD with a low trip on the Q side, low-Vt
+                                                                    write and read access devices, read inverter on VDDV
+Array             ``ammportfile_array``                             16 x 16 cells in a ring of dummy cells, drawn in Magic
+Row decoders      ``ammportfile_predec``, ``ammportfile_wldrv``     2-to-4 predecoders with an enable, a NAND2 and NOR2
+                                                                    driver per row, clamped low while CLAMP is high
+Write driver      ``ammportfile_wdrv``                              tristate inverter per column on VDDV
+Read receiver     ``ammportfile_rx``                                skewed inverter with a low-Vt input, PMOS half-keeper,
+                                                                    isolation NOR on VDD that holds RDATA low
+Header            ``ammportfile_header``                            20 high-Vt PMOS segments of 6 um between VDD and VDDV
+Control           sky130_fd_sc_hd cells                             input flops on VDDV, write pulse timer and phase gate,
+                                                                    always-on clock hold and buffers
+Sequencer         ``ammportfile_seq``                               power-mode state machine on VDD
+================  ================================================  =======================================================
+
+2. Pins
+=======
+
+Every input is captured at the rising edge of CLK, except RESET_N, whose
+assertion is asynchronous. The pins are listed below.
+
+=========  =========  =====  ==========================================================
+Pin        Direction  Width  Function
+=========  =========  =====  ==========================================================
+CLK        in         1      clock, 100 MHz, kept running in power-down
+WE         in         1      write enable
+WADDR      in         4      write row
+WDATA      in         16     write data
+RADDR      in         4      read row, read every cycle
+RDATA      out        16     read data, flow-through, low unless READY was high at the edge
+SLEEP      in         1      power-down request, changed within 2.5 ns after CLK rises
+RESET_N    in         1      sequencer reset, active low
+READY      out        1      high when the next edge accepts an access
+VDD, VSS   supply            always-on supply and ground
+=========  =========  =====  ==========================================================
+
+3. Operation
+============
+
+3.1 Write and read
+------------------
+
+An access is performed exactly when READY is high at its rising edge. The
+read path is static. The captured read row drives one RWL for the whole
+cycle, and RDATA follows one access time (t_access) after the edge. The
+write is performed in a pulse that opens once the captured write address
+has settled, timed by a replica of the write flops, and closes at the next
+rising edge of CLK. A read and a write of the same row in one cycle give
+undefined RDATA for that cycle.
+
+3.2 Power-down and wake
+-----------------------
+
+At the edge that captures SLEEP high, READY falls and the access of that
+edge completes. One edge later CLAMP rises and holds all 32 wordlines low,
+and one edge after that the header is turned off and the sequencer's clock
+is held. RDATA is held low from the first edge at which READY is low.
+SLEEP falling turns the header on at once, and the first edge that
+captures SLEEP low releases CLAMP and raises READY. The wake time (t_wake)
+runs from SLEEP falling to READY rising.
+
+The diagram below shows a write of row A, a read of row A, a power-down and
+a wake at the pins. It is drawn from a description in
+``scripts/datasheet_plots.py`` and is not a simulation. The two times on it
+are marked with their limits from the specification.
+
+.. image:: timing.png
+
+4. Electrical characteristics
+=============================
+
+4.1 Operating conditions
+------------------------
+
+The macro is specified over the conditions below.
+
+================  =====  =====  =====  ====
+Parameter         Min    Typ    Max    Unit
+================  =====  =====  =====  ====
+Supply VDD        1.5    1.8    1.95   V
+Temperature       -40    27     85     °C
+Clock frequency          100           MHz
+================  =====  =====  =====  ====
+
+4.2 Characteristics
+-------------------
+
+.. include:: datasheet_tables.rst
+   :start-after: .. section summary
+   :end-before: .. end summary
+
+Every figure is simulated at the five corners of section 9 unless its
+corner is named. The read access is taken at -40 °C and at 85 °C at each
+corner. "Extracted array" means the schematic periphery with the
+extracted array, as section 9 describes.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. section electrical
+   :end-before: .. end electrical
+
+Active power is not met and stands open (section 8). The read access
+meets the row of the specification at every corner and misses its stretch
+goal.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. section corners
+   :end-before: .. end corners
+
+4.3 Power-down and wake waveform
+--------------------------------
+
+.. include:: datasheet_tables.rst
+   :start-after: .. section wake
+   :end-before: .. end wake
+
+5. Margins
+==========
+
+Margins are taken on one bitcell with fixed-seed mismatch samples drawn
+from the kit's mismatch models. The margin of each sample is defined as
+follows.
+
+====================  ===========================================================================
+Margin                Definition
+====================  ===========================================================================
+Write-one margin      VDDV less the lowest WWL level that still writes a one within the
+                      macro's write pulse, with the pulse width and VDDV droop that the macro
+                      has at snfp and WBL loaded with the extracted wiring of the array
+Hold noise margin     static noise margin of the latch in power-down with VDDV and both
+                      wordlines at 0 V, the smaller lobe of the butterfly with WBL at 0 V
+                      and at VDD
+Read headroom         RBL ceiling less the receiver trip, with one row reading a one while the
+                      15 other rows and the two dummy rows of the column hold zero and VDDV
+                      30 mV low
+DC write-one margin   VDDV less the WWL level at which a one is written in a DC sweep, with
+                      VDDV 30 mV low, printed beside the margin within the pulse
+====================  ===========================================================================
+
+.. include:: datasheet_tables.rst
+   :start-after: .. section margins
+   :end-before: .. end margins
+
+.. include:: datasheet_tables.rst
+   :start-after: .. section sampled
+   :end-before: .. end sampled
+
+6. Design checks
+================
+
+The project holds the macro to rows of its own beside those of the
+specification. They cover the write pulse and its two ends, the VDDV level
+at wake, the settling of VDDV in power-down and the read headroom of the
+extracted array.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. section checks
+   :end-before: .. end checks
+
+The sequencer is run as RTL in every macro testbench. Its own bench, its
+reset test and its routed layout are held to the rows below.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. section sequencer
+   :end-before: .. end sequencer
+
+7. Model and area
+=================
+
+7.1 Model
+---------
+
+The model predicts access time and bit-failure probability against supply
+with numpy and scipy. It is fitted from block benches at each corner at
+1.5 V, 1.725 V and 1.95 V, and its access time is compared with the whole
+path on transistors. The model is not built yet, so its rows stand open.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. section model
+   :end-before: .. end model
+
+7.2 Area
+--------
+
+The array is drawn and its size is given below. The figures come from the
+drawn layout of run L4 (``make layout`` on commit cf57646). The periphery
+is not drawn, so no area of the whole macro is given. A flip-flop array of
+sky130_fd_sc_hd cells (edfxtp_1 and mux4_1) takes about 55 µm² a bit as
+placed, by the kit's Liberty areas.
+
+==============================  ===================
+Quantity                        Value
+==============================  ===================
+Cell                            6.94 x 10.25 µm
+Array with dummies and taps     133.32 x 184.50 µm
+Area per bit                    96.1 µm²
+==============================  ===================
+
+The figure below shows the lower left corner of the drawn array (run L4,
+layout), with the left dummy column between two tap columns, bit columns
+0 to 2 and the lower dummy row.
+
+.. image:: array_layout.png
+
+8. Open items
+=============
+
+The run ends SIGNOFF OPEN because the rows and parts below are not met or
+not built. Each stands in ``signoff/pending`` with its reason.
+
+=========================  ==================================================================
+Item                       State
+=========================  ==================================================================
+p_active                   not met at tt, with the attempts in ``doc/active_power.rst``
+model_access_error         not measured, the model is not built
+t_access_stretch           stretch goal not met at ss and -40 °C
+vmin_1ppm_stretch          stretch goal not measured, the model is not built
+fault_access_width         planted fault of the write access device not built
+ci_cpu_budget              simulations of one sign-off run over the 9,000 s of CPU time that
+                           CI allows (section 9)
+march_last_pass            checkerboard of the march's last pass read back only in row 0
+=========================  ==================================================================
+
+9. Simulation conditions
+========================
+
+The figures are simulated in ngspice 45 with the sky130A PDK and judged by
+the sign-off command ``signoff``. Run C6 is ``.ci/run`` on a clean clone of
+commit 0d577e7, on a machine of 8 cores, and its simulations took 11,465 s
+of CPU time. ``make datasheet RUN=NAME`` writes the tables and plots again
+from the last sign-off run and names that run in them.
+
+The corners are those of the specification.
+
+======  ==============================  ==========  ================  ===========================
+Corner  PDK section                     Supply (V)  Temperature (°C)  Resistors and capacitors
+======  ==============================  ==========  ================  ===========================
+tt      tt                              1.8         27                typical
+ss      ss                              1.5         -40               high
+ff      ff                              1.95        85                low
+snfp    fs (slow NMOS, fast PMOS)       1.5         -40               typical
+fnsp    sf (fast NMOS, slow PMOS)       1.5         85                typical
+======  ==============================  ==========  ================  ===========================
+
+The macro testbenches simulate the schematic of the periphery, with its
+wire loads estimated, around the extracted array. The array is extracted
+by Magic with capacitance only, and its couplings under 0.1 fF are
+grounded. signoff labels these figures as schematic because the periphery
+is not drawn. The one-cell testbenches simulate the bitcell's schematic,
+with the extracted wiring of the bit line where the testbench has one. The
+row of the array configuration is taken on the extracted array alone. The
+testbenches and their runs in C6 are listed below.
+
+==============  ============================================  ======================  ====
+Testbench       Netlist                                       Conditions              Runs
+==============  ============================================  ======================  ====
+march           schematic periphery, extracted array          every corner            5
+access          schematic periphery, extracted array          every corner, -40 °C    10
+                                                              and 85 °C
+wtiming         schematic periphery, extracted array          every corner, ff at     7
+                                                              -40 °C and 1.5 V
+sleep           schematic periphery, extracted array          ff                      1
+wake            schematic periphery, extracted array          every corner            5
+power           schematic periphery, extracted array          tt                      1
+write1          bitcell schematic                             snfp, 200 samples       200
+write1dc        bitcell schematic                             snfp, 200 samples       200
+hold            bitcell schematic                             every corner at 1.5 V,  1000
+                                                              200 samples
+readhead        bitcell schematic                             snfp, 200 samples       200
+celltrip        bitcell schematic                             every corner            5
+array_read      extracted array alone                         tt, ss, ff              3
+seq_bench       RTL in Icarus Verilog                         once                    1
+seq_reset       RTL in Icarus Verilog                         once                    1
+seq_flow        routed netlist, OpenROAD                      slow and fast corners   1
+==============  ============================================  ======================  ====
+
+In the macro testbenches every input reaches the macro through a kit
+buffer (sky130_fd_sc_hd__buf_2, and clkbuf_4 for CLK) on its own supply.
+RDATA0 and RDATA1 drive sky130_fd_sc_hd__dfxtp_1 capture flops, and the
+other outputs are loaded with the D-pin capacitance of that flop (1.81 fF).
+The sequencer runs as RTL through d_cosim, so the power-down current adds
+its leakage from the kit's ff Liberty (182.2 nW).

@@ -68,7 +68,7 @@ At the edge that captures SLEEP high, READY falls and the access of that edge co
 
 ## 4. Results
 
-The table below lists every row of the specification and the project's own rows. `signoff/pending` lists every row and part that is not met or not built, with its reason and best figure.
+The table below lists every row of the specification and the project's own rows. `signoff/pending` lists every row and part that is not met or not built, with its reason and best figure. The datasheet, `doc/datasheet.rst`, gives the figures of run C6 at every corner, with the margins, a timing diagram and the wake waveform.
 
 Run C4 is `.ci/run` on a clean clone of commit cf57646, beside a copy of the shared lock, on this machine (8 cores, ngspice 45, sky130A). The macro rows simulate the extracted array (Magic's extraction, couplings under 0.1 fF grounded) with the periphery as schematic and its wire loads estimated, and the sign-off command labels them schematic because the periphery is not drawn. The one-cell and one-column rows (write1, hold, readhead) simulate the bitcell's schematic, as the specification asks, with the extracted wiring of the bit lines where the bench has a bit line. The sequencer's rows come from its RTL and its routed netlist. No figure comes from the model yet. Run W6 is `signoff sim signoff/ammportfile.toml write1 --corner snfp` on commit 8418332, after C4, which loads WBL with the whole extracted wiring of the present array (30.9 fF, every coupling to ground) in place of the 24.4 fF of an earlier drawing.
 
@@ -133,9 +133,9 @@ The corners are those of the specification's sign-off configuration.
 
 ## 5. Use
 
-`make` builds the sequencer's Verilator library, the leaf netlists and the array's layout, then runs the march testbench at the typical corner. `make layout` alone draws the array into `build/layout/` and writes the extracted netlist that the macro benches simulate, and `make layout-png` redraws `doc/array_layout.png` with KLayout's Python module. `make test` is what CI runs: it builds everything from source, checks that the committed generated netlists and stimulus match their generators, runs the Python tests, runs one macro testbench from a copy of the tree under a path with capital letters (`make capital-path`), runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. Two long runs stay outside CI as make targets with their results in `doc/long_runs.rst`: `make sleep-entry` and `make march-worst`. The corner crossings of `doc/crossings.rst` are run with `signoff sim tests/long/ammportfile_crossings.toml BENCH --corner NAME`.
+`make` builds the sequencer's Verilator library, the leaf netlists and the array's layout, then runs the march testbench at the typical corner. `make layout` alone draws the array into `build/layout/` and writes the extracted netlist that the macro benches simulate, and `make layout-png` redraws `doc/array_layout.png` with KLayout's Python module. `make test` is what CI runs: it builds everything from source, checks that the committed generated netlists and stimulus match their generators, runs the Python tests, runs one macro testbench from a copy of the tree under a path with capital letters (`make capital-path`), runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. Two long runs stay outside CI as make targets with their results in `doc/long_runs.rst`: `make sleep-entry` and `make march-worst`. `make datasheet RUN=NAME` writes the tables and plots of `doc/datasheet.rst` from the last sign-off run and names that run in them. The corner crossings of `doc/crossings.rst` are run with `signoff sim tests/long/ammportfile_crossings.toml BENCH --corner NAME`.
 
-The project needs these tools on the path: ngspice 45 with its XSPICE code models and `vlnggen`, Verilator, Icarus Verilog, xschem, Magic, Yosys and OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, GNU make, Python 3 with numpy and pytest (`requirements.txt`, installed by `.ci/run`), the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
+The project needs these tools on the path: ngspice 45 with its XSPICE code models and `vlnggen`, Verilator, Icarus Verilog, xschem, Magic, Yosys and OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, GNU make, Python 3 with numpy, pytest, matplotlib and scipy (`requirements.txt`, installed by `.ci/run`), the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
 
 ## 6. Simulation time
 
@@ -171,6 +171,7 @@ The cuts made so far are listed here with what each saved. The march lost its ro
 
 | Document | Contents |
 |---|---|
+| `doc/datasheet.rst` | the datasheet: pins, operation, electrical characteristics and margins of a sign-off run, area and simulation conditions |
 | `doc/design_review.rst` | review findings DR-1 to DR-20, with their fixes and the runs that cover them |
 | `doc/active_power.rst` | the attempts on active power and their figures |
 | `doc/array_layout.rst` | the drawn array, its size, extracted wiring and sign-off |
