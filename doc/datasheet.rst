@@ -224,7 +224,9 @@ reset test and its routed layout are held to the rows below.
 The model predicts access time and bit-failure probability against supply
 with numpy and scipy. It is fitted from block benches at each corner at
 1.5 V, 1.725 V and 1.95 V, and its access time is compared with the whole
-path on transistors. The model is not built yet, so its rows stand open.
+path on transistors. The model is not built yet, so its rows stand open
+and its plots of access against supply and of the margin distributions
+are not drawn.
 
 .. include:: datasheet_tables.rst
    :start-after: .. section model
@@ -256,8 +258,8 @@ layout), with the left dummy column between two tap columns, bit columns
 8. Open items
 =============
 
-The run ends SIGNOFF OPEN because the rows and parts below are not met or
-not built. Each stands in ``signoff/pending`` with its reason.
+The sign-off of the macro ends SIGNOFF OPEN because the rows and parts
+below are not met or not built. Each stands in ``signoff/pending`` with its reason.
 
 =========================  ==================================================================
 Item                       State
@@ -296,8 +298,8 @@ fnsp    sf (fast NMOS, slow PMOS)       1.5         85                typical
 The macro testbenches simulate the schematic of the periphery, with its
 wire loads estimated, around the extracted array. The array is extracted
 by Magic with capacitance only, and its couplings under 0.1 fF are
-grounded. signoff labels these figures as schematic because the periphery
-is not drawn. The one-cell testbenches simulate the bitcell's schematic,
+grounded. The sign-off command labels these figures as schematic because
+the periphery is not drawn. The one-cell testbenches simulate the bitcell's schematic,
 with the extracted wiring of the bit line where the testbench has one. The
 row of the array configuration is taken on the extracted array alone. The
 testbenches and their runs in C6 are listed below.
