@@ -224,9 +224,7 @@ reset test and its routed layout are held to the rows below.
 The model predicts access time and bit-failure probability against supply
 with numpy and scipy. It is fitted from block benches at each corner at
 1.5 V, 1.725 V and 1.95 V, and its access time is compared with the whole
-path on transistors. The model is not built yet, so its rows stand open
-and its plots of access against supply and of the margin distributions
-are not drawn.
+path on transistors. The model is not built yet, so its rows stand open.
 
 .. include:: datasheet_tables.rst
    :start-after: .. section model
