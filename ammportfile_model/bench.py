@@ -448,7 +448,9 @@ def main():
     print(f"corner {settings['corner']}, {settings['vdd']} V, {settings['temp']} C", file=sys.stderr)
     for case in CASES:
         for stage, (k, vt, alpha) in zip(STAGES, fits[case]):
-            print(f"{case} {stage}: k {k * 1e9:.4g} ns, Vt {vt:.3f} V, alpha {alpha:.3f}", file=sys.stderr)
+            residual = model.fit_error_pct(SUPPLIES, delays[case][stage], (k, vt, alpha))
+            print(f"{case} {stage}: k {k * 1e9:.4g} ns, Vt {vt:.3f} V, alpha {alpha:.3f}, "
+                  f"fit error {residual:.2f} %", file=sys.stderr)
     for name, fit in margins.items():
         print(f"{name}: mean {fit['mean_fit'][0]:.4f} V/V x {fit['mean_fit'][1]:+.4f} V, "
               f"sigma {fit['sigma_fit'][0]:.4f} V/V x {fit['sigma_fit'][1]:+.4f} V", file=sys.stderr)
@@ -464,7 +466,8 @@ def main():
         "temp": settings["temp"], "supplies": list(SUPPLIES), "wiring_f": wiring,
         "write_pulse_ns": [pulse * 1e9 for pulse in pulses],
         "stages": [{"name": stage, "case": case, "delay_ns": [value * 1e9 for value in delays[case][stage]],
-                    "k_ns": k * 1e9, "vt_v": vt, "alpha": alpha}
+                    "k_ns": k * 1e9, "vt_v": vt, "alpha": alpha,
+                    "fit_error_pct": model.fit_error_pct(SUPPLIES, delays[case][stage], (k, vt, alpha))}
                    for case in CASES for stage, (k, vt, alpha) in zip(STAGES, fits[case])],
         "access": {"curve_v": access_grid.tolist(),
                    "curve_ns": [model.access_time(fits, supply) * 1e9 for supply in access_grid],

@@ -16,9 +16,12 @@ SEARCH_LOW_V  = 1.0
 SEARCH_HIGH_V = 2.5
 SEARCH_STEP_V = 0.001
 
-# Bounds of the alpha-power fit
-VT_LIMITS    = (0.0, 1.2)
-ALPHA_LIMITS = (0.5, 3.0)
+# Bounds of the alpha-power fit. A stage that stops working near the lowest
+# supply, such as the read of a one whose weak high nears the receiver trip,
+# fits with Vt close to that supply, so Vt may reach 95 % of it.
+VT_LIMITS    = (0.0, 1.5)
+VT_SHARE     = 0.95
+ALPHA_LIMITS = (0.5, 5.0)
 
 
 class ModelError(Exception):
@@ -45,7 +48,7 @@ def fit_alpha_power(supplies, delays):
     if not (np.all(np.isfinite(delays)) and np.all(delays > 0)):
         raise ModelError(f"stage delays must be positive, got {delays.tolist()}")
 
-    vt_high = min(VT_LIMITS[1], 0.95 * supplies.min())
+    vt_high = min(VT_LIMITS[1], VT_SHARE * supplies.min())
 
     def residual(parameters):
         k, vt, alpha = parameters
@@ -62,6 +65,12 @@ def fit_alpha_power(supplies, delays):
         raise ModelError(f"alpha-power fit failed: {result.message}")
     k, vt, alpha = (float(value) for value in result.x)
     return k, vt, alpha
+
+
+def fit_error_pct(supplies, delays, parameters):
+    """Largest relative error of a fit at its own points."""
+    delays = np.asarray(delays, dtype=float)
+    return float(100.0 * np.max(np.abs(alpha_power(supplies, *parameters) / delays - 1.0)))
 
 
 # ------------------------------------------------------------------------------

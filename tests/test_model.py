@@ -194,3 +194,9 @@ def test_droop_meets_the_write_timing_bound_at_the_bottom_supply():
     assert bench.droop(1.5) == pytest.approx(0.045)
     assert bench.droop(1.95) > 0.073
     assert math.isclose(bench.droop(1.8), 0.045 * 1.44)
+
+
+def test_stage_that_stops_near_the_lowest_supply_fits_exactly():
+    delays = model.alpha_power(SUPPLIES, 0.05e-9, 1.35, 1.6)
+    fitted = model.fit_alpha_power(SUPPLIES, delays)
+    assert model.fit_error_pct(SUPPLIES, delays, fitted) < 0.01
