@@ -105,8 +105,9 @@ the test or run that covers it. A run named here is a bench of
      - Clock and flops cost about 1.85 pJ per cycle at tt against 1.0 pJ
        budgeted.
      - Re-budgeted with the flops at 1.9 pJ.
-     - ``power`` at tt. Block energies from the model bench are not built
-       yet.
+     - ``power`` at tt, and the split by block in section 2 of
+       ``doc/active_power.rst``. The model bench does not estimate block
+       energies.
    * - DR-10
      - medium
      - Some 47 whole-macro transients and 13,000 samples would run well
@@ -141,8 +142,10 @@ the test or run that covers it. A run named here is a bench of
      - No bench measured the weak-high read margin with mismatch, so a
        design that reads in every transient could still fail one cell in a
        few hundred.
-     - As for DR-2. The model's failure probability is to include it.
-     - ``readhead`` (DR-2). The model is not built yet.
+     - As for DR-2. The model's failure probability includes it.
+     - ``readhead`` (DR-2), and ``model``, whose bit-failure probability
+       counts the read headroom of 50 samples at three supplies at every
+       corner (rows vmin_1ppm and vmin_1ppm_stretch).
    * - DR-14
      - high
      - Wake was simulated only with SLEEP at its earliest change, which
