@@ -222,9 +222,20 @@ reset test and its routed layout are held to the rows below.
 ---------
 
 The model predicts access time and bit-failure probability against supply
-with numpy and scipy. It is fitted from block benches at each corner at
-1.5 V, 1.725 V and 1.95 V, and its access time is compared with the whole
-path on transistors. The model is not built yet, so its rows stand open.
+with numpy and scipy (``doc/model.rst``). At each corner the model bench
+simulates the blocks of the read path with the array's extracted wiring
+as lumped loads, and 50 mismatch samples of the write-one margin, the hold
+margin and the read headroom, at 1.5 V, 1.725 V and 1.95 V. Each stage
+delay is fitted to the alpha-power law and the stages are summed, and each
+margin's mean and sigma are fitted as straight lines in supply with a
+normal tail. A bit fails when any of its margins does, and Vmin is the
+supply below which more than one bit in a million fails. The access time
+of the model is compared with the access bench's whole path on the
+extracted array at the corner's own supply and temperature.
+
+.. include:: model_tables.rst
+   :start-after: .. section access
+   :end-before: .. end access
 
 .. include:: datasheet_tables.rst
    :start-after: .. section model
