@@ -69,6 +69,7 @@ datasheet:
 	@test -n "$(RUN)" || { echo "name the sign-off run: make datasheet RUN=NAME" >&2; exit 1; }
 	$(PYTHON) scripts/datasheet_tables.py --run $(RUN) $(DATASHEET_FOLDERS)
 	$(PYTHON) scripts/datasheet_plots.py --run $(RUN) build/signoff/ammportfile
+	$(PYTHON) scripts/model_tables.py --run $(RUN) build/signoff/ammportfile
 
 # ------------------------------------------------------------------------------
 # Sequencer logic

@@ -133,9 +133,9 @@ The corners are those of the specification's sign-off configuration.
 
 ## 5. Use
 
-`make` builds the sequencer's Verilator library, the leaf netlists and the array's layout, then runs the march testbench at the typical corner. `make layout` alone draws the array into `build/layout/` and writes the extracted netlist that the macro benches simulate, and `make layout-png` redraws `doc/array_layout.png` with KLayout's Python module. `make test` is what CI runs: it builds everything from source, checks that the committed generated netlists and stimulus match their generators, runs the Python tests, runs one macro testbench from a copy of the tree under a path with capital letters (`make capital-path`), runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. Two long runs stay outside CI as make targets with their results in `doc/long_runs.rst`: `make sleep-entry` and `make march-worst`. `make datasheet RUN=NAME` writes the tables and plots of `doc/datasheet.rst` from the last sign-off run and names that run in them. The corner crossings of `doc/crossings.rst` are run with `signoff sim tests/long/ammportfile_crossings.toml BENCH --corner NAME`.
+`make` builds the sequencer's Verilator library, the leaf netlists and the array's layout, then runs the march testbench at the typical corner. `make layout` alone draws the array into `build/layout/` and writes the extracted netlist that the macro benches simulate, and `make layout-png` redraws `doc/array_layout.png` with KLayout's Python module. `make test` is what CI runs: it builds everything from source, checks that the committed generated netlists and stimulus match their generators, runs the Python tests, runs one macro testbench from a copy of the tree under a path with capital letters (`make capital-path`), runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. Two long runs stay outside CI as make targets with their results in `doc/long_runs.rst`: `make sleep-entry` and `make march-worst`. `make datasheet RUN=NAME` writes the tables and plots of `doc/datasheet.rst`, and the model's tables of `doc/model.rst`, from the last sign-off run and names that run in them. The corner crossings of `doc/crossings.rst` are run with `signoff sim tests/long/ammportfile_crossings.toml BENCH --corner NAME`.
 
-The project needs these tools on the path: ngspice 45 with its XSPICE code models and `vlnggen`, Verilator, Icarus Verilog, xschem, Magic, Yosys and OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, GNU make, Python 3 with numpy, pytest, matplotlib and scipy (`requirements.txt`, installed by `.ci/run`), the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
+The project needs these tools on the path: ngspice 45 with its XSPICE code models and `vlnggen`, Verilator, Icarus Verilog, xschem, Magic, Yosys and OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, GNU make, Python 3 with numpy, scipy, pytest, matplotlib and pillow (`requirements.txt`, installed by `.ci/run`), the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
 
 ## 6. Simulation time
 
@@ -172,6 +172,7 @@ The cuts made so far are listed here with what each saved. The march lost its ro
 | Document | Contents |
 |---|---|
 | `doc/datasheet.rst` | the datasheet: pins, operation, electrical characteristics and margins of a sign-off run, area and simulation conditions |
+| `doc/model.rst` | the model of access time and bit-failure probability, its fits at every corner and its check against the transistors |
 | `doc/design_review.rst` | review findings DR-1 to DR-20, with their fixes and the runs that cover them |
 | `doc/active_power.rst` | the attempts on active power and their figures |
 | `doc/array_layout.rst` | the drawn array, its size, extracted wiring and sign-off |
