@@ -63,7 +63,7 @@ def word_errors(read, expected):
 
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m ammportfile_meas.march")
-    parser.add_argument("--plan", default="march", choices=sorted(pattern.PASSES))
+    parser.add_argument("--plan", default="march", choices=sorted(pattern.PLANS))
     parser.add_argument("--file", default="march.txt")
     arguments = parser.parse_args()
     errors, cycles = count_errors(os.path.join(signoff_dir(), arguments.file), arguments.plan)

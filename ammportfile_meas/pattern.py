@@ -27,27 +27,60 @@ def initial(row):
     return inverse(row)
 
 
-# The .ic contents are the inverse, so the first pass of the march already
-# reads a row that a faulty write decoder has written early, rows of equal
-# parity included.
-PASSES = {
-    "march": [checkerboard, inverse, checkerboard],
-    "power": [checkerboard, inverse],
+# ------------------------------------------------------------------------------
+# Access plans
+# ------------------------------------------------------------------------------
+
+# A word is read back this many cycles after its write
+MARCH_LAG = 4
+
+# The inverse pass opens with rows 7, 11 and 13, which differ from row 15 in
+# WADDR[3], WADDR[2] and WADDR[1], before row 15 is read back in cycle 19. A
+# write decoder that drops one of those bits is caught by that read alone, so
+# the first three rows must not be moved. Dropping WADDR[0] is caught in the
+# checkerboard pass, where row k + 1 lands on an even row k before its read.
+INVERSE_ORDER = [7, 11, 13, 2, 10, 0, 9, 6, 12, 5, 15, 4, 3, 1, 14, 8]
+
+
+def march_cycles():
+    """Checkerboard in rows 0 to 15, then the inverse in INVERSE_ORDER, each
+    word read back MARCH_LAG cycles after its write.
+
+    The first reads take rows 12 to 15 as the .ic left them. The last cycles
+    only read, and present with WE low the row that the next cycle reads and
+    the word it no longer holds, so that a write without WE is seen.
+    """
+    writes = [(row, checkerboard(row)) for row in range(ROWS)]
+    writes += [(row, inverse(row)) for row in INVERSE_ORDER]
+    reads = list(range(ROWS - MARCH_LAG, ROWS)) + [row for row, _ in writes]
+
+    plan = [(1, row, word, read_row) for (row, word), read_row in zip(writes, reads)]
+
+    tail = reads[len(writes):]
+    for index, read_row in enumerate(tail):
+        idle_row = tail[(index + 1) % len(tail)]
+        plan.append((0, idle_row, checkerboard(idle_row), read_row))
+    return plan
+
+
+def power_cycles():
+    """Row k is written while row k + 1 is read, checkerboard then inverse."""
+    plan = []
+    for word in (checkerboard, inverse):
+        for row in range(ROWS):
+            plan.append((1, row, word(row), (row + 1) % ROWS))
+    return plan
+
+
+PLANS = {
+    "march": march_cycles,
+    "power": power_cycles,
 }
 
 
 def cycles(name):
-    """(write enable, write row, write word, read row) per access cycle.
-
-    Row k is written while row k + 1 is read, so a word is read back 15
-    cycles after its write, with all other rows written in between. The
-    last pass is not read back, except in row 0.
-    """
-    plan = []
-    for word in PASSES[name]:
-        for row in range(ROWS):
-            plan.append((1, row, word(row), (row + 1) % ROWS))
-    return plan
+    """(write enable, write row, write word, read row) per access cycle."""
+    return PLANS[name]()
 
 
 def expected_reads(plan, contents=None):

@@ -1,6 +1,6 @@
-* march.sp  checkerboard march at 100 MHz, write and read every cycle
+* march.sp  checkerboard march at 100 MHz, write and read in one cycle
 * ==============================================================================
-* march.sp  checkerboard march at 100 MHz, write and read every cycle
+* march.sp  checkerboard march at 100 MHz, write and read in one cycle
 * ==============================================================================
 
 .include spice/ammportfile.spice
@@ -34,7 +34,8 @@ Xtb clk_src clk_src sleep_src reset_src we_src
 * Traffic
 * ------------------------------------------------------------------------------
 
-* Row k is written while row k + 1 is read, in three passes of 16 cycles
+* Checkerboard, then inverse in a shuffled row order, each word read back 4
+* cycles after its write, 36 cycles
 .include benches/march_stimulus.spice
 
 .options xtrtol=7
@@ -42,7 +43,7 @@ Xtb clk_src clk_src sleep_src reset_src we_src
 .control
 save v(vdd) v(rdata0) v(rdata1) v(rdata2) v(rdata3) v(rdata4) v(rdata5) v(rdata6) v(rdata7)
 + v(rdata8) v(rdata9) v(rdata10) v(rdata11) v(rdata12) v(rdata13) v(rdata14) v(rdata15)
-tran 0.25n 505n 0 0.2n uic
+tran 0.25n 385n 0 0.2n uic
 linearize
 set wr_singlescale
 set wr_vecnames

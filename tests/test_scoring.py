@@ -112,16 +112,22 @@ def wake_figures(path, columns):
     return dict(wake.wake_figures(wrdata.read(path, WAKE_NAMES)))
 
 
-def decoder_reads(plan, ignored=0):
-    """Reads of an array whose write decoder ignores the address bits in mask ignored."""
+def decoder_reads(plan, ignored=0, ignore_enable=False):
+    """Reads of an array whose write decoder ignores the address bits in mask
+    ignored, and that also writes with WE low when ignore_enable is set."""
     memory = [pattern.initial(row) for row in range(pattern.ROWS)]
     reads = []
     for enable, write_row, word, read_row in plan:
         reads.append(memory[read_row])
-        if enable:
+        if enable or ignore_enable:
             memory[write_row] = word
             memory[write_row ^ ignored] = word
     return reads
+
+
+def wrong_cycles(plan, reads):
+    expected, _ = pattern.expected_reads(plan)
+    return [cycle for cycle, (read, want) in enumerate(zip(reads, expected)) if read != want]
 
 # ------------------------------------------------------------------------------
 # Array model and march plan
@@ -152,42 +158,53 @@ def test_model_refuses_read_of_written_row():
 
 
 def test_march_plan_known_reads():
-    expected, memory = pattern.expected_reads(pattern.cycles("march"))
-    assert len(expected) == 48
-    assert expected[0] == pattern.initial(1) == 0x5555
-    assert expected[1] == pattern.initial(2) == 0xAAAA
-    assert expected[15] == 0x5555
-    assert expected[16] == 0xAAAA
-    assert expected[31] == 0xAAAA
-    assert expected[32] == 0x5555
-    assert expected[47] == 0x5555
-    assert memory == [0x5555, 0xAAAA] * 8
-
-
-def test_march_plan_reads_every_row_each_pass():
     plan = pattern.cycles("march")
-    assert len(plan) == len(pattern.PASSES["march"]) * pattern.ROWS
-    for start in range(0, len(plan), pattern.ROWS):
-        assert sorted(read_row for _, _, _, read_row in plan[start:start + pattern.ROWS]) == list(range(pattern.ROWS))
+    expected, memory = pattern.expected_reads(plan)
+    assert len(expected) == 36
+    assert [read_row for _, _, _, read_row in plan[:4]] == [12, 13, 14, 15]
+    assert expected[:4] == [0xAAAA, 0x5555, 0xAAAA, 0x5555]
+    assert plan[4][3] == 0 and expected[4] == 0x5555
+    assert plan[19][3] == 15 and expected[19] == 0xAAAA
+    assert plan[20][3] == 7 and expected[20] == 0x5555
+    assert plan[35][3] == 8 and expected[35] == 0xAAAA
+    assert memory == [0xAAAA, 0x5555] * 8
 
 
-@pytest.mark.parametrize("number", [
-    0,
-    1,
-    pytest.param(2, marks=pytest.mark.xfail(strict=True, reason=(
-        "listed miss: the plan ends with its last write pass, so the checkerboard "
-        "of that pass in rows 1 to 15 is never read back, and the flip from the "
-        "inverse back to the checkerboard is not checked in those rows"))),
-])
-def test_march_plan_reads_back_each_pass(number):
+def test_march_plan_writes_every_row_in_each_pass():
+    plan = pattern.cycles("march")
+    writes = [(row, word) for enable, row, word, _ in plan if enable]
+    assert len(writes) == 2 * pattern.ROWS
+    assert sorted(writes[:pattern.ROWS]) == [(row, pattern.checkerboard(row)) for row in range(pattern.ROWS)]
+    assert sorted(writes[pattern.ROWS:]) == [(row, pattern.inverse(row)) for row in range(pattern.ROWS)]
+    assert [row for row, _ in writes[pattern.ROWS:pattern.ROWS + 4]] == [7, 11, 13, 2]
+    assert all(write_row != read_row for _, write_row, _, read_row in plan)
+
+
+def test_march_plan_reads_back_every_write():
     plan = pattern.cycles("march")
     expected, _ = pattern.expected_reads(plan)
-    word = pattern.PASSES["march"][number]
-    for row in range(pattern.ROWS):
-        cycle = number * pattern.ROWS + row
-        assert cycle + 15 < len(plan), f"row {row} of pass {number} is never read"
-        assert plan[cycle + 15][3] == row
-        assert expected[cycle + 15] == word(row)
+    assert pattern.MARCH_LAG == 4
+    for cycle, (enable, row, word, _) in enumerate(plan):
+        if not enable:
+            continue
+        read = cycle + pattern.MARCH_LAG
+        assert read < len(plan), f"the write of row {row} in cycle {cycle} is never read"
+        assert plan[read][3] == row
+        assert expected[read] == word
+        assert all(not other[0] or other[1] != row for other in plan[cycle + 1:read + 1])
+
+
+def test_march_plan_flips_every_cell_both_ways():
+    plan = pattern.cycles("march")
+    memory = [pattern.initial(row) for row in range(pattern.ROWS)]
+    flips = {row: [] for row in range(pattern.ROWS)}
+    for enable, row, word, _ in plan:
+        if enable:
+            assert memory[row] ^ word == 0xFFFF
+            flips[row].append(word)
+            memory[row] = word
+    for row, words in flips.items():
+        assert words == [pattern.checkerboard(row), pattern.inverse(row)]
 
 
 def test_own_model_matches_scoreboard():
@@ -200,6 +217,35 @@ def test_march_plan_catches_write_decoder_fault(ignored_bit):
     plan = pattern.cycles("march")
     expected, _ = pattern.expected_reads(plan)
     assert pattern.bit_errors(decoder_reads(plan, 1 << ignored_bit), expected) > 0
+
+
+@pytest.mark.parametrize("ignored_bit", [1, 2, 3])
+def test_march_plan_catches_upper_bits_at_row_15(ignored_bit):
+    # Rows 7, 11 and 13 are written over row 15 before its read in cycle 19
+    plan = pattern.cycles("march")
+    assert wrong_cycles(plan, decoder_reads(plan, 1 << ignored_bit)) == [19]
+
+
+def test_march_plan_catches_low_bit_in_checkerboard_pass():
+    plan = pattern.cycles("march")
+    wrong = wrong_cycles(plan, decoder_reads(plan, 1))
+    assert [cycle for cycle in wrong if cycle < 20] == [4, 6, 8, 10, 12, 14, 16, 18]
+
+
+def test_march_plan_catches_write_without_enable():
+    plan = pattern.cycles("march")
+    assert [enable for enable, _, _, _ in plan[32:]] == [0, 0, 0, 0]
+    assert wrong_cycles(plan, decoder_reads(plan, ignore_enable=True)) == [33, 34, 35]
+
+
+def test_power_plan_unchanged():
+    plan = pattern.cycles("power")
+    assert len(plan) == 32
+    assert plan[0] == (1, 0, 0x5555, 1)
+    assert plan[15] == (1, 15, 0xAAAA, 0)
+    assert plan[16] == (1, 0, 0xAAAA, 1)
+    assert plan[31] == (1, 15, 0x5555, 0)
+    assert all(read_row == (write_row + 1) % pattern.ROWS for _, write_row, _, read_row in plan)
 
 
 def test_bit_errors():
@@ -258,17 +304,17 @@ def test_march_threshold_follows_supply(tmp_path):
     # 0.8 V is a clean 0 at 1.8 V, but a 1 at 1.5 V
     columns = march_columns(supply=1.8)
     expected, _ = pattern.expected_reads(pattern.cycles("march"))
-    assert expected[0] & 1
-    force(columns, 0, march_sample(0), 0.8)
+    assert expected[1] & 1
+    force(columns, 0, march_sample(1), 0.8)
     assert march_errors(tmp_path / "march.txt", columns) == 1
 
 
 @pytest.mark.parametrize("flips, errors", [
     ({0: 0x0001}, 1),
-    ({37: 0x8000}, 1),
-    ({47: 0x0400}, 1),
+    ({29: 0x8000}, 1),
+    ({35: 0x0400}, 1),
     ({20: 0xFFFF}, 16),
-    ({5: 0x0101, 44: 0xFFFF}, 18),
+    ({5: 0x0101, 34: 0xFFFF}, 18),
 ])
 def test_march_counts_flipped_bits(tmp_path, flips, errors):
     assert march_errors(tmp_path / "march.txt", march_columns(flips=flips)) == errors
@@ -284,7 +330,7 @@ def test_march_glitch_between_samples(tmp_path):
 @pytest.mark.parametrize("level", [0.5 * VDD, 0.47 * VDD, 0.53 * VDD])
 @pytest.mark.parametrize("cycle", [0, 1])
 def test_march_undecided_bit_is_error(tmp_path, cycle, level):
-    # Cycles 0 and 1 expect 1 and 0 in bit 0
+    # Cycles 0 and 1 expect 0 and 1 in bit 0
     columns = march_columns()
     force(columns, 0, march_sample(cycle), level)
     assert march_errors(tmp_path / "march.txt", columns) == 1
@@ -301,8 +347,8 @@ def test_words_at_undecided_band():
 def test_march_undershoot_is_clean_zero(tmp_path):
     columns = march_columns()
     expected, _ = pattern.expected_reads(pattern.cycles("march"))
-    assert not expected[1] & 1
-    force(columns, 0, march_sample(1), -1e-6)
+    assert not expected[0] & 1
+    force(columns, 0, march_sample(0), -1e-6)
     assert march_errors(tmp_path / "march.txt", columns) == 0
 
 
@@ -335,7 +381,7 @@ def test_march_rejects_garbled(tmp_path):
 
 
 @pytest.mark.parametrize("first_ns, last_ns", [
-    (0.0, march_sample(47) - 0.5),
+    (0.0, march_sample(35) - 0.5),
     (march_sample(0) + 0.5, 700.0),
 ])
 def test_march_rejects_sample_outside_run(tmp_path, first_ns, last_ns):
@@ -361,7 +407,7 @@ def test_march_post(tmp_path):
     assert post("march", tmp_path).returncode != 0
 
     write_table(tmp_path / "march.txt", march_columns())
-    assert figures_of(post("march", tmp_path)) == {"errors": 0, "cycles": 48}
+    assert figures_of(post("march", tmp_path)) == {"errors": 0, "cycles": 36}
 
     write_table(tmp_path / "power.txt", march_columns("power", flips={3: 0x0040}))
     assert figures_of(post("march", tmp_path, "--plan", "power", "--file", "power.txt")) == {"errors": 1, "cycles": 32}
