@@ -47,8 +47,9 @@ def march_cycles():
     word read back MARCH_LAG cycles after its write.
 
     The first reads take rows 12 to 15 as the .ic left them. The last cycles
-    only read, and present with WE low the row that the next cycle reads and
-    the word it no longer holds, so that a write without WE is seen.
+    only read. With WE low, each presents the row read in the next cycle,
+    wrapping round, and the word that row does not hold, so that a write
+    without WE is seen.
     """
     writes = [(row, checkerboard(row)) for row in range(ROWS)]
     writes += [(row, inverse(row)) for row in INVERSE_ORDER]

@@ -129,13 +129,22 @@ the test or run that covers it. A run named here is a bench of
      - A march that reads each row one cycle after writing it misses a
        write that also lands in another row, such as a decoder that drops
        WADDR[3].
-     - While row k is written, row k + 1 is read, so each word is read 15
-       cycles after its write. The array starts with the inverse, so the
-       first checkerboard pass reads any row that a faulty decoder has
-       written early, rows of equal parity included.
-     - ``march``: checkerboard, inverse, checkerboard, 48 cycles scored
-       against a model of the array, and the decoder faults of
-       tests/test_scoring.py.
+     - Each word is read back 4 cycles after its write. The checkerboard
+       is written in rows 0 to 15 over the inverse that the array starts
+       with, and then the inverse in the row order 7, 11, 13, 2, 10, 0, 9,
+       6, 12, 5, 15, 4, 3, 1, 14, 8. Rows 7, 11 and 13 differ from row 15
+       in WADDR[3], WADDR[2] and WADDR[1] and are written before row 15 is
+       read back, so a decoder that drops one of those bits spoils that
+       read. A decoder that drops WADDR[0] writes each odd row over the
+       even row below it before that row is read back. The upper three
+       bits are caught by the one read of row 15, so the inverse pass must
+       keep its first three rows. The last four cycles only read, with WE
+       low, and three of them present the row read in the next cycle with
+       the word that it does not hold.
+     - ``march``: 36 cycles scored against a model of the array, with no
+       error at any corner (run Q1 of README.md, section 6). The four
+       decoder faults and a write with WE low are caught on the plan model
+       in tests/test_scoring.py and were not simulated.
    * - DR-13
      - high
      - No bench measured the weak-high read margin with mismatch, so a
@@ -193,12 +202,13 @@ was read once more against them. The findings below come from that review.
      - The first circuit's sign-off spent about 12,500 s of CPU, which a
        two-core CI machine would run for over 100 minutes.
      - Cycles, reads and harness devices beyond the specification's
-       pattern were cut, the receiver fault reruns one access point, the
-       extracted array's smallest couplings are grounded, and CI sets
-       signoff's parallel runs from the cores and the memory. Not met: run
-       C4 of ``README.md`` took 12,017 s, and the runs that the
-       specification requires take about 9,700 s of that (listed in
-       ``signoff/pending``).
+       pattern were cut, the march was shortened to 36 cycles (DR-12), the
+       receiver fault reruns one access point, the extracted array's
+       smallest couplings are grounded, and CI sets signoff's parallel
+       runs from the cores and the memory. Not met: run C4 of
+       ``README.md`` took 12,017 s, and the runs that the specification
+       requires took about 9,700 s of that, or about 8,300 s with the
+       36-cycle march of run Q1 (listed in ``signoff/pending``).
      - The simulation-time table of ``README.md``, made by
        ``scripts/sim_time.py`` from the logs of the sign-off run.
    * - DR-17

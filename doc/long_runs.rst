@@ -61,7 +61,9 @@ then writes that cell from zero to one in its checkerboard pass.
 
 Run E2 was made on commit 607ce43 at snfp, once with the march deck's
 first largest step of 1 ns (807 s of CPU time) and once with 0.2 ns (949 s),
-each peaking at 2.74 GB.
+each peaking at 2.74 GB. Both used the 48-cycle march. The present 36-cycle
+march writes the weak cell from zero to one in cycle 7 and reads it back in
+cycle 11, and ``make march-worst`` has not been run with it.
 
 ==================================  ==============  =========================
 March deck                          Bit errors      Where

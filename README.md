@@ -70,12 +70,12 @@ At the edge that captures SLEEP high, READY falls and the access of that edge co
 
 The table below lists every row of the specification and the project's own rows. `signoff/pending` lists every row and part that is not met or not built, with its reason and best figure.
 
-Run C4 is `.ci/run` on a clean clone of commit cf57646, beside a copy of the shared lock, on this machine (8 cores, ngspice 45, sky130A). The macro rows simulate the extracted array (Magic's extraction, couplings under 0.1 fF grounded) with the periphery as schematic and its wire loads estimated, and the sign-off command labels them schematic because the periphery is not drawn. The one-cell and one-column rows (write1, hold, readhead) simulate the bitcell's schematic, as the specification asks, with the extracted wiring of the bit lines where the bench has a bit line. The sequencer's rows come from its RTL and its routed netlist. No figure comes from the model yet. Run W6 is `signoff sim signoff/ammportfile.toml write1 --corner snfp` on commit 8418332, after C4, which loads WBL with the whole extracted wiring of the present array (30.9 fF, every coupling to ground) in place of the 24.4 fF of an earlier drawing.
+Run C4 is `.ci/run` on a clean clone of commit cf57646, beside a copy of the shared lock, on this machine (8 cores, ngspice 45, sky130A). The macro rows simulate the extracted array (Magic's extraction, couplings under 0.1 fF grounded) with the periphery as schematic and its wire loads estimated, and the sign-off command labels them schematic because the periphery is not drawn. The one-cell and one-column rows (write1, hold, readhead) simulate the bitcell's schematic, as the specification asks, with the extracted wiring of the bit lines where the bench has a bit line. The sequencer's rows come from its RTL and its routed netlist. No figure comes from the model yet. Run W6 is `signoff sim signoff/ammportfile.toml write1 --corner snfp` on commit 8418332, after C4, which loads WBL with the whole extracted wiring of the present array (30.9 fF, every coupling to ground) in place of the 24.4 fF of an earlier drawing. The march rows come from run Q1 (section 6), the present 36-cycle march at each corner on the circuit of C4.
 
 | Row | Limit | Value | Worst corner | Source | Run |
 |---|---|---|---|---|---|
-| func_tt, march errors at typical | 0 bits | 0 | tt | extracted array | C4 |
-| func, march errors | 0 bits | 0 at every corner | all five | extracted array | C4 |
+| func_tt, march errors at typical | 0 bits | 0 | tt | extracted array | Q1 |
+| func, march errors | 0 bits | 0 at every corner | all five | extracted array | Q1 |
 | t_access, clock to RDATA, other rows and dummy rows opposite | at most 5 ns | 4.47 ns | ss, -40 °C | extracted array | C4 |
 | t_access_stretch | at most 3.5 ns (stretch) | 4.47 ns, missed | ss, -40 °C | extracted array | C4 |
 | write1 goal, mean less 5 sigma within the 8.4 ns pulse (200 samples) | at least 0 V | 0.089 V (mean 0.1359 V, sigma 9.5 mV, VDDV 45 mV low, WBL with its extracted 30.9 fF) | snfp | schematic | W6 |
@@ -163,9 +163,24 @@ The table below comes from run C4 of section 4 (`make sim-time` on its sign-off 
 | seq_reset |  | command | not measured | not measured |
 | seq_bench | seq_ready_late | command | not measured | not measured |
 
-The simulations of run C4 add up to 12,017 s of CPU time, over the 9,000 s that a two-core CI machine allows, so the budget is not met and stands in `signoff/pending`. Run C5, the same `.ci/run` on a clean clone of commit 8762eb8, which differs from C4 only in documents, took 13,350 s, so the charge of the same runs varies by about 10 % with the machine's load. The runs that the specification itself requires (the march and the wake at five corners, access at ten points, power and sleep) take about 9,700 s of that at the measured cost of a macro run, so the budget is out of reach without a cheaper macro run. A macro run is charged about 0.15 s to 0.23 s for each time point, about half in evaluating the kit's device models and a third in factoring the matrix, with close to five Newton iterations for each point (measured with ngspice's `rusage all` on the access deck at tt and -40 °C, run T1, ngspice by hand on the deck that signoff wrote). On the same deck a relative tolerance of 2e-3 took 13 % fewer iterations (run T2) and gear integration 13 % more (run T4), and neither was adopted, since the looser tolerance would still leave the total over 9,000 s and would need every figure shown again within its noise. Running fewer decks at once did not lower that charge: with two at once, the first two marches took 1,062 s and 1,014 s against 891 s and 836 s with seven at once (`doc/array_layout.rst`, section 6.4).
+The simulations of run C4 add up to 12,017 s of CPU time, over the 9,000 s that a two-core CI machine allows, so the budget is not met and stands in `signoff/pending`. Run C5, the same `.ci/run` on a clean clone of commit 8762eb8, which differs from C4 only in documents, took 13,350 s, so the charge of the same runs varies by about 10 % with the machine's load. The runs that the specification itself requires (the march and the wake at five corners, access at ten points, power and sleep) took about 9,700 s of that at the measured cost of a macro run. With the 36-cycle march of run Q1 (below) they take about 8,300 s, which leaves about 700 s for every other bench and fault against about 2,300 s in run C4. A macro run is charged about 0.15 s to 0.23 s for each time point, about half in evaluating the kit's device models and a third in factoring the matrix, with close to five Newton iterations for each point (measured with ngspice's `rusage all` on the access deck at tt and -40 °C, run T1, ngspice by hand on the deck that signoff wrote). On the same deck a relative tolerance of 2e-3 took 13 % fewer iterations (run T2) and gear integration 13 % more (run T4), and neither was adopted, since the looser tolerance would still leave the total over 9,000 s and would need every figure shown again within its noise. Running fewer decks at once did not lower that charge: with two at once, the first two marches took 1,062 s and 1,014 s against 891 s and 836 s with seven at once (`doc/array_layout.rst`, section 6.4).
 
-The cuts made so far are listed here with what each saved. The march lost its row-unique pass (64 to 48 cycles), the wake reads every row back once, 15 of 17 RDATA capture flops became their D-pin capacitance, and the receiver fault reruns one access point. Run M1 (`signoff run -j 2` on a copy of commit 4ed31ad) took 7,498 s after those cuts, against 12,500 s for run C1 before them, though the two runs also differ in how many decks ran at once. Grounding the extracted array's couplings under 0.1 fF kept a macro run at the schematic's cost (305 s to 108 s for one access run). The read headroom bench finds the receiver trip with a coarse and a fine sweep (3.0 s to 1.6 s a sample from run I1 of `doc/array_layout.rst` to run C4, the same headroom within 6 µV), the wake deck takes 0.2 ns steps once its host flop was reset (3,192 s to 2,964 s over five corners), and the write timing bench no longer runs the ff corner twice (8 runs to 7). The march keeps its 48 cycles for now, with each word read 15 cycles after its write so that a write decoder that writes two rows is caught (DR-12 of `doc/design_review.rst`). A search of the plan model of `ammportfile_meas/pattern.py`, run once outside CI, found a 36-cycle march that reads each word 4 cycles after its write, with the inverse written in a shuffled row order, and still catches all four decoder faults of `tests/test_scoring.py`. It would save about 1,100 s and leave the total over the budget, and it is not built yet. Signoff's own work around each run is not counted, about 0.4 s for each one-cell run.
+The cuts made so far are listed here with what each saved. The march lost its row-unique pass (64 to 48 cycles), the wake reads every row back once, 15 of 17 RDATA capture flops became their D-pin capacitance, and the receiver fault reruns one access point. Run M1 (`signoff run -j 2` on a copy of commit 4ed31ad) took 7,498 s after those cuts, against 12,500 s for run C1 before them, though the two runs also differ in how many decks ran at once. Grounding the extracted array's couplings under 0.1 fF kept a macro run at the schematic's cost (305 s to 108 s for one access run). The read headroom bench finds the receiver trip with a coarse and a fine sweep (3.0 s to 1.6 s a sample from run I1 of `doc/array_layout.rst` to run C4, the same headroom within 6 µV), the wake deck takes 0.2 ns steps once its host flop was reset (3,192 s to 2,964 s over five corners), and the write timing bench no longer runs the ff corner twice (8 runs to 7). The march was then cut from 48 to 36 cycles, which saved 1,433 s over five corners (run Q1, below). Signoff's own work around each run is not counted, about 0.4 s for each one-cell run.
+
+The 36-cycle march writes the checkerboard in rows 0 to 15 and then the inverse in a shuffled row order, and reads each word back 4 cycles after its write instead of 15. The row order came from a search of the plan model of `ammportfile_meas/pattern.py`, run once outside CI. On that model it still catches a write decoder that drops any one of the four address bits (DR-12 of `doc/design_review.rst`, tests in `tests/test_scoring.py`). Every written word is now read back, which the 48-cycle march did not do for the checkerboard of its last pass in rows 1 to 15. The traffic of the power bench is unchanged.
+
+Run Q1 is `signoff sim signoff/ammportfile.toml march --corner C -j 1 --out build/signoff/m36-C` for each of the five corners on commit 04af4cb, two runs at a time, with the extracted array. Its results are listed below, with the CPU time and peak memory that each deck printed (`scripts/sim_time.py`).
+
+| Corner | Errors (bits) | Cycles | CPU time (s) | Peak memory (MiB) |
+|---|---|---|---|---|
+| tt | 0 | 36 | 607 | 2744 |
+| ss | 0 | 36 | 677 | 2744 |
+| ff | 0 | 36 | 621 | 2744 |
+| snfp | 0 | 36 | 665 | 2744 |
+| fnsp | 0 | 36 | 576 | 2744 |
+| total | 0 | | 3146 | 2744 |
+
+The five runs took 3,146 s of CPU against 4,579 s for the 48-cycle march in run C4. Run C4 would have come to about 10,600 s with this march, still over the budget. Q1 ran two decks at once and C4 seven, and the charge of the same run varies by about 10 % with the machine's load, so the saving is uncertain by a few hundred seconds.
 
 ## 7. Documents
 
