@@ -24,7 +24,10 @@ The stages are those of the access bench: CLK to RWL at half supply, RWL
 to RBL at the receiver trip, and RBL to RDATA at half supply. Three
 supplies and three parameters make each fit exact at the simulated points,
 so the model interpolates between 1.5 V and 1.95 V and is not used outside
-them.
+them. Vt may reach 95 % of the lowest supply. The read of a one slows
+sharply towards 1.5 V at the cold corners, because the weak high of RBL
+nears the receiver trip, and its last stage fits with Vt near 1.35 V. Vt
+is then the supply at which that stage stops, not a device threshold.
 
 A bit fails when any of its three margins falls below zero. The mean and
 sigma of each margin are straight lines in supply, and each margin has a
@@ -63,11 +66,16 @@ readhead       RBL ceiling with 17 unselected cells, and the receiver      3    
                trip in a deck of receivers alone
 =============  ==========================================================  ========  ==========
 
-The blocks carry the extracted wiring as lumped capacitors (RWL 30.2 fF,
-RBL 32.2 fF, WWL 23.7 fF and WBL 31.3 fF in run L4's array). The other 14
-read access gates of each read row, and the 16 write access gates of the
-written row, are each one device of their total width. The clock pins of
-the 16 data flops and the enables of the 16 write drivers are capacitors.
+The blocks carry the extracted wiring as lumped capacitors, each the sum
+of every capacitor on one net of the extracted array (RWL15 30.2 fF, RBL0
+32.2 fF, RBL1 32.2 fF, WWL15 23.7 fF and WBL0 31.3 fF in the present
+drawing). The other 14 read access gates of each read row, and the 16
+write access gates of the written row, are each one device of their total
+width, which loads a wordline as its gates do. The clock pins of the 16
+data flops and the enables of the 16 write drivers are capacitors. The 17
+unselected access devices on each sampled RBL stay 17 devices of 2 µm,
+because one device of 34 µm falls in another size bin of the kit's model
+and leaked less, which raised the ceiling by 54 mV in a trial.
 
 The write-one margin at each supply is searched within the WWL pulse that
 the blocks deck measures at that supply, and with VDDV lowered by a droop
