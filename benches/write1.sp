@@ -31,7 +31,7 @@ Vddv vddv 0 {vdd - droop}
 Vdb  db  0 0
 Ven  en  0 pwl(0 0 {start} 0 {start + edge} {vdd - droop}
 +              {start + lag + pulse} {vdd - droop} {start + lag + pulse + edge} 0)
-Xdrv db en wbl vdd vddv 0 ammportfile_wdrv
+Xdrv db en 0 wbl rail vdd vddv 0 ammportfile_wdrv
 Vwwl wwl 0 pwl(0 0 {start + lag - edge / 2} 0 {start + lag + edge / 2} {level}
 +              {start + lag + pulse - edge / 2} {level} {start + lag + pulse + edge / 2} 0)
 
@@ -51,7 +51,7 @@ Cwbl  wbl 0 {cwire}
 * A cell holding one is written zero through its own driver, with WWL at
 * VDDV for the same pulse
 Vdb0   db0   0 {vdd - droop}
-Xdrv0  db0 en wbl0 vdd vddv 0 ammportfile_wdrv
+Xdrv0  db0 en 0 wbl0 rail0 vdd vddv 0 ammportfile_wdrv
 Vwwl0  wwl0  0 pwl(0 0 {start + lag - edge / 2} 0 {start + lag + edge / 2} {vdd - droop}
 +                  {start + lag + pulse - edge / 2} {vdd - droop} {start + lag + pulse + edge / 2} 0)
 Xzero  wbl0 wwl0 0 0 vdd vddv 0 ammportfile_bitcell

@@ -1,0 +1,79 @@
+* wbl_charge.sp  write bit line charge per cycle, with and without sharing
+* ==============================================================================
+* wbl_charge.sp  write bit line charge per cycle, with and without sharing
+* ==============================================================================
+
+* Two columns are written with opposite data every cycle, as the power
+* traffic does to neighbouring bit lines. Each carries the present WBL wiring
+* (30.9 fF, of which 6.3 fF couples to the neighbour), the drains of the
+* other rows' access devices and one cell that flips at every write. With
+* share = 1 both lines are first shorted to a common rail for tshare, and
+* the drivers are enabled only after that.
+.param share  = 0
+.param tshare = 0.35n
+.param edge   = 0.1n
+.param ten    = 1.2n
+.param twwl   = 0.35n
+.param period = 10n
+.param cwire  = 30.9f
+.param ccouple = 6.3f
+
+* ------------------------------------------------------------------------------
+* Supplies and controls
+* ------------------------------------------------------------------------------
+
+Vdd  vdd  0 {vdd}
+Vddv vddv 0 {vdd}
+
+* DB of column A rises and falls on alternate edges, 0.4 ns after each edge
+Vdba dba 0 pulse(0 {vdd} 0.4n {edge} {edge} {period - edge} {2 * period})
+Vdbb dbb 0 pulse({vdd} 0 0.4n {edge} {edge} {period - edge} {2 * period})
+
+Ven  en  0 pulse(0 {vdd} {ten + share * tshare} {edge} {edge}
++                {period - ten - share * tshare - edge + 0.25n} {period})
+Vsh  sh  0 pulse(0 {vdd * share} {ten} {edge} {edge} {tshare - edge} {period})
+Vwwl wwl 0 pulse(0 {vdd} {ten + twwl} {edge} {edge} {period - ten - twwl + 0.5n - edge} {period})
+
+* ------------------------------------------------------------------------------
+* Columns
+* ------------------------------------------------------------------------------
+
+Xdrva dba en sh wbla rail vdd vddv 0 ammportfile_wdrv
+Xcella wbla wwl 0 0 vdd vddv 0 ammportfile_bitcell
+Xrowsa wbla 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=68 l=0.15 ad=9.86 as=19.72 pd=72.93 ps=145.86
+Cwirea wbla 0 {cwire - ccouple}
+
+Xdrvb dbb en sh wblb rail vdd vddv 0 ammportfile_wdrv
+Xcellb wblb wwl 0 0 vdd vddv 0 ammportfile_bitcell
+Xrowsb wblb 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=68 l=0.15 ad=9.86 as=19.72 pd=72.93 ps=145.86
+Cwireb wblb 0 {cwire - ccouple}
+
+Ccouple wbla wblb {ccouple}
+Crail rail 0 2f
+
+.ic v(xcella.q)={vdd} v(xcella.qb)=0 v(wbla)={vdd}
+.ic v(xcellb.q)=0 v(xcellb.qb)={vdd} v(wblb)=0
+
+* ------------------------------------------------------------------------------
+* Charge per cycle
+* ------------------------------------------------------------------------------
+
+.control
+foreach mode 0 1
+  alterparam share = $mode
+  reset
+  tran 10p 60n 0 20p uic
+  meas tran q_drive integ i(vddv) from=20n to=60n
+  meas tran q_latch integ i(vdd) from=20n to=60n
+  meas tran wbl_shared find v(wbla) at=21.5n
+  let e_drive_fj = -q_drive * 1.8 / 8 * 1e15
+  let e_latch_fj = -q_latch * 1.8 / 8 * 1e15
+  echo "e_drive_fj_$mode = $&e_drive_fj"
+  echo "e_latch_fj_$mode = $&e_latch_fj"
+  echo "wbl_at_enable_$mode = $&wbl_shared"
+  destroy all
+end
+shell python3 $ROOT/scripts/run_usage.py
+.endc
+
+.end
