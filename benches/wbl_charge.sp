@@ -6,7 +6,8 @@
 * Two columns are written with opposite data every cycle, as the power
 * traffic does to neighbouring bit lines. Each carries the present WBL wiring
 * (30.9 fF, of which 6.3 fF couples to the neighbour), the drains of the
-* other rows' access devices and one cell that flips at every write. With
+* other rows' access devices (wrows, their total width) and one cell that
+* flips at every write. With
 * share = 1 both lines are first shorted to a common rail for tshare, and
 * the drivers are enabled only after that.
 .param share  = 0
@@ -17,6 +18,7 @@
 .param period = 10n
 .param cwire  = 30.9f
 .param ccouple = 6.3f
+.param wrows  = 68
 
 * ------------------------------------------------------------------------------
 * Supplies and controls
@@ -40,12 +42,12 @@ Vwwl wwl 0 pulse(0 {vdd} {ten + twwl} {edge} {edge} {period - ten - twwl + 0.5n 
 
 Xdrva dba en sh wbla rail vdd vddv 0 ammportfile_wdrv
 Xcella wbla wwl 0 0 vdd vddv 0 ammportfile_bitcell
-Xrowsa wbla 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=68 l=0.15 ad=9.86 as=19.72 pd=72.93 ps=145.86
+Xrowsa wbla 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={wrows} l=0.15 ad={wrows * 0.145} as={wrows * 0.29} pd={wrows * 1.0725} ps={wrows * 2.145}
 Cwirea wbla 0 {cwire - ccouple}
 
 Xdrvb dbb en sh wblb rail vdd vddv 0 ammportfile_wdrv
 Xcellb wblb wwl 0 0 vdd vddv 0 ammportfile_bitcell
-Xrowsb wblb 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=68 l=0.15 ad=9.86 as=19.72 pd=72.93 ps=145.86
+Xrowsb wblb 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={wrows} l=0.15 ad={wrows * 0.145} as={wrows * 0.29} pd={wrows * 1.0725} ps={wrows * 2.145}
 Cwireb wblb 0 {cwire - ccouple}
 
 Ccouple wbla wblb {ccouple}
@@ -55,7 +57,7 @@ Crail rail 0 2f
 .ic v(xcellb.q)=0 v(xcellb.qb)={vdd} v(wblb)=0
 
 * ------------------------------------------------------------------------------
-* Charge per cycle
+* Energy per column and cycle
 * ------------------------------------------------------------------------------
 
 .control

@@ -82,12 +82,15 @@ Xwphbuf wph_raw VSS VSS VDD VDDV WPH sky130_fd_sc_hd__buf_4
 * Bit line share
 * SH shorts every WBL to the share rail for a delay cell's time after the
 * phase opens, so lines falling hand charge to lines rising. WEN waits for
-* SH to fall, because a driver that turns on while SH is high shorts to the
-* other columns through the rail. WEN falls with wph_raw alone, to keep the
-* release of WBL ahead of the new data at the edge that ends a write.
-Xshdly wph_raw VSS VSS VDD VDDV wph_late sky130_fd_sc_hd__clkdlybuf4s15_1
-Xshare wph_late wph_raw VSS VSS VDD VDDV SH sky130_fd_sc_hd__and2b_4
-Xwen SH wph_raw wph_late VSS VSS VDD VDDV WEN sky130_fd_sc_hd__and3b_4
+* share_n to rise, because a driver that turns on while SH is high shorts to
+* the other columns through the rail. WEN falls with wph_raw through two
+* stages, as WPH does, to keep the release of WBL ahead of the new data at
+* the edge that ends a write.
+Xshdly   wph_raw VSS VSS VDD VDDV wph_late sky130_fd_sc_hd__clkdlybuf4s50_1
+Xlateinv wph_late VSS VSS VDD VDDV wph_late_b sky130_fd_sc_hd__inv_1
+Xsharen  wph_raw wph_late_b VSS VSS VDD VDDV share_n sky130_fd_sc_hd__nand2_1
+Xshare   share_n VSS VSS VDD VDDV SH sky130_fd_sc_hd__inv_4
+Xwen     wph_raw wph_late share_n VSS VSS VDD VDDV WEN sky130_fd_sc_hd__and3_4
 
 * ------------------------------------------------------------------------------
 * Decoders, array and columns
