@@ -19,6 +19,7 @@
 .param cwire  = 30.9f
 .param ccouple = 6.3f
 .param wrows  = 68
+.param flip   = 1
 
 * ------------------------------------------------------------------------------
 * Supplies and controls
@@ -27,9 +28,10 @@
 Vdd  vdd  0 {vdd}
 Vddv vddv 0 {vdd}
 
-* DB of column A rises and falls on alternate edges, 0.4 ns after each edge
-Vdba dba 0 pulse(0 {vdd} 0.4n {edge} {edge} {period - edge} {2 * period})
-Vdbb dbb 0 pulse({vdd} 0 0.4n {edge} {edge} {period - edge} {2 * period})
+* DB of column A rises and falls on alternate edges, 0.4 ns after each edge.
+* With flip = 0 both columns write the same bit every cycle.
+Vdba dba 0 pulse(0 {vdd * flip} 0.4n {edge} {edge} {period - edge} {2 * period})
+Vdbb dbb 0 pulse({vdd} {vdd * (1 - flip)} 0.4n {edge} {edge} {period - edge} {2 * period})
 
 Ven  en  0 pulse(0 {vdd} {ten + share * tshare} {edge} {edge}
 +                {period - ten - share * tshare - edge + 0.25n} {period})
