@@ -9,7 +9,8 @@
 Vdd vdd 0 {vdd}
 Vin wph_raw 0 pulse(0 {vdd} 1n 50p 50p 5n 10n)
 
-Xshdly   wph_raw 0 0 vdd vdd wph_late sky130_fd_sc_hd__clkdlybuf4s50_1
+Xshdly   wph_raw 0 0 vdd vdd wph_mid sky130_fd_sc_hd__clkdlybuf4s25_1
+Xshdly2  wph_mid 0 0 vdd vdd wph_late sky130_fd_sc_hd__dlymetal6s2s_1
 Xlateinv wph_late 0 0 vdd vdd wph_late_b sky130_fd_sc_hd__inv_1
 Xsharen  wph_raw wph_late_b 0 0 vdd vdd share_n sky130_fd_sc_hd__nand2_1
 Xshare   share_n 0 0 vdd vdd SH sky130_fd_sc_hd__inv_4

@@ -86,7 +86,8 @@ Xwphbuf wph_raw VSS VSS VDD VDDV WPH sky130_fd_sc_hd__buf_4
 * the other columns through the rail. WEN falls with wph_raw through two
 * stages, as WPH does, to keep the release of WBL ahead of the new data at
 * the edge that ends a write.
-Xshdly   wph_raw VSS VSS VDD VDDV wph_late sky130_fd_sc_hd__clkdlybuf4s50_1
+Xshdly   wph_raw VSS VSS VDD VDDV wph_mid sky130_fd_sc_hd__clkdlybuf4s25_1
+Xshdly2  wph_mid VSS VSS VDD VDDV wph_late sky130_fd_sc_hd__dlymetal6s2s_1
 Xlateinv wph_late VSS VSS VDD VDDV wph_late_b sky130_fd_sc_hd__inv_1
 Xsharen  wph_raw wph_late_b VSS VSS VDD VDDV share_n sky130_fd_sc_hd__nand2_1
 Xshare   share_n VSS VSS VDD VDDV SH sky130_fd_sc_hd__inv_4
