@@ -8,16 +8,16 @@
 * wiring extracted from the drawn array, every coupling taken to ground
 * (doc/array_layout.rst, section 4).
 *
-* The drivers turn on after the bit line share, when WWL is already high
-* (0.28 ns after it at half supply at snfp in the macro). lag is negative to
-* match, with 0.1 ns to spare. SH stays low, so WBL starts from zero as it
+* The drivers turn on after the bit line share, as WWL rises (0.03 ns after
+* it at half supply at snfp in the macro). lag is negative to match, with
+* 0.1 ns to spare. SH stays low, so WBL starts from zero as it
 * does when every column of the word writes a one.
 .param pulse = 8.4n
 .param droop = 0.045
 .param level = {vdd}
 .param edge  = 0.15n
 .param start = 1n
-.param lag   = -0.3n
+.param lag   = -0.05n
 .param cwire = 30.9f
 
 * ------------------------------------------------------------------------------

@@ -9,8 +9,9 @@ Active power is measured by ``power`` at tt, 1.8 V and 27 C, with a write
 and a read of different rows every cycle at 100 MHz and the checkerboard
 and its inverse alternating, averaged over 20 cycles after five of warm-up.
 The specification allows 0.4 mW. The schematic with estimated wire loads
-gives 0.522 mW in run C1 of README.md, section 4, so the row stands in
-``signoff/pending``.
+gave 0.522 mW in run C1 of README.md, section 4, and the extracted array
+gives 0.848 mW in run C4, so the row stands in ``signoff/pending``. Section
+10 shows why the limit is out of reach for this cell and these bit lines.
 
 2. Consumers
 ============
@@ -116,3 +117,223 @@ wiring (WBL 24.4 fF against 13 fF), so the write bit lines, which swing
 fully on every bit of every write, take most of the increase. Row 8 is
 lower than row 7 for reasons that were not isolated; the two runs differ in
 the header, the dummy rows' state and the machine's load.
+
+7. Consumers with the extracted array
+=====================================
+
+The supply was split again on the extracted array, in a copy of the macro
+top (``benches/power_split_top.spice``) with a zero-volt source in the
+supply of each block, under the power traffic and over the same 20 cycles
+as ``power`` (``benches/power_split.sp``). Each block's current is taken
+at VDD, so the header's drop is charged to the blocks on VDDV. The table
+gives the mean power of each block. The blocks add up to the macro's
+0.847 mW, and the wells draw under 0.1 uW.
+
+====================================================  ==========  ===========
+Block                                                 Power (uW)  Energy (pJ)
+====================================================  ==========  ===========
+Write drivers and WBL (VDDV)                          272.8       2.73
+Array read inverters and RBL (VDDV)                   106.5       1.07
+Read receivers and half keepers (VDDV)                85.9        0.86
+Latches (VDD)                                         84.3        0.84
+Data flops, 16 dfxbp_1                                82.6        0.83
+Read predecoders, their 8 flops and RWL               52.8        0.53
+Write decoder and WWL                                 47.3        0.47
+Write phase timer and gate                            39.3        0.39
+Isolation NOR and RDATA (VDD)                         37.0        0.37
+Clock buffers                                         21.6        0.22
+WE and WADDR flops                                    14.1        0.14
+Always-on cells                                       3.1         0.03
+Total                                                 847.3       8.47
+====================================================  ==========  ===========
+
+The energy is per 10 ns cycle. The write takes 0.54 mW and the read
+0.31 mW. Each write driver draws 171 fJ a cycle, which is the charge of
+about 105 fF swung once every two cycles. The figures come from run P10,
+``signoff sim tests/long/ammportfile_power.toml power_split --corner tt -j 1
+--out build/signoff/p10-split`` on commit 52f6a82, whose design is that of
+run C4, with the extracted array and the schematic periphery (470 s of
+CPU).
+
+8. Candidate schemes
+====================
+
+Three changes of scheme were estimated before any was built, each from the
+extracted loads. The column model ``benches/wbl_charge.sp`` writes two
+neighbouring columns with opposite data every cycle. Each column has the
+schematic driver and cell, the 30.9 fF of extracted WBL wiring (6.3 fF of
+it between the two lines) and the drains of the other rows' access
+devices. With the present driver it draws 165 fJ a column and cycle from
+VDDV, against the 171 fJ measured in the macro, and the written cell draws
+47 fJ from VDD. It was run with ``signoff sim
+tests/long/ammportfile_power.toml wbl_charge --corner tt`` and the
+parameters named below.
+
+The estimates are listed below, as changes of active power at tt.
+
+=========================================  ===========  ==========================================================
+Scheme                                     Estimate     Source
+=========================================  ===========  ==========================================================
+WBL share before the drivers turn on       -66 uW       column model, tshare = 0.35n, less 0.21 pJ for the switch gates
+Kit pulsed latches for the 21 write flops  under -10 uW  Liberty internal energy of dfxtp_1 and dlxtp_1
+NA 2 um instead of 4 um, with an assist    -62 uW       column model, wrows = 34, and 56 fF less on each WWL
+=========================================  ===========  ==========================================================
+
+The share shorts every WBL to a common rail through a 2 um NMOS switch
+before the drivers turn on, so the lines that fall hand charge to the lines
+that rise. In the column model the drivers draw 121.7, 109.2 and 102.1 fJ
+for shares of 0.2, 0.35 and 0.5 ns, and the cell 0.5 to 4.6 fJ more,
+because it is written from the shared level. The 16 switch gates and the
+rail's wire, about 66 fF, are charged once a cycle. When a word repeats the
+bits of the last one (``flip = 0``) the share costs energy instead, 58 fJ a
+column and cycle, because every line is pulled to the shared level and
+driven back.
+
+The kit's latch saves little over its flop. At tt, 25 C and 1.80 V the
+Liberty gives 0.0178 pJ and 0.0227 pJ for the rising and falling clock of
+dfxtp_1 with no change at Q, and 0.0100 pJ and 0.0172 pJ for the gate of
+dlxtp_1, while a change at Q costs about 0.019 pJ in both. A flop whose data
+toggles then takes about 0.044 pJ a cycle and the latch 0.041 pJ, before the
+pulse generator. The inputs also change 0.9 ns after CLK in the benches,
+which a pulse wide enough for ss would not clear.
+
+Halving the access device takes 27.7 fJ a column off the drivers in the
+column model and about 56 fF of gate off each WWL (oxide and overlap of 16
+devices, estimated). It needs a write assist to keep the write-one goal,
+the array redrawn and the goal shown again by Monte Carlo, and it was not
+built. The share was built, because it changes only the periphery.
+
+9. Write bit line share
+=======================
+
+9.1 Design
+----------
+
+Each write driver contains a share switch (NSH, 2/0.15 NMOS) from its WBL
+to the share rail WSH, which is common to the 16 columns and carries
+10 fF of estimated wire, as does SH. SH is high for a delay cell's time
+after the write phase opens, and the drivers' enable WEN rises only after
+SH has fallen. WPH still opens the decoders as before, so the WWL pulse is
+unchanged and the drivers turn on after the new WWL has started to rise.
+WEN falls with wph_raw through two stages, as WPH does, so the drivers
+still let go of WBL before new data leaves the flops. The phase gate is an
+and3_2 instead of an and3_1 to carry the added load on wph_raw. The control
+cells of the last attempt are listed below.
+
+==========  ==================================  ================================================
+Net         Cells (sky130_fd_sc_hd)             Function
+==========  ==================================  ================================================
+wph_late    clkdlybuf4s25_1, dlymetal6s2s_1     wph_raw delayed, sets the length of the share
+share_n     inv_1, nand2_1                      low while wph_raw is high and wph_late is not
+SH          inv_4                               gate of the 16 share switches
+WEN         and3_4                              wph_raw, wph_late and share_n, enables the drivers
+==========  ==================================  ================================================
+
+9.2 Attempts
+------------
+
+Each attempt was measured with ``signoff sim signoff/ammportfile.toml power
+--corner tt -j 1 --out build/signoff/<run>`` on the extracted array and the
+schematic periphery. The control timing is from ``benches/share_ctl.sp``
+with the switch gates and driver enables as loads, from wph_raw crossing
+half supply.
+
+======  =======  ===========================================  ==========  ==========  ==========
+Run     Commit   Share control                                SH at tt    WEN at tt   p_active
+======  =======  ===========================================  ==========  ==========  ==========
+C4      cf57646  none                                                                 0.848 mW
+P11     df41b0c  clkdlybuf4s15_1, and2b_4, and3b_4            0.51 V peak             0.871 mW
+P12     010912f  clkdlybuf4s50_1, nand2_1, inv_4, and3_4      0.38 ns     0.78 ns     0.801 mW
+P13     820f54c  clkdlybuf4s25_1 and dlymetal6s2s_1 in P12    0.19 ns     0.62 ns     P13_POWER
+======  =======  ===========================================  ==========  ==========  ==========
+
+In P11 SH never switched the switches (``doc/failures/share-pulse-runt.rst``),
+and the extra cells and later drivers cost 23 uW. P12 saved 47 uW, about
+three quarters of the estimate. At snfp its drivers turned on 0.28 ns after
+the new WWL crossed half supply, against about 0.9 ns before it without the
+share, and the write of zero in the write-one bench missed its row (9.3).
+P13 shortens the share so that the drivers turn on with WWL at snfp.
+P13_TEXT
+
+9.3 Verification
+----------------
+
+The rows that bear on the write were run again on each attempt that
+lowered p_active. The write-one bench's drivers now turn on after WWL
+(``lag`` of -0.3 ns, 0.1 ns more than the macro's delay at snfp), with SH
+held low, so WBL starts from zero as when every bit of the word is a one.
+The results are listed below with the figures of runs C4 and W6 for
+comparison.
+
+==============================  ==============  ==========  ==========  ==========
+Row                             Limit           C4 or W6    P12         P13
+==============================  ==============  ==========  ==========  ==========
+write1, mean less 5 sigma       at least 0 V    0.089 V     0.088 V     P13_W1
+write1 mean and sigma           printed         0.1359 V,   0.1330 V,   P13_W1MS
+                                                9.5 mV      9.0 mV
+write0_time, snfp               at most 2.35 ns 1.68 ns     2.38 ns,    P13_W0
+                                                            missed
+wtiming_pulse, snfp             at least 8.4 ns 8.46 ns     8.53 ns     P13_PULSE
+wtiming_droop, snfp             at most 45 mV   36.7 mV     39.4 mV     P13_DROOP
+wtiming_start_margin, snfp      at least 0 ns   1.44 ns     1.38 ns     P13_START
+wtiming_release_lead, ff        at least 0.1 ns 0.264 ns    0.349 ns    P13_LEAD
+wtiming_release_lead_cold, ff   at least 0.1 ns             0.312 ns    P13_LEADC
+release lead, ff at 1.5 V       at least 0.1 ns             0.568 ns    P13_LEADL
+wtiming_q_zero_peak, ff         at most 0.2 V   3.7 mV      5.7 mV      P13_QZ
+wtiming_wwl_glitch, ff          at most 0.1 V   34 mV       34 mV       P13_GL
+march errors, tt                0 bits          0           P12_MARCH   P13_MARCH
+==============================  ==============  ==========  ==========  ==========
+
+The runs were ``signoff sim signoff/ammportfile.toml BENCH --corner CORNER
+-j 1`` with BENCH and CORNER as listed, on the commit of each attempt and
+the write-one bench of commit b165e59. P13_RUNS Not run again on either
+attempt: access, wake, sleep, hold, readhead, write1dc, celltrip and
+power at corners other than tt, the march at ss, ff, snfp and fnsp, the
+write timing at tt, ss and fnsp, the corner crossings, and CI.
+
+9.4 Verdict
+-----------
+
+P13_VERDICT
+
+10. Why 0.4 mW is out of reach
+==============================
+
+The specification fixes the cell and both bit lines. A written word
+drives one single-ended WBL per bit to the full supply, the cell's latch
+flips, one WWL and one RWL rise, and the read inverter drives RBL both ways
+without precharge, to the full supply once the half keeper has restored
+its weak high. Its traffic toggles every bit line and every data
+flop in every cycle. The table gives the least energy that this traffic
+moves in each part at the present sizes, which the write-one goal and the
+access time set, against the 4 pJ a cycle that 0.4 mW allows at 100 MHz.
+Wiring is the extracted sum of ``doc/array_layout.rst``, section 4, and
+each line that toggles every cycle costs half of C times VDD squared
+(1.62 V squared) a cycle.
+
+====================================================  ===========  ==============================================
+Part                                                  Energy (pJ)  Source
+====================================================  ===========  ==============================================
+WBL wiring, 16 lines, 30.9 fF and 6.3 fF more for     0.48         extracted wiring, halved by an ideal share
+the neighbour moving the other way
+Latch flips of the 16 written cells                   0.75         column model, 47 fJ a flip
+WWL wiring, 23.7 fF, one rise                         0.08         extracted wiring
+RWL wiring, 30.2 fF, one rise                         0.10         extracted wiring
+RBL wiring, 16 lines, 32.2 fF, full swing             0.83         extracted wiring
+RDATA loads, 16 outputs, 11.8 fF                      0.31         the benches' wire and flop pin
+16 data flops toggling                                0.70         Liberty, 0.044 pJ each
+13 other input flops clocked                          0.52         Liberty, clock alone, 0.040 pJ each
+Sum                                                   3.77
+====================================================  ===========  ==============================================
+
+That leaves 0.23 pJ a cycle for every driver, decoder, receiver, clock
+buffer and the write timer, for the junctions and gates of the 16 access
+devices on each bit line and wordline, and for any write assist. The split
+of section 7 measures 0.22 pJ in the clock buffers and 0.39 pJ in the write
+timer alone, and the access devices' drains add 28 fJ a column on WBL for
+every 2 um of their width in the column model. The read side (RBL, read
+inverters, receivers, RDATA and the read decoder), the clock buffers and
+the always-on cells take 3.07 pJ today, which leaves 0.93 pJ for the write
+side, whose floor in the table is 2.0 pJ even with an ideal share. The limit therefore needs both ports
+changed beyond what the specification's cell allows, and no change of
+scheme in the periphery reaches it.
