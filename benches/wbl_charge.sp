@@ -7,8 +7,8 @@
 * traffic does to neighbouring bit lines. Each carries the present WBL wiring
 * (30.9 fF, of which 6.3 fF couples to the neighbour), the drains of the
 * other rows' access devices (wrows, their total width) and one cell that
-* flips at every write. With
-* share = 1 both lines are first shorted to a common rail for tshare, and
+* flips at every write. With share = 1 both lines are first shorted to a
+* common rail through the 2 um switch of the share attempts for tshare, and
 * the drivers are enabled only after that.
 .param share  = 0
 .param tshare = 0.35n
@@ -42,15 +42,17 @@ Vwwl wwl 0 pulse(0 {vdd} {ten + twwl} {edge} {edge} {period - ten - twwl + 0.5n 
 * Columns
 * ------------------------------------------------------------------------------
 
-Xdrva dba en sh wbla rail vdd vddv 0 ammportfile_wdrv
+Xdrva dba en wbla vdd vddv 0 ammportfile_wdrv
 Xcella wbla wwl 0 0 vdd vddv 0 ammportfile_bitcell
 Xrowsa wbla 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={wrows} l=0.15 ad={wrows * 0.145} as={wrows * 0.29} pd={wrows * 1.0725} ps={wrows * 2.145}
 Cwirea wbla 0 {cwire - ccouple}
+Xsha   wbla sh rail 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-Xdrvb dbb en sh wblb rail vdd vddv 0 ammportfile_wdrv
+Xdrvb dbb en wblb vdd vddv 0 ammportfile_wdrv
 Xcellb wblb wwl 0 0 vdd vddv 0 ammportfile_bitcell
 Xrowsb wblb 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={wrows} l=0.15 ad={wrows * 0.145} as={wrows * 0.29} pd={wrows * 1.0725} ps={wrows * 2.145}
 Cwireb wblb 0 {cwire - ccouple}
+Xshb   wblb sh rail 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 Ccouple wbla wblb {ccouple}
 Crail rail 0 2f

@@ -7,17 +7,12 @@
 * by benches/wtiming.sp, whose rows hold the macro to them. WBL carries the
 * wiring extracted from the drawn array, every coupling taken to ground
 * (doc/array_layout.rst, section 4).
-*
-* The drivers turn on after the bit line share, as WWL rises (0.03 ns after
-* it at half supply at snfp in the macro). lag is negative to match, with
-* 0.1 ns to spare. SH stays low, so WBL starts from zero as it
-* does when every column of the word writes a one.
 .param pulse = 8.4n
 .param droop = 0.045
 .param level = {vdd}
 .param edge  = 0.15n
 .param start = 1n
-.param lag   = -0.05n
+.param lag   = 0.3n
 .param cwire = 30.9f
 
 * ------------------------------------------------------------------------------
@@ -36,7 +31,7 @@ Vddv vddv 0 {vdd - droop}
 Vdb  db  0 0
 Ven  en  0 pwl(0 0 {start} 0 {start + edge} {vdd - droop}
 +              {start + lag + pulse} {vdd - droop} {start + lag + pulse + edge} 0)
-Xdrv db en 0 wbl rail vdd vddv 0 ammportfile_wdrv
+Xdrv db en wbl vdd vddv 0 ammportfile_wdrv
 Vwwl wwl 0 pwl(0 0 {start + lag - edge / 2} 0 {start + lag + edge / 2} {level}
 +              {start + lag + pulse - edge / 2} {level} {start + lag + pulse + edge / 2} 0)
 
@@ -56,7 +51,7 @@ Cwbl  wbl 0 {cwire}
 * A cell holding one is written zero through its own driver, with WWL at
 * VDDV for the same pulse
 Vdb0   db0   0 {vdd - droop}
-Xdrv0  db0 en 0 wbl0 rail0 vdd vddv 0 ammportfile_wdrv
+Xdrv0  db0 en wbl0 vdd vddv 0 ammportfile_wdrv
 Vwwl0  wwl0  0 pwl(0 0 {start + lag - edge / 2} 0 {start + lag + edge / 2} {vdd - droop}
 +                  {start + lag + pulse - edge / 2} {vdd - droop} {start + lag + pulse + edge / 2} 0)
 Xzero  wbl0 wwl0 0 0 vdd vddv 0 ammportfile_bitcell

@@ -20,10 +20,6 @@ COLUMNS = 16
 # array.
 PREDECODE_FF = 10.0
 
-# Estimated wire load of the share gate and share rail, which run across the
-# 16 columns as the predecoded lines run along the rows
-SHARE_FF = 10.0
-
 BITCELL = pathlib.Path("build/xschem/ammportfile_bitcell.spice")
 
 BANNER = "* " + "=" * 78
@@ -145,14 +141,12 @@ def read_decoder():
 
 def columns():
     lines = banner("ammportfile_columns.spice", "write drivers and read receivers")
-    ports = " ".join([names("DB", COLUMNS), "WEN SH OFF", names("WBL", COLUMNS),
+    ports = " ".join([names("DB", COLUMNS), "WEN OFF", names("WBL", COLUMNS),
                       names("RBL", COLUMNS), names("RDATA", COLUMNS), "VDD VDDV VSS"])
     lines.append(f".subckt ammportfile_columns {ports}")
     for column in range(COLUMNS):
-        lines.append(f"Xwdrv{column} DB{column} WEN SH WBL{column} WSH VDD VDDV VSS ammportfile_wdrv")
+        lines.append(f"Xwdrv{column} DB{column} WEN WBL{column} VDD VDDV VSS ammportfile_wdrv")
         lines.append(f"Xrx{column} RBL{column} OFF RDATA{column} VDD VDDV VSS ammportfile_rx")
-    lines.append(f"CSH SH VSS {SHARE_FF}f")
-    lines.append(f"CWSH WSH VSS {SHARE_FF}f")
     lines.append(".ends")
     return lines
 

@@ -76,22 +76,8 @@ Xwstart wtimer VSS VSS VDD VDDV wstart sky130_fd_sc_hd__clkdlybuf4s25_1
 * of CLK. CLK falling cannot close it, because the timer falls only after
 * CLK has.
 Xwopen wstart CLK VSS VSS VDD VDDV wopen sky130_fd_sc_hd__nand2b_1
-Xwphase wopen we_q access VSS VSS VDD VDDV wph_raw sky130_fd_sc_hd__and3_2
+Xwphase wopen we_q access VSS VSS VDD VDDV wph_raw sky130_fd_sc_hd__and3_1
 Xwphbuf wph_raw VSS VSS VDD VDDV WPH sky130_fd_sc_hd__buf_4
-
-* Bit line share
-* SH shorts every WBL to the share rail for a delay cell's time after the
-* phase opens, so lines falling hand charge to lines rising. WEN waits for
-* share_n to rise, because a driver that turns on while SH is high shorts to
-* the other columns through the rail. WEN falls with wph_raw through two
-* stages, as WPH does, to keep the release of WBL ahead of the new data at
-* the edge that ends a write.
-Xshdly   wph_raw VSS VSS VDD VDDV wph_mid sky130_fd_sc_hd__clkdlybuf4s25_1
-Xshdly2  wph_mid VSS VSS VDD VDDV wph_late sky130_fd_sc_hd__dlymetal6s2s_1
-Xlateinv wph_late VSS VSS VDD VDDV wph_late_b sky130_fd_sc_hd__inv_1
-Xsharen  wph_raw wph_late_b VSS VSS VDD VDDV share_n sky130_fd_sc_hd__nand2_1
-Xshare   share_n VSS VSS VDD VDDV SH sky130_fd_sc_hd__inv_4
-Xwen     wph_raw wph_late share_n VSS VSS VDD VDDV WEN sky130_fd_sc_hd__and3_4
 
 * ------------------------------------------------------------------------------
 * Decoders, array and columns
@@ -102,6 +88,6 @@ Xrdec RADDR0 RADDR1 RADDR2 RADDR3 RCLK CLAMP RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 
 
 Xarray WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15 RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VDD VDDV VSS ammportfile_array
 
-Xcolumns db0 db1 db2 db3 db4 db5 db6 db7 db8 db9 db10 db11 db12 db13 db14 db15 WEN SH OFF WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15 RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 RDATA0 RDATA1 RDATA2 RDATA3 RDATA4 RDATA5 RDATA6 RDATA7 RDATA8 RDATA9 RDATA10 RDATA11 RDATA12 RDATA13 RDATA14 RDATA15 VDD VDDV VSS ammportfile_columns
+Xcolumns db0 db1 db2 db3 db4 db5 db6 db7 db8 db9 db10 db11 db12 db13 db14 db15 WPH OFF WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15 RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 RDATA0 RDATA1 RDATA2 RDATA3 RDATA4 RDATA5 RDATA6 RDATA7 RDATA8 RDATA9 RDATA10 RDATA11 RDATA12 RDATA13 RDATA14 RDATA15 VDD VDDV VSS ammportfile_columns
 
 .ends ammportfile

@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
 * ======================================================================
-* ammportfile_wdrv.sch  write bit line driver and share switch
+* ammportfile_wdrv.sch  write bit line driver, gated by EN
 * ======================================================================
 }
 G {}
@@ -12,9 +12,7 @@ T {Ports} -420 -160 0 0 0.4 0.4 {}
 L 4 -420 -120 -160 -120 {}
 C {ipin.sym} -300 -80 0 0 {name=p_DB lab=DB}
 C {ipin.sym} -300 -40 0 0 {name=p_EN lab=EN}
-C {ipin.sym} -300 -120 0 0 {name=p_SH lab=SH}
 C {opin.sym} -380 0 0 0 {name=p_WBL lab=WBL}
-C {iopin.sym} -380 160 0 0 {name=p_WSH lab=WSH}
 C {iopin.sym} -380 40 0 0 {name=p_VDD lab=VDD}
 C {iopin.sym} -380 80 0 0 {name=p_VDDV lab=VDDV}
 C {iopin.sym} -380 120 0 0 {name=p_VSS lab=VSS}
@@ -116,21 +114,3 @@ C {lab_pin.sym} 740 560 0 1 {name=l_N1_s lab=VSS}
 N 740 510 860 510 {lab=VSS}
 C {lab_pin.sym} 860 510 0 1 {name=l_N1_b lab=VSS}
 T {Pull-down stack} 930 485 0 0 0.25 0.25 {}
-T {Share switch} 1400 -160 0 0 0.4 0.4 {}
-L 4 1400 -120 1760 -120 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 0 0 0 {name=NSH
-model=nfet_01v8
-spiceprefix=X
-W=2
-L=0.15
-ad=0.58 as=0.58 pd=4.58 ps=4.58
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1420 0 0 0 {name=l_NSH_g lab=SH}
-N 1460 -30 1460 -50 {lab=WBL}
-C {lab_pin.sym} 1460 -50 0 1 {name=l_NSH_d lab=WBL}
-N 1460 30 1460 50 {lab=WSH}
-C {lab_pin.sym} 1460 50 0 1 {name=l_NSH_s lab=WSH}
-N 1460 0 1580 0 {lab=VSS}
-C {lab_pin.sym} 1580 0 0 1 {name=l_NSH_b lab=VSS}
-T {Shorts WBL to the share rail
-before the drivers turn on} 1650 -25 0 0 0.25 0.25 {}

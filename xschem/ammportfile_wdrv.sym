@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
 * ======================================================================
-* ammportfile_wdrv.sym  write bit line driver and share switch
+* ammportfile_wdrv.sym  write bit line driver, gated by EN
 * ======================================================================
 }
 G {}
@@ -19,12 +19,8 @@ L 4 -140 -20 -100 -20 {}
 T {DB} -90 -28 0 0 0.25 0.25 {}
 L 4 -140 20 -100 20 {}
 T {EN} -90 12 0 0 0.25 0.25 {}
-L 4 -140 40 -100 40 {}
-T {SH} -90 32 0 0 0.25 0.25 {}
 L 4 100 -20 140 -20 {}
 T {WBL} 90 -28 0 1 0.25 0.25 {}
-L 4 100 20 140 20 {}
-T {WSH} 90 12 0 1 0.25 0.25 {}
 L 4 20 -100 20 -60 {}
 T {VDD} 20 -56 0 0 0.25 0.25 {hcenter=true}
 L 4 60 -100 60 -60 {}
@@ -33,9 +29,7 @@ L 4 60 60 60 100 {}
 T {VSS} 60 40 0 0 0.25 0.25 {hcenter=true}
 B 5 -142.5 -22.5 -137.5 -17.5 {name=DB dir=in}
 B 5 -142.5 17.5 -137.5 22.5 {name=EN dir=in}
-B 5 -142.5 37.5 -137.5 42.5 {name=SH dir=in}
 B 5 137.5 -22.5 142.5 -17.5 {name=WBL dir=out}
-B 5 137.5 17.5 142.5 22.5 {name=WSH dir=inout}
 B 5 17.5 -102.5 22.5 -97.5 {name=VDD dir=inout}
 B 5 57.5 -102.5 62.5 -97.5 {name=VDDV dir=inout}
 B 5 57.5 97.5 62.5 102.5 {name=VSS dir=inout}
