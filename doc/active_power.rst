@@ -147,9 +147,10 @@ Always-on cells                                       3.1         0.03
 Total                                                 847.3       8.47
 ====================================================  ==========  ===========
 
-The energy is per 10 ns cycle. The write takes 0.54 mW and the read
-0.31 mW. Each write driver draws 171 fJ a cycle, which is the charge of
-about 105 fF swung once every two cycles. The figures come from run P10,
+The energy is per 10 ns cycle. The write takes 0.54 mW, the read 0.28 mW,
+and the clock buffers and always-on cells the rest. Each write driver
+draws 171 fJ a cycle, which is the charge of about 105 fF swung once every
+two cycles. The figures come from run P10,
 ``signoff sim tests/long/ammportfile_power.toml power_split --corner tt -j 1
 --out build/signoff/p10-split`` on commit 52f6a82, whose design is that of
 run C4, with the extracted array and the schematic periphery (470 s of
@@ -165,19 +166,20 @@ schematic driver and cell, the 30.9 fF of extracted WBL wiring (6.3 fF of
 it between the two lines) and the drains of the other rows' access
 devices. With the present driver it draws 165 fJ a column and cycle from
 VDDV, against the 171 fJ measured in the macro, and the written cell draws
-47 fJ from VDD. It was run with ``signoff sim
-tests/long/ammportfile_power.toml wbl_charge --corner tt`` and the
-parameters named below.
+47 fJ from VDD. The figures below are run P14, ``signoff sim
+tests/long/ammportfile_power.toml wbl_charge --corner tt -j 1`` with the
+parameters named, on commit 06f036c. The model carries the 2 um switch of
+section 9 itself.
 
 The estimates are listed below, as changes of active power at tt.
 
-=========================================  ===========  ==========================================================
-Scheme                                     Estimate     Source
-=========================================  ===========  ==========================================================
-WBL share before the drivers turn on       -66 uW       column model, tshare = 0.35n, less 0.21 pJ for the switch gates
+=========================================  ============  ===============================================================
+Scheme                                     Estimate      Source
+=========================================  ============  ===============================================================
+WBL share before the drivers turn on       -66 uW        column model, tshare = 0.35n, less 0.21 pJ for the switch gates
 Kit pulsed latches for the 21 write flops  under -10 uW  Liberty internal energy of dfxtp_1 and dlxtp_1
-NA 2 um instead of 4 um, with an assist    -62 uW       column model, wrows = 34, and 56 fF less on each WWL
-=========================================  ===========  ==========================================================
+NA 2 um instead of 4 um, with an assist    -62 uW        column model, wrows = 34, and 56 fF less on each WWL
+=========================================  ============  ===============================================================
 
 The share shorts every WBL to a common rail through a 2 um NMOS switch
 before the drivers turn on, so the lines that fall hand charge to the lines
@@ -218,7 +220,8 @@ unchanged and the drivers turn on after the new WWL has started to rise.
 WEN falls with wph_raw through two stages, as WPH does, so the drivers
 still let go of WBL before new data leaves the flops. The phase gate is an
 and3_2 instead of an and3_1 to carry the added load on wph_raw. The control
-cells of the last attempt are listed below.
+cells of the last attempt are listed below. The share was taken out again
+after the attempts, so the design on this branch is that of run C4.
 
 ==========  ==================================  ================================================
 Net         Cells (sky130_fd_sc_hd)             Function
@@ -233,19 +236,20 @@ WEN         and3_4                              wph_raw, wph_late and share_n, e
 ------------
 
 Each attempt was measured with ``signoff sim signoff/ammportfile.toml power
---corner tt -j 1 --out build/signoff/<run>`` on the extracted array and the
-schematic periphery. The control timing is from ``benches/share_ctl.sp``
-with the switch gates and driver enables as loads, from wph_raw crossing
-half supply.
+--corner tt -j 1`` on the extracted array and the schematic periphery. The
+control timing is from ``benches/share_ctl.sp`` on the same commit (run
+P15, ``signoff sim tests/long/ammportfile_power.toml share_ctl`` at tt, ff,
+snfp and ss), with the switch gates and driver enables as loads, from
+wph_raw crossing half supply. The attempts are listed below.
 
-======  =======  ===========================================  ==========  ==========  ==========
-Run     Commit   Share control                                SH at tt    WEN at tt   p_active
-======  =======  ===========================================  ==========  ==========  ==========
-C4      cf57646  none                                                                 0.848 mW
-P11     df41b0c  clkdlybuf4s15_1, and2b_4, and3b_4            0.51 V peak             0.871 mW
-P12     010912f  clkdlybuf4s50_1, nand2_1, inv_4, and3_4      0.38 ns     0.78 ns     0.801 mW
-P13     820f54c  clkdlybuf4s25_1 and dlymetal6s2s_1 in P12    0.19 ns     0.62 ns     P13_POWER
-======  =======  ===========================================  ==========  ==========  ==========
+======  =======  ==========================================  ===========  =========  ========
+Run     Commit   Share control                               SH at tt     WEN at tt  p_active
+======  =======  ==========================================  ===========  =========  ========
+C4      cf57646  none                                                                0.848 mW
+P11     df41b0c  clkdlybuf4s15_1, and2b_4, and3b_4           0.51 V peak             0.871 mW
+P12     010912f  clkdlybuf4s50_1, nand2_1, inv_4, and3_4     0.38 ns      0.78 ns    0.801 mW
+P13     820f54c  clkdlybuf4s25_1 and dlymetal6s2s_1 in P12   0.19 ns      0.62 ns    0.831 mW
+======  =======  ==========================================  ===========  =========  ========
 
 In P11 SH never switched the switches (``doc/failures/share-pulse-runt.rst``),
 and the extra cells and later drivers cost 23 uW. P12 saved 47 uW, about
@@ -253,48 +257,64 @@ three quarters of the estimate. At snfp its drivers turned on 0.28 ns after
 the new WWL crossed half supply, against about 0.9 ns before it without the
 share, and the write of zero in the write-one bench missed its row (9.3).
 P13 shortens the share so that the drivers turn on with WWL at snfp.
-P13_TEXT
+P13 saved 17 uW. Its drivers turned on 0.03 ns after the new WWL at snfp,
+and the share left the lines 0.56 V apart there, against 0.37 V in P12.
 
 9.3 Verification
 ----------------
 
-The rows that bear on the write were run again on each attempt that
-lowered p_active. The write-one bench's drivers now turn on after WWL
-(``lag`` of -0.3 ns, 0.1 ns more than the macro's delay at snfp), with SH
-held low, so WBL starts from zero as when every bit of the word is a one.
-The results are listed below with the figures of runs C4 and W6 for
-comparison.
+The rows that bear on the write were run again on both attempts that
+lowered p_active. In the write-one bench the drivers now turn on after WWL
+rises, with ``lag`` set 0.1 ns beyond the macro's own delay at snfp
+(-0.3 ns for P12 on commit b165e59, -0.05 ns for P13 on commit 211e957).
+SH is held low there, so WBL starts from zero, as when every bit of the
+word is a one. The results are listed below beside those of runs C4 and W6.
 
-==============================  ==============  ==========  ==========  ==========
-Row                             Limit           C4 or W6    P12         P13
-==============================  ==============  ==========  ==========  ==========
-write1, mean less 5 sigma       at least 0 V    0.089 V     0.088 V     P13_W1
-write1 mean and sigma           printed         0.1359 V,   0.1330 V,   P13_W1MS
-                                                9.5 mV      9.0 mV
-write0_time, snfp               at most 2.35 ns 1.68 ns     2.38 ns,    P13_W0
-                                                            missed
-wtiming_pulse, snfp             at least 8.4 ns 8.46 ns     8.53 ns     P13_PULSE
-wtiming_droop, snfp             at most 45 mV   36.7 mV     39.4 mV     P13_DROOP
-wtiming_start_margin, snfp      at least 0 ns   1.44 ns     1.38 ns     P13_START
-wtiming_release_lead, ff        at least 0.1 ns 0.264 ns    0.349 ns    P13_LEAD
-wtiming_release_lead_cold, ff   at least 0.1 ns             0.312 ns    P13_LEADC
-release lead, ff at 1.5 V       at least 0.1 ns             0.568 ns    P13_LEADL
-wtiming_q_zero_peak, ff         at most 0.2 V   3.7 mV      5.7 mV      P13_QZ
-wtiming_wwl_glitch, ff          at most 0.1 V   34 mV       34 mV       P13_GL
-march errors, tt                0 bits          0           P12_MARCH   P13_MARCH
-==============================  ==============  ==========  ==========  ==========
+=================================  ===============  =========  =========  =========
+Row                                Limit            C4, W6     P12        P13
+=================================  ===============  =========  =========  =========
+write1 goal, mean less 5 sigma     at least 0 V     0.089 V    0.088 V    0.090 V
+write1 mean, snfp                  printed          0.1359 V   0.1330 V   0.1347 V
+write1 sigma, snfp                 printed          9.5 mV     9.0 mV     9.0 mV
+write0_time, snfp                  at most 2.35 ns  1.68 ns    2.38 ns    2.14 ns
+wtiming_pulse, snfp                at least 8.4 ns  8.46 ns    8.53 ns    8.52 ns
+wtiming_droop, snfp                at most 45 mV    36.7 mV    39.4 mV    40.1 mV
+wtiming_start_margin, snfp         at least 0 ns    1.44 ns    1.38 ns    1.38 ns
+wtiming_release_lead, ff           at least 0.1 ns  0.264 ns   0.349 ns   0.337 ns
+wtiming_release_lead_cold          at least 0.1 ns  not given  0.312 ns   0.308 ns
+wtiming_release_lead_low_supply    at least 0.1 ns  not given  0.568 ns   0.570 ns
+wtiming_q_zero_peak, ff            at most 0.2 V    3.7 mV     5.7 mV     6.3 mV
+wtiming_wwl_glitch, ff             at most 0.1 V    34 mV      34 mV      34 mV
+func_tt, march errors              0 bits           0          0          0
+=================================  ===============  =========  =========  =========
 
-The runs were ``signoff sim signoff/ammportfile.toml BENCH --corner CORNER
--j 1`` with BENCH and CORNER as listed, on the commit of each attempt and
-the write-one bench of commit b165e59. P13_RUNS Not run again on either
-attempt: access, wake, sleep, hold, readhead, write1dc, celltrip and
-power at corners other than tt, the march at ss, ff, snfp and fnsp, the
-write timing at tt, ss and fnsp, the corner crossings, and CI.
+Every run was ``signoff sim signoff/ammportfile.toml BENCH --corner CORNER
+-j 1`` on the commit of its attempt, with an output folder of its own under
+``build/signoff`` (for example ``p13-march-tt``). The write-one goal is the
+mean less five sigma of the printed figures.
+P12 missed the write of zero in sample 112 of 200. VDDV dipped 77 mV at ff
+in both attempts and 72 mV in P11, whose share never switched, and that
+figure has no row at ff. Each march took 48 cycles and about 900 s of CPU.
+
+The following were not run again on either attempt: access, wake, sleep,
+hold, readhead, write1dc, celltrip, power at corners other than tt, the
+march at ss, ff, snfp and fnsp, the write timing at tt, ss and fnsp, the
+corner crossings, the planted faults and CI. README.md still gives the
+results of run C4.
 
 9.4 Verdict
 -----------
 
-P13_VERDICT
+The share lowers active power by 47 uW in P12 and 17 uW in P13, which is
+10 % and 4 % of the 0.45 mW that the limit needs removed. P12 missed the
+write-zero row. P13 meets it with 0.21 ns to spare, where the bench gave
+0.67 ns without the share, so it buys power with timing margin. The share
+also costs about 0.9 pJ a cycle, or 93 uW, when a word repeats the bits of
+the last one (section 8), because a line that keeps its level is pulled to
+the shared level and driven back. Neither attempt is adopted. A share on
+only the columns whose data changes would remove that cost, at a gate per
+column that compares DB with WBL, and would still need every row run again
+at every corner.
 
 10. Why 0.4 mW is out of reach
 ==============================
@@ -303,8 +323,8 @@ The specification fixes the cell and both bit lines. A written word
 drives one single-ended WBL per bit to the full supply, the cell's latch
 flips, one WWL and one RWL rise, and the read inverter drives RBL both ways
 without precharge, to the full supply once the half keeper has restored
-its weak high. Its traffic toggles every bit line and every data
-flop in every cycle. The table gives the least energy that this traffic
+its weak high. Its traffic toggles every bit line and every data flop in
+every cycle. The table gives the least energy that this traffic
 moves in each part at the present sizes, which the write-one goal and the
 access time set, against the 4 pJ a cycle that 0.4 mW allows at 100 MHz.
 Wiring is the extracted sum of ``doc/array_layout.rst``, section 4, and
@@ -334,6 +354,6 @@ timer alone, and the access devices' drains add 28 fJ a column on WBL for
 every 2 um of their width in the column model. The read side (RBL, read
 inverters, receivers, RDATA and the read decoder), the clock buffers and
 the always-on cells take 3.07 pJ today, which leaves 0.93 pJ for the write
-side, whose floor in the table is 2.0 pJ even with an ideal share. The limit therefore needs both ports
-changed beyond what the specification's cell allows, and no change of
-scheme in the periphery reaches it.
+side, whose floor in the table is 2.0 pJ even with an ideal share. The
+limit therefore needs both ports changed beyond what the specification's
+cell allows, and no change of scheme in the periphery reaches it.
