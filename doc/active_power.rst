@@ -237,10 +237,12 @@ WEN         and3_4                              wph_raw, wph_late and share_n, e
 
 Each attempt was measured with ``signoff sim signoff/ammportfile.toml power
 --corner tt -j 1`` on the extracted array and the schematic periphery. The
-control timing is from ``benches/share_ctl.sp`` on the same commit (run
-P15, ``signoff sim tests/long/ammportfile_power.toml share_ctl`` at tt, ff,
-snfp and ss), with the switch gates and driver enables as loads, from
-wph_raw crossing half supply. The attempts are listed below.
+control timing is from ``benches/share_ctl.sp`` (run P15, ``signoff sim
+tests/long/ammportfile_power.toml share_ctl`` at tt, ff, snfp and ss), with
+the switch gates and driver enables as loads, from wph_raw crossing half
+supply. The deck holds the cells of P12 on commit 010912f and of P13 on
+commit 820f54c, and P11's cells were put in a copy of it. The attempts are
+listed below.
 
 ======  =======  ==========================================  ===========  =========  ========
 Run     Commit   Share control                               SH at tt     WEN at tt  p_active

@@ -133,7 +133,7 @@ The corners are those of the specification's sign-off configuration.
 
 ## 5. Use
 
-`make` builds the sequencer's Verilator library, the leaf netlists and the array's layout, then runs the march testbench at the typical corner. `make layout` alone draws the array into `build/layout/` and writes the extracted netlist that the macro benches simulate, and `make layout-png` redraws `doc/array_layout.png` with KLayout's Python module. `make test` is what CI runs: it builds everything from source, checks that the committed generated netlists and stimulus match their generators, runs the Python tests, runs one macro testbench from a copy of the tree under a path with capital letters (`make capital-path`), runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. Two long runs stay outside CI as make targets with their results in `doc/long_runs.rst`: `make sleep-entry` and `make march-worst`. The corner crossings of `doc/crossings.rst` are run with `signoff sim tests/long/ammportfile_crossings.toml BENCH --corner NAME`.
+`make` builds the sequencer's Verilator library, the leaf netlists and the array's layout, then runs the march testbench at the typical corner. `make layout` alone draws the array into `build/layout/` and writes the extracted netlist that the macro benches simulate, and `make layout-png` redraws `doc/array_layout.png` with KLayout's Python module. `make test` is what CI runs: it builds everything from source, checks that the committed generated netlists and stimulus match their generators, runs the Python tests, runs one macro testbench from a copy of the tree under a path with capital letters (`make capital-path`), runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. Two long runs stay outside CI as make targets with their results in `doc/long_runs.rst`: `make sleep-entry` and `make march-worst`. The corner crossings of `doc/crossings.rst` are run with `signoff sim tests/long/ammportfile_crossings.toml BENCH --corner NAME`. The split of active power by block and the bit-line and share-control models of `doc/active_power.rst` are run with `signoff sim tests/long/ammportfile_power.toml BENCH --corner tt`.
 
 The project needs these tools on the path: ngspice 45 with its XSPICE code models and `vlnggen`, Verilator, Icarus Verilog, xschem, Magic, Yosys and OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, GNU make, Python 3 with numpy and pytest (`requirements.txt`, installed by `.ci/run`), the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
 
