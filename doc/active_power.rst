@@ -197,7 +197,8 @@ dfxtp_1 with no change at Q, and 0.0100 pJ and 0.0172 pJ for the gate of
 dlxtp_1, while a change at Q costs about 0.019 pJ in both. A flop whose data
 toggles then takes about 0.044 pJ a cycle and the latch 0.041 pJ, before the
 pulse generator. The inputs also change 0.9 ns after CLK in the benches,
-which a pulse wide enough for ss would not clear.
+and a pulsed latch would have to close within that time at every corner,
+which was not checked.
 
 Halving the access device takes 27.7 fJ a column off the drivers in the
 column model and about 56 fF of gate off each WWL (oxide and overlap of 16
