@@ -186,10 +186,10 @@ before the drivers turn on, so the lines that fall hand charge to the lines
 that rise. In the column model the drivers draw 121.7, 109.2 and 102.1 fJ
 for shares of 0.2, 0.35 and 0.5 ns, and the cell 0.5 to 4.6 fJ more,
 because it is written from the shared level. The 16 switch gates and the
-rail's wire, about 66 fF, are charged once a cycle. When a word repeats the
-bits of the last one (``flip = 0``) the share costs energy instead, 58 fJ a
-column and cycle, because every line is pulled to the shared level and
-driven back.
+rail's wire, about 66 fF, are charged once a cycle. When a word with as
+many ones as zeros repeats the bits of the last one (``flip = 0``) the
+share costs energy instead, 58 fJ a column and cycle, because every line is
+pulled to the shared level and driven back.
 
 The kit's latch saves little over its flop. At tt, 25 C and 1.80 V the
 Liberty gives 0.0178 pJ and 0.0227 pJ for the rising and falling clock of
@@ -312,9 +312,9 @@ The share lowers active power by 47 uW in P12 and 17 uW in P13, which is
 10 % and 4 % of the 0.45 mW that the limit needs removed. P12 missed the
 write-zero row. P13 meets it with 0.21 ns to spare, where the bench gave
 0.67 ns without the share, so it buys power with timing margin. The share
-also costs about 0.9 pJ a cycle, or 93 uW, when a word repeats the bits of
-the last one (section 8), because a line that keeps its level is pulled to
-the shared level and driven back. Neither attempt is adopted. A share on
+also costs about 0.9 pJ a cycle, or 93 uW, when a word with as many ones as
+zeros repeats the bits of the last one (section 8), because a line that
+keeps its level is pulled to the shared level and driven back. Neither attempt is adopted. A share on
 only the columns whose data changes would remove that cost, at a gate per
 column that compares DB with WBL, and would still need every row run again
 at every corner.
