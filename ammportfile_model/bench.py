@@ -14,7 +14,7 @@ import time
 import numpy as np
 
 from ammportfile_meas import MeasurementError, parse_number, print_figures, wrdata
-from ammportfile_meas import access, butterfly
+from ammportfile_meas import access, butterfly, delay
 from ammportfile_model import model
 
 ROOT    = pathlib.Path(__file__).resolve().parent.parent
@@ -24,8 +24,8 @@ ACCESS  = ROOT / "benches" / "access.sp"
 SUPPLIES = (1.5, 1.725, 1.95)
 SAMPLES  = 50
 
-# One fixed seed for each margin deck, so that every corner and supply
-# draws its own samples and a rerun draws the same ones
+# Fixed seeds, one for each margin deck at the lowest supply and counted up
+# for the others, so that a rerun draws the same samples
 SEEDS = {"write1": 101, "hold": 211, "ceiling": 307, "trip": 401}
 
 # Unselected cells on a read bit line, 15 rows and 2 dummy rows
@@ -245,7 +245,6 @@ def stage_delays(vectors, edge, supply, trip):
 
 def write_pulse(vectors, supply):
     """Width of the written row's WWL at half of VDDV, for the 15 ns edge."""
-    from ammportfile_meas import delay
     level = supply / 2
     rise = delay.crossing(vectors["time"], vectors["wwl"], level, "rise", 15e-9, 25e-9)
     fall = delay.crossing(vectors["time"], vectors["wwl"], level, "fall", rise, 27e-9)

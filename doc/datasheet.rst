@@ -268,27 +268,26 @@ layout), with the left dummy column between two tap columns, bit columns
 =============
 
 The sign-off of the macro ends SIGNOFF OPEN because the rows and parts
-below are not met or not built. Each stands in ``signoff/pending`` with its reason.
+below are not met. Each stands in ``signoff/pending`` with its reason.
 
 =========================  ==================================================================
 Item                       State
 =========================  ==================================================================
-p_active                   not met at tt, with the attempts in ``doc/active_power.rst``
-model_access_error         not measured, the model is not built
+p_active                   not met at tt, out of reach with the specification's cell after
+                           three recorded attempts (``doc/active_power.rst``, section 10)
 t_access_stretch           stretch goal not met at ss and -40 °C
-vmin_1ppm_stretch          stretch goal not measured, the model is not built
-fault_access_width         planted fault of the write access device not built
 ci_cpu_budget              simulations of one sign-off run over the 9,000 s of CPU time that
                            CI allows (section 9)
-march_last_pass            checkerboard of the march's last pass read back only in row 0
+fault_write1_goal          the access-width fault is caught by the row on every write-one
+                           sample, because signoff takes no goal as a fault's target
 =========================  ==================================================================
 
 9. Simulation conditions
 ========================
 
 The figures are simulated in ngspice 45 with the sky130A PDK and judged by
-the sign-off command ``signoff``. Run C6 is ``.ci/run`` on a clean clone of
-commit 0d577e7, on a machine of 8 cores, and its simulations took 11,465 s
+the sign-off command ``signoff``. Run C7 is ``.ci/run`` on a clean clone of
+commit 6aed474, on a machine of 8 cores, and its simulations took @CPU@ s
 of CPU time. ``make datasheet RUN=NAME`` writes the tables and plots again
 from the last sign-off run and names that run in them.
 
@@ -311,7 +310,7 @@ grounded. The sign-off command labels these figures as schematic because
 the periphery is not drawn. The one-cell testbenches simulate the bitcell's schematic,
 with the extracted wiring of the bit line where the testbench has one. The
 row of the array configuration is taken on the extracted array alone. The
-testbenches and their runs in C6 are listed below.
+testbenches and their runs in C7 are listed below.
 
 ==============  ============================================  ======================  ====
 Testbench       Netlist                                       Conditions              Runs
@@ -328,8 +327,11 @@ write1          bitcell schematic                             snfp, 200 samples 
 write1dc        bitcell schematic                             snfp, 200 samples       200
 hold            bitcell schematic                             every corner at 1.5 V,  1000
                                                               200 samples
-readhead        bitcell schematic                             snfp, 200 samples       200
+readhead        bitcell schematic                             ss, 200 samples         200
 celltrip        bitcell schematic                             every corner            5
+model           read path blocks and margin samples on the    every corner, three     5
+                bitcell schematic with extracted wiring,      supplies, 50 samples
+                whole path on the extracted array             a margin deck
 array_read      extracted array alone                         tt, ss, ff              3
 seq_bench       RTL in Icarus Verilog                         once                    1
 seq_reset       RTL in Icarus Verilog                         once                    1

@@ -486,14 +486,19 @@ def model(run, config, points):
         cells = []
         for corner in corners:
             match = [point for point in found if point["corner"] == corner]
-            cells.append(", ".join(number(point["value"] * factor) for point in match)
-                         if match else f"no value in run {run}")
+            if row.get("corners") and corner not in row["corners"]:
+                cells.append("")
+            else:
+                cells.append(", ".join(number(point["value"] * factor) for point in match)
+                             if match else f"no value in run {run}")
         body.append([f"{about(row)} ({row['name']})"] + cells
                     + [scaled_limit(limit_text(row), factor), unit, row_status(row, found)])
     header = ["Figure"] + corners + ["Limit", "Unit", "Status"]
     intro = f"The rows of the model bench below come from run {run}."
     lines = [intro, ""] + table(header, body)
     if any(points.get(row["name"]) for row in rows):
+        lines += ["", f"A Vmin of {number(1.0)} V is the bottom of the model's search, so the supply of "
+                  f"one failing bit in a million lies at or below it at that corner."]
         lines += ["", f"The figure below shows the model's access time against supply at every corner, "
                   f"with the transistor access of each corner as a point (run {run}, model and "
                   f"schematic periphery with the extracted array).", "",

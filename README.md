@@ -68,44 +68,46 @@ At the edge that captures SLEEP high, READY falls and the access of that edge co
 
 ## 4. Results
 
-The table below lists every row of the specification and the project's own rows. `signoff/pending` lists every row and part that is not met or not built, with its reason and best figure. The datasheet, `doc/datasheet.rst`, gives the figures of run C6 at every corner, with the margins, a timing diagram and the wake waveform.
+The table below lists every row of the specification and the project's own rows. `signoff/pending` lists every row and part that is not met or not built, with its reason and best figure. The datasheet, `doc/datasheet.rst`, gives the figures of run C7 at every corner, with the margins, the model, a timing diagram and the wake waveform.
 
-Run C4 is `.ci/run` on a clean clone of commit cf57646, beside a copy of the shared lock, on this machine (8 cores, ngspice 45, sky130A). The macro rows simulate the extracted array (Magic's extraction, couplings under 0.1 fF grounded) with the periphery as schematic and its wire loads estimated, and the sign-off command labels them schematic because the periphery is not drawn. The one-cell and one-column rows (write1, hold, readhead) simulate the bitcell's schematic, as the specification asks, with the extracted wiring of the bit lines where the bench has a bit line. The sequencer's rows come from its RTL and its routed netlist. No figure comes from the model yet. Run W6 is `signoff sim signoff/ammportfile.toml write1 --corner snfp` on commit 8418332, after C4, which loads WBL with the whole extracted wiring of the present array (30.9 fF, every coupling to ground) in place of the 24.4 fF of an earlier drawing. The march rows come from run Q1 (section 6), the present 36-cycle march at each corner on the circuit of C4.
+Run C7 is `.ci/run` on a clean clone of commit 6aed474, on this machine (8 cores, ngspice 45, sky130A), and run X1 is `signoff run --release` on a clean clone of commit e0c3d92, which differs from C7 only in the target of one planted fault, one project row on the write-one samples and documents. The two give the same figures. The macro rows simulate the extracted array (Magic's extraction, couplings under 0.1 fF grounded) with the periphery as schematic and its wire loads estimated, and the sign-off command labels them schematic because the periphery is not drawn. The one-cell and one-column rows (write1, hold, readhead) simulate the bitcell's schematic, as the specification asks, with the extracted wiring of the bit lines where the bench has a bit line. The model rows come from the model of `doc/model.rst`, fitted from block simulations of the schematic cells with the extracted wiring, and checked against the access bench on the extracted array. The sequencer's rows come from its RTL and its routed netlist.
 
 | Row | Limit | Value | Worst corner | Source | Run |
 |---|---|---|---|---|---|
-| func_tt, march errors at typical | 0 bits | 0 | tt | extracted array | Q1 |
-| func, march errors | 0 bits | 0 at every corner | all five | extracted array | Q1 |
-| t_access, clock to RDATA, other rows and dummy rows opposite | at most 5 ns | 4.47 ns | ss, -40 °C | extracted array | C4 |
-| t_access_stretch | at most 3.5 ns (stretch) | 4.47 ns, missed | ss, -40 °C | extracted array | C4 |
-| write1 goal, mean less 5 sigma within the 8.4 ns pulse (200 samples) | at least 0 V | 0.089 V (mean 0.1359 V, sigma 9.5 mV, VDDV 45 mV low, WBL with its extracted 30.9 fF) | snfp | schematic | W6 |
-| hold_snm, mean less 6 sigma (200 samples, 1.5 V) | at least 0.15 V | 0.331 V (mean 0.365 V, sigma 5.8 mV) | fnsp | schematic | C4 |
-| i_sleep, power-down current | at most 5 uA | 1.07 uA | ff | extracted array, sequencer leakage from Liberty | C4 |
-| t_wake, wake to ready | at most 20 ns | 11.10 ns | snfp | extracted array | C4 |
-| wake_errors | 0 bits | 0 at every corner | all five | extracted array | C4 |
-| p_active, active power | at most 0.4 mW | 0.848 mW, missed | tt | extracted array | C4 |
-| model_access_error | at most 15 % | not built | | model | |
-| vmin_1ppm_stretch | at most 1.4 V (stretch) | not built | | model | |
-| seq_bench_failures | 0 | 0 | | RTL | C4 |
-| seq_reset_unknowns | 0 | 0 | | RTL | C4 |
-| seq_setup_slack, 5 % derate | at least 0 ns | 2.173 ns | slow | routed netlist | C4 |
-| seq_hold_slack, 5 % derate | at least 0 ns | 0.257 ns | fast | routed netlist | C4 |
-| seq_route_violations | 0 | 0 | | routed layout | C4 |
-| read_headroom, mean less 4 sigma (own row) | at least 0.15 V | 0.438 V (mean 0.484 V, sigma 11.5 mV) | snfp | schematic, 17 unselected cells on RBL | C4 |
-| write0_time, every one of 200 samples (own row) | at most 2.35 ns | 1.68 ns | snfp | schematic | W6 |
-| write1 DC margin, mean and sigma (own stretch rows) | printed | 0.233 V, 10.2 mV | snfp | schematic | C4 |
-| wtiming_pulse (own row) | at least 8.4 ns | 8.46 ns | snfp | extracted array | C4 |
-| wtiming_droop (own row) | at most 45 mV | 36.7 mV | snfp | extracted array | C4 |
-| wtiming_release_lead (own rows) | at least 0.1 ns | 0.264 ns | ff, 85 °C | extracted array | C4 |
-| wtiming_start_margin (own row) | at least 0 ns | 1.44 ns | snfp | extracted array | C4 |
-| wtiming_q_zero_peak (own row) | at most 0.2 V | 3.7 mV | ff | extracted array | C4 |
-| wtiming_wwl_glitch (own row) | at most 0.1 V | 34 mV | ff | extracted array | C4 |
-| t_access_ss_cold (own row) | at most 5 ns | 4.47 ns | ss, -40 °C | extracted array | C4 |
-| t_wake_late, SLEEP late in its window (own row) | at most 20 ns | 9.06 ns | ss | extracted array | C4 |
-| VDDV when SLEEP falls (own rows) | within 75 mV of 0 | -7.7 mV | ss | extracted array | C4 |
-| VDDV drift while i_sleep is averaged (own row) | at most 50 mV | 1.5 mV | ff | extracted array | C4 |
+| func_tt, march errors at typical | 0 bits | 0 | tt | extracted array | C7 |
+| func, march errors | 0 bits | 0 at every corner | all five | extracted array | C7 |
+| t_access, clock to RDATA, other rows and dummy rows opposite | at most 5 ns | 4.47 ns | ss, -40 °C | extracted array | C7 |
+| t_access_stretch | at most 3.5 ns (stretch) | 4.47 ns, missed | ss, -40 °C | extracted array | C7 |
+| write1 goal, mean less 5 sigma within the 8.4 ns pulse (200 samples) | at least 0 V | 0.089 V (mean 0.1359 V, sigma 9.5 mV, VDDV 45 mV low, WBL with its extracted 30.9 fF) | snfp | schematic | C7 |
+| hold_snm, mean less 6 sigma (200 samples, 1.5 V) | at least 0.15 V | 0.331 V (mean 0.365 V, sigma 5.8 mV) | fnsp | schematic | C7 |
+| i_sleep, power-down current | at most 5 uA | 1.07 uA | ff | extracted array, sequencer leakage from Liberty | C7 |
+| t_wake, wake to ready | at most 20 ns | 11.10 ns | snfp | extracted array | C7 |
+| wake_errors | 0 bits | 0 at every corner | all five | extracted array | C7 |
+| p_active, active power | at most 0.4 mW | 0.848 mW, missed | tt | extracted array | C7 |
+| model_access_error, model against the whole path | at most 15 % | 3.90 % (model 3.37 ns, transistors 3.51 ns) | snfp | model, extracted array | C7 |
+| vmin_1ppm_stretch, one failing bit in a million | at most 1.4 V (stretch) | 1.395 V, met | ss | model | C7 |
+| seq_bench_failures | 0 | 0 | | RTL | C7 |
+| seq_reset_unknowns | 0 | 0 | | RTL | C7 |
+| seq_setup_slack, 5 % derate | at least 0 ns | 2.173 ns | slow | routed netlist | C7 |
+| seq_hold_slack, 5 % derate | at least 0 ns | 0.257 ns | fast | routed netlist | C7 |
+| seq_route_violations | 0 | 0 | | routed layout | C7 |
+| vmin_1ppm, one failing bit in a million (own rows, every corner and snfp alone) | at most 1.5 V | 1.395 V | ss | model | C7 |
+| read_headroom, mean less 4 sigma (own row) | at least 0.15 V | 0.322 V (mean 0.368 V, sigma 11.4 mV) | ss | schematic, 17 unselected cells on RBL | C7 |
+| write1_margin_samples, every one of 200 samples (own row) | at least 0 V | @W1MIN@ | snfp | schematic | C7 |
+| write0_time, every one of 200 samples (own row) | at most 2.35 ns | 1.68 ns | snfp | schematic | C7 |
+| write1 DC margin, mean and sigma (own stretch rows) | printed | 0.233 V, 10.2 mV | snfp | schematic | C7 |
+| wtiming_pulse (own row) | at least 8.4 ns | 8.46 ns | snfp | extracted array | C7 |
+| wtiming_droop (own row) | at most 45 mV | 36.7 mV | snfp | extracted array | C7 |
+| wtiming_release_lead (own rows) | at least 0.1 ns | 0.264 ns | ff, 85 °C | extracted array | C7 |
+| wtiming_start_margin (own row) | at least 0 ns | 1.44 ns | snfp | extracted array | C7 |
+| wtiming_q_zero_peak (own row) | at most 0.2 V | 3.7 mV | ff | extracted array | C7 |
+| wtiming_wwl_glitch (own row) | at most 0.1 V | 34 mV | ff | extracted array | C7 |
+| t_access_ss_cold (own row) | at most 5 ns | 4.47 ns | ss, -40 °C | extracted array | C7 |
+| t_wake_late, SLEEP late in its window (own row) | at most 20 ns | 9.06 ns | ss | extracted array | C7 |
+| VDDV when SLEEP falls (own rows) | within 75 mV of 0 | -7.7 mV | ss | extracted array | C7 |
+| VDDV drift while i_sleep is averaged (own row) | at most 50 mV | 1.5 mV | ff | extracted array | C7 |
 
-The hold margin is shown at its worst corner. At the other corners, mean less 6 sigma is 0.402 V (tt), 0.434 V (ss), 0.364 V (ff) and 0.477 V (snfp). Access ranges from 1.28 ns at ff and -40 °C to 4.47 ns at ss and -40 °C, and the access bench also prints the delay of each stage. The write-one margin within the pulse compares with -0.029 V for the first cell within its 4.7 ns pulse (`doc/failures/write-one-within-pulse.rst`).
+The model's access time lies within 2.4 % (ff) to 3.9 % (snfp) of the whole path on transistors, and its supply for one failing bit in a million is 1.089 V at tt, 1.395 V at ss and 1.388 V at snfp, and at or below 1.0 V, the bottom of its search, at ff and fnsp. Below 1.5 V that supply rests on the straight lines fitted to the margins at 1.5 V, 1.725 V and 1.95 V. The read headroom rows moved from snfp to ss, where the model showed the headroom smallest (`doc/failures/read-headroom-corner.rst`, run R1). The hold margin is shown at its worst corner. At the other corners, mean less 6 sigma is 0.402 V (tt), 0.434 V (ss), 0.364 V (ff) and 0.477 V (snfp). Access ranges from 1.28 ns at ff and -40 °C to 4.47 ns at ss and -40 °C, and the access bench also prints the delay of each stage. The write-one margin within the pulse compares with -0.029 V for the first cell within its 4.7 ns pulse (`doc/failures/write-one-within-pulse.rst`).
 
 The drawn array takes 96.1 µm² a bit (133.3 µm by 184.5 µm with its dummy ring and tap columns), against about 55 µm² a bit for an array of sky130_fd_sc_hd flip-flops as placed, from the kit's Liberty areas of edfxtp_1 and mux4_1 (run L4, `doc/array_layout.rst`, section 3). `doc/array_layout.png` shows part of it. The array is signed off alone by `signoff/array.toml`, whose own row holds the RBL ceiling of an extracted column at 0.84 V or more at tt, ss and ff. The read path was resized for the drawn loads, and the steps from the schematic to the extracted array are in section 6 of that document.
 
@@ -117,9 +119,12 @@ The documents name earlier whole runs, which are listed below. Each is `.ci/run`
 | M1 | 4ed31ad | `signoff run -j 2` on a copy, to measure the CPU time of every bench |
 | C2 | a65fa00 | the self-timed write pulse, stopped by the wake bench at fnsp (`doc/failures/bench-sleep-flop-start.rst`) |
 | C3 | 8c1d5c9 | the write pulse at 0.2 ns steps, stopped by the write droop row (`doc/failures/header-droop.rst`) |
-| C4 | cf57646 | the extracted array in every macro bench, the results above |
+| C4 | cf57646 | the extracted array in every macro bench |
 | C5 | 8762eb8 | C4 again with the documents of this edition, same verdicts |
 | C6 | 0d577e7 | `.ci/run` on a clean clone with no lock beside it, after the write-one bench took the present WBL wiring (run W6), same verdicts, 11,465 s of simulation CPU |
+| R1 | f8f088e | `signoff sim signoff/ammportfile.toml readhead --corner ss`, 200 samples, not a clean clone: mean 0.368 V, sigma 11.4 mV |
+| X1 | e0c3d92 | `signoff run --release` on a clean clone: SIGNOFF FAIL, because active power is open and the access-width fault was aimed at a goal, which signoff does not accept; the array configuration SIGNOFF PASS |
+| C7 | 6aed474 | the model, the 36-cycle march and the planted access-width fault, the results above |
 
 The corners are those of the specification's sign-off configuration.
 
