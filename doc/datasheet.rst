@@ -287,7 +287,7 @@ fault_write1_goal          the access-width fault is caught by the row on every 
 
 The figures are simulated in ngspice 45 with the sky130A PDK and judged by
 the sign-off command ``signoff``. Run C7 is ``.ci/run`` on a clean clone of
-commit 6aed474, on a machine of 8 cores, and its simulations took @CPU@ s
+commit 6aed474, on a machine of 8 cores, and its simulations took 15,036 s
 of CPU time. ``make datasheet RUN=NAME`` writes the tables and plots again
 from the last sign-off run and names that run in them.
 

@@ -208,10 +208,11 @@ was read once more against them. The findings below come from that review.
        pattern were cut, the march was shortened to 36 cycles (DR-12), the
        receiver fault reruns one access point, the extracted array's
        smallest couplings are grounded, and CI sets signoff's parallel
-       runs from the cores and the memory. Not met: run C4 of
-       ``README.md`` took 12,017 s, and the runs that the specification
-       requires took about 9,700 s of that, or about 8,300 s with the
-       36-cycle march of run Q1 (listed in ``signoff/pending``).
+       runs from the cores and the memory. Not met: run C7 of
+       ``README.md`` took 15,036 s with seven runs at once (12,816 s in
+       run X1 with five), and the runs that the specification requires
+       take about 8,300 s with the 36-cycle march, before the model's
+       1,500 s (listed in ``signoff/pending``).
      - The simulation-time table of ``README.md``, made by
        ``scripts/sim_time.py`` from the logs of the sign-off run.
    * - DR-17

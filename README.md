@@ -93,7 +93,7 @@ Run C7 is `.ci/run` on a clean clone of commit 6aed474, on this machine (8 cores
 | seq_route_violations | 0 | 0 | | routed layout | C7 |
 | vmin_1ppm, one failing bit in a million (own rows, every corner and snfp alone) | at most 1.5 V | 1.395 V | ss | model | C7 |
 | read_headroom, mean less 4 sigma (own row) | at least 0.15 V | 0.322 V (mean 0.368 V, sigma 11.4 mV) | ss | schematic, 17 unselected cells on RBL | C7 |
-| write1_margin_samples, every one of 200 samples (own row) | at least 0 V | @W1MIN@ | snfp | schematic | C7 |
+| write1_margin_samples, every one of 200 samples (own row) | at least 0 V | 0.114 V, the lowest of 200 samples | snfp | schematic | C7 |
 | write0_time, every one of 200 samples (own row) | at most 2.35 ns | 1.68 ns | snfp | schematic | C7 |
 | write1 DC margin, mean and sigma (own stretch rows) | printed | 0.233 V, 10.2 mV | snfp | schematic | C7 |
 | wtiming_pulse (own row) | at least 8.4 ns | 8.46 ns | snfp | extracted array | C7 |
@@ -124,7 +124,7 @@ The documents name earlier whole runs, which are listed below. Each is `.ci/run`
 | C6 | 0d577e7 | `.ci/run` on a clean clone with no lock beside it, after the write-one bench took the present WBL wiring (run W6), same verdicts, 11,465 s of simulation CPU |
 | R1 | f8f088e | `signoff sim signoff/ammportfile.toml readhead --corner ss`, 200 samples, not a clean clone: mean 0.368 V, sigma 11.4 mV |
 | X1 | e0c3d92 | `signoff run --release` on a clean clone: SIGNOFF FAIL, because active power is open and the access-width fault was aimed at a goal, which signoff does not accept; the array configuration SIGNOFF PASS |
-| C7 | 6aed474 | the model, the 36-cycle march and the planted access-width fault, the results above |
+| C7 | 6aed474 | the model, the 36-cycle march and the planted access-width fault, the results above: SIGNOFF OPEN on ammportfile with only pending rows failing, SIGNOFF PASS on array, 2,751 s of wall time, 15,036 s of simulation CPU |
 
 The corners are those of the specification's sign-off configuration.
 
@@ -146,29 +146,32 @@ The project needs these tools on the path: ngspice 45 with its XSPICE code model
 
 CI may run on a machine of 2 cores and 24 GiB, and its limit is 120 minutes, so the simulations of one sign-off run, planted faults included, must add up to at most 9,000 s of CPU time. Every macro and one-cell deck ends by printing the CPU time and peak resident memory of its own ngspice process (`scripts/run_usage.py`). After the sign-off, `.ci/run` runs `make sim-time`, which collects those lines from `build/signoff/ammportfile` into a table of the form below, and fails on a run whose line is missing or garbled. `.ci/run` also passes `signoff run -j` the smaller of the number of cores and one run per 3 GiB of available memory, because a whole-macro run holds about 2,400 MiB.
 
-The table below comes from run C4 of section 4 (`make sim-time` on its sign-off folder), with seven runs at once on 8 cores.
+The table below comes from run C7 of section 4 (`make sim-time` on its sign-off folder), with seven runs at once on 8 cores. The model bench runs ngspice itself, so it prints the CPU time and peak memory of all its simulations in its own log, and the table counts them.
 
 | Testbench | Fault | Runs | CPU time (s) | Peak memory (MiB) |
 |---|---|---|---|---|
-| access |  | 10 | 1141 | 2749 |
+| access |  | 10 | 1284 | 2749 |
 | celltrip |  | 5 | 3 | 34 |
-| hold |  | 1000 | 612 | 34 |
-| march |  | 5 | 4579 | 2744 |
-| power |  | 1 | 514 | 2744 |
-| readhead |  | 200 | 316 | 128 |
-| sleep |  | 1 | 502 | 2745 |
-| wake |  | 5 | 2964 | 2745 |
-| write1 |  | 200 | 184 | 49 |
-| write1dc |  | 200 | 213 | 34 |
-| wtiming |  | 7 | 885 | 2747 |
-| access | receiver_skew | 1 | 103 | 2760 |
-| total | | 1635 | 12017 | 2760 |
+| hold |  | 1000 | 862 | 34 |
+| march |  | 5 | 4264 | 2744 |
+| model |  | 5 | 1552 | 2749 |
+| power |  | 1 | 622 | 2744 |
+| readhead |  | 200 | 355 | 128 |
+| sleep |  | 1 | 624 | 2745 |
+| wake |  | 5 | 3472 | 2745 |
+| write1 |  | 200 | 238 | 49 |
+| write1dc |  | 200 | 205 | 34 |
+| wtiming |  | 7 | 892 | 2747 |
+| model | access_width_vmin | 1 | 334 | 2749 |
+| write1 | access_width_write1 | 200 | 224 | 49 |
+| access | receiver_skew | 1 | 104 | 2759 |
+| total | | 1841 | 15036 | 2759 |
 | seq_bench |  | command | not measured | not measured |
 | seq_flow |  | command | not measured | not measured |
 | seq_reset |  | command | not measured | not measured |
 | seq_bench | seq_ready_late | command | not measured | not measured |
 
-The simulations of run C4 add up to 12,017 s of CPU time, over the 9,000 s that a two-core CI machine allows, so the budget is not met and stands in `signoff/pending`. Run C5, the same `.ci/run` on a clean clone of commit 8762eb8, which differs from C4 only in documents, took 13,350 s, so the charge of the same runs varies by about 10 % with the machine's load. The runs that the specification itself requires (the march and the wake at five corners, access at ten points, power and sleep) took about 9,700 s of that at the measured cost of a macro run. With the 36-cycle march of run Q1 (below) they take about 8,300 s, which leaves about 700 s for every other bench and fault against about 2,300 s in run C4. A macro run is charged about 0.15 s to 0.23 s for each time point, about half in evaluating the kit's device models and a third in factoring the matrix, with close to five Newton iterations for each point (measured with ngspice's `rusage all` on the access deck at tt and -40 °C, run T1, ngspice by hand on the deck that signoff wrote). On the same deck a relative tolerance of 2e-3 took 13 % fewer iterations (run T2) and gear integration 13 % more (run T4), and neither was adopted, since the looser tolerance would still leave the total over 9,000 s and would need every figure shown again within its noise. Running fewer decks at once did not lower that charge: with two at once, the first two marches took 1,062 s and 1,014 s against 891 s and 836 s with seven at once (`doc/array_layout.rst`, section 6.4).
+The simulations of run C7 add up to 15,036 s of CPU time, over the 9,000 s that a two-core CI machine allows, so the budget is not met and stands in `signoff/pending`. The same runs in X1, five at once on a quieter machine, took 12,816 s before the write-one fault was added, and the 36-cycle march alone took 3,146 s with two at once (run Q1), 3,383 s with five (X1) and 4,264 s with seven (C7). The charge of a macro run therefore rises by a quarter or more when seven share the machine, and a two-core machine would charge less than C7 shows, but the runs that the specification requires (the march and the wake at five corners, access at ten points, power and sleep, about 8,300 s in Q1 and X1) leave no room for the model and the other benches. The model bench takes about 1,500 s of the total, a third of it in its five whole-path runs, which the specification asks for. Its samples were set at the plan's 50 a supply and its supplies at three, the fewest that fit three parameters. A macro run is charged about 0.15 s to 0.23 s for each time point, about half in evaluating the kit's device models and a third in factoring the matrix, with close to five Newton iterations for each point (measured with ngspice's `rusage all` on the access deck at tt and -40 °C, run T1, ngspice by hand on the deck that signoff wrote). On the same deck a relative tolerance of 2e-3 took 13 % fewer iterations (run T2) and gear integration 13 % more (run T4), and neither was adopted, since the looser tolerance would still leave the total over 9,000 s and would need every figure shown again within its noise.
 
 The cuts made so far are listed here with what each saved. The march lost its row-unique pass (64 to 48 cycles), the wake reads every row back once, 15 of 17 RDATA capture flops became their D-pin capacitance, and the receiver fault reruns one access point. Run M1 (`signoff run -j 2` on a copy of commit 4ed31ad) took 7,498 s after those cuts, against 12,500 s for run C1 before them, though the two runs also differ in how many decks ran at once. Grounding the extracted array's couplings under 0.1 fF kept a macro run at the schematic's cost (305 s to 108 s for one access run). The read headroom bench finds the receiver trip with a coarse and a fine sweep (3.0 s to 1.6 s a sample from run I1 of `doc/array_layout.rst` to run C4, the same headroom within 6 µV), the wake deck takes 0.2 ns steps once its host flop was reset (3,192 s to 2,964 s over five corners), and the write timing bench no longer runs the ff corner twice (8 runs to 7). The march was then cut from 48 to 36 cycles, which saved 1,433 s over five corners (run Q1, below). Signoff's own work around each run is not counted, about 0.4 s for each one-cell run.
 
