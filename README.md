@@ -173,7 +173,7 @@ The table below comes from run C7 of section 4 (`make sim-time` on its sign-off 
 
 The simulations of run C7 add up to 15,036 s of CPU time, over the 9,000 s that a two-core CI machine allows, so the budget is not met and stands in `signoff/pending`. The same runs in X1, five at once on a quieter machine, took 12,816 s before the write-one fault was added, and the 36-cycle march alone took 3,146 s with two at once (run Q1), 3,383 s with five (X1) and 4,264 s with seven (C7). The charge of a macro run therefore rises by a quarter or more when seven share the machine, and a two-core machine would charge less than C7 shows, but the runs that the specification requires (the march and the wake at five corners, access at ten points, power and sleep, about 8,300 s in Q1 and X1) leave no room for the model and the other benches. The model bench takes about 1,500 s of the total, a third of it in its five whole-path runs, which the specification asks for. Its samples were set at the plan's 50 a supply and its supplies at three, the fewest that fit three parameters. A macro run is charged about 0.15 s to 0.23 s for each time point, about half in evaluating the kit's device models and a third in factoring the matrix, with close to five Newton iterations for each point (measured with ngspice's `rusage all` on the access deck at tt and -40 °C, run T1, ngspice by hand on the deck that signoff wrote). On the same deck a relative tolerance of 2e-3 took 13 % fewer iterations (run T2) and gear integration 13 % more (run T4), and neither was adopted, since the looser tolerance would still leave the total over 9,000 s and would need every figure shown again within its noise.
 
-The cuts made so far are listed here with what each saved. The march lost its row-unique pass (64 to 48 cycles), the wake reads every row back once, 15 of 17 RDATA capture flops became their D-pin capacitance, and the receiver fault reruns one access point. Run M1 (`signoff run -j 2` on a copy of commit 4ed31ad) took 7,498 s after those cuts, against 12,500 s for run C1 before them, though the two runs also differ in how many decks ran at once. Grounding the extracted array's couplings under 0.1 fF kept a macro run at the schematic's cost (305 s to 108 s for one access run). The read headroom bench finds the receiver trip with a coarse and a fine sweep (3.0 s to 1.6 s a sample from run I1 of `doc/array_layout.rst` to run C4, the same headroom within 6 µV), the wake deck takes 0.2 ns steps once its host flop was reset (3,192 s to 2,964 s over five corners), and the write timing bench no longer runs the ff corner twice (8 runs to 7). The march was then cut from 48 to 36 cycles, which saved 1,433 s over five corners (run Q1, below). Signoff's own work around each run is not counted, about 0.4 s for each one-cell run.
+The cuts made so far are listed here with what each saved. The march lost its row-unique pass (64 to 48 cycles), the wake reads every row back once, 15 of 17 RDATA capture flops became their D-pin capacitance, and the receiver fault reruns one access point. Run M1 (`signoff run -j 2` on a copy of commit 4ed31ad) took 7,498 s after those cuts, against 12,500 s for run C1 before them, though the two runs also differ in how many decks ran at once. Grounding the extracted array's couplings under 0.1 fF kept a macro run at the schematic's cost (305 s to 108 s for one access run). The read headroom bench finds the receiver trip with a coarse and a fine sweep (3.0 s to 1.6 s a sample from run I1 of `doc/array_layout.rst` to run C4, the same headroom within 6 µV), the wake deck takes 0.2 ns steps once its host flop was reset (3,192 s to 2,964 s over five corners), and the write timing bench no longer runs the ff corner twice (8 runs to 7). The march was then cut from 48 to 36 cycles (run Q1, below). With seven runs at once it took 4,264 s in C7 against 4,579 s for 48 cycles in C4, so under that load it saved far less than its quarter of the cycles. Signoff's own work around each run is not counted, about 0.4 s for each one-cell run.
 
 The 36-cycle march writes the checkerboard in rows 0 to 15 and then the inverse in a shuffled row order, and reads each word back 4 cycles after its write instead of 15. The row order came from a search of the plan model of `ammportfile_meas/pattern.py`, run once outside CI. On that model it still catches a write decoder that drops any one of the four address bits (DR-12 of `doc/design_review.rst`, tests in `tests/test_scoring.py`). Every written word is now read back, which the 48-cycle march did not do for the checkerboard of its last pass in rows 1 to 15. The traffic of the power bench is unchanged.
 
@@ -188,7 +188,7 @@ Run Q1 is `signoff sim signoff/ammportfile.toml march --corner C -j 1 --out buil
 | fnsp | 0 | 36 | 576 | 2744 |
 | total | 0 | | 3146 | 2744 |
 
-The five runs took 3,146 s of CPU against 4,579 s for the 48-cycle march in run C4. Run C4 would have come to about 10,600 s with this march, still over the budget. Q1 ran two decks at once and C4 seven, and the charge of the same run varies by about 10 % with the machine's load, so the saving is uncertain by a few hundred seconds.
+The five runs took 3,146 s of CPU with two decks at once, against 4,579 s for the 48-cycle march in run C4 and 4,264 s for the same 36-cycle march in run C7, both with seven at once. The charge of the same run therefore depends on the machine's load by far more than the 10 % seen between C4 and C5.
 
 ## 7. Documents
 
