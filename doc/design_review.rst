@@ -35,9 +35,10 @@ the test or run that covers it. A run named here is a bench of
        never flip the receiver.
      - Low-Vt read access device and receiver input device, receiver trip
        set low, headroom of 150 mV at mean less 4 sigma.
-     - ``readhead`` at snfp, 200 samples, as the project's rows
-       read_headroom_mean and read_headroom_sigma with their goal, and
-       ``access`` at -40 C.
+     - ``readhead`` at ss, where the model found the headroom smallest
+       (``doc/failures/read-headroom-corner.rst``), 200 samples, as the
+       project's rows read_headroom_mean and read_headroom_sigma with
+       their goal, ``model`` at every corner, and ``access`` at -40 C.
    * - DR-3
      - high
      - With WWL and WBL 30 mV below VDD and a write-one sigma near 55 mV,
@@ -45,8 +46,10 @@ the test or run that covers it. A run named here is a bench of
      - Margin measured with WWL and WBL at VDD less 30 mV. Low-Vt access
        device, low-Vt wide QB pull-down against a weak high-Vt pull-up,
        long Q-side pull-down.
-     - ``write1`` at snfp, 200 samples (locked rows and goal).
-       ``make march-worst`` (run E2 of ``doc/long_runs.rst``) runs the
+     - ``write1`` at snfp, 200 samples (locked rows and goal, and the
+       project's row write1_margin_samples on every sample, which the
+       planted access-width fault fails). ``model`` samples the margin at
+       three supplies at every corner. ``make march-worst`` (run E2 of ``doc/long_runs.rst``) runs the
        march at snfp with one cell as weak as the worst sample.
    * - DR-4
      - high
