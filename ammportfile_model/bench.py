@@ -197,7 +197,10 @@ def samples_file(path, count):
             match = re.match(r"^sample (\d+) = (\S+)\s*$", line)
             if match is None:
                 raise MeasurementError(f"{path}:{number}: not a sample line: {line.strip()!r}")
-            values[int(match[1])] = parse_number(match[2])
+            index = int(match[1])
+            if index in values:
+                raise MeasurementError(f"{path}:{number}: sample {index} again")
+            values[index] = parse_number(match[2])
     if sorted(values) != list(range(count)):
         raise MeasurementError(f"{path}: expected samples 0 to {count - 1}, found {len(values)}")
     return [values[index] for index in range(count)]

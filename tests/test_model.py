@@ -132,6 +132,7 @@ def test_samples_file_reads_every_sample(tmp_path):
     "sample 0 = 0.1\nsample 1 = 0.2\nsample 2 =\n",
     "sample 0 = 0.1\nsample 1 = zero\nsample 2 = 0.2\n",
     "sample 0 = 0.1\ntrip1 measurement failed\nsample 2 = 0.2\n",
+    "sample 0 = 0.1\nsample 1 = 0.2\nsample 1 = 0.3\nsample 2 = 0.2\n",
     "",
 ])
 def test_missing_or_garbled_samples_fail(tmp_path, text):
