@@ -126,6 +126,7 @@ The documents name earlier whole runs, which are listed below. Each is `.ci/run`
 | X1 | e0c3d92 | `signoff run --release` on a clean clone: SIGNOFF FAIL, because active power is open and the access-width fault was aimed at a goal, which signoff does not accept; the array configuration SIGNOFF PASS |
 | C7 | 6aed474 | the model, the 36-cycle march and the planted access-width fault, the results above: SIGNOFF OPEN on ammportfile with only pending rows failing, SIGNOFF PASS on array, 2,751 s of wall time, 15,036 s of simulation CPU |
 | C8 | b82fa35 | C7 again after documents and a tidied import in the model bench, the same figures in every row, 2,667 s of wall time, 14,600 s of simulation CPU |
+| C9 | 5c2515a | C8 again after a test of the power split top and a stricter sample reader in the model bench, the same figures in every row, 2,662 s of wall time, 14,536 s of simulation CPU |
 
 The corners are those of the specification's sign-off configuration.
 
