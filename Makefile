@@ -8,17 +8,26 @@ SIGNOFF_JOBS ?=
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 
+# The included makefiles define targets of their own, so the default goal
+# is named here.
+.DEFAULT_GOAL := all
+
 include mk/seq.mk
 include mk/xschem.mk
 include mk/layout.mk
 
-.PHONY: all build generated check-generated unit test sim-time datasheet clean seq-bench seq-reset \
+.PHONY: all build python-deps generated check-generated unit test sim-time datasheet clean seq-bench seq-reset \
         seq-flow capital-path sleep-entry march-worst
 
 all: build
 	$(SIGNOFF) sim signoff/ammportfile.toml march --corner tt
 
-build: seq leaf layout
+build: python-deps seq leaf layout
+
+# The Python packages of the measurements, the model and the tests, as CI
+# installs them
+python-deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # ------------------------------------------------------------------------------
 # Generated netlists and stimulus
