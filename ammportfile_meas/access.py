@@ -16,6 +16,7 @@ from ammportfile_meas import delay, wrdata
 FILE        = "access.txt"
 EVENTS      = "access_events.txt"
 SETTINGS    = ("read0", "read1", "vdd", "trip", "window")
+OPTIONAL    = ("write_errors",)
 WINDOW      = 10e-9
 EDGE_SLACK  = 1e-9
 
@@ -35,7 +36,8 @@ is the inverted receiver output and RDATA follows Q.
 Each setting is taken from the command line, else from
 $SIGNOFF_DIR/{EVENTS} (lines such as "read0 = 20n"), and vdd last from
 $SIGNOFF_VDD. Times and voltages are in seconds and volts, and take SPICE
-suffixes.
+suffixes. A line write_errors = N in the events file, from a bench that
+writes another row beside the read, fails the run unless N is 0.
 
 The edge of a case is the rising CLK 50% point within 1 ns of its time.
 Every crossing of a case must follow its edge within the window. Delays
@@ -58,8 +60,8 @@ def read_events(path):
                 continue
             name, equals, value = line.partition("=")
             name = name.strip()
-            if not equals or name not in SETTINGS:
-                raise MeasurementError(f"{path}:{number}: expected one of {', '.join(SETTINGS)} = value")
+            if not equals or name not in SETTINGS + OPTIONAL:
+                raise MeasurementError(f"{path}:{number}: expected one of {', '.join(SETTINGS + OPTIONAL)} = value")
             settings[name] = parse_number(value)
     return settings
 
@@ -82,6 +84,11 @@ def settle(arguments, directory):
             raise MeasurementError(f"{name} must be positive")
     if settings["trip"] >= settings["vdd"]:
         raise MeasurementError("the receiver trip must lie below the supply")
+
+    # A bench that writes beside its read counts the bits that the write
+    # missed. A read timed beside a failed write times the wrong cycle.
+    if settings.get("write_errors", 0) != 0:
+        raise MeasurementError(f"the write beside the read missed {settings['write_errors']:g} bits")
     return settings
 
 

@@ -94,8 +94,9 @@ def drain(windows):
 
 
 def access_contents():
-    """Row 15 holds 0x5555 and every other row, the dummy rows too, 0xAAAA."""
-    return contents([0xAAAA] * (pattern.ROWS - 1) + [0x5555], dummy_word=0xAAAA)
+    """Rows 0 and 15 hold 0x5555 and every other row, the dummy rows too,
+    0xAAAA. Row 0 is written beside the timed read."""
+    return contents([0x5555] + [0xAAAA] * (pattern.ROWS - 2) + [0x5555], dummy_word=0xAAAA)
 
 
 def wtiming_contents():

@@ -412,6 +412,20 @@ def test_access_settings_from_file_and_environment(tmp_path):
     assert figures["t_access_ns"] == pytest.approx(3.4, abs=1e-3)
 
 
+def test_access_write_beside_read(tmp_path):
+    stages = {"read0": (0.8, 1.0, 0.4, 0.8), "read1": (0.7, 1.2, 0.5, 1.0)}
+    access_file(tmp_path, stages, split_wordline=True)
+    events = "read0 = 2E-08\nread1 = 40e-9\ntrip = 0.6\n"
+    (tmp_path / "access_events.txt").write_text(events + "write_errors = 0\n")
+    figures = figures_of(post("access", tmp_path, vdd="1.5"))
+    assert figures["t_access_ns"] == pytest.approx(3.4, abs=1e-3)
+
+    # One bit of the written row left at its old value fails the read
+    (tmp_path / "access_events.txt").write_text(events + "write_errors = 1\n")
+    result = post("access", tmp_path, vdd="1.5")
+    assert result.returncode != 0 and "missed 1 bits" in result.stderr
+
+
 def test_access_failures(tmp_path):
     stages = {"read0": (0.8, 1.0, 0.4, 0.8), "read1": (0.7, 1.2, 0.5, 1.0)}
     assert post("access", None, *ARGUMENTS).returncode != 0
