@@ -133,10 +133,11 @@ def wake_schedule():
     The macro enters power-down twice. Each time, the edge that captures
     SLEEP high writes a word that must survive, and WE stays high with a
     garbage word while READY is low. The first two accesses after the first
-    wake read rows 3 and 5, and after the second wake, in which SLEEP falls
-    late in its window, every row is read.
+    wake read rows 3 and 5, and the first after the second wake, in which
+    SLEEP falls late in its window, reads row 9. The bench checks every
+    latch at its end against the final memory of wake_expected.
     """
-    edges = [Edge() for _ in range(31)]
+    edges = [Edge() for _ in range(16)]
     edges[1].sleep = 1
     edges[2] = Edge(sleep=1, enable=1, write_row=3, word=0x3C3C)
     for index in (3, 4, 5):
@@ -149,8 +150,7 @@ def wake_schedule():
         edges[index] = Edge(sleep=1, enable=1, write_row=5, word=GARBAGE)
     for index in (13, 14):
         edges[index] = Edge(sleep=0, enable=1, write_row=5, word=GARBAGE)
-    for row in range(ROWS):
-        edges[15 + row] = Edge(read_row=row, check=True)
+    edges[15] = Edge(read_row=9, check=True)
     return edges
 
 
@@ -166,7 +166,7 @@ WAKE_SLEEP_FALLS = [6, 13]
 # end of the window that the pins allow.
 WAKE_LATE_SHIFT_NS = 2.0
 WAKE_LATE_FROM_NS = 140.0
-WAKE_END_NS = 325.0
+WAKE_END_NS = 175.0
 
 
 def wake_expected():

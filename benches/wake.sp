@@ -1,6 +1,6 @@
-* wake.sp  wake from power-down with VDDV collapsed, contents read back
+* wake.sp  wake from power-down with VDDV collapsed, contents kept
 * ==============================================================================
-* wake.sp  wake from power-down with VDDV collapsed, contents read back
+* wake.sp  wake from power-down with VDDV collapsed, contents kept
 * ==============================================================================
 
 .include spice/ammportfile.spice
@@ -35,7 +35,8 @@ Xtb clk_src sleep_clk_src sleep_src reset_src we_src
 
 * Two power-downs, each entered with a write at the edge that captures
 * SLEEP. WE stays high with a garbage word while READY is low. The second
-* wake has SLEEP falling late, and every row is read after it.
+* wake has SLEEP falling late. Rows 3 and 5 are read after the first wake
+* and row 9 after the second, and every latch is checked at the end.
 .include benches/wake_stimulus.spice
 
 * Collapsed VDDV
@@ -50,7 +51,22 @@ Xdrain xtb.xdut.vddv drain_gate 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15
 save v(vdd) v(sleep) v(ready) v(xtb.xdut.vddv) v(rdata0) v(rdata1) v(rdata2) v(rdata3)
 + v(rdata4) v(rdata5) v(rdata6) v(rdata7) v(rdata8) v(rdata9) v(rdata10) v(rdata11)
 + v(rdata12) v(rdata13) v(rdata14) v(rdata15)
-tran 0.1n 325n 0 0.2n uic
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    save v(xtb.xdut.xarray.xr{$row}c{$bit}_q)
+  end
+end
+tran 0.1n 175n 0 0.2n uic
+
+* Every latch at the end
+echo "" > wake_latches.txt
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let wave = v(xtb.xdut.xarray.xr{$row}c{$bit}_q)
+    let last = wave[length(wave) - 1]
+    echo "$row $bit $&last" >> wake_latches.txt
+  end
+end
 linearize
 set wr_singlescale
 set wr_vecnames

@@ -84,9 +84,7 @@ def wake_reads():
     first[3] = 0x3C3C
     second = list(first)
     second[9] = 0x9696
-    reads = {8: first[3], 9: first[5]}
-    reads.update({15 + row: second[row] for row in range(pattern.ROWS)})
-    return reads
+    return {8: first[3], 9: first[5], 15: second[9]}
 
 
 def wake_columns(wakes_ns=(11.3, 11.3), falls_ns=SLEEP_FALLS_NS, reads=None):
@@ -263,7 +261,7 @@ def test_bit_errors():
 def test_wake_model_known_reads():
     expected, memory = pattern.wake_expected()
     assert dict(expected) == wake_reads()
-    assert [edge for edge, _ in expected] == [8, 9] + list(range(15, 31))
+    assert [edge for edge, _ in expected] == [8, 9, 15]
     assert memory[3] == 0x3C3C and memory[9] == 0x9696
 
 
@@ -272,9 +270,9 @@ def test_wake_model_skips_accesses_while_not_ready():
     assert all(word != pattern.GARBAGE for _, word in expected)
     assert memory[5] == pattern.initial(5)
     reads = dict(expected)
-    assert reads[9] == reads[15 + 5] == pattern.initial(5)
-    assert reads[8] == reads[15 + 3] == 0x3C3C
-    assert reads[15 + 9] == 0x9696
+    assert reads[9] == pattern.initial(5)
+    assert reads[8] == 0x3C3C
+    assert reads[15] == 0x9696
 
     edges = pattern.wake_schedule()
     garbage = [index for index, edge in enumerate(edges) if edge.enable and edge.word == pattern.GARBAGE]
@@ -444,8 +442,8 @@ def test_wake_late_sleep_in_shifted_window(tmp_path):
 
 @pytest.mark.parametrize("edge, mask, errors", [
     (8, 0x0001, 1),
-    (15 + 9, 0x8000, 1),
-    (30, 0xFFFF, 16),
+    (9, 0x8000, 1),
+    (15, 0xFFFF, 16),
 ])
 def test_wake_counts_flipped_bits(tmp_path, edge, mask, errors):
     reads = wake_reads()
@@ -462,7 +460,7 @@ def test_wake_counts_garbage_write(tmp_path):
 
 def test_wake_undecided_bit_is_error(tmp_path):
     columns = wake_columns()
-    force(columns, 4, pattern.edge_ns(20) + march.SAMPLE_NS, VDD / 2)
+    force(columns, 4, pattern.edge_ns(15) + march.SAMPLE_NS, VDD / 2)
     assert wake_figures(tmp_path / "wake.txt", columns)["errors"] == 1
 
 
@@ -485,9 +483,51 @@ def test_wake_rejects_garbled(tmp_path):
 
     columns = wake_columns()
     time_ns = columns["time"] * 1e9
-    kept = time_ns <= pattern.edge_ns(30)
+    kept = time_ns <= pattern.edge_ns(15)
     with pytest.raises(MeasurementError, match="outside the run"):
         wake_figures(path, {name: values[kept] for name, values in columns.items()})
+
+
+def write_latches(path, memory, flips=None, supply=VDD):
+    """wake_latches.txt with each latch at the level of its bit in memory."""
+    flips = flips or {}
+    lines = [""]
+    for row in range(pattern.ROWS):
+        word = memory[row] ^ flips.get(row, 0)
+        lines += [f"{row} {bit} {supply * ((word >> bit) & 1):.6g}" for bit in range(pattern.BITS)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_wake_latches_known_memory(tmp_path):
+    _, memory = pattern.wake_expected()
+    path = tmp_path / "wake_latches.txt"
+    write_latches(path, memory)
+    assert wake.latch_errors(wake.read_latches(path), VDD) == 0
+
+    # A latch at 0.8 V holds a one at 1.5 V and a zero at 1.8 V
+    write_latches(path, memory, flips={3: 0x0101, 9: 0x8000})
+    assert wake.latch_errors(wake.read_latches(path), VDD) == 3
+    levels = wake.read_latches(path)
+    row, bit = 5, next(bit for bit in range(pattern.BITS) if not (memory[5] >> bit) & 1)
+    levels[(row, bit)] = 0.8
+    assert wake.latch_errors(levels, 1.5) == 4
+    assert wake.latch_errors(levels, 1.8) == 3
+
+
+def test_wake_latches_rejects_garbled(tmp_path):
+    _, memory = pattern.wake_expected()
+    path = tmp_path / "wake_latches.txt"
+    with pytest.raises(MeasurementError, match="no such file"):
+        wake.read_latches(path)
+
+    write_latches(path, memory)
+    lines = path.read_text().splitlines()
+    for garbled, message in [(lines[:-1], "255 latches"), (lines + [lines[5]], "given twice"),
+                             (lines + ["16 0 0"], "row, bit and level"), (lines[:-1] + ["15 15 high"], "row, bit"),
+                             (lines[:-1] + ["15 15 0 1"], "row, bit")]:
+        path.write_text("\n".join(garbled) + "\n")
+        with pytest.raises(MeasurementError, match=message):
+            wake.read_latches(path)
 
 
 def test_wake_post(tmp_path):
@@ -495,9 +535,24 @@ def test_wake_post(tmp_path):
     assert post("wake", tmp_path).returncode != 0
 
     write_table(tmp_path / "wake.txt", wake_columns((11.3, 12.7)))
+    result = post("wake", tmp_path)
+    assert result.returncode != 0 and "wake_latches.txt" in result.stderr
+
+    _, memory = pattern.wake_expected()
+    write_latches(tmp_path / "wake_latches.txt", memory)
     figures = figures_of(post("wake", tmp_path))
     assert figures == pytest.approx({"errors": 0, "t_wake_ns": 11.3, "vddv_wake_v": 0.375,
-                                     "t_wake_late_ns": 12.7, "vddv_wake_late_v": 0.405}, abs=1e-4)
+                                     "t_wake_late_ns": 12.7, "vddv_wake_late_v": 0.405,
+                                     "read_errors": 0, "latch_errors": 0}, abs=1e-4)
+
+    # A lost bit and a wrong read add up
+    write_latches(tmp_path / "wake_latches.txt", memory, flips={12: 0x0010})
+    reads = wake_reads()
+    reads[15] ^= 0x0003
+    write_table(tmp_path / "wake.txt", wake_columns((11.3, 12.7), reads=reads))
+    figures = figures_of(post("wake", tmp_path))
+    assert (figures["errors"], figures["read_errors"], figures["latch_errors"]) == (3, 2, 1)
+    write_table(tmp_path / "wake.txt", wake_columns((11.3, 12.7)))
 
     columns = wake_columns()
     del columns["ready"]
