@@ -31,7 +31,6 @@ SOURCES = {
     "wake":        (MACRO, {"schematic"}),
     "power":       (MACRO, {"schematic"}),
     "write1":      (CELL, {"schematic"}),
-    "write1dc":    (CELL, {"schematic"}),
     "hold":        (CELL, {"schematic"}),
     "readhead":    (CELL, {"schematic"}),
     "celltrip":    (CELL, {"schematic"}),
