@@ -440,3 +440,67 @@ def test_access_failures(tmp_path):
     write_table(tmp_path / "access.txt", vectors)
     result = post("access", tmp_path, *ARGUMENTS)
     assert result.returncode != 0 and "rx" in result.stderr
+
+# ------------------------------------------------------------------------------
+# Read path post command
+# ------------------------------------------------------------------------------
+
+READ_EDGE = 5e-9
+
+
+def readpath_file(directory, clk_rwl, rwl_rdata0, rwl_rdata1, swap=False):
+    """Write readpath.txt with both reads timed at READ_EDGE, delays in ns."""
+    clk = level_wave(0.0, [(1e-9, VDD / 2, 0.1e-9, True), (3e-9, VDD / 2, 0.1e-9, False),
+                           (READ_EDGE, VDD / 2, 0.1e-9, True)])
+    rwl_time = READ_EDGE + clk_rwl * 1e-9
+    rdata0 = level_wave(VDD, [(rwl_time + rwl_rdata0 * 1e-9, VDD / 2, 0.3e-9, False)])
+    rdata1 = level_wave(0.0, [(rwl_time + rwl_rdata1 * 1e-9, VDD / 2, 0.3e-9, True)])
+    if swap:
+        rdata0, rdata1 = rdata1, rdata0
+    write_table(directory / "readpath.txt", {
+        "time":   ACCESS_TIME,
+        "clk":    clk,
+        "rwl":    level_wave(0.0, [(rwl_time, VDD / 2, 0.2e-9, True)]),
+        "rdata0": rdata0,
+        "rdata1": rdata1,
+    })
+
+
+def test_readpath_known_delays(tmp_path):
+    readpath_file(tmp_path, 2.1, 1.2, 3.3)
+    (tmp_path / "readpath_events.txt").write_text("edge = 5n\nvdd = 1.5\n")
+    figures = figures_of(post("readpath", tmp_path))
+    assert figures == pytest.approx({
+        "t_read0_ns":      3.3,
+        "t_read1_ns":      5.4,
+        "t_clk_rwl_ns":    2.1,
+        "t_rwl_rdata0_ns": 1.2,
+        "t_rwl_rdata1_ns": 3.3,
+    }, abs=1e-3)
+
+
+def test_readpath_swapped_outputs_fail(tmp_path):
+    readpath_file(tmp_path, 2.1, 1.2, 3.3, swap=True)
+    result = post("readpath", tmp_path, "--edge", "5n", "--vdd", "1.5")
+    assert result.returncode != 0 and "no fall" in result.stderr
+
+
+def test_readpath_failures(tmp_path):
+    assert post("readpath", None, "--edge", "5n", "--vdd", "1.5").returncode != 0
+    assert post("readpath", tmp_path, "--edge", "5n", "--vdd", "1.5").returncode != 0
+
+    readpath_file(tmp_path, 2.1, 1.2, 3.3)
+    assert post("readpath", tmp_path, "--edge", "5n").returncode != 0
+    assert post("readpath", tmp_path, "--vdd", "1.5").returncode != 0
+    assert post("readpath", tmp_path, "--edge", "8n", "--vdd", "1.5").returncode != 0
+    assert post("readpath", tmp_path, "--edge", "5n", "--vdd", "1.5", "--window", "3n").returncode != 0
+
+    (tmp_path / "readpath_events.txt").write_text("read0 = 5n\n")
+    assert post("readpath", tmp_path, "--edge", "5n", "--vdd", "1.5").returncode != 0
+    (tmp_path / "readpath_events.txt").unlink()
+
+    vectors = wrdata.read(tmp_path / "readpath.txt")
+    del vectors["rdata1"]
+    write_table(tmp_path / "readpath.txt", vectors)
+    result = post("readpath", tmp_path, "--edge", "5n", "--vdd", "1.5")
+    assert result.returncode != 0 and "rdata1" in result.stderr
