@@ -44,20 +44,23 @@ Crclk   rclk 0 11.6f
 
 Vdl2    dl2 0 pwl(0 {supply - droop} 3n {supply - droop} 3.1n 0)
 Vdl3    dl3 0 pwl(0 0 3n 0 3.1n {supply - droop})
-Xflopl2 rclk dl2 0 0 vdd vddv rl2 sky130_fd_sc_hd__dfxtp_1
-Xflopl3 rclk dl3 0 0 vdd vddv rl3 sky130_fd_sc_hd__dfxtp_1
+Xflopl2 rclk dl2 0 0 vdd vddv rl2 sky130_fd_sc_hd__dfxtp_2
+Xflopl3 rclk dl3 0 0 vdd vddv rl3 sky130_fd_sc_hd__dfxtp_2
 
-Xrow14  rl2 vddv 0 rwl14 vdd vddv 0 ammportfile_wldrv
-Xrow15  rl3 vddv 0 rwl15 vdd vddv 0 ammportfile_wldrv
+* Two row drivers in parallel on each read row, as in the decoder
+Xrow14a rl2 vddv 0 rwl14 vdd vddv 0 ammportfile_wldrv
+Xrow14b rl2 vddv 0 rwl14 vdd vddv 0 ammportfile_wldrv
+Xrow15a rl3 vddv 0 rwl15 vdd vddv 0 ammportfile_wldrv
+Xrow15b rl3 vddv 0 rwl15 vdd vddv 0 ammportfile_wldrv
 
-* Wiring of RL2 and RL3, as in the decoder, and the NAND inputs of the
+* Wiring of RL2 and RL3, as in the decoder, and the six NAND inputs of the
 * three other rows on each
 Crl2    rl2 0 10f
 Crl3    rl3 0 10f
-Xnandn2 0 rl2 0 0       sky130_fd_pr__nfet_01v8 w=1.92 l=0.15 ad=0.5568 as=0.5568 pd=5.58 ps=5.58
-Xnandp2 vddv rl2 vddv vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=4.26 ps=4.26
-Xnandn3 0 rl3 0 0       sky130_fd_pr__nfet_01v8 w=1.92 l=0.15 ad=0.5568 as=0.5568 pd=5.58 ps=5.58
-Xnandp3 vddv rl3 vddv vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=4.26 ps=4.26
+Xnandn2 0 rl2 0 0         sky130_fd_pr__nfet_01v8 w=3.84 l=0.15 ad=1.1136 as=1.1136 pd=11.16 ps=11.16
+Xnandp2 vddv rl2 vddv vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=8.52 ps=8.52
+Xnandn3 0 rl3 0 0         sky130_fd_pr__nfet_01v8 w=3.84 l=0.15 ad=1.1136 as=1.1136 pd=11.16 ps=11.16
+Xnandp3 vddv rl3 vddv vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=8.52 ps=8.52
 
 Crwl14  rwl14 0 {c_rwl}
 Crwl15  rwl15 0 {c_rwl}

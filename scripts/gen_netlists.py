@@ -95,12 +95,14 @@ def array():
     return lines
 
 
-def row_drivers(lines, prefix, clamp, wordline):
-    """One NAND and driver per row, row = 4 * high + low."""
+def row_drivers(lines, prefix, clamp, wordline, drivers=1):
+    """NAND and driver per row, row = 4 * high + low, repeated in parallel."""
     for row in range(ROWS):
         low, high = row % 4, row // 4
-        lines.append(f"Xrow{row} {prefix}L{low} {prefix}H{high} {clamp} {wordline}{row} "
-                     f"VDD VDDV VSS ammportfile_wldrv")
+        for copy in range(drivers):
+            suffix = "" if drivers == 1 else "ab"[copy]
+            lines.append(f"Xrow{row}{suffix} {prefix}L{low} {prefix}H{high} {clamp} {wordline}{row} "
+                         f"VDD VDDV VSS ammportfile_wldrv")
 
 
 def predecode_loads(lines, prefix):
@@ -127,13 +129,20 @@ def read_decoder():
     lines.append("Xlow A0 A1 VDDV DL0 DL1 DL2 DL3 VDD VDDV VSS ammportfile_predec")
     lines.append("Xhigh A2 A3 VDDV DH0 DH1 DH2 DH3 VDD VDDV VSS ammportfile_predec")
     lines.append("")
+    # The predecoded flops are dfxtp_2, because each drives eight NAND inputs
+    # of the doubled row drivers, and dfxtp_1 took 0.28 ns longer to RWL at
+    # ss and -40 C.
     lines.append("* predecoded flops")
     for half in "LH":
         for index in range(4):
             lines.append(f"Xflop{half}{index} RCLK D{half}{index} VSS VSS VDD VDDV R{half}{index} "
-                         f"sky130_fd_sc_hd__dfxtp_1")
+                         f"sky130_fd_sc_hd__dfxtp_2")
     lines.append("")
-    row_drivers(lines, "R", "CLAMP", "RWL")
+    # Two drivers a row. The read of one waits for RWL to reach the top of
+    # VDDV, which sets the cell's weak high, and with one driver the read
+    # bench took 0.7 ns longer at ss and -40 C.
+    lines.append("* two row drivers in parallel")
+    row_drivers(lines, "R", "CLAMP", "RWL", drivers=2)
     predecode_loads(lines, "R")
     lines.append(".ends")
     return lines

@@ -39,9 +39,9 @@ to avoid a crowbar current} 250 -25 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 40 170 0 0 {name=NI
 model=nfet_01v8_lvt
 spiceprefix=X
-W=1.5
+W=4.5
 L=0.15
-ad=0.435 as=0.435 pd=3.58 ps=3.58
+ad=1.305 as=1.305 pd=9.58 ps=9.58
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 20 170 0 0 {name=l_NI_g lab=RBL}
 N 60 140 60 120 {lab=RXB}
@@ -52,9 +52,11 @@ N 60 170 180 170 {lab=VSS}
 C {lab_pin.sym} 180 170 0 1 {name=l_NI_b lab=VSS}
 T {Low-Vt input puts the trip
 near the NMOS threshold, below
-the weak high on RBL. 1.5 pulls
-RXB down fast once RBL is past
-the trip} 250 145 0 0 0.25 0.25 {}
+the weak high on RBL. 4.5, so
+the trip sits well below the
+weak high and RXB falls fast
+past it. 1.5 read a one too
+slowly under mismatch at ss} 250 145 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=PK
 model=pfet_01v8
 spiceprefix=X
