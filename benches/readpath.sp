@@ -6,8 +6,9 @@
 * Row 14 is read at the 1 ns edge, so both bit lines start the timed read at
 * the level of the other value and RWL14 falls as RWL15 rises. Row 15 is
 * read at the 5 ns edge, which is timed and followed by the half cycle of
-* 100 MHz. The first cycle is short because the bit lines start settled. Column one reads a one and column zero a zero, and every other cell
-* of each column, dummies included, holds the opposite value.
+* 100 MHz. The first cycle is short because the bit lines start settled.
+* Column one reads a one and column zero a zero, and every other cell of
+* each column, dummies included, holds the opposite value.
 
 .param supply = {vdd}
 .param droop  = 0.045

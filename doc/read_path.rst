@@ -1,0 +1,160 @@
+=========
+Read path
+=========
+
+1. Design
+=========
+
+The read is static. The rising edge of CLK reaches the predecoded read
+flops through the read clock buffer, the captured row drives one RWL for
+the whole cycle, and the selected cell's read inverter drives RBL through
+its low-Vt read access device with no precharge. The receiver, a skewed
+inverter with a half-keeper, turns RBL into RXB, and the isolation NOR on
+VDD drives RDATA.
+
+A read of zero pulls RBL to VSS through the access device and NR. A read
+of one raises RBL only to a weak high, a body-affected threshold below
+RWL, and the last part of that rise is slow. RBL passes the receiver trip
+near the top of its rise, so the receiver's output falls with little
+overdrive until the keeper takes over. The read of one is therefore slow at
+ss, 1.5 V and -40 C, and its time spreads with the mismatch of the cell's
+read devices and of the receiver. It is judged as a time with mismatch, and
+the DC headroom of the weak high above the trip stays a printed figure.
+
+The stages of the read path are listed below with the sizes that the read
+path bench judges.
+
+=================  ================================  ===============================================
+Stage              Cells                             Sizes
+=================  ================================  ===============================================
+Read clock         clkbuf_4 on VDDV                  kit cell, eight flop clocks
+Read flops         8 dfxtp_2 on VDDV                 one for each predecoded line
+Row drivers        2 ammportfile_wldrv in parallel   each a NAND2 and a NOR2 driver with its clamp
+Cell read port     PR, NR, NRA of the bitcell        1.26/0.15, 0.84/0.15, low-Vt 2/0.15
+Receiver           PI, NI, PK of ammportfile_rx      high-Vt 0.42/0.5, low-Vt 4.5/0.15, 0.42/1
+Isolation NOR      PO1, PO2, NO1, NO2                2.5/0.15 on VDD, 0.64/0.15
+=================  ================================  ===============================================
+
+2. Read path bench
+==================
+
+``benches/readpath.sp`` times clock to RDATA for a read of one and a read
+of zero at one edge, each in its own column of 18 cells, with every device
+under the kit's mismatch. Row 14 is read at the 1 ns edge and row 15 at
+the 5 ns edge, which is timed. In each column the other 15 rows and both
+dummy rows hold the opposite value, so RBL starts the timed read at the
+other level, and RWL14 falls while RWL15 rises. The first cycle is short
+because both bit lines start settled. The clock falls 5 ns after the timed
+edge, as at 100 MHz.
+
+VDDV is a source held 45 mV below VDD, the limit of the project's droop row
+(wtiming_droop), for the whole read. A header with a load would set that
+level through its own mismatch and only while the load draws, while the
+write beside a read may leave VDDV anywhere up to that limit.
+
+The bench simulates only what moves at the timed edge or loads it. It
+contains these parts:
+
+- the host clock buffer and the read clock buffer, with the clock pins
+  left out as capacitors at their largest Liberty values,
+- the two predecoded flops that change, with their D inputs from sources,
+  because the predecoders settle a cycle ahead of the flops,
+- both row drivers of rows 14 and 15, with RH3 held high and the NAND
+  inputs of the other rows on RL2 and RL3 as one device pair each,
+- the whole bitcells of rows 14 and 15 in both columns,
+- the 16 other cells of each column as their read access devices alone,
+  with the source held at the level that their read inverter gives,
+- the other 14 read access gates of each read row as one device,
+- the extracted wiring of RWL15 (30.2 fF) and of RBL0 and RBL1 (32.2 fF)
+  from the drawn array,
+- both receivers, and on each RDATA the D pin of a dfxtp_1 at its largest
+  Liberty value (1.81 fF) and 10 fF of wire.
+
+The post command ``python3 -m ammportfile_meas.readpath`` prints the
+figures below. Each is taken at 50 % of the supply.
+
+=================  =====================================================
+Figure             Meaning
+=================  =====================================================
+t_read1_ns         CLK to RDATA rising, read of one
+t_read0_ns         CLK to RDATA falling, read of zero
+t_clk_rwl_ns       CLK to RWL15 rising
+t_rwl_rdata1_ns    RWL15 to RDATA, read of one
+t_rwl_rdata0_ns    RWL15 to RDATA, read of zero
+=================  =====================================================
+
+The parameters ``supply`` and ``droop`` of the deck set VDD and the drop of
+VDDV below it. The project's rows take the mean and sigma of 200 samples of
+each read at ss and snfp, both at 1.5 V and -40 C, and a goal holds mean
+plus 4 sigma of each within 5 ns. One corner is run while designing with
+``signoff sim signoff/ammportfile.toml readpath --corner ss -j 2``.
+
+The deck takes a maximum step of 50 ps. At nominal mismatch at ss, a
+maximum step of 10 ps moved the read of one by 5 ps and the read of zero by
+6 ps, against sigmas of 0.2 ns and 0.1 ns.
+
+3. Attempts
+===========
+
+The attempts on the read of one are listed below. Each figure is the mean,
+sigma and mean plus 4 sigma in ns of 200 samples, on the schematic with the
+extracted wiring above, from the run folder named in the last column
+(``build/signoff/``, one folder for each corner).
+
+=======  ==============================================  ====================  ====================  ====================  ====================  ==========
+Attempt  Change                                          ss, read of one       ss, read of zero      snfp, read of one     snfp, read of zero    Folders
+=======  ==============================================  ====================  ====================  ====================  ====================  ==========
+RP0      none, one row driver, dfxtp_1, NI of 1.5 um     5.547 / 0.392 / 7.12  3.247 / 0.079 / 3.56  4.226 / 0.329 / 5.54  3.118 / 0.089 / 3.48  rp_a0_*
+RP1      two row drivers a read row, NI of 3 um          4.159 / 0.212 / 5.01  2.960 / 0.119 / 3.43  3.075 / 0.173 / 3.77  3.135 / 0.088 / 3.49  rp_a1_*
+RP2      RP1 with dfxtp_2 read flops and NI of 4.5 um    3.543 / 0.154 / 4.16  2.778 / 0.110 / 3.22  2.683 / 0.136 / 3.23  3.216 / 0.105 / 3.64  rp_a2_*
+=======  ==============================================  ====================  ====================  ====================  ====================  ==========
+
+Each run is ``signoff sim signoff/ammportfile.toml readpath --corner C
+--out build/signoff/rp_aN_C -j 2``. RP0 is the circuit of commit 0d2402c,
+and RP2 that of commit 64923c3, which is adopted. The ss run of RP0 was
+made with the first form of the deck, whose first cycle was 10 ns long and
+whose transient ran to 19 ns. At nominal mismatch it gave the same figures
+as the present deck within 1 ps.
+
+The single changes were first tried at nominal mismatch at ss (run RN1,
+ngspice by hand on the deck that signoff wrote, with the sizes changed in
+its cell netlist). With one row driver, RWL reached the top of VDDV late, because two series
+PMOS of 3 um charge 16 access gates and 30 fF of wire, and the weak high
+of RBL follows RWL. Doubling the driver took
+0.74 ns off the read of one, 0.22 ns of it before RWL's midpoint. The
+receiver's wider input lowers its trip below the weak high and cuts the
+spread of the trip, and 3 um took 0.59 ns off. The doubled drivers put
+eight NAND inputs on each predecoded line, and dfxtp_2 flops took
+0.28 ns off the clock-to-RWL delay at ss. A read access device of 3 um in
+the bitcell would have taken 0.27 ns off, but it would have changed the
+drawn array, and the read met the goal without it. The write decoder keeps
+one driver a row, so the write pulse and its release are unchanged.
+
+The CPU time and peak memory of each run are listed below, as printed by
+each deck (``scripts/run_usage.py``), with two runs at once on a machine
+shared with other work.
+
+==========  ======  =======  ============  =================
+Attempt     Corner  Samples  CPU time (s)  Peak memory (MiB)
+==========  ======  =======  ============  =================
+RP0         ss      200      464           125
+RP0         snfp    200      393           125
+RP1         ss      200      465           137
+RP1         snfp    200      499           137
+RP2         ss      200      411           140
+RP2         snfp    200      364           140
+==========  ======  =======  ============  =================
+
+The adopted circuit costs 775 s for the 400 samples of the project's rows,
+about 1.9 s a sample. A sample spends about a quarter of its time loading
+the kit's models and cells, which every run pays, a third parsing and
+expanding the netlist and the rest in the transient. ngspice's netlist expansion grows
+faster than linearly with the number of kit devices (2.4 s for 200 devices
+and 18.8 s for 800 in a bare test), so the bench keeps only the devices
+that move at the timed edge or load it. A full decoder and 36 whole
+bitcells took 20.7 s a sample.
+
+4. Whole macro
+==============
+
+@MACRO@
