@@ -157,4 +157,24 @@ bitcells took 20.7 s a sample.
 4. Whole macro
 ==============
 
-@MACRO@
+The whole macro was run once on the adopted circuit, with the access
+bench, the extracted array and the periphery as schematic (run RM1,
+``signoff sim signoff/ammportfile.toml access --corner ss --out
+build/signoff/access_ss -j 1`` on commit 64923c3). Its write port is idle.
+The figures are listed below against 4.474 ns for the earlier circuit in
+run C7 of the project's README.
+
+=============  ==========  ==========  =============  ============  ===============
+Temperature    t_access    Worse read  CLK to RWL     RWL to trip   Trip to RDATA
+=============  ==========  ==========  =============  ============  ===============
+-40 C          3.154 ns    one         1.476 ns       0.826 ns      0.852 ns
+85 C           2.408 ns    zero        1.192 ns       0.482 ns      0.734 ns
+=============  ==========  ==========  =============  ============  ===============
+
+The two runs took 269 s and 224 s of CPU time, with a peak of 2,860 MiB.
+The bench's nominal read of one at ss, 3.53 ns, lies 0.38 ns above the
+macro's, because the bench holds VDDV 45 mV low for the whole read.
+
+The planted receiver fault keeps a standard-Vt input device of 1.5 um. On
+the read path bench at nominal mismatch at ss it slows the read of one to
+6.35 ns, against 4.97 ns had it kept the adopted 4.5 um width (run RN1).
