@@ -152,7 +152,10 @@ expanding the netlist and the rest in the transient. ngspice's netlist expansion
 faster than linearly with the number of kit devices (2.4 s for 200 devices
 and 18.8 s for 800 in a bare test), so the bench keeps only the devices
 that move at the timed edge or load it. A full decoder and 36 whole
-bitcells took 20.7 s a sample.
+bitcells took 20.7 s a sample. In the same session the read headroom
+bench took 785 s for its 200 samples at ss, against 355 s in run C7 of the
+project's README, so the machine's load about doubled the charge, and the
+read path bench may cost about 400 s on a quieter machine.
 
 4. Whole macro
 ==============
@@ -174,6 +177,13 @@ Temperature    t_access    Worse read  CLK to RWL     RWL to trip   Trip to RDAT
 The two runs took 269 s and 224 s of CPU time, with a peak of 2,860 MiB.
 The bench's nominal read of one at ss, 3.53 ns, lies 0.38 ns above the
 macro's, because the bench holds VDDV 45 mV low for the whole read.
+
+The receiver's lower trip also widens the DC read headroom. The read
+headroom bench at ss gives a mean of 0.412 V and a sigma of 9.7 mV over
+200 samples, so mean less 4 sigma is 0.373 V against 0.322 V before (run
+RH2, ``signoff sim signoff/ammportfile.toml readhead --corner ss --out
+build/signoff/rh_a2_ss -j 2`` on commit 4697be8, schematic cells with the
+extracted wiring of RBL).
 
 The planted receiver fault keeps a standard-Vt input device of 1.5 um. On
 the read path bench at nominal mismatch at ss it slows the read of one to
