@@ -258,3 +258,105 @@ was read once more against them. The findings below come from that review.
        cells, and ``access`` with both dummy rows set opposite to the
        timed read.
 
+
+
+3. Review of the macro in its own cycle
+=======================================
+
+The landed macro was run outside CI in the conditions of its use: a read
+beside a write of another row, mismatch on the read path, and inputs
+launched by a kit flop on CLK. The revised plan was read against those
+runs, and the findings below come from that review. DR-26 to DR-28 bear
+on a write assist that is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR-21
+     - high
+     - The read headroom rows took RBL from a DC operating point, a level
+       that RBL never reaches within the cycle. At ss, 1.5 V and -40 C
+       the read of one stood 80 mV above the receiver trip at 5 ns, and
+       24 mismatch samples of the whole macro beside a write gave mean
+       4.83 ns and sigma 0.24 ns, mean plus 4 sigma 5.80 ns.
+     - Each read row gets two row drivers in parallel, the read flops
+       become dfxtp_2 and the receiver's low-Vt input device grows from
+       1.5 to 4.5 um, which speeds the read of one and halves its spread
+       (``doc/read_path.rst``, ``doc/failures/read-one-mismatch.rst``).
+       The DC headroom stays a printed figure.
+     - ``readpath``, the read path with every device under mismatch, RBL
+       starting opposite and VDDV 45 mV low, 200 samples at ss and snfp,
+       -40 C, with project goals on mean plus 4 sigma of each read.
+       ``readhead`` prints the DC headroom at nominal mismatch.
+   * - DR-22
+     - high
+     - The write flops' clock arrives about 0.16 to 0.19 ns after CLK at
+       ff, later than a host dfxtp_1 on CLK changes its output, so with
+       every input launched by such a flop the rising bits of the next
+       word were captured a cycle early at ff and 85 C.
+     - @DR22FIX@
+     - @DR22RUN@
+   * - DR-23
+     - high
+     - The access bench held WE low, so access was never timed in the
+       product's normal cycle. A write of the inverse word into another
+       row at the timed edge made access at ss and -40 C 0.43 to 0.48 ns
+       slower.
+     - The access bench writes row 0 beside both of its reads, flipping
+       every WBL and every cell of the row at the timed edge, and fails
+       when the write misses a bit
+       (``doc/failures/bench-access-idle-write.rst``).
+     - ``access`` at every corner and both temperature ends, the locked
+       rows t_access and t_access_stretch and the row t_access_ss_cold.
+   * - DR-24
+     - high
+     - The model's Vmin counted only the write-one, hold and DC read
+       margins, so at the printed Vmin a nominal bit could not be read
+       within the 10 ns cycle.
+     - @DR24FIX@
+     - ``model`` at every corner, rows vmin_1ppm and vmin_1ppm_snfp.
+   * - DR-25
+     - medium
+     - The model's whole-path check was made at a fitted supply at every
+       corner but tt, where the alpha-power law is exact by construction.
+     - @DR25FIX@
+     - ``model`` at every corner, row model_access_error.
+   * - DR-26
+     - high
+     - A write assist that raises the source of the Q-side pull-down of
+       the written row, left raised until the write decoder falls, would
+       pull a written zero above its trip once the access device turns
+       off, at the end of every write and at power-down entry.
+     - No assist is built. The macro writes a one with its present cell
+       within the pulse (locked rows write1_margin_mean and
+       write1_margin_sigma). An assist would need its line to fall
+       before the access device turns off and to be clamped with the
+       wordlines.
+     - None while no assist is built. The row bench of the finding
+       stands in ``signoff/pending`` with the assist.
+   * - DR-27
+     - medium
+     - With that assist every cell of the row holding or written a zero
+       would conduct from the raised line for the whole pulse, about
+       10 uA a cell, so its level depends on the word and costs 1.3 to
+       2 pJ a write at tt.
+     - No assist is built. An assist would be judged with the row's
+       whole word on its real driver, with its energy charged to active
+       power.
+     - None while no assist is built (``signoff/pending``).
+   * - DR-28
+     - medium
+     - In the drawn array N2, N1 and NR share a VSS rail with the
+       mirrored row, its p-taps and its shields, so a raised source on
+       that rail would lift the neighbour's zeros and forward-bias the
+       taps.
+     - The compact array keeps the present cell and sizes. An assist, if
+       built, gets its own line per row, apart from VSS, taps and shields,
+       and a design review of its own before it is drawn.
+     - None while no assist is built (``signoff/pending``).
