@@ -24,12 +24,38 @@ ACCESS  = ROOT / "benches" / "access.sp"
 SUPPLIES = (1.5, 1.725, 1.95)
 SAMPLES  = 50
 
-# Fixed seeds, one for each margin deck at the lowest supply and counted up
-# for the others, so that a rerun draws the same samples
-SEEDS = {"write1": 101, "hold": 211, "ceiling": 307, "trip": 401}
+# Samples are drawn in batches of ten, because a deck of 50 copies took
+# about twice the CPU time of five decks of ten (every copy waits for the
+# slowest to converge at each point).
+BATCH = 10
+
+# Fixed seeds, one for each sampled deck at the lowest supply and first
+# batch, counted up by ten for each supply and by one for each batch
+SEEDS = {"write1": 101, "hold": 211, "readtime": 503}
+
+# Whole-path supplies of each corner, none of them fitted. Near 1.45 V the
+# read of one at ss and snfp nears the poles of its stages' fits.
+COMPARE = {
+    "tt":   (1.8,),
+    "ss":   (1.6, 1.45),
+    "ff":   (1.85,),
+    "snfp": (1.6, 1.45),
+    "fnsp": (1.6,),
+}
 
 # Unselected cells on a read bit line, 15 rows and 2 dummy rows
 UNSELECTED = 17
+
+# RWL rises READ_EDGE into the read time deck. RDATA carries the capture
+# flop's largest D pin in the kit's Liberty and 10 fF of wire.
+READ_EDGE  = 0.5e-9
+RDATA_LOAD = "11.81f"
+
+# The 17 unselected access devices of a read column as one device of 17
+# fingers, which keeps the 2 um bin and the leakage of 17 devices (the
+# same read time within 0.1 ps at nominal, ss, 1.5 V) with one mismatch
+# draw of their summed area.
+UNSELECTED_DEVICE = ("sky130_fd_pr__nfet_01v8_lvt w=34 l=0.15 nf=17 ad=4.93 as=9.86 pd=38.93 ps=77.86")
 
 # Write-one search, as in the write-one bench
 SEARCH_STEPS = 10
@@ -47,10 +73,12 @@ STAGES = ("clk_rwl", "rwl_rbl", "rbl_rdata")
 CASES  = ("read0", "read1")
 
 LABELS = {
-    "write1":   "write-one margin within the write pulse",
-    "hold":     "hold noise margin in power-down",
-    "readhead": "RBL ceiling above the receiver trip",
+    "write1": "write-one margin within the write pulse",
+    "hold":   "hold noise margin in power-down",
+    "read0":  "read of a zero within the cycle",
+    "read1":  "read of a one within the cycle",
 }
+MARGINS = ("write1", "hold")
 
 SPICEINIT = """\
 set num_threads=1
@@ -159,9 +187,13 @@ def simulate(folder, name, deck):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
                               stderr=subprocess.STDOUT, env={**os.environ, "ROOT": str(ROOT)})
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    print(f"{name}: cpu {cpu:.1f} s", file=sys.stderr)
     text = log.read_text(errors="replace")
     if done.returncode != 0:
         raise MeasurementError(f"{name}: ngspice exited with {done.returncode}, see {log}")
@@ -274,23 +306,139 @@ def run_blocks(settings, wiring):
 
 
 # ------------------------------------------------------------------------------
+# Sampled decks, run in batches
+# ------------------------------------------------------------------------------
+
+def batches():
+    """(batch, count) of each batch of the SAMPLES samples."""
+    return [(first // BATCH, min(BATCH, SAMPLES - first)) for first in range(0, SAMPLES, BATCH)]
+
+
+def seed(name, supply_index, batch):
+    if batch >= 10:
+        raise MeasurementError("more than ten batches would reuse the next supply's seeds")
+    return SEEDS[name] + 10 * supply_index + batch
+
+
+def run_sampled(settings, name, supply_index, batch, deck):
+    """Run one batch's deck with its own seed, and return its run name."""
+    folder = settings["dir"]
+    run = f"{name}_{supply_index}_{batch}"
+    header = folder / f"header_{run}.spice"
+    header.write_text(mismatch_header(settings["header"], seed(name, supply_index, batch)))
+    simulate(folder, run, with_models(deck, header, settings["netlist"]))
+    return run
+
+
+# ------------------------------------------------------------------------------
+# Read time under mismatch
+# ------------------------------------------------------------------------------
+
+def readtime_deck(supply, wiring, count):
+    """RWL-to-RDATA of count rows, each reading a one and a zero."""
+    level = supply - droop(supply)
+    instances, saved = [], []
+    for k in range(count):
+        instances += [
+            f"Xdrv{k} pa vddv 0 rwl{k} vdd vddv 0 ammportfile_wldrv",
+            f"Crwl{k} rwl{k} 0 {{c_rwl}}",
+            f"Xgates{k} 0 rwl{k} 0 0 sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 ad=4.06 as=4.06 pd=32.29 ps=32.29",
+            f"Xone{k} 0 0 rblone{k} rwl{k} vdd vddv 0 ammportfile_bitcell",
+            f"Xzero{k} 0 0 rblzero{k} rwl{k} vdd vddv 0 ammportfile_bitcell",
+            f"Xoffone{k} rblone{k} 0 0 0 {UNSELECTED_DEVICE}",
+            f"Xoffzero{k} rblzero{k} 0 vddv 0 {UNSELECTED_DEVICE}",
+            f"Crblone{k} rblone{k} 0 {{c_rbl0}}",
+            f"Crblzero{k} rblzero{k} 0 {{c_rbl1}}",
+            f"Xrxone{k} rblone{k} 0 rdone{k} vdd vddv 0 ammportfile_rx",
+            f"Xrxzero{k} rblzero{k} 0 rdzero{k} vdd vddv 0 ammportfile_rx",
+            f"Cloadone{k} rdone{k} 0 {RDATA_LOAD}",
+            f"Cloadzero{k} rdzero{k} 0 {RDATA_LOAD}",
+            f".ic v(xone{k}.q)={supply} v(xone{k}.qb)=0 v(xzero{k}.q)=0 v(xzero{k}.qb)={supply}",
+            f".ic v(rblone{k})=0 v(rblzero{k})={level:.4g}",
+        ]
+        saved += [f"v(rwl{k})", f"v(rdone{k})", f"v(rdzero{k})"]
+    return fill("readtime.sp", supply=supply, droop=f"{droop(supply):.4g}", c_rwl=f"{wiring['c_rwl']:.4g}",
+                c_rbl0=f"{wiring['c_rbl0']:.4g}", c_rbl1=f"{wiring['c_rbl1']:.4g}",
+                edge=f"{READ_EDGE * 1e9:.4g}n", instances="\n".join(instances), save=" ".join(saved),
+                stop=f"{(READ_EDGE + model.CYCLE) * 1e9:.4g}n")
+
+
+def read_times(vectors, supply, count):
+    """{case: [seconds]} from RWL at half supply to RDATA at half supply."""
+    half = supply / 2
+    stop = READ_EDGE + model.CYCLE
+    times = {case: [] for case in CASES}
+    for k in range(count):
+        for node in (f"v(rwl{k})", f"v(rdone{k})", f"v(rdzero{k})"):
+            if node not in vectors:
+                raise MeasurementError(f"read time table has no {node}")
+        start = delay.crossing(vectors["time"], vectors[f"v(rwl{k})"], half, "rise", READ_EDGE, stop)
+        for case, node, edge in (("read0", f"v(rdzero{k})", "fall"), ("read1", f"v(rdone{k})", "rise")):
+            try:
+                times[case].append(delay.crossing(vectors["time"], vectors[node], half, edge, start, stop) - start)
+            except MeasurementError as error:
+                raise MeasurementError(f"{case} sample {k} at {supply} V: {error}") from None
+    return times
+
+
+def run_readtime(settings, wiring):
+    """Read time samples, {case: [[seconds] at each supply]}."""
+    folder = settings["dir"]
+    samples = {case: [] for case in CASES}
+    for index, supply in enumerate(SUPPLIES):
+        found = {case: [] for case in CASES}
+        for batch, count in batches():
+            run = run_sampled(settings, "readtime", index, batch, readtime_deck(supply, wiring, count))
+            table = folder / f"{run}.txt"
+            (folder / "readtime.txt").rename(table)
+            for case, values in read_times(wrdata.read(table), supply, count).items():
+                found[case] += values
+        for case in CASES:
+            samples[case].append(found[case])
+    return samples
+
+
+# ------------------------------------------------------------------------------
 # Whole path, the access bench on the extracted array
 # ------------------------------------------------------------------------------
 
-def whole_path_deck(settings):
-    return with_models(ACCESS.read_text(), settings["header"], settings["netlist"])
+def supply_header(header, supply):
+    """The corner's header with its supply parameter set to another value."""
+    text = pathlib.Path(header).read_text()
+    changed, count = re.subn(r"(?im)^\.param\s+vdd\s*=.*$", f".param vdd={supply}", text)
+    if count != 1:
+        raise MeasurementError(f"{header}: expected one vdd parameter, found {count}")
+    return changed
 
 
-def run_whole_path(settings):
+def comparison_supplies(corner):
+    if corner not in COMPARE:
+        raise MeasurementError(f"no whole-path supply set for corner {corner}")
+    supplies = COMPARE[corner]
+    fitted = [supply for supply in supplies if any(abs(supply - point) < 1e-6 for point in SUPPLIES)]
+    if fitted:
+        raise MeasurementError(f"corner {corner}: whole-path supply {fitted[0]} V is a fitted supply")
+    return supplies
+
+
+def run_whole_path(settings, supply):
     folder = settings["dir"]
-    simulate(folder, "whole_path", whole_path_deck(settings))
+    name = f"whole_path_{supply:.3f}".replace(".", "v")
+    header = folder / f"header_{name}.spice"
+    header.write_text(supply_header(settings["header"], supply))
+    simulate(folder, name, with_models(ACCESS.read_text(), header, settings["netlist"]))
     events = access.read_events(folder / access.EVENTS)
-    vectors = wrdata.read(folder / access.FILE)
+    table = folder / f"{name}.txt"
+    (folder / access.FILE).rename(table)
+    (folder / access.EVENTS).rename(folder / f"{name}_events.txt")
+    vectors = wrdata.read(table)
     waves = access.per_case(vectors, access.FILE)
     result = {}
     for case in CASES:
+        if case not in events or "trip" not in events:
+            raise MeasurementError(f"{name}: the access events hold no {case} edge or trip")
         times = access.measure(vectors["time"], vectors["clk"], waves[case], events[case],
-                               access.DIRECTIONS[case], settings["vdd"], events["trip"], access.WINDOW)
+                               access.DIRECTIONS[case], supply, events["trip"], access.WINDOW)
         result[case] = times["rdata"] - times["clk"]
     return result
 
@@ -303,9 +451,9 @@ def droop(supply):
     return DROOP_V * (supply / DROOP_SUPPLY_V) ** 2
 
 
-def write1_deck(supply, pulse, wiring):
+def write1_deck(supply, pulse, wiring, count):
     instances, search = [], []
-    for k in range(SAMPLES):
+    for k in range(count):
         instances += [
             f"Xdrv{k} db en wbl{k} vdd vddv 0 ammportfile_wdrv",
             f"Ewwl{k} wwl{k} 0 wwl 0 1",
@@ -315,15 +463,15 @@ def write1_deck(supply, pulse, wiring):
             f".ic v(xcell{k}.q)=0 v(xcell{k}.qb)={{supply}} v(wbl{k})=0",
         ]
     top, floor, half = SEARCH_TOP * supply, SEARCH_FLOOR * supply, supply / 2
-    search += [f"set high{k} = {top}" for k in range(SAMPLES)]
-    search += [f"set low{k} = {floor}" for k in range(SAMPLES)]
+    search += [f"set high{k} = {top}" for k in range(count)]
+    search += [f"set low{k} = {floor}" for k in range(count)]
     search.append(f"repeat {SEARCH_STEPS}")
-    for k in range(SAMPLES):
+    for k in range(count):
         search += [f"  let middle = ($low{k} + $high{k}) / 2",
                    f"  set middle{k} = $&middle",
                    f"  alter ewwl{k} gain = $middle{k}"]
     search.append("  tran 20p $&stop 0 100p uic")
-    for k in range(SAMPLES):
+    for k in range(count):
         search += [f"  let written = v(xcell{k}.q)[length(v(xcell{k}.q)) - 1]",
                    f"  if written > {half}",
                    f"    set high{k} = $middle{k}",
@@ -333,16 +481,16 @@ def write1_deck(supply, pulse, wiring):
     search += ["  destroy all", "end"]
     level = supply - droop(supply)
     search.append('echo "" > write1_samples.txt')
-    for k in range(SAMPLES):
+    for k in range(count):
         search += [f"let margin = {level} - $high{k}",
                    f'echo "sample {k} = $&margin" >> write1_samples.txt']
     return fill("write1.sp", supply=supply, pulse=f"{pulse:.4g}", droop=f"{droop(supply):.4g}",
                 c_wbl=f"{wiring['c_wbl']:.4g}", instances="\n".join(instances), search="\n".join(search))
 
 
-def hold_deck(supply):
+def hold_deck(supply, count):
     instances = []
-    for k in range(SAMPLES):
+    for k in range(count):
         instances += [f"X{k} wbl 0 0 0 vdd 0 0 ammportfile_bitcell",
                       f"Rq{k} force_q x{k}.q 1e12",
                       f"Rqb{k} force_qb x{k}.qb 1e12"]
@@ -350,42 +498,17 @@ def hold_deck(supply):
     for case, wbl in (("wbl0", 0), ("wbl1", supply)):
         sweeps.append(f"alter vwbl dc = {wbl}")
         for forced, other, source in (("q", "qb", "vq"), ("qb", "q", "vqb")):
-            sweeps += [f"alter r{forced}{k} resistance = 1m" for k in range(SAMPLES)]
+            sweeps += [f"alter r{forced}{k} resistance = 1m" for k in range(count)]
             sweeps.append(f"dc {source} 0 {supply} 5m")
-            names = " ".join(f"v(x{k}.{other})" for k in range(SAMPLES))
+            names = " ".join(f"v(x{k}.{other})" for k in range(count))
             sweeps.append(f"wrdata hold_{other}_of_{forced}_{case}.txt {names}")
-            sweeps += [f"alter r{forced}{k} resistance = 1e12" for k in range(SAMPLES)]
+            sweeps += [f"alter r{forced}{k} resistance = 1e12" for k in range(count)]
     return fill("hold.sp", supply=supply, instances="\n".join(instances), sweeps="\n".join(sweeps))
 
 
-def readhead_decks(supply):
-    """The RBL ceiling deck and the receiver trip deck of the read headroom.
-
-    The trip is swept in a deck of receivers alone, because a sweep that
-    also carries the columns took a hundred times longer.
-    """
-    columns, receivers = [], []
-    for k in range(SAMPLES):
-        columns += [f"X{k} 0 0 rbl{k} rwl vdd vddv 0 ammportfile_bitcell",
-                    f".nodeset v(x{k}.q)={{supply}} v(x{k}.qb)=0"]
-        columns += [f"Xoff{k}_{row} rbl{k} 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 "
-                    "ad=0.29 as=0.58 pd=2.29 ps=4.58" for row in range(UNSELECTED)]
-        receivers.append(f"Xrx{k} rx_in 0 rx_out{k} vdd vddv 0 ammportfile_rx")
-
-    ceiling = ["op", 'echo "" > ceiling_samples.txt']
-    for k in range(SAMPLES):
-        ceiling += [f"let ceiling = v(rbl{k})", f'echo "sample {k} = $&ceiling" >> ceiling_samples.txt']
-    trip = [f"dc vin {0.15 * supply:.4f} {0.75 * supply:.4f} 2m", 'echo "" > trip_samples.txt']
-    for k in range(SAMPLES):
-        trip += [f"meas dc trip{k} when v(xrx{k}.rxb)=v(rx_in)", f'echo "sample {k} = $&trip{k}" >> trip_samples.txt']
-
-    return (fill("readhead.sp", supply=supply, instances="\n".join(columns), measure="\n".join(ceiling)),
-            fill("readhead.sp", supply=supply, instances="\n".join(receivers), measure="\n".join(trip)))
-
-
-def hold_margins(folder):
+def hold_margins(folder, count):
     margins = []
-    for k in range(SAMPLES):
+    for k in range(count):
         worst = np.inf
         for case in ("wbl0", "wbl1"):
             by_q = wrdata.read(folder / f"hold_qb_of_q_{case}.txt")
@@ -397,27 +520,20 @@ def hold_margins(folder):
 
 
 def run_margins(settings, wiring, pulses):
+    """Margin samples, {margin: [[volts] at each supply]}."""
     folder = settings["dir"]
-    samples = {name: [] for name in LABELS}
+    samples = {name: [] for name in MARGINS}
     for index, supply in enumerate(SUPPLIES):
-        ceiling_deck, trip_deck = readhead_decks(supply)
-        found = {}
-        for name, deck in (("write1", write1_deck(supply, pulses[index], wiring)),
-                           ("hold", hold_deck(supply)),
-                           ("ceiling", ceiling_deck),
-                           ("trip", trip_deck)):
-            header = folder / f"header_{name}_{index}.spice"
-            header.write_text(mismatch_header(settings["header"], SEEDS[name] + index))
-            run = f"{name}_{index}"
-            simulate(folder, run, with_models(deck, header, settings["netlist"]))
-            if name == "hold":
-                found[name] = hold_margins(folder)
-            else:
-                found[name] = samples_file(folder / f"{name}_samples.txt", SAMPLES)
-                (folder / f"{name}_samples.txt").rename(folder / f"{run}_samples.txt")
-        samples["write1"].append(found["write1"])
-        samples["hold"].append(found["hold"])
-        samples["readhead"].append([high - low for high, low in zip(found["ceiling"], found["trip"])])
+        found = {name: [] for name in MARGINS}
+        for batch, count in batches():
+            run = run_sampled(settings, "write1", index, batch, write1_deck(supply, pulses[index], wiring, count))
+            found["write1"] += samples_file(folder / "write1_samples.txt", count)
+            (folder / "write1_samples.txt").rename(folder / f"{run}_samples.txt")
+
+            run_sampled(settings, "hold", index, batch, hold_deck(supply, count))
+            found["hold"] += hold_margins(folder, count)
+        for name in MARGINS:
+            samples[name].append(found[name])
     return samples
 
 
@@ -425,26 +541,39 @@ def run_margins(settings, wiring, pulses):
 # Fits and figures
 # ------------------------------------------------------------------------------
 
+def supply_name(supply):
+    return f"{supply:.3f}".replace(".", "v").rstrip("0")
+
+
 def main():
     started = time.time()
     settings = environment()
     folder = settings["dir"]
     (folder / ".spiceinit").write_text(SPICEINIT)
     wiring = extracted_wiring(settings["netlist"])
+    compared = comparison_supplies(settings["corner"])
 
     delays, pulses = run_blocks(settings, wiring)
-    whole = run_whole_path(settings)
+    whole = {supply: run_whole_path(settings, supply) for supply in compared}
     samples = run_margins(settings, wiring, pulses)
+    reads = run_readtime(settings, wiring)
 
-    # Access
+    # Access at each unfitted supply
     fits = {case: [model.fit_alpha_power(SUPPLIES, delays[case][stage]) for stage in STAGES] for case in CASES}
-    model_ns = model.access_time(fits, settings["vdd"]) * 1e9
-    transistor_ns = max(whole.values()) * 1e9
-    error = model.error_pct(model_ns, transistor_ns)
+    points = []
+    for supply, cases in whole.items():
+        model_ns = model.access_time(fits, supply) * 1e9
+        transistor_ns = max(cases.values()) * 1e9
+        points.append({"supply_v": supply, "model_ns": model_ns, "transistor_ns": transistor_ns,
+                       "error_pct": model.error_pct(model_ns, transistor_ns)})
+    worst = max(points, key=lambda point: point["error_pct"])
 
     # Bit failure
-    margins = {name: model.margin_fit(SUPPLIES, values) for name, values in samples.items()}
-    vmin, bound = model.vmin(margins)
+    terms = {name: model.margin_fit(SUPPLIES, samples[name]) for name in MARGINS}
+    for case in CASES:
+        terms[case] = model.read_fit(SUPPLIES, reads[case], fits[case][STAGES.index("clk_rwl")])
+    vmin, bound = model.vmin(terms)
+    limiting = max(terms, key=lambda name: float(model.margin_failure(terms[name], vmin)))
 
     # Parameters, per corner
     print(f"corner {settings['corner']}, {settings['vdd']} V, {settings['temp']} C", file=sys.stderr)
@@ -453,19 +582,21 @@ def main():
             residual = model.fit_error_pct(SUPPLIES, delays[case][stage], (k, vt, alpha))
             print(f"{case} {stage}: k {k * 1e9:.4g} ns, Vt {vt:.3f} V, alpha {alpha:.3f}, "
                   f"fit error {residual:.2f} %", file=sys.stderr)
-    for name, fit in margins.items():
+    for name, fit in terms.items():
         print(f"{name}: mean {fit['mean_fit'][0]:.4f} V/V x {fit['mean_fit'][1]:+.4f} V, "
               f"sigma {fit['sigma_fit'][0]:.4f} V/V x {fit['sigma_fit'][1]:+.4f} V", file=sys.stderr)
-    if bound:
-        print(f"vmin_1ppm_v is {bound} {vmin} V, the edge of the search", file=sys.stderr)
+    for point in points:
+        print(f"whole path at {point['supply_v']} V: model {point['model_ns']:.3f} ns, "
+              f"transistors {point['transistor_ns']:.3f} ns, error {point['error_pct']:.2f} %", file=sys.stderr)
+    print(f"vmin_1ppm_v is {bound + ' ' if bound else ''}{vmin:.4f} V, set by {limiting}", file=sys.stderr)
 
-    # Access is fitted within the sampled supplies, and the failure curve
+    # Access is drawn within the sampled supplies, and the failure curve
     # runs on below them to show the extrapolation that Vmin may need
     access_grid = np.round(np.arange(SUPPLIES[0], SUPPLIES[-1] + 1e-9, 0.01), 4)
     failure_grid = np.round(np.arange(1.3, 2.0 + 1e-9, 0.01), 4)
     record = {
         "corner": settings["corner"], "process": settings["process"], "vdd": settings["vdd"],
-        "temp": settings["temp"], "supplies": list(SUPPLIES), "wiring_f": wiring,
+        "temp": settings["temp"], "supplies": list(SUPPLIES), "samples": SAMPLES, "wiring_f": wiring,
         "write_pulse_ns": [pulse * 1e9 for pulse in pulses],
         "stages": [{"name": stage, "case": case, "delay_ns": [value * 1e9 for value in delays[case][stage]],
                     "k_ns": k * 1e9, "vt_v": vt, "alpha": alpha,
@@ -473,23 +604,42 @@ def main():
                    for case in CASES for stage, (k, vt, alpha) in zip(STAGES, fits[case])],
         "access": {"curve_v": access_grid.tolist(),
                    "curve_ns": [model.access_time(fits, supply) * 1e9 for supply in access_grid],
-                   "model_ns": model_ns, "transistor_ns": transistor_ns, "error_pct": error},
+                   "points": points, "worst": worst, "error_pct": worst["error_pct"]},
         "margins": [{"name": name, "label": LABELS[name], "supplies": list(SUPPLIES),
-                     "samples_v": samples[name], **fit} for name, fit in margins.items()],
+                     "samples_v": samples[name], **terms[name]} for name in MARGINS],
+        "reads": [{"name": case, "label": LABELS[case], "supplies": list(SUPPLIES),
+                   "samples_ns": [[value * 1e9 for value in values] for values in reads[case]],
+                   "mean_ns": [value * 1e9 for value in terms[case]["mean_s"]],
+                   "sigma_ns": [value * 1e9 for value in terms[case]["sigma_s"]],
+                   "k_ns": terms[case]["time_fit"][0] * 1e9, "vt_v": terms[case]["time_fit"][1],
+                   "alpha": terms[case]["time_fit"][2],
+                   "shift_mean_v": terms[case]["shift_mean_v"], "shift_sigma_v": terms[case]["shift_sigma_v"],
+                   "mean_fit": terms[case]["mean_fit"], "sigma_fit": terms[case]["sigma_fit"],
+                   "clock_to_rdata_ns_at_vmin": float(model.read_time(terms[case], vmin)) * 1e9}
+                  for case in CASES],
         "failure": {"curve_v": failure_grid.tolist(),
-                    "log10_p_bit": [float(np.log10(max(model.bit_failure(margins, supply), 1e-300)))
-                                    for supply in failure_grid]},
-        "vmin_1ppm_v": vmin, "vmin_bound": bound,
+                    "log10_p_bit": [float(np.log10(max(model.bit_failure(terms, supply), 1e-300)))
+                                    for supply in failure_grid],
+                    "log10_p": {name: [float(np.log10(max(model.margin_failure(terms[name], supply), 1e-300)))
+                                       for supply in failure_grid] for name in terms}},
+        "vmin_1ppm_v": vmin, "vmin_bound": bound, "vmin_limited_by": limiting,
     }
     (folder / "model.json").write_text(json.dumps(record, indent=1))
 
-    print_figures([
-        ("access_error_pct",   error),
-        ("model_access_ns",    model_ns),
-        ("whole_access_ns",    transistor_ns),
+    figures = [
+        ("access_error_pct",   worst["error_pct"]),
+        ("model_access_ns",    worst["model_ns"]),
+        ("whole_access_ns",    worst["transistor_ns"]),
+        ("access_error_supply_v", worst["supply_v"]),
+    ]
+    for point in points:
+        figures.append((f"access_error_{supply_name(point['supply_v'])}_pct", point["error_pct"]))
+    figures += [
         ("vmin_1ppm_v",        vmin),
+        ("read1_ns_at_vmin",   float(model.read_time(terms["read1"], vmin)) * 1e9),
         ("write_pulse_ns",     pulses[0] * 1e9),
-    ])
+    ]
+    print_figures(figures)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"run usage: cpu {usage.ru_utime + usage.ru_stime:.1f} s, peak {usage.ru_maxrss / 1024:.0f} MiB",
           file=sys.stderr)

@@ -7,8 +7,9 @@ import math
 import numpy as np
 from scipy import optimize, stats
 
-# One bit in a million
+# One bit in a million, and the 100 MHz cycle within which RDATA is valid
 TARGET = 1e-6
+CYCLE  = 10e-9
 
 # Supplies over which Vmin is sought. Below the lowest sampled supply the
 # fitted lines are extrapolated.
@@ -130,7 +131,77 @@ def line(fit, supply):
 
 
 # ------------------------------------------------------------------------------
-# 4. Failure probability, a normal tail for each margin
+# 4. Read within the cycle
+# ------------------------------------------------------------------------------
+
+#   t(V, d) = k V / (V - Vt - d)^alpha, with (k, Vt, alpha) fitted to the
+#   mean read time and d the threshold shift that gives each sample its time
+#   d = V - Vt - (k V / t)^(1 / alpha)
+#   P(read fails) = Phi(-(V - Vt - (k V / b)^(1 / alpha) - mean_d) / sigma_d)
+#   b(V) = CYCLE - t_clk_rwl(V)
+
+def threshold_shift(supply, times, parameters):
+    """Shift of the fitted stop supply that gives each read time."""
+    k, vt, alpha = parameters
+    times = np.asarray(times, dtype=float)
+    return supply - vt - (k * supply / times) ** (1.0 / alpha)
+
+
+def read_fit(supplies, samples, clk_rwl):
+    """Read time law and threshold-shift lines of one read case.
+
+    samples holds the RWL-to-RDATA times at each supply, and clk_rwl the
+    (k, Vt, alpha) of the nominal clock-to-RWL stage.
+    """
+    if len(supplies) != len(samples) or len(supplies) < 3:
+        raise ModelError("a read needs samples at three supplies or more")
+    means, sigmas, shifts = [], [], []
+    for supply, values in zip(supplies, samples):
+        values = np.asarray(values, dtype=float)
+        if values.size < 2 or not (np.all(np.isfinite(values)) and np.all(values > 0)):
+            raise ModelError(f"read time samples at {supply} V are missing, not finite or not positive")
+        means.append(float(np.mean(values)))
+        sigmas.append(float(np.std(values, ddof=1)))
+    parameters = fit_alpha_power(supplies, means)
+    for supply, values in zip(supplies, samples):
+        shifts.append(threshold_shift(supply, values, parameters))
+    return {"mean_s": means, "sigma_s": sigmas, "time_fit": parameters, "clk_rwl": tuple(clk_rwl),
+            "shift_mean_v": [float(np.mean(values)) for values in shifts],
+            "shift_sigma_v": [float(np.std(values, ddof=1)) for values in shifts],
+            "mean_fit": line_fit(supplies, [np.mean(values) for values in shifts]),
+            "sigma_fit": line_fit(supplies, [np.std(values, ddof=1) for values in shifts])}
+
+
+def read_budget(fit, supply):
+    """Time left for RWL to RDATA once the clock has raised RWL."""
+    k, vt, alpha = fit["clk_rwl"]
+    supply = np.asarray(supply, dtype=float)
+    with np.errstate(invalid="ignore", divide="ignore"):
+        clk_rwl = np.where(supply > vt, alpha_power(np.maximum(supply, vt + 1e-9), k, vt, alpha), np.inf)
+    return CYCLE - clk_rwl
+
+
+def read_headroom(fit, supply):
+    """Threshold shift that a nominal read could take and still end within the budget."""
+    k, vt, alpha = fit["time_fit"]
+    supply = np.asarray(supply, dtype=float)
+    budget = read_budget(fit, supply)
+    with np.errstate(invalid="ignore", divide="ignore"):
+        stop = vt + (k * supply / np.maximum(budget, 1e-30)) ** (1.0 / alpha)
+    return np.where(budget > 0, supply - stop, -np.inf)
+
+
+def read_time(fit, supply):
+    """Nominal clock-to-RDATA of the read, infinite below its stop supply."""
+    k, vt, alpha = fit["time_fit"]
+    supply = np.asarray(supply, dtype=float)
+    with np.errstate(invalid="ignore", divide="ignore"):
+        rwl_rdata = np.where(supply > vt, alpha_power(np.maximum(supply, vt + 1e-9), k, vt, alpha), np.inf)
+    return CYCLE - read_budget(fit, supply) + rwl_rdata
+
+
+# ------------------------------------------------------------------------------
+# 5. Failure probability, a normal tail for each operation
 # ------------------------------------------------------------------------------
 
 #   P(margin < 0) = Phi(-mean / sigma)
@@ -147,28 +218,33 @@ def tail(mean, sigma):
 
 
 def margin_failure(fits, supply):
+    """Failure of one operation, a margin or a read within the cycle."""
+    if "time_fit" in fits:
+        return tail(read_headroom(fits, supply) - line(fits["mean_fit"], supply), line(fits["sigma_fit"], supply))
     return tail(line(fits["mean_fit"], supply), line(fits["sigma_fit"], supply))
 
 
-def bit_failure(margins, supply):
-    """Probability that a bit fails any of its margins at the supply."""
+def bit_failure(terms, supply):
+    """Probability that a bit fails any of its operations at the supply."""
     log_pass = sum(np.log1p(-np.minimum(margin_failure(fits, supply), 1.0 - 1e-16))
-                   for fits in margins.values())
+                   for fits in terms.values())
     return -np.expm1(log_pass)
 
 
 # ------------------------------------------------------------------------------
-# 5. Vmin, the supply of one failing bit in a million
+# 6. Vmin, the supply of one failing bit in a million
 # ------------------------------------------------------------------------------
 
-def vmin(margins, target=TARGET, low=SEARCH_LOW_V, high=SEARCH_HIGH_V):
+def vmin(terms, target=TARGET, low=SEARCH_LOW_V, high=SEARCH_HIGH_V):
     """(Vmin, bound), bound "at least" or "at most" when the search edge is hit.
 
     Vmin is the lowest supply above which every supply in the search range
     fails fewer bits than the target.
     """
+    if not terms:
+        raise ModelError("no failure term")
     grid = np.arange(low, high + SEARCH_STEP_V / 2, SEARCH_STEP_V)
-    failing = bit_failure(margins, grid) > target
+    failing = bit_failure(terms, grid) > target
     if failing[-1]:
         return float(high), "at least"
     if not failing.any():
@@ -176,6 +252,6 @@ def vmin(margins, target=TARGET, low=SEARCH_LOW_V, high=SEARCH_HIGH_V):
     last = int(np.nonzero(failing)[0][-1])
 
     def excess(supply):
-        return math.log10(max(float(bit_failure(margins, supply)), 1e-300)) - math.log10(target)
+        return math.log10(max(float(bit_failure(terms, supply)), 1e-300)) - math.log10(target)
 
     return float(optimize.brentq(excess, grid[last], grid[last + 1], xtol=1e-6)), ""
