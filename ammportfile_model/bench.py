@@ -431,6 +431,11 @@ def run_whole_path(settings, supply):
     table = folder / f"{name}.txt"
     (folder / access.FILE).rename(table)
     (folder / access.EVENTS).rename(folder / f"{name}_events.txt")
+    # A read timed beside a failed write times the wrong cycle
+    if "write_errors" not in events:
+        raise MeasurementError(f"{name}: the access events hold no count of write errors")
+    if events["write_errors"] != 0:
+        raise MeasurementError(f"{name}: the write beside the read missed {events['write_errors']:g} bits")
     vectors = wrdata.read(table)
     waves = access.per_case(vectors, access.FILE)
     result = {}
