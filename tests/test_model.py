@@ -118,6 +118,149 @@ def test_vmin_reports_the_search_edges():
 
 
 # ------------------------------------------------------------------------------
+# Read within the cycle
+# ------------------------------------------------------------------------------
+
+# No clock stage leaves the whole cycle to RWL-to-RDATA, and alpha = 1 makes
+# the headroom 0.9 V - Vt for k = 1 ns
+NO_CLOCK = (0.0, 0.0, 1.0)
+
+
+def read(k=1e-9, vt=1.2, alpha=1.0, shift=0.0, sigma=0.01, clock=NO_CLOCK):
+    return {"time_fit": (k, vt, alpha), "clk_rwl": clock, "mean_fit": (0.0, shift), "sigma_fit": (0.0, sigma)}
+
+
+def test_read_headroom_and_time_of_a_known_law():
+    fit = read()
+    assert float(model.read_headroom(fit, 1.5)) == pytest.approx(0.9 * 1.5 - 1.2)
+    assert float(model.read_time(fit, 1.5)) == pytest.approx(1e-9 * 1.5 / 0.3)
+    # The nominal read takes the whole cycle where the headroom is zero
+    assert float(model.read_time(fit, 1.2 / 0.9)) == pytest.approx(model.CYCLE)
+    assert float(model.margin_failure(fit, 1.2 / 0.9)) == pytest.approx(0.5)
+
+
+def test_read_fails_where_the_clock_leaves_no_budget():
+    fit = read(clock=(1e-9, 1.0, 1.0))
+    assert float(model.read_budget(fit, 1.1)) == pytest.approx(model.CYCLE - 11e-9)
+    assert float(model.margin_failure(fit, 1.1)) == 1.0
+    assert float(model.margin_failure(fit, 0.9)) == 1.0
+    assert float(model.read_time(fit, 0.9)) == math.inf
+
+
+def test_vmin_of_a_known_read():
+    z = stats.norm.isf(1e-6)
+    value, bound = model.vmin({"read1": read()})
+    assert bound == ""
+    assert value == pytest.approx((1.2 + z * 0.01) / 0.9, abs=1e-5)
+
+
+def test_a_slow_read_raises_vmin_above_the_margins():
+    z = stats.norm.isf(1e-6)
+    margins = {"write1": {"mean_fit": (0.2, z * 0.01 - 0.2 * 1.3), "sigma_fit": (0.0, 0.01)}}
+    assert model.vmin(margins)[0] == pytest.approx(1.3, abs=1e-5)
+    with_read = {**margins, "read1": read()}
+    assert model.vmin(with_read)[0] == pytest.approx((1.2 + z * 0.01) / 0.9, abs=1e-4)
+    assert model.vmin({"read1": read(), **margins})[0] == model.vmin(with_read)[0]
+
+
+def shifted_samples(parameters, spread, count=400):
+    """Read times of a known law whose stop supply is shifted by a known spread."""
+    k, vt, alpha = parameters
+    shifts = spread * stats.norm.ppf((np.arange(count) + 0.5) / count)
+    return [k * supply / (supply - vt - shifts) ** alpha for supply in SUPPLIES]
+
+
+def test_read_fit_recovers_law_and_spread():
+    parameters = (0.15e-9, 1.3, 1.6)
+    fit = model.read_fit(SUPPLIES, shifted_samples(parameters, 0.01), NO_CLOCK)
+    assert fit["time_fit"][1] == pytest.approx(1.3, abs=0.01)
+    assert fit["shift_sigma_v"] == pytest.approx([0.01] * 3, rel=0.05)
+    assert abs(fit["mean_fit"][0]) < 0.01
+
+
+def test_read_fit_does_not_depend_on_the_order_of_supplies():
+    parameters = (0.15e-9, 1.3, 1.6)
+    samples = shifted_samples(parameters, 0.01)
+    forward = model.read_fit(SUPPLIES, samples, NO_CLOCK)
+    backward = model.read_fit(SUPPLIES[::-1], samples[::-1], NO_CLOCK)
+    for got, expected in zip(backward["time_fit"], forward["time_fit"]):
+        assert got == pytest.approx(expected, rel=1e-4)
+    assert model.vmin({"read1": backward})[0] == pytest.approx(model.vmin({"read1": forward})[0], abs=1e-4)
+
+
+@pytest.mark.parametrize("samples", [
+    [[1e-9, 1.1e-9], [0.8e-9, 0.9e-9]],
+    [[1e-9, 1.1e-9], [0.8e-9, float("nan")], [0.6e-9, 0.7e-9]],
+    [[1e-9, 1.1e-9], [0.8e-9, -0.9e-9], [0.6e-9, 0.7e-9]],
+    [[1e-9], [0.8e-9, 0.9e-9], [0.6e-9, 0.7e-9]],
+])
+def test_garbled_read_samples_fail(samples):
+    with pytest.raises(model.ModelError):
+        model.read_fit(SUPPLIES[:len(samples)], samples, NO_CLOCK)
+
+
+def read_table(count, one_at, zero_at, supply=1.5):
+    time = np.linspace(0, bench.READ_EDGE + model.CYCLE, 2001)
+    vectors = {"time": time}
+    for k in range(count):
+        vectors[f"v(rwl{k})"] = np.where(time > bench.READ_EDGE + 0.2e-9, supply, 0.0)
+        vectors[f"v(rdone{k})"] = np.where(time > bench.READ_EDGE + 0.2e-9 + one_at[k], supply, 0.0)
+        vectors[f"v(rdzero{k})"] = np.where(time > bench.READ_EDGE + 0.2e-9 + zero_at[k], 0.0, supply)
+    return vectors
+
+
+def test_read_times_of_known_waves():
+    times = bench.read_times(read_table(2, [3e-9, 4e-9], [1e-9, 1.5e-9]), 1.5, 2)
+    assert times["read1"] == pytest.approx([3e-9, 4e-9], abs=1e-11)
+    assert times["read0"] == pytest.approx([1e-9, 1.5e-9], abs=1e-11)
+
+
+def test_read_that_never_ends_or_missing_wave_fails():
+    with pytest.raises(MeasurementError):
+        bench.read_times(read_table(2, [3e-9, 11e-9], [1e-9, 1e-9]), 1.5, 2)
+    vectors = read_table(2, [3e-9, 4e-9], [1e-9, 1e-9])
+    del vectors["v(rdzero1)"]
+    with pytest.raises(MeasurementError):
+        bench.read_times(vectors, 1.5, 2)
+
+
+# ------------------------------------------------------------------------------
+# Whole-path supplies and batches
+# ------------------------------------------------------------------------------
+
+def test_every_corner_is_compared_off_the_fitted_supplies():
+    for corner in ("tt", "ss", "ff", "snfp", "fnsp"):
+        assert bench.comparison_supplies(corner)
+    assert 1.45 in bench.COMPARE["ss"] and 1.45 in bench.COMPARE["snfp"]
+    with pytest.raises(MeasurementError):
+        bench.comparison_supplies("nokit")
+
+
+def test_a_fitted_whole_path_supply_fails(monkeypatch):
+    monkeypatch.setitem(bench.COMPARE, "ss", (1.6, 1.725))
+    with pytest.raises(MeasurementError):
+        bench.comparison_supplies("ss")
+
+
+def test_supply_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.temp -40\n.param vdd=1.5\n")
+    assert ".param vdd=1.45\n" in bench.supply_header(header, 1.45)
+    header.write_text("* ss\n.temp -40\n")
+    with pytest.raises(MeasurementError):
+        bench.supply_header(header, 1.45)
+
+
+def test_batches_cover_every_sample_with_distinct_seeds():
+    assert sum(count for _, count in bench.batches()) == bench.SAMPLES
+    seeds = [bench.seed(name, index, batch) for name in bench.SEEDS for index in range(len(SUPPLIES))
+             for batch, _ in bench.batches()]
+    assert len(seeds) == len(set(seeds))
+    with pytest.raises(MeasurementError):
+        bench.seed("write1", 0, 10)
+
+
+# ------------------------------------------------------------------------------
 # Bench input
 # ------------------------------------------------------------------------------
 
