@@ -226,7 +226,12 @@ def read_models(folder):
         curve_v = need(access, "curve_v", path, "numbers")
         if len(need(access, "curve_ns", path, "numbers")) != len(curve_v):
             raise PlotError(f"{path}: curve_v and curve_ns differ in length")
-        need(access, "transistor_ns", path, "number")
+        points = need(access, "points", path)
+        if not isinstance(points, list) or not points:
+            raise PlotError(f"{path}: no whole-path point")
+        for point in points:
+            need(point, "supply_v", path, "number")
+            need(point, "transistor_ns", path, "number")
         for margin in need(model, "margins", path):
             need(margin, "name", path)
             supplies = need(margin, "supplies", path, "numbers")
@@ -252,7 +257,8 @@ def plot_access_supply(run, models, root, out):
         access = model["access"]
         colour = COLOURS.get(corner, "#808080")
         axis.plot(access["curve_v"], access["curve_ns"], color=colour, linewidth=1.2, label=f"{corner} model")
-        axis.plot([model["vdd"]], [access["transistor_ns"]], "o", color=colour, markersize=5,
+        axis.plot([point["supply_v"] for point in access["points"]],
+                  [point["transistor_ns"] for point in access["points"]], "o", color=colour, markersize=5,
                   label=f"{corner} transistors")
     axis.axhline(spec_limit(root, "t_access"), color="black", linewidth=0.8, linestyle="--",
                  label="t_access limit")
