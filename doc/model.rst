@@ -8,9 +8,12 @@ Access and bit-failure model
 The model describes read access time and the probability that a bit fails
 as functions of supply, at each corner of process and temperature. It is
 the Python module ``ammportfile_model/model.py``, fitted by the model bench
-(``model``, ``ammportfile_model/bench.py``) from block simulations at the
-same corner, and it is checked against the transistors on one figure, the
-access time at the corner's own supply.
+(``model``, ``ammportfile_model/bench.py``) from block simulations of the
+schematic cells at the same corner, and it is checked against the whole
+path on the extracted array at supplies that were not fitted.
+
+1.1 Access time
+---------------
 
 Access time is the sum of three stage delays, each following the
 alpha-power law in supply, and the slower of the reads of zero and one:
@@ -23,48 +26,91 @@ alpha-power law in supply, and the slower of the reads of zero and one:
 The stages are those of the access bench: CLK to RWL at half supply, RWL
 to RBL at the receiver trip, and RBL to RDATA at half supply. Three
 supplies and three parameters make each fit exact at the simulated points,
-so the model interpolates between 1.5 V and 1.95 V and is not used outside
-them. Vt may reach 95 % of the lowest supply. The read of a one slows
-sharply towards 1.5 V at the cold corners, because the weak high of RBL
-nears the receiver trip, and its last stage fits with Vt near 1.35 V. Vt
-is then the supply at which that stage stops, not a device threshold.
+so the fit is judged only at other supplies (section 3). Vt may reach 95 %
+of the lowest supply. The read of a one slows sharply towards 1.5 V at the
+cold corners, because the weak high of RBL nears the receiver trip, and
+its last stage fits with Vt near 1.35 V. Vt is then the supply at which
+that stage stops, not a device threshold.
 
-A bit fails when any of its three margins falls below zero. The mean and
-sigma of each margin are straight lines in supply, and each margin has a
-normal tail:
+1.2 Margins
+-----------
+
+The write of a one within the pulse and the hold in power-down are judged
+as margins in volts. The mean and sigma of each margin are straight lines
+in supply, and the margin fails with a normal tail:
 
 .. math::
 
-   P_i(V) = \Phi\left(-\frac{\mu_i(V)}{\sigma_i(V)}\right), \qquad
+   P_i(V) = \Phi\left(-\frac{\mu_i(V)}{\sigma_i(V)}\right)
+
+1.3 Read within the cycle
+-------------------------
+
+A read fails when RDATA is not valid within the 10 ns cycle after the
+edge. The time from RWL to RDATA is simulated with mismatch at each fitted
+supply, and its mean follows the alpha-power law of section 1.1 with its
+own k, Vt and alpha. Each sample's time is turned into the shift of Vt
+that would give the nominal law that time:
+
+.. math::
+
+   \delta = V - V_t - \left(\frac{k\,V}{t}\right)^{1/\alpha}
+
+The mean and sigma of the shift are straight lines in supply, as for the
+margins. The time left to the read is the cycle less the model's nominal
+clock-to-RWL stage, and the read fails where the shift exceeds the
+headroom that this budget leaves:
+
+.. math::
+
+   b(V) = 10\ \mathrm{ns} - t_{clk\_rwl}(V), \qquad
+   P_{read}(V) = \Phi\left(-\frac{V - V_t - (k\,V / b)^{1/\alpha} - \mu_\delta(V)}{\sigma_\delta(V)}\right)
+
+A read whose clock-to-RWL already fills the cycle fails with certainty. The
+shift, not the time, is taken as normal because a read near the stop of
+its law has a long tail of slow samples, which a normal tail of the time
+would understate. The reads of a zero and of a one are separate terms.
+
+1.4 Vmin
+--------
+
+A bit fails when any of its operations fails: the write of a one, the hold,
+the read of a zero or the read of a one.
+
+.. math::
+
    P_{bit}(V) = 1 - \prod_i \bigl(1 - P_i(V)\bigr)
 
 Vmin is the lowest supply above which fewer than one bit in a million
-fails, sought from 1.0 V to 2.5 V. Below 1.5 V the fitted lines are
-extrapolated, so a Vmin under 1.5 V rests on that extrapolation. A search
-that ends at either edge is printed as the edge, with a note that the true
-value lies beyond it.
+fails, sought from 1.0 V to 2.5 V. Below 1.5 V the margin lines and the
+read laws are extrapolated, so a Vmin under 1.5 V rests on that
+extrapolation. A search that ends at either edge is printed as the edge,
+with a note that the true value lies beyond it. The DC read headroom is not
+a term of the model, because it judges a level that RBL need not reach
+within the cycle. It stays a row of the read headroom bench.
 
 2. Simulations
 ==============
 
 The bench runs once at every corner of the specification and simulates
-the following decks, all with the corner's models and temperature. The
+the decks listed below, all with the corner's models and temperature. The
 schematic cells come from ``$SIGNOFF_NETLIST``, and the array's wiring is
 summed from the extracted array in the same netlist.
 
-=============  ==========================================================  ========  ==========
-Deck           Contents                                                    Supplies  Samples
-=============  ==========================================================  ========  ==========
-blocks         read clock buffer, read decoder, row 15 and two columns of  3         nominal
+=============  ==========================================================  ===============  ==========
+Deck           Contents                                                    Supplies         Samples
+=============  ==========================================================  ===============  ==========
+blocks         read clock buffer, read decoder, row 15 and two columns of  3                nominal
                18 cells with RWL, RBL and the receivers, RDATA into a
                capture flop, and the write timer and write decoder
-whole path     the access bench on the extracted array                     own       nominal
-write1         write-one margin within the write pulse, as the write-one   3         50
+whole path     the access bench on the extracted array                     1 or 2, section  nominal
+                                                                           3
+write1         write-one margin within the write pulse, as the write-one   3                50
                bench, WWL searched in 10 halvings
-hold           hold noise margin in power-down, as the hold bench          3         50
-readhead       RBL ceiling with 17 unselected cells, and the receiver      3         50 and 50
-               trip in a deck of receivers alone
-=============  ==========================================================  ========  ==========
+hold           hold noise margin in power-down, as the hold bench          3                50
+readtime       RWL-to-RDATA of a read of one and of zero, each row with    3                50
+               its own row driver and two columns
+=============  ==========================================================  ===============  ==========
 
 The blocks carry the extracted wiring as lumped capacitors, each the sum
 of every capacitor on one net of the extracted array (RWL15 30.2 fF, RBL0
@@ -72,11 +118,7 @@ of every capacitor on one net of the extracted array (RWL15 30.2 fF, RBL0
 drawing). The other 14 read access gates of each read row, and the 16
 write access gates of the written row, are each one device of their total
 width, which loads a wordline as its gates do. The clock pins of the 16
-data flops and the enables of the 16 write drivers are capacitors. The 17
-unselected access devices on each sampled RBL stay 17 devices of 2 µm,
-because one device of 34 µm falls in another size bin of the kit's model
-and leaked less. In a nominal run at snfp outside CI it put the ceiling
-at 1.091 V against 1.037 V with the 17 devices of the read headroom bench.
+data flops and the enables of the 16 write drivers are capacitors.
 
 The write-one margin at each supply is searched within the WWL pulse that
 the blocks deck measures at that supply, and with VDDV lowered by a droop
@@ -85,27 +127,111 @@ timing rows hold the droop to 45 mV at snfp, and the square law covers
 every corner's write timing run of C7 (73 mV at ff and 1.95 V against
 76 mV here).
 
-Mismatch is switched on in a copy of the corner's header, with one fixed
-seed for each deck and supply. The 50 samples of a deck are 50 copies of
-its circuit in one run, each with its own mismatch draw. The ceiling and
-the trip of the read headroom are drawn in two decks and paired by sample.
+In the read time deck every sample is a row of its own: a row driver
+(``ammportfile_wldrv``) fed by one predecoded line through a kit buffer,
+RWL with its extracted wiring and the other 14 access gates, and two
+columns, one reading a one and one a zero. Each column holds the selected
+cell, its RBL wiring, the receiver and an RDATA load of 11.81 fF (the
+capture flop's largest D pin in the kit's Liberty and 10 fF of wire). RBL
+starts at the opposite level, and VDDV is held at the droop of the write
+deck for the whole read, as beside a write. The 17 unselected access
+devices of a column are one device of 17 fingers of 2 µm, which keeps the
+kit's 2 µm bin and gave the same read time as 17 devices within 0.1 ps at
+nominal mismatch (ss, 1.5 V).
 
-3. Results
+The read path bench (``benches/readpath.sp``) times the same reads with two
+full 18-cell columns behind the read decoder, one sample a run, at about
+six times the CPU time a sample, so the model takes its read from the
+deck above and the read path bench checks it. At 1.5 V the deck's read of
+a one (run V1, 50 samples) and that bench's (200 samples, run on branch
+readpath before it was merged) compare as follows, from RWL to RDATA.
+
+======  ==============  ===============  ==================  ===================
+Corner  Deck mean (ns)  Deck sigma (ns)  Bench mean (ns)     Bench sigma (ns)
+======  ==============  ===============  ==================  ===================
+ss      3.291           0.347            3.413               0.377
+snfp    2.786           0.307            2.883               0.323
+======  ==============  ===============  ==================  ===================
+
+The deck's read of a zero has about half the bench's sigma (26 ps against
+49 ps at ss), which leaves that read far from the cycle at every corner
+but ff and fnsp, where it sets Vmin (section 4). The clock-to-RWL of the
+read path bench, with its decoder on the drooped VDDV, is 2.13 ns at ss
+against the 1.74 ns of the blocks deck, and the model takes the latter.
+Scaling the model's clock-to-RWL stage by that ratio would raise Vmin by
+4 mV at ss and 1 mV at snfp (run V1's fits).
+
+Mismatch is switched on in a copy of the corner's header. Every sampled
+deck holds ten copies of its circuit, each with its own mismatch draw, and
+the 50 samples of a supply come from five such decks with their own fixed
+seeds. Ten copies a deck cost about half the CPU time of 50 in one deck,
+because every copy waits for the slowest to converge at each point.
+
+3. Comparison with the whole path
+=================================
+
+The whole path is the access bench on the extracted array, with the write
+of the inverse word into row 0 beside the timed read, run at the supplies
+listed below at the corner's own temperature. None of them is a fitted
+supply, and the bench fails if a corner has no supply here, if one of
+them is fitted or if the write beside the read misses a bit.
+
+======  ==================  ==============================================
+Corner  Supplies (V)        Reason
+======  ==================  ==============================================
+tt      1.8                 the corner's own supply, between fitted points
+ss      1.6 and 1.45        between fitted points, and near the stops of
+                            the read of one's stages (1.385 V)
+ff      1.85                between fitted points
+snfp    1.6 and 1.45        between fitted points, and near the stops of
+                            the read of one's stages (1.336 V)
+fnsp    1.6                 between fitted points
+======  ==================  ==============================================
+
+The model_access_error figure of a corner is the worst error over its
+supplies. The error at each supply is printed too.
+
+4. Results
 ==========
 
-The tables below are generated by ``scripts/model_tables.py`` from the
-model bench of run C7 (README.md, section 4). The model's access time
-lies 2.4 % to 3.9 % below the whole path at every corner. The blocks
-differ from the whole path in their lumped wiring, their lumped access
-gates and a VDDV that feeds the blocks alone, and which of these makes
-the model fast was not isolated. Vmin is highest at ss and snfp, where the write-one margin
-is smallest, and at ff and fnsp every margin stays far from failing down
-to the bottom of the search. The five runs of the bench took 1,552 s of
-CPU time in C7.
+The tables below are generated by ``scripts/model_tables.py`` from run V1,
+which is ``signoff sim signoff/ammportfile.toml model --corner C -j 1``
+at each corner on commit a13a133, two runs at a time and not on a clean
+clone. Its figures come from the model fitted on schematic blocks with the
+extracted wiring, and from the whole path on the extracted array with the
+schematic periphery.
+
+The model's access time lies 7.0 % (ff, 1.85 V) to 10.7 % (snfp, 1.45 V)
+below the whole path at every point, within the specification's limit of
+15 %. The model_access_error figure of each corner is the worst of its
+points: 7.2 % at tt, 9.4 % at ss (1.6 V), 7.0 % at ff, 10.7 % at snfp
+(1.45 V) and 8.1 % at fnsp. At tt, whose compared supply is the same as
+in run C7, the error grew from 3.2 % to 7.2 % when the access bench began
+to write another row beside the timed read, which the blocks deck does not
+do with 16 write drivers and bit lines.
+
+Vmin is 1.473 V at ss and 1.464 V at snfp, set in both by the read of a
+one, so the vmin_1ppm rows (1.5 V) are met by 27 mV and 36 mV and the
+stretch goal of 1.4 V is missed. The write-one and hold margins alone
+would give 1.394 V and 1.387 V, as in run C7. At ss and 1.473 V the
+nominal read of a one takes 5.96 ns from the edge, and the failing tail
+is the samples whose stop supply lies 4.75 sigma of its shift (about
+13 mV) higher. At tt, ff and fnsp Vmin is 1.257 V, 1.098 V and 1.202 V.
+There the read laws fitted from 1.5 V to 1.95 V are extrapolated 0.25 V to
+0.4 V below their lowest point, so these three values are less certain
+than those of ss and snfp, which lie within 50 mV of it.
 
 .. include:: model_tables.rst
    :start-after: .. section access
    :end-before: .. end access
+
+.. include:: model_tables.rst
+   :start-after: .. section vmin
+   :end-before: .. end vmin
+
+.. include:: model_tables.rst
+   :start-after: .. section reads
+   :end-before: .. end reads
 
 .. include:: model_tables.rst
    :start-after: .. section margins
@@ -114,3 +240,8 @@ CPU time in C7.
 .. include:: model_tables.rst
    :start-after: .. section stages
    :end-before: .. end stages
+
+5. Simulation time
+==================
+
+@TIME@

@@ -121,13 +121,16 @@ def render(records, run):
             "", ".. end reads", ""]
 
     out += [".. section vmin", "",
-            f"The supply at which one bit in a million fails follows from the four operations (run {run}).", ""]
+            f"The supply at which one bit in a million fails follows from the four operations, with the "
+            f"operation whose failure is largest there and the nominal clock-to-RDATA of each read at that "
+            f"supply (run {run}).", ""]
     rows = []
     for corner, record in records.items():
         bound = f" ({record['vmin_bound']})" if record.get("vmin_bound") else ""
-        at_vmin = read(record, "read1")["clock_to_rdata_ns_at_vmin"]
-        rows.append((corner, f"{record['vmin_1ppm_v']:.3f}{bound}", record["vmin_limited_by"], f"{at_vmin:.2f}"))
-    out += [table(("Corner", "Vmin (V)", "Set by", "Read of one at Vmin (ns)"), rows), "", ".. end vmin", ""]
+        at_vmin = [f"{read(record, case)['clock_to_rdata_ns_at_vmin']:.2f}" for case in CASES]
+        rows.append((corner, f"{record['vmin_1ppm_v']:.3f}{bound}", record["vmin_limited_by"], *at_vmin))
+    out += [table(("Corner", "Vmin (V)", "Set by", "Read of zero at Vmin (ns)", "Read of one at Vmin (ns)"),
+                  rows), "", ".. end vmin", ""]
     return "\n".join(out)
 
 
