@@ -221,6 +221,12 @@ There the read laws fitted from 1.5 V to 1.95 V are extrapolated 0.25 V to
 0.4 V below their lowest point, so these three values are less certain
 than those of ss and snfp, which lie within 50 mV of it.
 
+The planted fault ``tests/faults/access_width.patch``, which draws the
+write access device at the kit's minimum width, still moves Vmin at snfp
+past the specification's limit: on a copy of commit 608c3af with the patch
+applied, the bench at snfp gave 1.730 V, set by the write of a one, whose
+mean margin at 1.5 V fell to -69 mV (run F1, 1,070 s of CPU).
+
 .. include:: model_tables.rst
    :start-after: .. section access
    :end-before: .. end access
@@ -244,4 +250,30 @@ than those of ss and snfp, which lie within 50 mV of it.
 5. Simulation time
 ==================
 
-@TIME@
+The CPU time of each run of V1 is listed below by deck, from the bench's
+own log, with the peak memory of its largest simulation (the whole path).
+
+======  ======  ==========  ======  ====  ========  =====  ===========
+Corner  Blocks  Whole path  write1  hold  readtime  Total  Peak (MiB)
+======  ======  ==========  ======  ====  ========  =====  ===========
+tt      108     269         77      96    45        595    2749
+ss      113     668         99      162   60        1101   2749
+ff      69      245         69      81    46        510    2749
+snfp    111     727         81      149   65        1134   2749
+fnsp    68      241         66      89    50        514    2749
+total   468     2150        392     577   266       3854   2749
+======  ======  ==========  ======  ====  ========  =====  ===========
+
+The machine ran other simulations beside V1, and a run is charged far more
+under that load than in run C7, in which the bench of five corners took
+1,552 s. The bench as it stood in C7 (commit b1ba084) was therefore run
+beside V1 at two corners: 1,053 s at ss (run B1) and 873 s at tt (run B2),
+against 1,101 s and 595 s for the present bench. The present bench pays
+for its second whole-path run at ss and snfp and for its read samples by
+drawing its samples in batches of ten (write1 99 s against 193 s, hold
+162 s against 334 s at ss) and by leaving out the DC read headroom decks
+(64 s at ss). Taking the decks of B1 and B2 as a guide for the other three
+corners, the bench as in C7 would have taken about 4,500 s under the load
+of V1, so the present bench costs about 14 % less, which is about 1,330 s
+at the charge of run C7. This is an estimate for ff, snfp and fnsp, where
+the earlier bench was not run again.
