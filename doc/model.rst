@@ -223,9 +223,10 @@ than those of ss and snfp, which lie within 50 mV of it.
 
 The planted fault ``tests/faults/access_width.patch``, which draws the
 write access device at the kit's minimum width, still moves Vmin at snfp
-past the specification's limit: on a copy of commit 608c3af with the patch
-applied, the bench at snfp gave 1.730 V, set by the write of a one, whose
-mean margin at 1.5 V fell to -69 mV (run F1, 1,070 s of CPU).
+past the specification's limit. On a copy of commit 49686ce, whose model
+is that of run V1, with the patch applied, the bench at snfp gave 1.730 V,
+set by the write of a one, whose mean margin at 1.5 V fell to -69 mV
+(run F1, 1,070 s of CPU).
 
 .. include:: model_tables.rst
    :start-after: .. section access
