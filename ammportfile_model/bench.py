@@ -55,7 +55,9 @@ RDATA_LOAD = "11.81f"
 # fingers, which keeps the 2 um bin and the leakage of 17 devices (the
 # same read time within 0.1 ps at nominal, ss, 1.5 V) with one mismatch
 # draw of their summed area.
-UNSELECTED_DEVICE = ("sky130_fd_pr__nfet_01v8_lvt w=34 l=0.15 nf=17 ad=4.93 as=9.86 pd=38.93 ps=77.86")
+UNSELECTED_DEVICE = (f"sky130_fd_pr__nfet_01v8_lvt w={2 * UNSELECTED} l=0.15 nf={UNSELECTED} "
+                     f"ad={0.29 * UNSELECTED:.4g} as={0.58 * UNSELECTED:.4g} "
+                     f"pd={2.29 * UNSELECTED:.4g} ps={4.58 * UNSELECTED:.4g}")
 
 # Write-one search, as in the write-one bench
 SEARCH_STEPS = 10

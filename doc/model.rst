@@ -208,7 +208,7 @@ points: 7.2 % at tt, 9.4 % at ss (1.6 V), 7.0 % at ff, 10.7 % at snfp
 (1.45 V) and 8.1 % at fnsp. At tt, whose compared supply is the same as
 in run C7, the error grew from 3.2 % to 7.2 % when the access bench began
 to write another row beside the timed read. The blocks deck has no write
-drivers or WBL wiring, so it does not see the droop of that write.
+drivers or WBL wiring, so it does not see that write.
 
 Vmin is 1.473 V at ss and 1.464 V at snfp, set in both by the read of a
 one, so the vmin_1ppm rows (1.5 V) are met by 27 mV and 36 mV and the
