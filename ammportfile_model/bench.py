@@ -337,12 +337,14 @@ def run_sampled(settings, name, supply_index, batch, deck):
 # ------------------------------------------------------------------------------
 
 def readtime_deck(supply, wiring, count):
-    """RWL-to-RDATA of count rows, each reading a one and a zero."""
+    """RWL-to-RDATA of count rows, each reading a one and a zero. Each RWL
+    has two row drivers, as in the read decoder."""
     level = supply - droop(supply)
     instances, saved = [], []
     for k in range(count):
         instances += [
             f"Xdrv{k} pa vddv 0 rwl{k} vdd vddv 0 ammportfile_wldrv",
+            f"Xdrv{k}b pa vddv 0 rwl{k} vdd vddv 0 ammportfile_wldrv",
             f"Crwl{k} rwl{k} 0 {{c_rwl}}",
             f"Xgates{k} 0 rwl{k} 0 0 sky130_fd_pr__nfet_01v8_lvt w=28 l=0.15 ad=4.06 as=4.06 pd=32.29 ps=32.29",
             f"Xone{k} 0 0 rblone{k} rwl{k} vdd vddv 0 ammportfile_bitcell",

@@ -3,7 +3,7 @@
 * readtime.sp  RWL-to-RDATA read time under mismatch, many samples
 * ==============================================================================
 
-* Each sample is a row driver on its own RWL with two columns, one reading a
+* Each sample is an RWL with its two row drivers and two columns, one reading a
 * one and one a zero, each against 17 unselected access devices holding the
 * other value, the extracted RBL wiring, a receiver and the RDATA load.
 .param supply = @SUPPLY@
