@@ -319,13 +319,22 @@ on a write assist that is not built.
      - The model's Vmin counted only the write-one, hold and DC read
        margins, so at the printed Vmin a nominal bit could not be read
        within the 10 ns cycle.
-     - @DR24FIX@
+     - A bit fails when its write of one, its hold or its read of either
+       value fails in the 100 MHz cycle. The read term fits RWL to RDATA
+       of 50 mismatch samples a supply and fails the read where the model's
+       clock-to-RWL and that time exceed the cycle. The DC headroom is no
+       longer a failure term (``doc/model.rst``,
+       ``doc/failures/model-vmin-without-read.rst``).
      - ``model`` at every corner, rows vmin_1ppm and vmin_1ppm_snfp.
    * - DR-25
      - medium
      - The model's whole-path check was made at a fitted supply at every
        corner but tt, where the alpha-power law is exact by construction.
-     - @DR25FIX@
+     - The whole path is compared at a supply that was not fitted at
+       every corner (1.8 V at tt, 1.85 V at ff, 1.6 V at fnsp) and at
+       1.6 V and 1.45 V at ss and snfp. model_access_error is the worst
+       of a corner's points, and the bench fails on a fitted or missing
+       comparison supply (``doc/failures/model-fitted-comparison.rst``).
      - ``model`` at every corner, row model_access_error.
    * - DR-26
      - high
