@@ -9,7 +9,7 @@
 .include spice/ammportfile_rdec.spice
 .include spice/ammportfile_columns.spice
 .include spice/ammportfile_seq_cosim.spice
-.include benches/ammportfile_tb.spice
+.include benches/ammportfile_host_tb.spice
 
 * ------------------------------------------------------------------------------
 * Supplies and clock
@@ -21,29 +21,33 @@ Vclk   clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 Vreset reset_src 0 pwl(0 0 7n 0 7.1n {vdd})
 Vsleep sleep_src 0 0
 
-Xtb clk_src clk_src sleep_src reset_src we_src
+Xtb clk_src sleep_src reset_src we_src
 + waddr_src0 waddr_src1 waddr_src2 waddr_src3
 + wdata_src0 wdata_src1 wdata_src2 wdata_src3 wdata_src4 wdata_src5 wdata_src6 wdata_src7
 + wdata_src8 wdata_src9 wdata_src10 wdata_src11 wdata_src12 wdata_src13 wdata_src14 wdata_src15
 + raddr_src0 raddr_src1 raddr_src2 raddr_src3
 + rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7
 + rdata8 rdata9 rdata10 rdata11 rdata12 rdata13 rdata14 rdata15
-+ ready sleep clk vdd vddtb 0 ammportfile_tb
++ ready sleep clk vdd vddtb 0 ammportfile_host_tb
 
 * ------------------------------------------------------------------------------
 * Traffic
 * ------------------------------------------------------------------------------
 
 * Checkerboard, then inverse in a shuffled row order, each word read back 4
-* cycles after its write, 36 cycles
+* cycles after its write, 36 cycles. The host flops take each input one
+* edge ahead of the macro.
 .include benches/march_stimulus.spice
 
 .options xtrtol=7
 
+.param step = 0.05n
+.csparam step = {step}
+
 .control
 save v(vdd) v(rdata0) v(rdata1) v(rdata2) v(rdata3) v(rdata4) v(rdata5) v(rdata6) v(rdata7)
 + v(rdata8) v(rdata9) v(rdata10) v(rdata11) v(rdata12) v(rdata13) v(rdata14) v(rdata15)
-tran 0.25n 385n 0 0.2n uic
+tran 0.25n 385n 0 $&step uic
 linearize
 set wr_singlescale
 set wr_vecnames

@@ -14,6 +14,9 @@ from ammportfile_meas import pattern  # noqa: E402
 EDGE_NS = 0.1
 # Inputs change 1 ns after the edge before the one that captures them.
 LAUNCH_NS = 1.0
+# The march's inputs pass through host flops on CLK, which take them one
+# edge before the macro does.
+HOST_FLOP_CYCLES = 1
 
 
 def pwl(name, node, changes):
@@ -29,9 +32,11 @@ def pwl(name, node, changes):
     return f"V{name} {node} 0 pwl({' '.join(points)})"
 
 
-def stimulus(plan):
-    launch = [pattern.FIRST_ACCESS_NS - pattern.PERIOD_NS + LAUNCH_NS + cycle * pattern.PERIOD_NS
-              for cycle in range(len(plan))]
+def stimulus(plan, early_cycles=0):
+    """Sources of a plan, launched early_cycles more edges ahead of the edge
+    that captures them."""
+    launch = [pattern.FIRST_ACCESS_NS - (1 + early_cycles) * pattern.PERIOD_NS + LAUNCH_NS
+              + cycle * pattern.PERIOD_NS for cycle in range(len(plan))]
     end = launch[-1] + pattern.PERIOD_NS
     lines = []
 
@@ -136,7 +141,7 @@ def write_block(name, lines):
 
 
 def main():
-    write_block("march", stimulus(pattern.cycles("march")) + [""] + initial_contents())
+    write_block("march", stimulus(pattern.cycles("march"), HOST_FLOP_CYCLES) + [""] + initial_contents())
     write_block("power", stimulus(pattern.cycles("power")) + [""] + initial_contents())
     write_block("wake", edge_stimulus(pattern.wake_schedule()) + [""]
                 + [sleep_clock(pattern.WAKE_LATE_SHIFT_NS, pattern.WAKE_LATE_FROM_NS, pattern.WAKE_END_NS)]

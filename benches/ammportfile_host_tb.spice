@@ -1,0 +1,91 @@
+* ==============================================================================
+* ammportfile_host_tb.spice  bench harness with inputs from host flops
+* ==============================================================================
+
+.subckt ammportfile_host_tb CLK_SRC SLEEP_SRC RESET_SRC WE_SRC WADDR_SRC0 WADDR_SRC1 WADDR_SRC2 WADDR_SRC3 WDATA_SRC0 WDATA_SRC1 WDATA_SRC2 WDATA_SRC3 WDATA_SRC4 WDATA_SRC5 WDATA_SRC6 WDATA_SRC7 WDATA_SRC8 WDATA_SRC9 WDATA_SRC10 WDATA_SRC11 WDATA_SRC12 WDATA_SRC13 WDATA_SRC14 WDATA_SRC15 RADDR_SRC0 RADDR_SRC1 RADDR_SRC2 RADDR_SRC3 RDATA0 RDATA1 RDATA2 RDATA3 RDATA4 RDATA5 RDATA6 RDATA7 RDATA8 RDATA9 RDATA10 RDATA11 RDATA12 RDATA13 RDATA14 RDATA15 READY SLEEP CLK VDD VDDTB VSS
+
+* Every input but RESET_N comes from a host flop on CLK, so a hold race
+* between the host's clock-to-Q and the macro's input flops shows here.
+Xclkbuf CLK_SRC VSS VSS VDDTB VDDTB CLK sky130_fd_sc_hd__clkbuf_4
+Xresetbuf RESET_SRC VSS VSS VDDTB VDDTB RESET_N sky130_fd_sc_hd__buf_2
+
+* Host flops
+Xweflop CLK WE_SRC VSS VSS VDDTB VDDTB WE sky130_fd_sc_hd__dfxtp_1
+Xwaddrflop0 CLK WADDR_SRC0 VSS VSS VDDTB VDDTB WADDR0 sky130_fd_sc_hd__dfxtp_1
+Xwaddrflop1 CLK WADDR_SRC1 VSS VSS VDDTB VDDTB WADDR1 sky130_fd_sc_hd__dfxtp_1
+Xwaddrflop2 CLK WADDR_SRC2 VSS VSS VDDTB VDDTB WADDR2 sky130_fd_sc_hd__dfxtp_1
+Xwaddrflop3 CLK WADDR_SRC3 VSS VSS VDDTB VDDTB WADDR3 sky130_fd_sc_hd__dfxtp_1
+Xwdataflop0 CLK WDATA_SRC0 VSS VSS VDDTB VDDTB WDATA0 sky130_fd_sc_hd__dfxtp_1
+Xwdataflop1 CLK WDATA_SRC1 VSS VSS VDDTB VDDTB WDATA1 sky130_fd_sc_hd__dfxtp_1
+Xwdataflop2 CLK WDATA_SRC2 VSS VSS VDDTB VDDTB WDATA2 sky130_fd_sc_hd__dfxtp_1
+Xwdataflop3 CLK WDATA_SRC3 VSS VSS VDDTB VDDTB WDATA3 sky130_fd_sc_hd__dfxtp_1
+Xwdataflop4 CLK WDATA_SRC4 VSS VSS VDDTB VDDTB WDATA4 sky130_fd_sc_hd__dfxtp_1
+Xwdataflop5 CLK WDATA_SRC5 VSS VSS VDDTB VDDTB WDATA5 sky130_fd_sc_hd__dfxtp_1
+Xwdataflop6 CLK WDATA_SRC6 VSS VSS VDDTB VDDTB WDATA6 sky130_fd_sc_hd__dfxtp_1
+Xwdataflop7 CLK WDATA_SRC7 VSS VSS VDDTB VDDTB WDATA7 sky130_fd_sc_hd__dfxtp_1
+Xwdataflop8 CLK WDATA_SRC8 VSS VSS VDDTB VDDTB WDATA8 sky130_fd_sc_hd__dfxtp_1
+Xwdataflop9 CLK WDATA_SRC9 VSS VSS VDDTB VDDTB WDATA9 sky130_fd_sc_hd__dfxtp_1
+Xwdataflop10 CLK WDATA_SRC10 VSS VSS VDDTB VDDTB WDATA10 sky130_fd_sc_hd__dfxtp_1
+Xwdataflop11 CLK WDATA_SRC11 VSS VSS VDDTB VDDTB WDATA11 sky130_fd_sc_hd__dfxtp_1
+Xwdataflop12 CLK WDATA_SRC12 VSS VSS VDDTB VDDTB WDATA12 sky130_fd_sc_hd__dfxtp_1
+Xwdataflop13 CLK WDATA_SRC13 VSS VSS VDDTB VDDTB WDATA13 sky130_fd_sc_hd__dfxtp_1
+Xwdataflop14 CLK WDATA_SRC14 VSS VSS VDDTB VDDTB WDATA14 sky130_fd_sc_hd__dfxtp_1
+Xwdataflop15 CLK WDATA_SRC15 VSS VSS VDDTB VDDTB WDATA15 sky130_fd_sc_hd__dfxtp_1
+Xraddrflop0 CLK RADDR_SRC0 VSS VSS VDDTB VDDTB RADDR0 sky130_fd_sc_hd__dfxtp_1
+Xraddrflop1 CLK RADDR_SRC1 VSS VSS VDDTB VDDTB RADDR1 sky130_fd_sc_hd__dfxtp_1
+Xraddrflop2 CLK RADDR_SRC2 VSS VSS VDDTB VDDTB RADDR2 sky130_fd_sc_hd__dfxtp_1
+Xraddrflop3 CLK RADDR_SRC3 VSS VSS VDDTB VDDTB RADDR3 sky130_fd_sc_hd__dfxtp_1
+
+* The SLEEP flop is reset with the macro, because a flop that powers up
+* holding a one put the macro to sleep at the first edge after reset.
+Xsleepflop CLK SLEEP_SRC RESET_N VSS VSS VDDTB VDDTB SLEEP sky130_fd_sc_hd__dfrtp_1
+
+* Macro
+Xdut CLK WE WADDR0 WADDR1 WADDR2 WADDR3 WDATA0 WDATA1 WDATA2 WDATA3 WDATA4 WDATA5 WDATA6 WDATA7 WDATA8 WDATA9 WDATA10 WDATA11 WDATA12 WDATA13 WDATA14 WDATA15 RADDR0 RADDR1 RADDR2 RADDR3 SLEEP RESET_N RDATA0 RDATA1 RDATA2 RDATA3 RDATA4 RDATA5 RDATA6 RDATA7 RDATA8 RDATA9 RDATA10 RDATA11 RDATA12 RDATA13 RDATA14 RDATA15 READY VDD VSS ammportfile
+
+* RDATA loads
+* The two timed columns drive a real capture flop. The other outputs see the
+* flop's D pin as the largest capacitance that the kit's Liberty gives it
+* (1.81 fF at ff_100C_1v95), which saves 15 clocked flops in every macro run.
+* Each output also carries 10 fF of wire.
+Xload0 CLK RDATA0 VSS VSS VDDTB VDDTB load_q0 sky130_fd_sc_hd__dfxtp_1
+Xload1 CLK RDATA1 VSS VSS VDDTB VDDTB load_q1 sky130_fd_sc_hd__dfxtp_1
+
+* The clock pins of the 15 flops left out stay on CLK, at the largest
+* Liberty value (1.925 fF at ff_100C_1v95), because the slew of CLK sets
+* the macro's clock-to-RWL delay. Without them, access at ss came out 88 ps
+* early.
+Cclkpins CLK VSS 28.9f
+Cpin2   RDATA2  VSS 1.81f
+Cpin3   RDATA3  VSS 1.81f
+Cpin4   RDATA4  VSS 1.81f
+Cpin5   RDATA5  VSS 1.81f
+Cpin6   RDATA6  VSS 1.81f
+Cpin7   RDATA7  VSS 1.81f
+Cpin8   RDATA8  VSS 1.81f
+Cpin9   RDATA9  VSS 1.81f
+Cpin10  RDATA10 VSS 1.81f
+Cpin11  RDATA11 VSS 1.81f
+Cpin12  RDATA12 VSS 1.81f
+Cpin13  RDATA13 VSS 1.81f
+Cpin14  RDATA14 VSS 1.81f
+Cpin15  RDATA15 VSS 1.81f
+Cready  READY   VSS 1.81f
+Cwire0  RDATA0  VSS 10f
+Cwire1  RDATA1  VSS 10f
+Cwire2  RDATA2  VSS 10f
+Cwire3  RDATA3  VSS 10f
+Cwire4  RDATA4  VSS 10f
+Cwire5  RDATA5  VSS 10f
+Cwire6  RDATA6  VSS 10f
+Cwire7  RDATA7  VSS 10f
+Cwire8  RDATA8  VSS 10f
+Cwire9  RDATA9  VSS 10f
+Cwire10 RDATA10 VSS 10f
+Cwire11 RDATA11 VSS 10f
+Cwire12 RDATA12 VSS 10f
+Cwire13 RDATA13 VSS 10f
+Cwire14 RDATA14 VSS 10f
+Cwire15 RDATA15 VSS 10f
+
+.ends ammportfile_host_tb
