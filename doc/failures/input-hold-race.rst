@@ -32,6 +32,10 @@ nothing in power-down. The cost is setup at ss, which rose to 0.36 ns on
 the write pins and 0.65 ns on RADDR at ss and -40 C (run IB1). The hold
 of the write pins is now -0.072 ns at ff and -40 C, their worst point.
 
+The release lead of the write pulse stayed at 0.267 ns at ff and -40 C
+with the delays (run IW1, extracted array), against 0.264 ns at ff and
+85 C before them.
+
 The input bench judges the race by bisection of the data edge to 3.9 ps
 with a largest time step of 10 ps. At ff before the fix, a largest step of
 2 ps gave the same figures within 0.5 ps, and 25 ps moved them by up to
@@ -57,3 +61,5 @@ outside CI, on the branch of this fix.
    * - IH1
      - ``march`` at ff and 85 C with inputs from host flops, before the
        delays, largest step 0.2 ns
+   * - IW1
+     - ``wtiming`` at ff and -40 C with the delays
