@@ -41,7 +41,7 @@ Xtb clk_src sleep_src reset_src we_src
 
 .options xtrtol=7
 
-.param step = 0.05n
+.param step = 0.2n
 .csparam step = {step}
 
 .control

@@ -36,6 +36,11 @@ The release lead of the write pulse stayed at 0.267 ns at ff and -40 C
 with the delays (run IW1, extracted array), against 0.264 ns at ff and
 85 C before them.
 
+The march at ff and -40 C with the delays and a largest step of 0.05 ns
+did not finish within the bench's 60 minutes (run IH2), against 1,936 s
+of CPU for run IH1 at 0.2 ns, so the march keeps its step of 0.2 ns and
+its result with the delays at ff is still to be shown.
+
 The input bench judges the race by bisection of the data edge to 3.9 ps
 with a largest time step of 10 ps. At ff before the fix, a largest step of
 2 ps gave the same figures within 0.5 ps, and 25 ps moved them by up to
@@ -63,3 +68,6 @@ outside CI, on the branch of this fix.
        delays, largest step 0.2 ns
    * - IW1
      - ``wtiming`` at ff and -40 C with the delays
+   * - IH2
+     - ``march`` at ff and -40 C with the delays, largest step 0.05 ns,
+       stopped by the bench's time-out
