@@ -32,9 +32,9 @@ nothing in power-down. The cost is setup at ss, which rose to 0.36 ns on
 the write pins and 0.65 ns on RADDR at ss and -40 C (run IB1). The hold
 of the write pins is now -0.072 ns at ff and -40 C, their worst point.
 
-The release lead of the write pulse stayed at 0.267 ns at ff and -40 C
-with the delays (run IW1, extracted array), against 0.264 ns at ff and
-85 C before them.
+With the delays the release lead of the write pulse is 0.265 ns at ff,
+0.267 ns at ff and -40 C and 0.473 ns at ff and 1.5 V (run IW1, extracted
+array), against 0.264 ns at ff before them.
 
 The march at ff and -40 C with the delays and a largest step of 0.05 ns
 did not finish within the bench's 60 minutes (run IH2), against 1,936 s
@@ -67,7 +67,7 @@ outside CI, on the branch of this fix.
      - ``march`` at ff and 85 C with inputs from host flops, before the
        delays, largest step 0.2 ns
    * - IW1
-     - ``wtiming`` at ff and -40 C with the delays
+     - ``wtiming`` at ff, its three points, with the delays
    * - IH2
      - ``march`` at ff and -40 C with the delays, largest step 0.05 ns,
        stopped by the bench's time-out
