@@ -100,20 +100,20 @@ clean:
 # Clone under a path with capital letters
 # ------------------------------------------------------------------------------
 
-# ngspice once lowercased the sequencer library's path, so one macro bench
-# is run from a copy of the tracked tree under such a path.
+# ngspice once lowercased the sequencer library's path, so the sequencer's
+# bench is run from a copy of the tracked tree under such a path.
 CAPITAL_DIR := build/CapitalPath/Clone
 
 capital-path:
 	rm -rf build/CapitalPath
 	mkdir -p $(CAPITAL_DIR)
 	git ls-files -z | xargs -0 cp --parents -t $(CAPITAL_DIR)
-	$(MAKE) -C $(CAPITAL_DIR) seq leaf layout > build/CapitalPath/build.log 2>&1 \
+	$(MAKE) -C $(CAPITAL_DIR) seq > build/CapitalPath/build.log 2>&1 \
 	    || { cat build/CapitalPath/build.log; exit 1; }
-	cd $(CAPITAL_DIR) && $(SIGNOFF) sim signoff/ammportfile.toml access --corner tt \
-	    --at temp=27 --out build/signoff/capital -j 1 > ../sim.log 2>&1 \
+	cd $(CAPITAL_DIR) && $(SIGNOFF) sim signoff/ammportfile.toml seq_cosim --corner tt \
+	    --out build/signoff/capital -j 1 > ../sim.log 2>&1 \
 	    || { cat ../sim.log; exit 1; }
-	grep -E '^row t_access, met' build/CapitalPath/sim.log \
+	grep -E '^row seq_cosim_ready, met' build/CapitalPath/sim.log \
 	    || { cat build/CapitalPath/sim.log; exit 1; }
 
 # ------------------------------------------------------------------------------

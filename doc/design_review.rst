@@ -300,8 +300,17 @@ on a write assist that is not built.
        ff, later than a host dfxtp_1 on CLK changes its output, so with
        every input launched by such a flop the rising bits of the next
        word were captured a cycle early at ff and 85 C.
-     - @DR22FIX@
-     - @DR22RUN@
+     - Each write input passes a clkdlybuf4s50_1 on VDDV and each RADDR
+       input a clkdlybuf4s25_1 before its flop, and the clock path and the
+       release lead of DR-18 stay as they were. The hold of every input is
+       -0.072 ns or less at ss and ff at both temperature ends, paid for
+       with a setup of 0.65 ns at most (``doc/failures/input-hold-race.rst``).
+     - ``inputs``, the input flops with their clock buffers and loads,
+       setup and hold of WE, WADDR, WDATA and RADDR by bisection of the
+       data edge at ss and ff at both temperature ends, as project rows.
+       ``march`` launches every input from a dfxtp_1 on CLK, at every
+       corner and at ff at -40 C too (row func_ff_cold). ``wtiming``
+       rerun with the delays.
    * - DR-23
      - high
      - The access bench held WE low, so access was never timed in the
