@@ -140,7 +140,7 @@ The corners are those of the specification's sign-off configuration.
 
 ## 5. Use
 
-`make` installs the Python packages of `requirements.txt` as CI does, builds the sequencer's Verilator library, the leaf netlists and the array's layout, then runs the march testbench at the typical corner. `tests/test_makefile.py` holds make's default goal to that march. `make layout` alone draws the array into `build/layout/` and writes the extracted netlist that the macro benches simulate, and `make layout-png` redraws `doc/array_layout.png` with KLayout's Python module. `make test` is what CI runs: it builds everything from source, checks that the committed generated netlists and stimulus match their generators, runs the Python tests, runs one macro testbench from a copy of the tree under a path with capital letters (`make capital-path`), runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. Two long runs stay outside CI as make targets with their results in `doc/long_runs.rst`: `make sleep-entry` and `make march-worst`. `make datasheet RUN=NAME` writes the tables and plots of `doc/datasheet.rst`, and the model's tables of `doc/model.rst`, from the last sign-off run and names that run in them. The corner crossings of `doc/crossings.rst` are run with `signoff sim tests/long/ammportfile_crossings.toml BENCH --corner NAME`. The split of active power by block and the bit-line and share-control models of `doc/active_power.rst` are run with `signoff sim tests/long/ammportfile_power.toml BENCH --corner tt`.
+`make` installs the Python packages of `requirements.txt` as CI does, builds the sequencer's Verilator library, the leaf netlists and the array's layout, then runs the march testbench at the typical corner. `tests/test_makefile.py` holds make's default goal to that march. `make layout` alone draws the array into `build/layout/` and writes the extracted netlist that the macro benches simulate, and `make layout-png` redraws `doc/array_layout.png` with KLayout's Python module. `make test` is what CI runs: it builds everything from source, checks that the committed generated netlists and stimulus match their generators, runs the Python tests, runs the sequencer's own testbench (`benches/seq_cosim.sp`, its d_cosim core alone in ngspice) from a copy of the tree under a path with capital letters (`make capital-path`), runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. Two long runs stay outside CI as make targets with their results in `doc/long_runs.rst`: `make sleep-entry` and `make march-worst`. `make datasheet RUN=NAME` writes the tables and plots of `doc/datasheet.rst`, and the model's tables of `doc/model.rst`, from the last sign-off run and names that run in them. The corner crossings of `doc/crossings.rst` are run with `signoff sim tests/long/ammportfile_crossings.toml BENCH --corner NAME`. The split of active power by block and the bit-line and share-control models of `doc/active_power.rst` are run with `signoff sim tests/long/ammportfile_power.toml BENCH --corner tt`.
 
 The project needs these tools on the path: ngspice 45 with its XSPICE code models and `vlnggen`, Verilator, Icarus Verilog, xschem, Magic, Yosys and OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, GNU make, Python 3 with numpy, scipy, pytest, matplotlib and pillow (`requirements.txt`, installed by `.ci/run`), the sky130A PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
 
