@@ -86,6 +86,29 @@ READY      out        1      high when the next edge accepts an access
 VDD, VSS   supply            always-on supply and ground
 =========  =========  =====  ==========================================================
 
+A sky130_fd_sc_hd flop on CLK in the host can drive every input directly.
+Each write input passes a delay cell ahead of its flop and each RADDR
+input one ahead of its predecoder, so every hold time is negative. Setup
+and hold in ns against CLK are listed below, both taken at half of VDD,
+as the worst of rising and falling data. The write pins share one setup
+time. The figures come from the input bench on the schematic periphery
+(run IB1 at ss and ff, run IB2 at tt, snfp and fnsp of README.md).
+
+======  ===========  ===========  =======  ==========  ==========  ===========  ==========
+Corner  Temp (C)     Setup write  Hold WE  Hold WADDR  Hold WDATA  Setup RADDR  Hold RADDR
+======  ===========  ===========  =======  ==========  ==========  ===========  ==========
+ss      -40          0.360        -0.258   -0.258      -0.207      0.649        -0.250
+ss      85           0.296        -0.201   -0.201      -0.201      0.492        -0.225
+tt      -40          0.140        -0.088   -0.088      -0.088      0.292        -0.124
+tt      85           0.160        -0.115   -0.115      -0.115      0.274        -0.132
+ff      -40          0.100        -0.072   -0.072      -0.072      0.198        -0.092
+ff      85           0.113        -0.087   -0.087      -0.087      0.204        -0.101
+snfp    -40          0.245        -0.111   -0.111      -0.111      0.339        -0.175
+snfp    85           0.222        -0.116   -0.116      -0.116      0.320        -0.179
+fnsp    -40          0.420        -0.364   -0.340      -0.340      0.659        -0.252
+fnsp    85           0.316        -0.280   -0.280      -0.280      0.472        -0.202
+======  ===========  ===========  =======  ==========  ==========  ===========  ==========
+
 3. Operation
 ============
 

@@ -60,6 +60,23 @@ Every input is captured at the rising edge of CLK, except RESET_N, whose asserti
 | READY | out | 1 | the next edge accepts an access |
 | VDD, VSS | supply | | always-on supply and ground |
 
+A flop of sky130_fd_sc_hd on CLK in the host can drive every input directly. Each write input passes a delay cell ahead of its flop, and each RADDR input one ahead of its predecoder, so every hold time is negative. The table below gives setup and hold in ns against CLK, both taken at half of VDD on the pin and on CLK, as the worst of rising and falling data. They come from `benches/inputs.sp` on the schematic periphery (run IB1 at ss and ff, run IB2 at tt, snfp and fnsp, `signoff sim signoff/ammportfile.toml inputs --corner C`). WE and WADDR have the same figures within the 3.9 ps step of the search.
+
+| Corner | Temperature (°C) | Setup WE, WADDR, WDATA | Hold WE | Hold WADDR | Hold WDATA | Setup RADDR | Hold RADDR |
+|---|---|---|---|---|---|---|---|
+| ss | -40 | 0.360 | -0.258 | -0.258 | -0.207 | 0.649 | -0.250 |
+| ss | 85 | 0.296 | -0.201 | -0.201 | -0.201 | 0.492 | -0.225 |
+| tt | -40 | 0.140 | -0.088 | -0.088 | -0.088 | 0.292 | -0.124 |
+| tt | 85 | 0.160 | -0.115 | -0.115 | -0.115 | 0.274 | -0.132 |
+| ff | -40 | 0.100 | -0.072 | -0.072 | -0.072 | 0.198 | -0.092 |
+| ff | 85 | 0.113 | -0.087 | -0.087 | -0.087 | 0.204 | -0.101 |
+| snfp | -40 | 0.245 | -0.111 | -0.111 | -0.111 | 0.339 | -0.175 |
+| snfp | 85 | 0.222 | -0.116 | -0.116 | -0.116 | 0.320 | -0.179 |
+| fnsp | -40 | 0.420 | -0.364 | -0.340 | -0.340 | 0.659 | -0.252 |
+| fnsp | 85 | 0.316 | -0.280 | -0.280 | -0.280 | 0.472 | -0.202 |
+
+The project's rows hold every hold time at -0.05 ns or less and every setup time at 1.0 ns or less at ss and ff at both temperature ends, so that the host's own logic keeps the rest of the cycle after its clock-to-Q.
+
 ## 3. Operation
 
 An access is performed exactly when READY is high at its rising edge. The read path is static: the captured read row drives one RWL for the whole cycle, and RDATA follows one access time after the edge. The write happens in a pulse that opens once the captured write address has settled, timed by a replica of the write flops, and closes at the next rising edge of CLK (`doc/write_timing.rst`). A read and a write of the same row in one cycle give undefined RDATA for that cycle.
