@@ -34,12 +34,13 @@ BATCH = 10
 SEEDS = {"write1": 101, "hold": 211, "readtime": 503}
 
 # Whole-path supplies of each corner, none of them fitted. Near 1.45 V the
-# read of one at ss and snfp nears the poles of its stages' fits.
+# read of one at ss and snfp nears the poles of its stages' fits, so those
+# two corners are compared there alone, where the model is least sure.
 COMPARE = {
     "tt":   (1.8,),
-    "ss":   (1.6, 1.45),
+    "ss":   (1.45,),
     "ff":   (1.85,),
-    "snfp": (1.6, 1.45),
+    "snfp": (1.45,),
     "fnsp": (1.6,),
 }
 

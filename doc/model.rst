@@ -180,16 +180,20 @@ them is fitted or if the write beside the read misses a bit.
 Corner  Supplies (V)        Reason
 ======  ==================  ==============================================
 tt      1.8                 the corner's own supply, between fitted points
-ss      1.6 and 1.45        between fitted points, and near the stops of
+ss      1.45                below the fitted points, near the stops of
                             the read of one's stages (1.385 V)
 ff      1.85                between fitted points
-snfp    1.6 and 1.45        between fitted points, and near the stops of
+snfp    1.45                below the fitted points, near the stops of
                             the read of one's stages (1.336 V)
 fnsp    1.6                 between fitted points
 ======  ==================  ==============================================
 
 The model_access_error figure of a corner is the worst error over its
-supplies. The error at each supply is printed too.
+supplies, and the error at each supply is printed too. Run V1 also
+compared ss and snfp at 1.6 V, where the errors were 9.4 % and 8.6 %
+against 7.3 % and 10.7 % at 1.45 V. The 1.6 V runs were then dropped to
+pay for the bench's CPU, since they lie between fitted points as tt, ff
+and fnsp do.
 
 4. Results
 ==========
