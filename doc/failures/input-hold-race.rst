@@ -38,8 +38,14 @@ array), against 0.264 ns at ff before them.
 
 The march at ff and -40 C with the delays and a largest step of 0.05 ns
 did not finish within the bench's 60 minutes (run IH2), against 1,936 s
-of CPU for run IH1 at 0.2 ns, so the march keeps its step of 0.2 ns and
-its result with the delays at ff is still to be shown.
+of CPU for run IH1 at 0.2 ns, so the march keeps its step of 0.2 ns. With
+the delays it read no wrong bit at ff at 85 C or at -40 C (run MS1 of
+README.md, 2,234 s and 3,101 s of CPU with four macro runs at once). The
+race itself is judged by the input bench, whose step is 10 ps, and the
+march shows the function with the host's flops. A host dfxtp_1 changes
+its output at least 0.14 ns after CLK, and the pins may change from
+0.072 ns before CLK, so the slack is about 0.2 ns, twice the march's
+largest step.
 
 The input bench judges the race by bisection of the data edge to 3.9 ps
 with a largest time step of 10 ps. At ff before the fix, a largest step of
