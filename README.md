@@ -144,6 +144,17 @@ The documents name earlier whole runs, which are listed below. Each is `.ci/run`
 | C7 | 6aed474 | the model, the 36-cycle march and the planted access-width fault, the results above: SIGNOFF OPEN on ammportfile with only pending rows failing, SIGNOFF PASS on array, 2,751 s of wall time, 15,036 s of simulation CPU |
 | C8 | b82fa35 | C7 again after documents and a tidied import in the model bench, the same figures in every row, 2,667 s of wall time, 14,600 s of simulation CPU |
 | C9 | 5c2515a | C8 again after a test of the power split top and a stricter sample reader in the model bench, the same figures in every row, 2,662 s of wall time, 14,536 s of simulation CPU |
+| A0 | b1ba084 | `signoff sim signoff/ammportfile.toml access --corner ss --at temp=-40` with the write port idle, as in C7: 4.474 ns |
+| A1 | b57668f | A0 with row 0 written beside the timed read: 4.957 ns, read of one 1.869 ns clock to RWL, 1.613 ns RWL to the receiver trip, 1.475 ns trip to RDATA |
+| A2 | ed53b66 | A1 on the mended read path: 3.213 ns, read of zero 2.618 ns |
+| K1 | ed53b66 | A2 on a copy with `tests/faults/receiver_skew.patch` applied: 5.664 ns, caught by t_access_ss_cold |
+| W0, W1 | b1ba084, d7524df | `signoff sim ... wake --corner tt`, the read-back of every row (W0) against the latch check and one read after each wake (W1), side by side: the same wake figures, 1,648 s and 928 s of CPU |
+| P1 | b1ba084 | power at tt with each cycle's mean printed: 0.848 mW over 20 cycles, 0.872 mW over the first 10, cycles 10 and 11 at 0.65 and 0.60 mW where the traffic turns from the checkerboard to its inverse, so a 10-cycle window was not adopted |
+| S1 | ed53b66 | sleep at ff with more windows: 1.067 uA from 300 to 500 ns against 0.940 uA from 150 to 350 ns, VDDV still rising, so the window was not moved |
+| M2 | e5b587c | `signoff sim ... model --corner snfp` on the mended read path: Vmin 1.440 V, access error 10.9 % at 1.6 V and 8.1 % at 1.45 V |
+| MS0, MS1 | ed53b66, 9651bd2 | the march at ff, from sources (MS0, 85 °C) and from host flops with the input delays (MS1, 85 °C and -40 °C), four macro runs at once: no wrong bit in any, 2,077 s, 2,234 s and 3,101 s of CPU, 2,855 MiB and 3,196 MiB peak |
+| WT1 | 9651bd2 | wtiming at snfp and ss with the input delays: pulse 8.524 ns, droop 35.5 mV, start margin 1.448 ns at snfp and 2.007 ns at ss |
+| IB1, IB2 | ad982ac, 9651bd2 | `signoff sim ... inputs` at ss and ff (IB1) and at tt, snfp and fnsp (IB2), both temperature ends each, the table of section 2 |
 
 The corners are those of the specification's sign-off configuration.
 
