@@ -204,11 +204,11 @@ Write-one margin      VDDV less the lowest WWL level that still writes a one wit
 Hold noise margin     static noise margin of the latch in power-down with VDDV and both
                       wordlines at 0 V, the smaller lobe of the butterfly with WBL at 0 V
                       and at VDD
-Read headroom         RBL ceiling less the receiver trip, with one row reading a one while the
-                      15 other rows and the two dummy rows of the column hold zero and VDDV
-                      30 mV low
-DC write-one margin   VDDV less the WWL level at which a one is written in a DC sweep, with
-                      VDDV 30 mV low, printed beside the margin within the pulse
+Read time             clock to RDATA of the read path, every device under mismatch, with RBL
+                      starting at the other value, the 15 other rows and the two dummy rows
+                      of the column holding the other value and VDDV 45 mV low
+Read headroom         RBL's DC ceiling less the receiver trip at nominal mismatch, printed
+                      only, since RBL never reaches its DC level within the cycle
 ====================  ===========================================================================
 
 .. include:: datasheet_tables.rst
@@ -223,9 +223,9 @@ DC write-one margin   VDDV less the WWL level at which a one is written in a DC 
 ================
 
 The project holds the macro to rows of its own beside those of the
-specification. They cover the write pulse and its two ends, the VDDV level
-at wake, the settling of VDDV in power-down and the read headroom of the
-extracted array.
+specification. They cover the read time with mismatch, the setup and hold
+of the inputs, the march at ff and -40 °C, the write pulse and its two
+ends, the VDDV level at wake and the settling of VDDV in power-down.
 
 .. include:: datasheet_tables.rst
    :start-after: .. section checks
@@ -248,13 +248,14 @@ The model predicts access time and bit-failure probability against supply
 with numpy and scipy (``doc/model.rst``). At each corner the model bench
 simulates the blocks of the read path with the array's extracted wiring
 as lumped loads, and 50 mismatch samples of the write-one margin, the hold
-margin and the read headroom, at 1.5 V, 1.725 V and 1.95 V. Each stage
-delay is fitted to the alpha-power law and the stages are summed, and each
-margin's mean and sigma are fitted as straight lines in supply with a
-normal tail. A bit fails when any of its margins does, and Vmin is the
+margin and the read time from RWL to RDATA, at 1.5 V, 1.725 V and 1.95 V.
+Each stage delay is fitted to the alpha-power law and the stages are
+summed, and each margin's mean and sigma are fitted as straight lines in
+supply with a normal tail. A bit fails when its write of a one, its hold
+or its read of either value within the 10 ns cycle fails, and Vmin is the
 supply below which more than one bit in a million fails. The access time
 of the model is compared with the access bench's whole path on the
-extracted array at the corner's own supply and temperature.
+extracted array at a supply that was not fitted, 1.45 V at ss and snfp.
 
 .. include:: model_tables.rst
    :start-after: .. section access
@@ -338,7 +339,8 @@ testbenches and their runs in C7 are listed below.
 ==============  ============================================  ======================  ====
 Testbench       Netlist                                       Conditions              Runs
 ==============  ============================================  ======================  ====
-march           schematic periphery, extracted array          every corner            5
+march           schematic periphery, extracted array,         every corner, ff also   6
+                inputs from host flops                        at -40 °C
 access          schematic periphery, extracted array          every corner, -40 °C    10
                                                               and 85 °C
 wtiming         schematic periphery, extracted array          every corner, ff at     7
@@ -347,10 +349,14 @@ sleep           schematic periphery, extracted array          ff                
 wake            schematic periphery, extracted array          every corner            5
 power           schematic periphery, extracted array          tt                      1
 write1          bitcell schematic                             snfp, 200 samples       200
-write1dc        bitcell schematic                             snfp, 200 samples       200
 hold            bitcell schematic                             every corner at 1.5 V,  1000
                                                               200 samples
-readhead        bitcell schematic                             ss, 200 samples         200
+readhead        bitcell schematic                             ss, nominal             1
+readpath        read path schematic, extracted bit-line and   ss and snfp, -40 °C,    400
+                wordline wiring                               200 samples each
+inputs          input flops, delay cells and clock buffers    ss and ff, -40 °C and   4
+                of the periphery schematic                    85 °C
+seq_cosim       sequencer RTL through d_cosim alone           tt                      1
 celltrip        bitcell schematic                             every corner            5
 model           read path blocks and margin samples on the    every corner, three     5
                 bitcell schematic with extracted wiring,      supplies, 50 samples
@@ -362,7 +368,10 @@ seq_flow        routed netlist, OpenROAD                      slow and fast corn
 ==============  ============================================  ======================  ====
 
 In the macro testbenches every input reaches the macro through a kit
-buffer (sky130_fd_sc_hd__buf_2, and clkbuf_4 for CLK) on its own supply.
+buffer (sky130_fd_sc_hd__buf_2, and clkbuf_4 for CLK) on its own supply,
+except in the march, where WE, WADDR, WDATA and RADDR come from
+sky130_fd_sc_hd__dfxtp_1 flops on CLK as a host would drive them. The
+access testbench writes the inverse word into row 0 at its timed edge.
 RDATA0 and RDATA1 drive sky130_fd_sc_hd__dfxtp_1 capture flops, and the
 other outputs are loaded with the D-pin capacitance of that flop (1.81 fF).
 The sequencer runs as RTL through d_cosim, so the power-down current adds
