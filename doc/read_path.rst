@@ -188,3 +188,7 @@ extracted wiring of RBL).
 The planted receiver fault keeps a standard-Vt input device of 1.5 um. On
 the read path bench at nominal mismatch at ss it slows the read of one to
 6.35 ns, against 4.97 ns had it kept the adopted 4.5 um width (run RN1).
+On the macro with the write of row 0 beside the timed read, access at ss
+and -40 C takes 3.213 ns, and 5.664 ns with the receiver fault applied to
+a copy, so the row t_access_ss_cold catches it (runs A2 and K1 of the
+project's README).
