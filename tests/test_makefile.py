@@ -2,6 +2,7 @@
 # test_makefile.py  default goal of a plain make
 # ==============================================================================
 
+import os
 import pathlib
 import subprocess
 
@@ -9,7 +10,13 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
 def dry_run(*arguments):
-    done = subprocess.run(["make", "-n", *arguments], cwd=ROOT, capture_output=True, text=True, check=True)
+    """make -n as a user would type it. Under make test the variables of
+    the outer make would turn on its directory messages, so they are left
+    out."""
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
+    done = subprocess.run(["make", "-n", *arguments], cwd=ROOT, capture_output=True, text=True, check=True,
+                          env=environment)
     return done.stdout
 
 
