@@ -155,6 +155,8 @@ The documents name earlier whole runs, which are listed below. Each is `.ci/run`
 | MS0, MS1 | ed53b66, 9651bd2 | the march at ff, from sources (MS0, 85 °C) and from host flops with the input delays (MS1, 85 °C and -40 °C), four macro runs at once: no wrong bit in any, 2,077 s, 2,234 s and 3,101 s of CPU, 2,855 MiB and 3,196 MiB peak |
 | WT1 | 9651bd2 | wtiming at snfp and ss with the input delays: pulse 8.524 ns, droop 35.5 mV, start margin 1.448 ns at snfp and 2.007 ns at ss |
 | IB1, IB2 | ad982ac, 9651bd2 | `signoff sim ... inputs` at ss and ff (IB1) and at tt, snfp and fnsp (IB2), both temperature ends each, the table of section 2 |
+| T2A | 9651bd2 | `.ci/run` on a clean clone pinned to two cores (taskset -c 0,1), stopped by the default-goal test, which ran make under the outer make of `make test` and read its directory messages (fixed in 341ce19) |
+| T2C | 341ce19 | T2A again, stopped after 24 minutes of wall time with its first two marches (tt and ss) at 1,334 s and 1,337 s of CPU each, unfinished, against 607 s and 677 s in run Q1, so a pinned run on this machine would take about 200 minutes (`signoff/pending`, ci_two_core_time) |
 
 The corners are those of the specification's sign-off configuration.
 
