@@ -2,7 +2,7 @@
 
 ammportfile is a 16-word by 16-bit register file with one write port and one read port, built at transistor level on SKY130 for 1.5 V to 1.95 V and -40 °C to 85 °C. It holds the packet-descriptor queue of a network switch port: ingress writes one descriptor while egress reads another in the same 100 MHz cycle, and an idle port sleeps with its contents kept. Each bit is an 8T cell whose write half is a latch written through one low-Vt NMOS device from a single write bit line, and whose read half is an inverter on VDDV driving the read bit line through a low-Vt NMOS device, so the read needs no precharge. A PMOS header gates VDDV, which feeds the periphery and the cells' read inverters, while the latches stay on VDD.
 
-The design has passed its first whole circuit and the review of it. Every block is at transistor level. The write of a one is judged within the macro's own self-timed write pulse, and the corners have been crossed once outside CI (`doc/crossings.rst`). The array is drawn in Magic with a ring of dummy cells, clean in DRC and LVS and signed off alone by `signoff/array.toml`, and every macro bench simulates its extraction (`doc/array_layout.rst`). The verdict of the sign-off run is SIGNOFF OPEN, because active power, the model and the CI time budget stand in `signoff/pending`.
+The design has passed its first whole circuit, the review of it and a review of the macro in its own cycle (`doc/design_review.rst`, section 3). Every block is at transistor level. Access is timed with another row written in the same cycle, the read path is judged as a time with mismatch (`doc/read_path.rst`), every input can be driven by a kit flop on CLK, and the model's Vmin counts the read within the cycle. The array is drawn in Magic with a ring of dummy cells, clean in DRC and LVS and signed off alone by `signoff/array.toml`, and every macro bench simulates its extraction (`doc/array_layout.rst`). The verdict of the sign-off run is SIGNOFF OPEN, because active power, the CI time budgets and the write assist stand in `signoff/pending`.
 
 ## 1. Block diagram
 
