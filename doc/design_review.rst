@@ -201,8 +201,9 @@ was read once more against them. The findings below come from that review.
      - ``write1`` searches the WWL level within an 8.4 ns pulse with VDDV
        45 mV low, 200 samples at snfp (locked rows and goal). The rows
        wtiming_pulse and wtiming_droop hold the macro to that pulse and
-       droop. ``write1dc`` prints the DC margin, and the row write0_time
-       bounds the write of zero in every sample.
+       droop. The row write0_time bounds the write of zero in every
+       sample. The DC margin was printed by ``write1dc`` until the CI cuts
+       of section 3 dropped it.
    * - DR-16
      - high
      - The first circuit's sign-off spent about 12,500 s of CPU, which a
@@ -224,8 +225,9 @@ was read once more against them. The findings below come from that review.
        would leave write1, hold and readhead without a cell definition.
      - The bitcell stays listed with its schematic alone. The array
        joins the list with its layout key.
-     - ``write1``, ``hold`` and ``readhead`` in every sign-off run, beside
-       the macro benches, which simulate the extracted array.
+     - ``write1``, ``hold``, ``readhead`` and ``readpath`` in every
+       sign-off run, beside the macro benches, which simulate the
+       extracted array.
    * - DR-18
      - high
      - The data flops and the write phase gate shared one clock buffer,
