@@ -35,10 +35,10 @@ the test or run that covers it. A run named here is a bench of
        never flip the receiver.
      - Low-Vt read access device and receiver input device, receiver trip
        set low, headroom of 150 mV at mean less 4 sigma.
-     - ``readhead`` at ss, where the model found the headroom smallest
-       (``doc/failures/read-headroom-corner.rst``), 200 samples, as the
-       project's rows read_headroom_mean and read_headroom_sigma with
-       their goal, ``model`` at every corner, and ``access`` at -40 C.
+     - ``readpath`` at ss and snfp, 200 samples, as the read time with
+       mismatch (DR-21), which replaced the DC headroom rows of
+       ``readhead`` (``doc/failures/read-headroom-corner.rst``), now a
+       printed figure, ``model`` at every corner, and ``access`` at -40 C.
    * - DR-3
      - high
      - With WWL and WBL 30 mV below VDD and a write-one sigma near 55 mV,
@@ -155,9 +155,9 @@ the test or run that covers it. A run named here is a bench of
        design that reads in every transient could still fail one cell in a
        few hundred.
      - As for DR-2. The model's failure probability includes it.
-     - ``readhead`` (DR-2), and ``model``, whose bit-failure probability
-       counts the read headroom of 50 samples at three supplies at every
-       corner (rows vmin_1ppm and vmin_1ppm_stretch).
+     - ``readpath`` (DR-21), and ``model``, whose bit-failure probability
+       counts the read time of 50 samples at three supplies at every
+       corner (rows vmin_1ppm and vmin_1ppm_stretch, DR-24).
    * - DR-14
      - high
      - Wake was simulated only with SLEEP at its earliest change, which
