@@ -299,9 +299,14 @@ Item                       State
 =========================  ==================================================================
 p_active                   not met at tt, out of reach with the specification's cell after
                            three recorded attempts (``doc/active_power.rst``, section 10)
-t_access_stretch           stretch goal not met at ss and -40 °C
+vmin_1ppm_stretch          stretch goal not met, since the read of a one within the cycle sets
+                           Vmin at ss and snfp
 ci_cpu_budget              simulations of one sign-off run over the 9,000 s of CPU time that
                            CI allows (section 9)
+ci_two_core_time           a clean-clone CI run pinned to two cores takes longer than 100
+                           minutes on this machine
+write_assist               the write assist for deeper queues is not built (design review,
+                           DR-26 to DR-28)
 fault_write1_goal          the access-width fault is caught by the row on every write-one
                            sample, because signoff takes no goal as a fault's target
 =========================  ==================================================================
