@@ -85,48 +85,50 @@ At the edge that captures SLEEP high, READY falls and the access of that edge co
 
 ## 4. Results
 
-The table below lists every row of the specification and the project's own rows. `signoff/pending` lists every row and part that is not met or not built, with its reason and best figure. The datasheet, `doc/datasheet.rst`, gives the figures of run C7 at every corner, with the margins, the model, a timing diagram and the wake waveform.
+The table below lists every row of the specification and the project's own rows, each with the latest run that measured it on the present circuit. `signoff/pending` lists every row and part that is not met or not built, with its reason and best figure. The datasheet, `doc/datasheet.rst`, still gives the tables of run C7, the previous edition's circuit, where this table gives newer figures.
 
-Run C7 is `.ci/run` on a clean clone of commit 6aed474, on this machine (8 cores, ngspice 45, sky130A), and run X1 is `signoff run --release` on a clean clone of commit e0c3d92, which differs from C7 only in the target of one planted fault, one project row on the write-one samples and documents. The two give the same figures. The macro rows simulate the extracted array (Magic's extraction, couplings under 0.1 fF grounded) with the periphery as schematic and its wire loads estimated, and the sign-off command labels them schematic because the periphery is not drawn. The one-cell and one-column rows (write1, hold, readhead) simulate the bitcell's schematic, as the specification asks, with the extracted wiring of the bit lines where the bench has a bit line. The model rows come from the model of `doc/model.rst`, fitted from block simulations of the schematic cells with the extracted wiring, and checked against the access bench on the extracted array. The sequencer's rows come from its RTL and its routed netlist.
+Run C10 is `.ci/run` on a clean clone of commit 844e830 on 8 cores, of which the march, access, write-one and hold runs had ended when this edition closed. The macro rows simulate the extracted array (Magic's extraction, couplings under 0.1 fF grounded) with the periphery as schematic and its wire loads estimated, and the sign-off command labels them schematic because the periphery is not drawn. The one-cell and one-column rows (write1, hold, readhead, readpath) simulate schematic cells, as the specification asks, with the extracted wiring of the bit lines and wordlines where the bench has them. The input bench simulates the periphery's input flops, delay cells and clock buffers as schematic. The model rows come from the model of `doc/model.rst`, fitted from block simulations of the schematic cells with the extracted wiring, and checked against the access bench on the extracted array. The sequencer's rows come from its RTL and its routed netlist.
 
 | Row | Limit | Value | Worst corner | Source | Run |
 |---|---|---|---|---|---|
-| func_tt, march errors at typical | 0 bits | 0 | tt | extracted array | C7 |
-| func, march errors | 0 bits | 0 at every corner | all five | extracted array | C7 |
-| t_access, clock to RDATA, other rows and dummy rows opposite | at most 5 ns | 4.47 ns | ss, -40 °C | extracted array | C7 |
-| t_access_stretch | at most 3.5 ns (stretch) | 4.47 ns, missed | ss, -40 °C | extracted array | C7 |
-| write1 goal, mean less 5 sigma within the 8.4 ns pulse (200 samples) | at least 0 V | 0.089 V (mean 0.1359 V, sigma 9.5 mV, VDDV 45 mV low, WBL with its extracted 30.9 fF) | snfp | schematic | C7 |
-| hold_snm, mean less 6 sigma (200 samples, 1.5 V) | at least 0.15 V | 0.331 V (mean 0.365 V, sigma 5.8 mV) | fnsp | schematic | C7 |
-| i_sleep, power-down current | at most 5 uA | 1.07 uA | ff | extracted array, sequencer leakage from Liberty | C7 |
+| func_tt, march errors at typical, inputs from host flops | 0 bits | 0 | tt | extracted array | C10 |
+| func, march errors, inputs from host flops | 0 bits | 0 at every corner | all five | extracted array | C10 |
+| t_access, clock to RDATA beside a write of another row | at most 5 ns | 4.243 ns (read of zero) | fnsp, -40 °C | extracted array | C10 |
+| t_access_stretch | at most 3.5 ns (stretch) | 4.243 ns, missed at fnsp and -40 °C, 3.215 ns at ss and -40 °C | fnsp, -40 °C | extracted array | C10 |
+| write1 goal, mean less 5 sigma within the 8.4 ns pulse (200 samples) | at least 0 V | 0.089 V (mean 0.1359 V, sigma 9.5 mV) | snfp | schematic | C10 |
+| hold_snm, mean less 6 sigma (200 samples, 1.5 V) | at least 0.15 V | 0.331 V (mean 0.365 V, sigma 5.8 mV) | fnsp | schematic | C10 |
+| i_sleep, power-down current | at most 5 uA | 1.067 uA | ff | extracted array, sequencer leakage from Liberty | S1 |
 | t_wake, wake to ready | at most 20 ns | 11.10 ns | snfp | extracted array | C7 |
-| wake_errors | 0 bits | 0 at every corner | all five | extracted array | C7 |
-| p_active, active power | at most 0.4 mW | 0.848 mW, missed | tt | extracted array | C7 |
-| model_access_error, model against the whole path | at most 15 % | 3.90 % (model 3.37 ns, transistors 3.51 ns) | snfp | model, extracted array | C7 |
-| vmin_1ppm_stretch, one failing bit in a million | at most 1.4 V (stretch) | 1.395 V, met | ss | model | C7 |
+| wake_errors, latches after two wakes and one read after each | 0 bits | 0 | tt | extracted array | W1 |
+| p_active, active power | at most 0.4 mW | 0.848 mW, missed, out of reach | tt | extracted array | C7 |
+| model_access_error, model against the whole path at an unfitted supply | at most 15 % | 10.9 % at 1.6 V, 8.1 % at 1.45 V | snfp | model, extracted array | M2 |
+| vmin_1ppm_stretch, one failing bit in a million | at most 1.4 V (stretch) | 1.440 V, missed | snfp | model | M2 |
 | seq_bench_failures | 0 | 0 | | RTL | C7 |
 | seq_reset_unknowns | 0 | 0 | | RTL | C7 |
 | seq_setup_slack, 5 % derate | at least 0 ns | 2.173 ns | slow | routed netlist | C7 |
 | seq_hold_slack, 5 % derate | at least 0 ns | 0.257 ns | fast | routed netlist | C7 |
 | seq_route_violations | 0 | 0 | | routed layout | C7 |
-| vmin_1ppm, one failing bit in a million (own rows, every corner and snfp alone) | at most 1.5 V | 1.395 V | ss | model | C7 |
-| read_headroom, mean less 4 sigma (own row) | at least 0.15 V | 0.322 V (mean 0.368 V, sigma 11.4 mV) | ss | schematic, 17 unselected cells on RBL | C7 |
-| write1_margin_samples, every one of 200 samples (own row) | at least 0 V | 0.114 V, the lowest of 200 samples | snfp | schematic | C7 |
-| write0_time, every one of 200 samples (own row) | at most 2.35 ns | 1.68 ns | snfp | schematic | C7 |
-| write1 DC margin, mean and sigma (own stretch rows) | printed | 0.233 V, 10.2 mV | snfp | schematic | C7 |
-| wtiming_pulse (own row) | at least 8.4 ns | 8.46 ns | snfp | extracted array | C7 |
-| wtiming_droop (own row) | at most 45 mV | 36.7 mV | snfp | extracted array | C7 |
-| wtiming_release_lead (own rows) | at least 0.1 ns | 0.264 ns | ff, 85 °C | extracted array | C7 |
-| wtiming_start_margin (own row) | at least 0 ns | 1.44 ns | snfp | extracted array | C7 |
-| wtiming_q_zero_peak (own row) | at most 0.2 V | 3.7 mV | ff | extracted array | C7 |
-| wtiming_wwl_glitch (own row) | at most 0.1 V | 34 mV | ff | extracted array | C7 |
-| t_access_ss_cold (own row) | at most 5 ns | 4.47 ns | ss, -40 °C | extracted array | C7 |
+| vmin_1ppm, one failing bit in a million (own rows, every corner and snfp alone) | at most 1.5 V | 1.440 V at snfp | snfp | model | M2 |
+| readpath goals, mean plus 4 sigma of clock to RDATA (own rows, 200 samples) | at most 5 ns | 4.16 ns (read of one, ss), 3.64 ns (read of zero, snfp) | ss, snfp, -40 °C | read path schematic | RP2 |
+| read_headroom, DC, printed (own row) | printed | 0.412 V mean of 200 samples | ss | schematic | RH2 |
+| inputs_hold, every input (own rows) | at most -0.05 ns | -0.072 ns (WE, WADDR, WDATA) | ff, -40 °C | periphery schematic | IB1 |
+| inputs_setup, every input (own rows) | at most 1.0 ns | 0.649 ns (RADDR) | ss, -40 °C | periphery schematic | IB1 |
+| func_ff_cold, march from host flops at ff and -40 °C (own row) | 0 bits | 0 | ff, -40 °C | extracted array | MS1 |
+| write1_margin_samples, every one of 200 samples (own row) | at least 0 V | 0.114 V, the lowest of 200 samples | snfp | schematic | C10 |
+| write0_time, every one of 200 samples (own row) | at most 2.35 ns | 1.68 ns | snfp | schematic | C10 |
+| wtiming_pulse (own row) | at least 8.4 ns | 8.524 ns | snfp | extracted array | WT1 |
+| wtiming_droop (own row) | at most 45 mV | 35.5 mV | snfp | extracted array | WT1 |
+| wtiming_release_lead (own rows) | at least 0.1 ns | 0.265 ns | ff, 85 °C | extracted array | IW1 |
+| wtiming_start_margin (own row) | at least 0 ns | 1.448 ns | snfp | extracted array | WT1 |
+| wtiming_q_zero_peak (own row) | at most 0.2 V | 6.3 mV | ff, -40 °C | extracted array | IW1 |
+| wtiming_wwl_glitch (own row) | at most 0.1 V | 34 mV | ff | extracted array | IW1 |
+| t_access_ss_cold (own row) | at most 5 ns | 3.215 ns | ss, -40 °C | extracted array | C10 |
+| seq_cosim_ready, seq_cosim_idle (own rows) | READY above 0.9 VDD, CLAMP and HDR_OFF below 0.1 VDD | 1 and 0 | tt | RTL in ngspice | C10, capital-path check |
 | t_wake_late, SLEEP late in its window (own row) | at most 20 ns | 9.06 ns | ss | extracted array | C7 |
 | VDDV when SLEEP falls (own rows) | within 75 mV of 0 | -7.7 mV | ss | extracted array | C7 |
-| VDDV drift while i_sleep is averaged (own row) | at most 50 mV | 1.5 mV | ff | extracted array | C7 |
+| VDDV drift while i_sleep is averaged (own row) | at most 50 mV | 1.6 mV | ff | extracted array | S1 |
 
-The model's access time lies within 2.4 % (ff) to 3.9 % (snfp) of the whole path on transistors, and its supply for one failing bit in a million is 1.089 V at tt, 1.395 V at ss and 1.388 V at snfp, and at or below 1.0 V, the bottom of its search, at ff and fnsp. Below 1.5 V that supply rests on the straight lines fitted to the margins at 1.5 V, 1.725 V and 1.95 V. The read headroom rows moved from snfp to ss, where the model showed the headroom smallest (`doc/failures/read-headroom-corner.rst`, run R1). The hold margin is shown at its worst corner. At the other corners, mean less 6 sigma is 0.402 V (tt), 0.434 V (ss), 0.364 V (ff) and 0.477 V (snfp). Access ranges from 1.28 ns at ff and -40 °C to 4.47 ns at ss and -40 °C, and the access bench also prints the delay of each stage. The write-one margin within the pulse compares with -0.029 V for the first cell within its 4.7 ns pulse (`doc/failures/write-one-within-pulse.rst`).
-
-The drawn array takes 96.1 µm² a bit (133.3 µm by 184.5 µm with its dummy ring and tap columns), against about 55 µm² a bit for an array of sky130_fd_sc_hd flip-flops as placed, from the kit's Liberty areas of edfxtp_1 and mux4_1 (run L4, `doc/array_layout.rst`, section 3). `doc/array_layout.png` shows part of it. The array is signed off alone by `signoff/array.toml`, whose own row holds the RBL ceiling of an extracted column at 0.84 V or more at tt, ss and ff. The read path was resized for the drawn loads, and the steps from the schematic to the extracted array are in section 6 of that document.
+Access now ranges from 1.33 ns at ff and -40 °C to 4.24 ns at fnsp and -40 °C, where the read of zero is the slower read, and the read of one at ss and -40 °C takes 3.22 ns against 4.47 ns in run C7 (`doc/read_path.rst`). The figures of C7 in the table (wake times, active power, the sequencer) come from the previous circuit, which differs in the read decoder, the receiver's input device and the input delay cells. Runs S1, W1, IW1 and M2 predate parts of the present circuit: S1 and W1 lack the input delay cells, W1 and IW1 the read path's mending, and M2 the second row driver in the model's read deck. The wake runs of W1 are at tt. The model figures of M2 are at snfp alone, and those of the other corners in `doc/model.rst` (run V1) come from the read path before its mending. The array and its area are described in `doc/array_layout.rst`: 96.1 µm² a bit (133.3 µm by 184.5 µm with its dummy ring and tap columns, run L4), against about 55 µm² a bit for an array of sky130_fd_sc_hd flip-flops as placed.
 
 The documents name earlier whole runs, which are listed below. Each is `.ci/run` on a clean clone, except M1.
 
@@ -144,6 +146,7 @@ The documents name earlier whole runs, which are listed below. Each is `.ci/run`
 | C7 | 6aed474 | the model, the 36-cycle march and the planted access-width fault, the results above: SIGNOFF OPEN on ammportfile with only pending rows failing, SIGNOFF PASS on array, 2,751 s of wall time, 15,036 s of simulation CPU |
 | C8 | b82fa35 | C7 again after documents and a tidied import in the model bench, the same figures in every row, 2,667 s of wall time, 14,600 s of simulation CPU |
 | C9 | 5c2515a | C8 again after a test of the power split top and a stricter sample reader in the model bench, the same figures in every row, 2,662 s of wall time, 14,536 s of simulation CPU |
+| C10 | 844e830 | `.ci/run` on a clean clone on 8 cores, seven runs at once; the march, access, write-one and hold runs had ended when this edition closed, and its configuration still held two DC write-one rows whose bench had been dropped, which signoff fails (removed in 512eac8) |
 | A0 | b1ba084 | `signoff sim signoff/ammportfile.toml access --corner ss --at temp=-40` with the write port idle, as in C7: 4.474 ns |
 | A1 | b57668f | A0 with row 0 written beside the timed read: 4.957 ns, read of one 1.869 ns clock to RWL, 1.613 ns RWL to the receiver trip, 1.475 ns trip to RDATA |
 | A2 | ed53b66 | A1 on the mended read path: 3.213 ns, read of zero 2.618 ns |
