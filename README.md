@@ -181,7 +181,30 @@ The project needs these tools on the path: ngspice 45 with its XSPICE code model
 
 CI may run on a machine of 2 cores and 24 GiB, and its limit is 120 minutes, so the simulations of one sign-off run, planted faults included, must add up to at most 9,000 s of CPU time. Every macro and one-cell deck ends by printing the CPU time and peak resident memory of its own ngspice process (`scripts/run_usage.py`). After the sign-off, `.ci/run` runs `make sim-time`, which collects those lines from `build/signoff/ammportfile` into a table of the form below, and fails on a run whose line is missing or garbled. `.ci/run` also passes `signoff run -j` the smaller of the number of cores and one run per 3 GiB of available memory, because a whole-macro run holds about 2,860 MiB and the march with its host flops 3,196 MiB, and only six marches run in one sign-off.
 
-The table below comes from run C7 of section 4 (`make sim-time` on its sign-off folder), with seven runs at once on 8 cores. The model bench runs ngspice itself, so it prints the CPU time and peak memory of all its simulations in its own log, and the table counts them.
+Run C10 of section 4, on 8 cores with seven runs at once, had not ended when this edition closed, so its wall time and total are not given. The runs that had ended are listed below with the CPU time and peak memory that each deck printed.
+
+| Testbench | Runs | CPU time (s) | Peak memory (MiB) |
+|---|---|---|---|
+| march, every corner | 5 | 10,756 | 3,196 |
+| access, every corner at -40 °C and 85 °C | 10 | 3,252 | 2,990 |
+| write1 | 200 | 361 | 49 |
+| hold | 1000 | 1,385 | 34 |
+
+Against run C7 on the machine of the previous edition, the march took 10,756 s for five corners against 4,264 s, access 3,252 s against 1,284 s and hold 1,385 s against 862 s, with seven runs at once in both. Run C7 of the previous edition took 2,751 s and 15,036 s on 8 cores, and the review of this edition ran `.ci/run` on a clean clone of the landed commit 5c2515a pinned to two cores (taskset -c 0,1) in 102.8 minutes with 11,239 s of simulation CPU, both on the machine of that edition. This machine runs the same decks about twice as slowly: the march at tt and ss, two at once, took over 1,330 s each in run T2C against 607 s and 677 s in run Q1. Run T2C, pinned to two cores, was stopped after 24 minutes, and a pinned run here would take about 200 minutes, so the limit of 100 minutes on two cores stands in `signoff/pending` (ci_two_core_time), beside the 9,000 s budget (ci_cpu_budget).
+
+This edition cut the following runs, with what each saved where it was measured.
+
+| Cut | Saving |
+|---|---|
+| The wake reads one row after each wake and checks every latch at its end, instead of reading every row back (175 ns instead of 325 ns) | 1,648 s to 928 s at tt, the same wake figures (runs W0 and W1) |
+| The DC write-one margin, 200 samples at snfp, is dropped | 205 s in C7 |
+| The DC read headroom is printed at nominal mismatch instead of from 200 samples | 355 s in C7 to one run of about 2 s |
+| The model compares ss and snfp with the whole path at 1.45 V alone, not also at 1.6 V | two whole-path runs of about 330 s each (run M2), and one in the access-width fault's rerun |
+| The capital-path check runs the sequencer's own bench instead of a macro access run | one macro run outside the sign-off, about 2 minutes of wall time on two cores |
+
+The runs added are the read path bench (400 samples), the input bench (four runs), the march at ff and -40 °C, the host flops of the march (about 8 % more CPU, runs MS0 and MS1) and the write beside the timed read in access (about 8 % more, runs A0 and A1). Averaging power over 10 cycles instead of 20 would move it by 2.9 %, because the two cycles where the traffic turns from the checkerboard to its inverse draw 0.60 to 0.65 mW against 0.87 mW (run P1), and averaging the power-down current from 150 ns instead of 300 ns would move it by 12 % while VDDV still rises (run S1), so neither was cut.
+
+The previous edition's figures follow. The table below comes from run C7 of section 4 (`make sim-time` on its sign-off folder), with seven runs at once on 8 cores. The model bench runs ngspice itself, so it prints the CPU time and peak memory of all its simulations in its own log, and the table counts them.
 
 | Testbench | Fault | Runs | CPU time (s) | Peak memory (MiB) |
 |---|---|---|---|---|
