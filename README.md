@@ -255,7 +255,8 @@ The five runs took 3,146 s of CPU with two decks at once, against 4,579 s for th
 |---|---|
 | `doc/datasheet.rst` | the datasheet: pins, operation, electrical characteristics and margins of a sign-off run, area and simulation conditions |
 | `doc/model.rst` | the model of access time and bit-failure probability, its fits at every corner and its check against the transistors |
-| `doc/design_review.rst` | review findings DR-1 to DR-20, with their fixes and the runs that cover them |
+| `doc/design_review.rst` | review findings DR-1 to DR-28, with their fixes and the runs that cover them |
+| `doc/read_path.rst` | the read path, its bench with mismatch and the attempts that mended the read of one |
 | `doc/active_power.rst` | the attempts on active power and their figures |
 | `doc/array_layout.rst` | the drawn array, its size, extracted wiring and sign-off |
 | `doc/write_timing.rst` | the write pulse, its timer and its margins at every corner |
