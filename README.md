@@ -87,7 +87,7 @@ At the edge that captures SLEEP high, READY falls and the access of that edge co
 
 The table below lists every row of the specification and the project's own rows, each with the latest run that measured it on the present circuit. `signoff/pending` lists every row and part that is not met or not built, with its reason and best figure. The datasheet, `doc/datasheet.rst`, still gives the tables of run C7, the previous edition's circuit, where this table gives newer figures.
 
-Run C10 is `.ci/run` on a clean clone of commit 844e830 on 8 cores, of which the march, access, write-one, hold and wake runs had ended when this edition closed. The macro rows simulate the extracted array (Magic's extraction, couplings under 0.1 fF grounded) with the periphery as schematic and its wire loads estimated, and the sign-off command labels them schematic because the periphery is not drawn. The one-cell and one-column rows (write1, hold, readhead, readpath) simulate schematic cells, as the specification asks, with the extracted wiring of the bit lines and wordlines where the bench has them. The input bench simulates the periphery's input flops, delay cells and clock buffers as schematic. The model rows come from the model of `doc/model.rst`, fitted from block simulations of the schematic cells with the extracted wiring, and checked against the access bench on the extracted array. The sequencer's rows come from its RTL and its routed netlist.
+Run C10 is `.ci/run` on a clean clone of commit 844e830 on 8 cores, of which the march, access, write-one, hold, wake, sleep, power and model runs had ended when this edition closed. The macro rows simulate the extracted array (Magic's extraction, couplings under 0.1 fF grounded) with the periphery as schematic and its wire loads estimated, and the sign-off command labels them schematic because the periphery is not drawn. The one-cell and one-column rows (write1, hold, readhead, readpath) simulate schematic cells, as the specification asks, with the extracted wiring of the bit lines and wordlines where the bench has them. The input bench simulates the periphery's input flops, delay cells and clock buffers as schematic. The model rows come from the model of `doc/model.rst`, fitted from block simulations of the schematic cells with the extracted wiring, and checked against the access bench on the extracted array. The sequencer's rows come from its RTL and its routed netlist.
 
 | Row | Limit | Value | Worst corner | Source | Run |
 |---|---|---|---|---|---|
@@ -97,18 +97,18 @@ Run C10 is `.ci/run` on a clean clone of commit 844e830 on 8 cores, of which the
 | t_access_stretch | at most 3.5 ns (stretch) | 4.243 ns, missed at fnsp and -40 °C, 3.215 ns at ss and -40 °C | fnsp, -40 °C | extracted array | C10 |
 | write1 goal, mean less 5 sigma within the 8.4 ns pulse (200 samples) | at least 0 V | 0.089 V (mean 0.1359 V, sigma 9.5 mV) | snfp | schematic | C10 |
 | hold_snm, mean less 6 sigma (200 samples, 1.5 V) | at least 0.15 V | 0.331 V (mean 0.365 V, sigma 5.8 mV) | fnsp | schematic | C10 |
-| i_sleep, power-down current | at most 5 uA | 1.067 uA | ff | extracted array, sequencer leakage from Liberty | S1 |
+| i_sleep, power-down current | at most 5 uA | 1.064 uA | ff | extracted array, sequencer leakage from Liberty | C10 |
 | t_wake, wake to ready | at most 20 ns | 11.10 ns | snfp | extracted array | C10 |
 | wake_errors, latches after two wakes and one read after each | 0 bits | 0 at every corner | all five | extracted array | C10 |
-| p_active, active power | at most 0.4 mW | 0.848 mW, missed, out of reach | tt | extracted array | C7 |
-| model_access_error, model against the whole path at an unfitted supply | at most 15 % | 10.9 % at 1.6 V, 8.1 % at 1.45 V | snfp | model, extracted array | M2 |
-| vmin_1ppm_stretch, one failing bit in a million | at most 1.4 V (stretch) | 1.440 V, missed | snfp | model | M2 |
+| p_active, active power | at most 0.4 mW | 0.925 mW, missed, out of reach | tt | extracted array | C10 |
+| model_access_error, model against the whole path at an unfitted supply | at most 15 % | 12.2 % (model 3.68 ns, transistors 4.20 ns at 1.45 V) | ss | model, extracted array | C10 |
+| vmin_1ppm_stretch, one failing bit in a million | at most 1.4 V (stretch) | 1.440 V, missed | snfp | model | C10 |
 | seq_bench_failures | 0 | 0 | | RTL | C7 |
 | seq_reset_unknowns | 0 | 0 | | RTL | C7 |
 | seq_setup_slack, 5 % derate | at least 0 ns | 2.173 ns | slow | routed netlist | C7 |
 | seq_hold_slack, 5 % derate | at least 0 ns | 0.257 ns | fast | routed netlist | C7 |
 | seq_route_violations | 0 | 0 | | routed layout | C7 |
-| vmin_1ppm, one failing bit in a million (own rows, every corner and snfp alone) | at most 1.5 V | 1.440 V at snfp | snfp | model | M2 |
+| vmin_1ppm, one failing bit in a million (own rows, every corner and snfp alone) | at most 1.5 V | 1.440 V (1.434 V at ss, 1.280 V at tt, 1.249 V at fnsp, 1.161 V at ff) | snfp | model | C10 |
 | readpath goals, mean plus 4 sigma of clock to RDATA (own rows, 200 samples) | at most 5 ns | 4.16 ns (read of one, ss), 3.64 ns (read of zero, snfp) | ss, snfp, -40 °C | read path schematic | RP2 |
 | read_headroom, DC, printed (own row) | printed | 0.412 V mean of 200 samples | ss | schematic | RH2 |
 | inputs_hold, every input (own rows) | at most -0.05 ns | -0.072 ns (WE, WADDR, WDATA) | ff, -40 °C | periphery schematic | IB1 |
@@ -126,9 +126,9 @@ Run C10 is `.ci/run` on a clean clone of commit 844e830 on 8 cores, of which the
 | seq_cosim_ready, seq_cosim_idle (own rows) | READY above 0.9 VDD, CLAMP and HDR_OFF below 0.1 VDD | 1 and 0 | tt | RTL in ngspice | C10, capital-path check |
 | t_wake_late, SLEEP late in its window (own row) | at most 20 ns | 9.06 ns | ss | extracted array | C10 |
 | VDDV when SLEEP falls (own rows) | within 75 mV of 0 | -5.9 mV | ss | extracted array | C10 |
-| VDDV drift while i_sleep is averaged (own row) | at most 50 mV | 1.6 mV | ff | extracted array | S1 |
+| VDDV drift while i_sleep is averaged (own row) | at most 50 mV | 2.5 mV | ff | extracted array | C10 |
 
-Access now ranges from 1.33 ns at ff and -40 °C to 4.24 ns at fnsp and -40 °C, where the read of zero is the slower read, and the read of one at ss and -40 °C takes 3.22 ns against 4.47 ns in run C7 (`doc/read_path.rst`). The figures of C7 in the table (active power, the sequencer) come from the previous circuit, which differs in the read decoder, the receiver's input device and the input delay cells. Runs S1, IW1 and M2 predate parts of the present circuit: S1 lacks the input delay cells, IW1 the read path's mending, and M2 the second row driver in the model's read deck. The model figures of M2 are at snfp alone, and those of the other corners in `doc/model.rst` (run V1) come from the read path before its mending. The array and its area are described in `doc/array_layout.rst`: 96.1 µm² a bit (133.3 µm by 184.5 µm with its dummy ring and tap columns, run L4), against about 55 µm² a bit for an array of sky130_fd_sc_hd flip-flops as placed.
+Access now ranges from 1.33 ns at ff and -40 °C to 4.24 ns at fnsp and -40 °C, where the read of zero is the slower read, and the read of one at ss and -40 °C takes 3.22 ns against 4.47 ns in run C7 (`doc/read_path.rst`). The figures of C7 in the table (the sequencer) come from the previous circuit, which differs in the read decoder, the receiver's input device and the input delay cells. Run IW1 predates the read path's mending. Active power rose from 0.848 mW (C7) with the input delay cells, the second row driver of each read row and the dfxtp_2 read flops. The model's tables in `doc/model.rst` (run V1) come from the read path before its mending, and the figures above from C10. The array and its area are described in `doc/array_layout.rst`: 96.1 µm² a bit (133.3 µm by 184.5 µm with its dummy ring and tap columns, run L4), against about 55 µm² a bit for an array of sky130_fd_sc_hd flip-flops as placed.
 
 The documents name earlier whole runs, which are listed below. Each is `.ci/run` on a clean clone, except M1.
 
@@ -146,7 +146,7 @@ The documents name earlier whole runs, which are listed below. Each is `.ci/run`
 | C7 | 6aed474 | the model, the 36-cycle march and the planted access-width fault, the results above: SIGNOFF OPEN on ammportfile with only pending rows failing, SIGNOFF PASS on array, 2,751 s of wall time, 15,036 s of simulation CPU |
 | C8 | b82fa35 | C7 again after documents and a tidied import in the model bench, the same figures in every row, 2,667 s of wall time, 14,600 s of simulation CPU |
 | C9 | 5c2515a | C8 again after a test of the power split top and a stricter sample reader in the model bench, the same figures in every row, 2,662 s of wall time, 14,536 s of simulation CPU |
-| C10 | 844e830 | `.ci/run` on a clean clone on 8 cores, seven runs at once; the march, access, write-one, hold and wake runs had ended when this edition closed, and its configuration still held two DC write-one rows whose bench had been dropped, which signoff fails (removed in 512eac8) |
+| C10 | 844e830 | `.ci/run` on a clean clone on 8 cores, seven runs at once; the march, access, write-one, hold, wake, sleep, power and model runs had ended when this edition closed, and its configuration still held two DC write-one rows whose bench had been dropped, which signoff fails (removed in 512eac8) |
 | A0 | b1ba084 | `signoff sim signoff/ammportfile.toml access --corner ss --at temp=-40` with the write port idle, as in C7: 4.474 ns |
 | A1 | b57668f | A0 with row 0 written beside the timed read: 4.957 ns, read of one 1.869 ns clock to RWL, 1.613 ns RWL to the receiver trip, 1.475 ns trip to RDATA |
 | A2 | ed53b66 | A1 on the mended read path: 3.213 ns, read of zero 2.618 ns |
@@ -190,6 +190,9 @@ Run C10 of section 4, on 8 cores with seven runs at once, had not ended when thi
 | write1 | 200 | 361 | 49 |
 | hold | 1000 | 1,385 | 34 |
 | wake, every corner | 5 | 4,050 | 2,990 |
+| sleep, ff | 1 | 1,389 | 2,990 |
+| power, tt | 1 | 1,405 | 2,990 |
+| model, every corner | 5 | 2,976 | 2,990 |
 
 Against run C7 on the machine of the previous edition, the march took 10,756 s for five corners against 4,264 s, access 3,252 s against 1,284 s and hold 1,385 s against 862 s, with seven runs at once in both. Run C7 of the previous edition took 2,751 s and 15,036 s on 8 cores, and the review of this edition ran `.ci/run` on a clean clone of the landed commit 5c2515a pinned to two cores (taskset -c 0,1) in 102.8 minutes with 11,239 s of simulation CPU, both on the machine of that edition. This machine runs the same decks about twice as slowly: the march at tt and ss, two at once, took over 1,330 s each in run T2C against 607 s and 677 s in run Q1. Run T2C, pinned to two cores, was stopped after 24 minutes, and a pinned run here would take about 200 minutes, so the limit of 100 minutes on two cores stands in `signoff/pending` (ci_two_core_time), beside the 9,000 s budget (ci_cpu_budget).
 
