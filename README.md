@@ -194,7 +194,7 @@ Run C10 of section 4, on 8 cores with seven runs at once, had not ended when thi
 | power, tt | 1 | 1,369 | 2,985 |
 | model, every corner | 5 | 2,976 | 2,990 |
 
-Against run C7 on the machine of the previous edition, the march took 10,756 s for five corners against 4,264 s, access 3,252 s against 1,284 s and hold 1,385 s against 862 s, with seven runs at once in both. Run C7 of the previous edition took 2,751 s and 15,036 s on 8 cores, and the review of this edition ran `.ci/run` on a clean clone of the landed commit 5c2515a pinned to two cores (taskset -c 0,1) in 102.8 minutes with 11,239 s of simulation CPU, both on the machine of that edition. This machine runs the same decks about twice as slowly: the march at tt and ss, two at once, took over 1,330 s each in run T2C against 607 s and 677 s in run Q1. Run T2C, pinned to two cores, was stopped after 24 minutes, and a pinned run here would take about 200 minutes, so the limit of 100 minutes on two cores stands in `signoff/pending` (ci_two_core_time), beside the 9,000 s budget (ci_cpu_budget).
+In C10 the sign-off started the rows of the specification first, in the order of the limits, and the project's rows after them, so the march at ff and -40 °C, the longest run, started 70 minutes after the CI run began and ran alone, with the planted faults still to follow. It now stands first among the project's rows. Against run C7 on the machine of the previous edition, the march took 10,756 s for five corners against 4,264 s, access 3,252 s against 1,284 s and hold 1,385 s against 862 s, with seven runs at once in both. Run C7 of the previous edition took 2,751 s and 15,036 s on 8 cores, and the review of this edition ran `.ci/run` on a clean clone of the landed commit 5c2515a pinned to two cores (taskset -c 0,1) in 102.8 minutes with 11,239 s of simulation CPU, both on the machine of that edition. This machine runs the same decks about twice as slowly: the march at tt and ss, two at once, took over 1,330 s each in run T2C against 607 s and 677 s in run Q1. Run T2C, pinned to two cores, was stopped after 24 minutes, and a pinned run here would take about 200 minutes, so the limit of 100 minutes on two cores stands in `signoff/pending` (ci_two_core_time), beside the 9,000 s budget (ci_cpu_budget).
 
 This edition cut the following runs, with what each saved where it was measured.
 
