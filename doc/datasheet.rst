@@ -339,7 +339,7 @@ grounded. The sign-off command labels these figures as schematic because
 the periphery is not drawn. The one-cell testbenches simulate the bitcell's schematic,
 with the extracted wiring of the bit line where the testbench has one. The
 row of the array configuration is taken on the extracted array alone. The
-testbenches and their runs in C7 are listed below.
+testbenches and their runs in one sign-off are listed below.
 
 ==============  ============================================  ======================  ====
 Testbench       Netlist                                       Conditions              Runs
