@@ -4,7 +4,7 @@
 * ==============================================================================
 
 * Setup is the shortest lead of a data edge on its pin over the CLK edge for
-* which every flop fed by that pin holds the new value 2.5 ns after the
+* which every flop fed by that pin holds the new value 1.8 ns after the
 * edge. Hold is the shortest lag of the data edge after the CLK edge for
 * which every such flop keeps the old value, its output never crossing half
 * of VDDV towards the new one up to the same time. Pins are timed at half of
