@@ -29,6 +29,10 @@
 .param settle = 1.8n
 .param step   = 10p
 
+* KLU factors the slice's matrix faster than Sparse 1.3, with the same
+* setup and hold to the printed digit (run KL1).
+.options klu
+
 * Source times of the data edges, set by the search below
 .param setup_we_rise = 1n  setup_waddr_rise = 1n  setup_wdata_rise = 1n  setup_raddr0_rise = 1n  setup_raddr1_rise = 1n
 .param hold_we_rise  = 5n  hold_waddr_rise  = 5n  hold_wdata_rise  = 5n  hold_raddr0_rise  = 5n  hold_raddr1_rise  = 5n

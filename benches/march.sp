@@ -39,7 +39,9 @@ Xtb clk_src sleep_src reset_src we_src
 * edge ahead of the macro.
 .include benches/march_stimulus.spice
 
-.options xtrtol=7
+* KLU factors the macro's 27,656-equation matrix about four times faster
+* than Sparse 1.3, with the same figures to the printed digit (run KL1).
+.options xtrtol=7 klu
 
 .param step = 0.2n
 .csparam step = {step}

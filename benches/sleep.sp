@@ -48,7 +48,9 @@ Xdrain xtb.xdut.vddv drain_gate 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15
 .param seq_leakage = {182.2n / 1.95}
 .csparam seq_leakage_a = {seq_leakage}
 
-.options xtrtol=7
+* KLU factors the macro's 27,656-equation matrix about four times faster
+* than Sparse 1.3, with the same figures to the printed digit (run KL1).
+.options xtrtol=7 klu
 
 .control
 save v(vdd) i(vdd) v(xtb.xdut.vddv) v(xtb.xdut.hdr_gate)

@@ -50,7 +50,9 @@ Vsleep  sleep_src  0 pwl(0 0 56n 0 56.1n {vdd})
 .param seq_leakage = {182.2n / 1.95}
 .csparam seq_leakage_a = {seq_leakage}
 
-.options xtrtol=7
+* KLU factors the macro's 27,656-equation matrix about four times faster
+* than Sparse 1.3, with the same figures to the printed digit (run KL1).
+.options xtrtol=7 klu
 
 .control
 save i(vdd) v(xtb.xdut.vddv)

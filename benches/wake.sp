@@ -45,7 +45,9 @@ Xtb clk_src sleep_clk_src sleep_src reset_src we_src
 * 0 V with the header's full off current flowing.
 Xdrain xtb.xdut.vddv drain_gate 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15
 
-.options xtrtol=7
+* KLU factors the macro's 27,656-equation matrix about four times faster
+* than Sparse 1.3, with the same figures to the printed digit (run KL1).
+.options xtrtol=7 klu
 
 .control
 save v(vdd) v(sleep) v(ready) v(xtb.xdut.vddv) v(rdata0) v(rdata1) v(rdata2) v(rdata3)

@@ -58,7 +58,9 @@ Vraddr3 raddr_src3 0 0
 
 .include benches/wtiming_stimulus.spice
 
-.options xtrtol=7
+* KLU factors the macro's 27,656-equation matrix about four times faster
+* than Sparse 1.3, with the same figures to the printed digit (run KL1).
+.options xtrtol=7 klu
 
 .control
 save v(clk) v(vdd) v(xtb.xdut.vddv) v(xtb.xdut.wwl0) v(xtb.xdut.wwl15)

@@ -141,6 +141,10 @@ Xwgates 0 wwl15 0 0 sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 ad=9.28 as=9.28 pd=6
 
 @IC@
 
+* KLU factors the matrix faster than Sparse 1.3, with the same waveforms
+* to the printed digit (run KL1).
+.options klu
+
 .control
 save v(clk) v(rwl15) v(rbl_col0) v(rbl_col1) v(xrx0.rxb) v(xrx1.rxb) v(rdata_col0) v(rdata_col1)
 + v(trip) v(wwl15) v(vddv)

@@ -160,6 +160,7 @@ The documents name earlier whole runs, which are listed below. Each is `.ci/run`
 | IB1, IB2 | ad982ac, 9651bd2 | `signoff sim ... inputs` at ss and ff (IB1) and at tt, snfp and fnsp (IB2), both temperature ends each, the table of section 2 |
 | T2A | 9651bd2 | `.ci/run` on a clean clone pinned to two cores (taskset -c 0,1), stopped by the default-goal test, which ran make under the outer make of `make test` and read its directory messages (fixed in 341ce19) |
 | T2C | 341ce19 | T2A again, stopped after 24 minutes of wall time with its first two marches (tt and ss) at 1,334 s and 1,337 s of CPU each, unfinished, against 607 s and 677 s in run Q1, so a pinned run on this machine would take about 200 minutes (`signoff/pending`, ci_two_core_time) |
+| KL1 | 8ddbf02 | `signoff sim` of the march at tt and -40 °C and of access at ss and fnsp, both temperature ends, on a copy with `.options klu` in the macro decks, two to six runs at once, beside the same runs with Sparse 1.3 (the march) and run C10 (access): no wrong bit, 1,042 s of CPU against 2,464 s, and 141 s to 161 s for an access run against 248 s to 345 s in C10, every access figure the same to the printed digit (3.21522 ns at ss and 4.24306 ns at fnsp, -40 °C); ngspice's `rusage all` on a 2 ns slice of the march deck gave 28 ms against 81 ms a Newton iteration, the matrix factor and solve 1.6 s against 8.7 s in 230 iterations; the input bench at ss and -40 °C and the model's blocks deck at ss gave the same figures in 92 s against 98 s and 23 s against 32 s, and a read path sample 2.5 s against 2.1 s, so the read path and read time decks keep Sparse 1.3 |
 
 The corners are those of the specification's sign-off configuration.
 
