@@ -19,25 +19,29 @@ Rqb   force_qb xcell.qb 1e12
 
 .csparam supply = {vdd}
 
+* Each sweep steps 10 mV: over 200 samples at ss the margin moved by 35 uV
+* at most against 5 mV steps, with sigma 6.25 mV, in two thirds of the CPU
+* (run HS1).
+
 .control
 * WBL low
 alter rq resistance=1m
-dc vq 0 $&supply 5m
+dc vq 0 $&supply 10m
 let qb_of_q = v(xcell.qb)
 alter rq resistance=1e12
 alter rqb resistance=1m
-dc vqb 0 $&supply 5m
+dc vqb 0 $&supply 10m
 let q_of_qb = v(xcell.q)
 alter rqb resistance=1e12
 
 * WBL high
 alter vwbl dc=$&supply
 alter rq resistance=1m
-dc vq 0 $&supply 5m
+dc vq 0 $&supply 10m
 let qb_of_q = v(xcell.qb)
 alter rq resistance=1e12
 alter rqb resistance=1m
-dc vqb 0 $&supply 5m
+dc vqb 0 $&supply 10m
 let q_of_qb = v(xcell.q)
 
 let qb_of_q_wbl0 = dc1.qb_of_q
