@@ -2,6 +2,8 @@
 * ammportfile_tb.spice  bench harness with kit drivers and loads
 * ==============================================================================
 
+.include benches/ammportfile_loads.spice
+
 .subckt ammportfile_tb CLK_SRC SLEEP_CLK_SRC SLEEP_SRC RESET_SRC WE_SRC WADDR_SRC0 WADDR_SRC1 WADDR_SRC2 WADDR_SRC3 WDATA_SRC0 WDATA_SRC1 WDATA_SRC2 WDATA_SRC3 WDATA_SRC4 WDATA_SRC5 WDATA_SRC6 WDATA_SRC7 WDATA_SRC8 WDATA_SRC9 WDATA_SRC10 WDATA_SRC11 WDATA_SRC12 WDATA_SRC13 WDATA_SRC14 WDATA_SRC15 RADDR_SRC0 RADDR_SRC1 RADDR_SRC2 RADDR_SRC3 RDATA0 RDATA1 RDATA2 RDATA3 RDATA4 RDATA5 RDATA6 RDATA7 RDATA8 RDATA9 RDATA10 RDATA11 RDATA12 RDATA13 RDATA14 RDATA15 READY SLEEP CLK VDD VDDTB VSS
 
 * Sources reach the macro through kit buffers, so every edge is a real one
@@ -43,49 +45,7 @@ Xsleepflop SLEEP_CLK SLEEP_SRC RESET_N VSS VSS VDDTB VDDTB SLEEP sky130_fd_sc_hd
 * Macro
 Xdut CLK WE WADDR0 WADDR1 WADDR2 WADDR3 WDATA0 WDATA1 WDATA2 WDATA3 WDATA4 WDATA5 WDATA6 WDATA7 WDATA8 WDATA9 WDATA10 WDATA11 WDATA12 WDATA13 WDATA14 WDATA15 RADDR0 RADDR1 RADDR2 RADDR3 SLEEP RESET_N RDATA0 RDATA1 RDATA2 RDATA3 RDATA4 RDATA5 RDATA6 RDATA7 RDATA8 RDATA9 RDATA10 RDATA11 RDATA12 RDATA13 RDATA14 RDATA15 READY VDD VSS ammportfile
 
-* RDATA loads
-* The two timed columns drive a real capture flop. The other outputs see the
-* flop's D pin as the largest capacitance that the kit's Liberty gives it
-* (1.81 fF at ff_100C_1v95), which saves 15 clocked flops in every macro run.
-* Each output also carries 10 fF of wire.
-Xload0 CLK RDATA0 VSS VSS VDDTB VDDTB load_q0 sky130_fd_sc_hd__dfxtp_1
-Xload1 CLK RDATA1 VSS VSS VDDTB VDDTB load_q1 sky130_fd_sc_hd__dfxtp_1
-
-* The clock pins of the 15 flops left out stay on CLK, at the largest
-* Liberty value (1.925 fF at ff_100C_1v95), because the slew of CLK sets
-* the macro's clock-to-RWL delay. Without them, access at ss came out 88 ps
-* early.
-Cclkpins CLK VSS 28.9f
-Cpin2   RDATA2  VSS 1.81f
-Cpin3   RDATA3  VSS 1.81f
-Cpin4   RDATA4  VSS 1.81f
-Cpin5   RDATA5  VSS 1.81f
-Cpin6   RDATA6  VSS 1.81f
-Cpin7   RDATA7  VSS 1.81f
-Cpin8   RDATA8  VSS 1.81f
-Cpin9   RDATA9  VSS 1.81f
-Cpin10  RDATA10 VSS 1.81f
-Cpin11  RDATA11 VSS 1.81f
-Cpin12  RDATA12 VSS 1.81f
-Cpin13  RDATA13 VSS 1.81f
-Cpin14  RDATA14 VSS 1.81f
-Cpin15  RDATA15 VSS 1.81f
-Cready  READY   VSS 1.81f
-Cwire0  RDATA0  VSS 10f
-Cwire1  RDATA1  VSS 10f
-Cwire2  RDATA2  VSS 10f
-Cwire3  RDATA3  VSS 10f
-Cwire4  RDATA4  VSS 10f
-Cwire5  RDATA5  VSS 10f
-Cwire6  RDATA6  VSS 10f
-Cwire7  RDATA7  VSS 10f
-Cwire8  RDATA8  VSS 10f
-Cwire9  RDATA9  VSS 10f
-Cwire10 RDATA10 VSS 10f
-Cwire11 RDATA11 VSS 10f
-Cwire12 RDATA12 VSS 10f
-Cwire13 RDATA13 VSS 10f
-Cwire14 RDATA14 VSS 10f
-Cwire15 RDATA15 VSS 10f
+* RDATA loads (benches/ammportfile_loads.spice)
+Xloads CLK RDATA0 RDATA1 RDATA2 RDATA3 RDATA4 RDATA5 RDATA6 RDATA7 RDATA8 RDATA9 RDATA10 RDATA11 RDATA12 RDATA13 RDATA14 RDATA15 READY VDDTB VSS ammportfile_loads
 
 .ends ammportfile_tb

@@ -163,6 +163,7 @@ The documents name earlier whole runs, which are listed below. Each is `.ci/run`
 | KL1 | 8ddbf02 | `signoff sim` of the march at tt and -40 °C and of access at ss and fnsp, both temperature ends, on a copy with `.options klu` in the macro decks, two to six runs at once, beside the same runs with Sparse 1.3 (the march) and run C10 (access): no wrong bit, 1,042 s of CPU against 2,464 s, and 141 s to 161 s for an access run against 248 s to 345 s in C10, every access figure the same to the printed digit (3.21522 ns at ss and 4.24306 ns at fnsp, -40 °C); ngspice's `rusage all` on a 2 ns slice of the march deck gave 28 ms against 81 ms a Newton iteration, the matrix factor and solve 1.6 s against 8.7 s in 230 iterations; the input bench at ss and -40 °C and the model's blocks deck at ss gave the same figures in 92 s against 98 s and 23 s against 32 s, and a read path sample 2.5 s against 2.1 s, so the read path and read time decks keep Sparse 1.3 |
 | RT1 | f5f7aba | run KL1's decks with a relative tolerance of 2e-3 (`.options reltol=2e-3`), a copy, four runs at once: the march at tt took 630 s against 913 s in 17,145 Newton iterations against 25,118, but access moved by 11 ps to 23 ps (4.254 ns against 4.243 ns at fnsp and -40 °C) for no more than a fifth less CPU, and wtiming at ss ended with the second write pulse still high at the end of the deck, where every earlier run had found its fall, so the self-timed pulse moves with the tolerance and the tolerance was not adopted |
 | HS1 | f5f7aba | `signoff sim ... hold --corner ss`, 200 samples, on a copy with 10 mV steps in each DC sweep instead of 5 mV: mean 0.47134 V and sigma 6.25 mV against 0.47135 V and 6.25 mV, no sample moved by more than 35 uV, 1.07 s of CPU a sample against 1.48 s to 1.51 s, adopted |
+| LD1 | cca2a5f | the RDATA, READY and clock-pin loads moved into one subcircuit (`benches/ammportfile_loads.spice`) that both bench harnesses use, on a copy: access at ss and wake at ss gave the same figures to the printed digit as C10, and the march at tt the same output file, byte for byte, as the march at tt of run T2D |
 
 The corners are those of the specification's sign-off configuration.
 
