@@ -160,6 +160,7 @@ The documents name earlier whole runs, which are listed below. Each is `.ci/run`
 | IB1, IB2 | ad982ac, 9651bd2 | `signoff sim ... inputs` at ss and ff (IB1) and at tt, snfp and fnsp (IB2), both temperature ends each, the table of section 2 |
 | T2A | 9651bd2 | `.ci/run` on a clean clone pinned to two cores (taskset -c 0,1), stopped by the default-goal test, which ran make under the outer make of `make test` and read its directory messages (fixed in 341ce19) |
 | T2C | 341ce19 | T2A again, stopped after 24 minutes of wall time with its first two marches (tt and ss) at 1,334 s and 1,337 s of CPU each, unfinished, against 607 s and 677 s in run Q1, so a pinned run on this machine would take about 200 minutes (`signoff/pending`, ci_two_core_time) |
+| T2D | f5f7aba | `.ci/run` on a clean clone pinned to two cores with KLU in the macro decks, stopped after 110.6 minutes of wall time with every run of the specification's rows ended but the model at snfp and fnsp, 12,185 s of CPU in the runs that had ended; signoff prints its verdicts at the end, so none was printed (section 6) |
 | KL1 | 8ddbf02 | `signoff sim` of the march at tt and -40 °C and of access at ss and fnsp, both temperature ends, on a copy with `.options klu` in the macro decks, two to six runs at once, beside the same runs with Sparse 1.3 (the march) and run C10 (access): no wrong bit, 1,042 s of CPU against 2,464 s, and 141 s to 161 s for an access run against 248 s to 345 s in C10, every access figure the same to the printed digit (3.21522 ns at ss and 4.24306 ns at fnsp, -40 °C); ngspice's `rusage all` on a 2 ns slice of the march deck gave 28 ms against 81 ms a Newton iteration, the matrix factor and solve 1.6 s against 8.7 s in 230 iterations; the input bench at ss and -40 °C and the model's blocks deck at ss gave the same figures in 92 s against 98 s and 23 s against 32 s, and a read path sample 2.5 s against 2.1 s, so the read path and read time decks keep Sparse 1.3 |
 | RT1 | f5f7aba | run KL1's decks with a relative tolerance of 2e-3 (`.options reltol=2e-3`), a copy, four runs at once: the march at tt took 630 s against 913 s in 17,145 Newton iterations against 25,118, but access moved by 11 ps to 23 ps (4.254 ns against 4.243 ns at fnsp and -40 °C) for no more than a fifth less CPU, and wtiming at ss ended with the second write pulse still high at the end of the deck, where every earlier run had found its fall, so the self-timed pulse moves with the tolerance and the tolerance was not adopted |
 | HS1 | f5f7aba | `signoff sim ... hold --corner ss`, 200 samples, on a copy with 10 mV steps in each DC sweep instead of 5 mV: mean 0.47134 V and sigma 6.25 mV against 0.47135 V and 6.25 mV, no sample moved by more than 35 uV, 1.07 s of CPU a sample against 1.48 s to 1.51 s, adopted |
@@ -185,20 +186,25 @@ The project needs these tools on the path: ngspice 45 with its XSPICE code model
 
 CI may run on a machine of 2 cores and 24 GiB, and its limit is 120 minutes, so the simulations of one sign-off run, planted faults included, must add up to at most 9,000 s of CPU time. Every macro and one-cell deck ends by printing the CPU time and peak resident memory of its own ngspice process (`scripts/run_usage.py`). After the sign-off, `.ci/run` runs `make sim-time`, which collects those lines from `build/signoff/ammportfile` into a table of the form below, and fails on a run whose line is missing or garbled. `.ci/run` also passes `signoff run -j` the smaller of the number of cores and one run per 3 GiB of available memory, because a whole-macro run holds about 2,860 MiB and the march with its host flops 3,196 MiB, and only six marches run in one sign-off.
 
-Run C10 of section 4, on 8 cores with seven runs at once, had not ended when this edition closed, so its wall time and total are not given. The runs that had ended are listed below with the CPU time and peak memory that each deck printed.
+@C11@
+
+Run T2D of section 4 is `.ci/run` on a clean clone of commit f5f7aba, the first with KLU, pinned to two cores (taskset -c 0,1), so two runs at once. It was stopped after 110.6 minutes of wall time, with the build and the tests done in under 2 minutes and every run of the specification's rows but two corners of the model ended. The runs that had ended are listed below with the CPU time and peak memory that each deck printed.
 
 | Testbench | Runs | CPU time (s) | Peak memory (MiB) |
 |---|---|---|---|
-| march, every corner | 5 | 10,756 | 3,196 |
-| access, every corner at -40 °C and 85 °C | 10 | 3,252 | 2,990 |
-| write1 | 200 | 361 | 49 |
-| hold | 1000 | 1,385 | 34 |
-| wake, every corner | 5 | 4,050 | 2,990 |
-| sleep, ff | 1 | 1,338 | 2,985 |
-| power, tt | 1 | 1,369 | 2,985 |
-| model, every corner | 5 | 2,976 | 2,990 |
+| march, every corner | 5 | 4,578 | 3,202 |
+| access, every corner at -40 °C and 85 °C | 10 | 1,287 | 2,996 |
+| write1 | 200 | 396 | 49 |
+| hold, 5 mV steps | 1000 | 1,346 | 34 |
+| sleep, ff | 1 | 690 | 2,997 |
+| power, tt | 1 | 644 | 2,997 |
+| wake, every corner | 5 | 2,013 | 2,998 |
+| model, tt, ss and ff | 3 | 1,231 | 2,996 |
+| total | | 12,185 | |
 
-In C10 the sign-off started the rows of the specification first, in the order of the limits, and the project's rows after them, so the march at ff and -40 °C, the longest run, started 70 minutes after the CI run began and ran alone, with the planted faults still to follow. It now stands first among the project's rows. Against run C7 on the machine of the previous edition, the march took 10,756 s for five corners against 4,264 s, access 3,252 s against 1,284 s and hold 1,385 s against 862 s, with seven runs at once in both. Run C7 of the previous edition took 2,751 s and 15,036 s on 8 cores, and the review of this edition ran `.ci/run` on a clean clone of the landed commit 5c2515a pinned to two cores (taskset -c 0,1) in 102.8 minutes with 11,239 s of simulation CPU, both on the machine of that edition. This machine runs the same decks about twice as slowly: the march at tt and ss, two at once, took over 1,330 s each in run T2C against 607 s and 677 s in run Q1. Run T2C, pinned to two cores, was stopped after 24 minutes, and a pinned run here would take about 200 minutes, so the limit of 100 minutes on two cores stands in `signoff/pending` (ci_two_core_time), beside the 9,000 s budget (ci_cpu_budget).
+These 12,185 s are the specification's own rows but two corners of the model, and on two cores they take 102 minutes, over the 100 minutes that the whole run may take. The rest of a run, by the CPU of the same benches in T2D and C11 (two model corners, the march at ff and -40 °C, the read path, input and write timing benches and the planted faults), is about 5,000 s more, so a whole pinned run on this machine would take about 150 minutes with KLU, against about 200 minutes without it (run T2C). The limit of 100 minutes on two cores therefore stands in `signoff/pending` (ci_two_core_time), beside the 9,000 s budget (ci_cpu_budget).
+
+Run C10 (commit 844e830, Sparse 1.3, eight cores, seven runs at once) had spent 70 minutes on the specification's rows when the first of the project's rows started, its five marches had taken 10,756 s and its ten access runs 3,252 s, and the landing run of the same configuration did not finish within CI's 7,200 s (`doc/failures/ci-over-time.rst`). Against run C7 on the machine of the previous edition, the march took 10,756 s for five corners against 4,264 s, access 3,252 s against 1,284 s and hold 1,385 s against 862 s, with seven runs at once in both. Run C7 of the previous edition took 2,751 s and 15,036 s on 8 cores, and the review of the previous edition ran `.ci/run` on a clean clone of the landed commit 5c2515a pinned to two cores in 102.8 minutes with 11,239 s of simulation CPU, both on the machine of that edition.
 
 This edition cut the following runs, with what each saved where it was measured.
 
@@ -209,6 +215,9 @@ This edition cut the following runs, with what each saved where it was measured.
 | The DC read headroom is printed at nominal mismatch instead of from 200 samples | 355 s in C7 to one run of about 2 s |
 | The model compares ss and snfp with the whole path at 1.45 V alone, not also at 1.6 V | two whole-path runs of about 330 s each (run M2), and one in the access-width fault's rerun |
 | The capital-path check runs the sequencer's own bench instead of a macro access run | one macro run outside the sign-off, about 2 minutes of wall time on two cores |
+| Every macro deck, the input bench and the model's blocks deck factor their matrix with KLU instead of Sparse 1.3 | the march at tt and -40 °C 2,464 s to 1,042 s, an access run 248 s to 446 s (C10) to 132 s to 161 s, the same figures to the printed digit (runs KL1, T2D) |
+| The hold bench's DC sweeps step 10 mV instead of 5 mV | 1.48 s to 1.07 s a sample, about 420 s over 1000 samples, the margins within 35 uV (run HS1) |
+| A relative tolerance of 2e-3 instead of 1e-3 (not adopted) | 31 % of the march's CPU, but the write timer moved and access by 11 ps to 23 ps (run RT1) |
 
 The runs added are the read path bench (400 samples), the input bench (four runs), the march at ff and -40 °C, the host flops of the march (about 8 % more CPU, runs MS0 and MS1) and the write beside the timed read in access (about 8 % more, runs A0 and A1). Averaging power over 10 cycles instead of 20 would move it by 2.9 %, because the two cycles where the traffic turns from the checkerboard to its inverse draw 0.60 to 0.65 mW against 0.87 mW (run P1), and averaging the power-down current from 150 ns instead of 300 ns would move it by 12 % while VDDV still rises (run S1), so neither was cut.
 
