@@ -2,7 +2,9 @@
 * ammportfile_host_tb.spice  bench harness with inputs from host flops
 * ==============================================================================
 
-.include benches/ammportfile_loads.spice
+* Named from this file's folder, so that decks that include this harness by
+* an absolute path (the model bench) find it too.
+.include ammportfile_loads.spice
 
 .subckt ammportfile_host_tb CLK_SRC SLEEP_SRC RESET_SRC WE_SRC WADDR_SRC0 WADDR_SRC1 WADDR_SRC2 WADDR_SRC3 WDATA_SRC0 WDATA_SRC1 WDATA_SRC2 WDATA_SRC3 WDATA_SRC4 WDATA_SRC5 WDATA_SRC6 WDATA_SRC7 WDATA_SRC8 WDATA_SRC9 WDATA_SRC10 WDATA_SRC11 WDATA_SRC12 WDATA_SRC13 WDATA_SRC14 WDATA_SRC15 RADDR_SRC0 RADDR_SRC1 RADDR_SRC2 RADDR_SRC3 RDATA0 RDATA1 RDATA2 RDATA3 RDATA4 RDATA5 RDATA6 RDATA7 RDATA8 RDATA9 RDATA10 RDATA11 RDATA12 RDATA13 RDATA14 RDATA15 READY SLEEP CLK VDD VDDTB VSS
 
