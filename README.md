@@ -161,6 +161,7 @@ The documents name earlier whole runs, which are listed below. Each is `.ci/run`
 | T2A | 9651bd2 | `.ci/run` on a clean clone pinned to two cores (taskset -c 0,1), stopped by the default-goal test, which ran make under the outer make of `make test` and read its directory messages (fixed in 341ce19) |
 | T2C | 341ce19 | T2A again, stopped after 24 minutes of wall time with its first two marches (tt and ss) at 1,334 s and 1,337 s of CPU each, unfinished, against 607 s and 677 s in run Q1, so a pinned run on this machine would take about 200 minutes (`signoff/pending`, ci_two_core_time) |
 | T2D | f5f7aba | `.ci/run` on a clean clone pinned to two cores with KLU in the macro decks, stopped after 110.6 minutes of wall time with every run of the specification's rows ended but the model at snfp and fnsp, 12,185 s of CPU in the runs that had ended; signoff prints its verdicts at the end, so none was printed (section 6) |
+| C11 | 37aceb6 | `.ci/run` on a clean clone on 8 cores, seven runs at once: SIGNOFF FAIL, because the model bench's whole-path deck did not find the load file of the bench harnesses (`doc/failures/bench-nested-include.rst`), so model_access_error, vmin_1ppm and vmin_1ppm_snfp gave no value and the access-width fault could catch nothing; signoff also reported p_active's out_of_reach as an error, since the locked records of runs P11 and P12 name no file; the other 37 items of the spec check passed, and the run stopped before the array's configuration after 56 minutes of wall time, 2,850 s of it on the macro's rows and 440 s on its faults |
 | KL1 | 8ddbf02 | `signoff sim` of the march at tt and -40 °C and of access at ss and fnsp, both temperature ends, on a copy with `.options klu` in the macro decks, two to six runs at once, beside the same runs with Sparse 1.3 (the march) and run C10 (access): no wrong bit, 1,042 s of CPU against 2,464 s, and 141 s to 161 s for an access run against 248 s to 345 s in C10, every access figure the same to the printed digit (3.21522 ns at ss and 4.24306 ns at fnsp, -40 °C); ngspice's `rusage all` on a 2 ns slice of the march deck gave 28 ms against 81 ms a Newton iteration, the matrix factor and solve 1.6 s against 8.7 s in 230 iterations; the input bench at ss and -40 °C and the model's blocks deck at ss gave the same figures in 92 s against 98 s and 23 s against 32 s, and a read path sample 2.5 s against 2.1 s, so the read path and read time decks keep Sparse 1.3 |
 | RT1 | f5f7aba | run KL1's decks with a relative tolerance of 2e-3 (`.options reltol=2e-3`), a copy, four runs at once: the march at tt took 630 s against 913 s in 17,145 Newton iterations against 25,118, but access moved by 11 ps to 23 ps (4.254 ns against 4.243 ns at fnsp and -40 °C) for no more than a fifth less CPU, and wtiming at ss ended with the second write pulse still high at the end of the deck, where every earlier run had found its fall, so the self-timed pulse moves with the tolerance and the tolerance was not adopted |
 | HS1 | f5f7aba | `signoff sim ... hold --corner ss`, 200 samples, on a copy with 10 mV steps in each DC sweep instead of 5 mV: mean 0.47134 V and sigma 6.25 mV against 0.47135 V and 6.25 mV, no sample moved by more than 35 uV, 1.07 s of CPU a sample against 1.48 s to 1.51 s, adopted |
