@@ -315,9 +315,10 @@ fault_write1_goal          the access-width fault is caught by the row on every 
 ========================
 
 The figures are simulated in ngspice 45 with the sky130A PDK and judged by
-the sign-off command ``signoff``. Run C7 is ``.ci/run`` on a clean clone of
-commit 6aed474, on a machine of 8 cores, and its simulations took 15,036 s
-of CPU time. ``make datasheet RUN=NAME`` writes the tables and plots again
+the sign-off command ``signoff``. Run C12 is ``.ci/run`` on a clean clone of
+commit 5d0debd, on a machine of 8 cores with seven runs at once, the macro
+decks factoring their matrix with KLU; the CPU time of its simulations is
+given in README.md, section 6. ``make datasheet RUN=NAME`` writes the tables and plots again
 from the last sign-off run and names that run in them.
 
 The corners are those of the specification.

@@ -87,46 +87,46 @@ At the edge that captures SLEEP high, READY falls and the access of that edge co
 
 The table below lists every row of the specification and the project's own rows, each with the latest run that measured it on the present circuit. `signoff/pending` lists every row and part that is not met or not built, with its reason and best figure. The datasheet, `doc/datasheet.rst`, still gives the tables of run C7, the previous edition's circuit, where this table gives newer figures.
 
-Run C10 is `.ci/run` on a clean clone of commit 844e830 on 8 cores, of which every run but the march at ff and -40 °C and the planted faults had ended when this edition closed. The macro rows simulate the extracted array (Magic's extraction, couplings under 0.1 fF grounded) with the periphery as schematic and its wire loads estimated, and the sign-off command labels them schematic because the periphery is not drawn. The one-cell and one-column rows (write1, hold, readhead, readpath) simulate schematic cells, as the specification asks, with the extracted wiring of the bit lines and wordlines where the bench has them. The input bench simulates the periphery's input flops, delay cells and clock buffers as schematic. The model rows come from the model of `doc/model.rst`, fitted from block simulations of the schematic cells with the extracted wiring, and checked against the access bench on the extracted array. The sequencer's rows come from its RTL and its routed netlist.
+Run C12 is `.ci/run` on a clean clone of commit 5d0debd on 8 cores, with KLU in the macro decks; every figure of the table that run C10 (Sparse 1.3, commit 844e830) had measured came out the same at the digits shown, but the hold margin at fnsp, which moved by 1 mV with the hold bench's 10 mV steps. The macro rows simulate the extracted array (Magic's extraction, couplings under 0.1 fF grounded) with the periphery as schematic and its wire loads estimated, and the sign-off command labels them schematic because the periphery is not drawn. The one-cell and one-column rows (write1, hold, readhead, readpath) simulate schematic cells, as the specification asks, with the extracted wiring of the bit lines and wordlines where the bench has them. The input bench simulates the periphery's input flops, delay cells and clock buffers as schematic. The model rows come from the model of `doc/model.rst`, fitted from block simulations of the schematic cells with the extracted wiring, and checked against the access bench on the extracted array. The sequencer's rows come from its RTL and its routed netlist.
 
 | Row | Limit | Value | Worst corner | Source | Run |
 |---|---|---|---|---|---|
-| func_tt, march errors at typical, inputs from host flops | 0 bits | 0 | tt | extracted array | C10 |
-| func, march errors, inputs from host flops | 0 bits | 0 at every corner | all five | extracted array | C10 |
-| t_access, clock to RDATA beside a write of another row | at most 5 ns | 4.243 ns (read of zero) | fnsp, -40 °C | extracted array | C10 |
-| t_access_stretch | at most 3.5 ns (stretch) | 4.243 ns, missed at fnsp and -40 °C, 3.215 ns at ss and -40 °C | fnsp, -40 °C | extracted array | C10 |
-| write1 goal, mean less 5 sigma within the 8.4 ns pulse (200 samples) | at least 0 V | 0.089 V (mean 0.1359 V, sigma 9.5 mV) | snfp | schematic | C10 |
-| hold_snm, mean less 6 sigma (200 samples, 1.5 V) | at least 0.15 V | 0.331 V (mean 0.365 V, sigma 5.8 mV) | fnsp | schematic | C10 |
-| i_sleep, power-down current | at most 5 uA | 1.064 uA | ff | extracted array, sequencer leakage from Liberty | C10 |
-| t_wake, wake to ready | at most 20 ns | 11.10 ns | snfp | extracted array | C10 |
-| wake_errors, latches after two wakes and one read after each | 0 bits | 0 at every corner | all five | extracted array | C10 |
-| p_active, active power | at most 0.4 mW | 0.925 mW, missed, out of reach | tt | extracted array | C10 |
-| model_access_error, model against the whole path at an unfitted supply | at most 15 % | 12.2 % (model 3.68 ns, transistors 4.20 ns at 1.45 V) | ss | model, extracted array | C10 |
-| vmin_1ppm_stretch, one failing bit in a million | at most 1.4 V (stretch) | 1.440 V, missed | snfp | model | C10 |
+| func_tt, march errors at typical, inputs from host flops | 0 bits | 0 | tt | extracted array | C12 |
+| func, march errors, inputs from host flops | 0 bits | 0 at every corner | all five | extracted array | C12 |
+| t_access, clock to RDATA beside a write of another row | at most 5 ns | 4.243 ns (read of zero) | fnsp, -40 °C | extracted array | C12 |
+| t_access_stretch | at most 3.5 ns (stretch) | 4.243 ns, missed at fnsp and -40 °C, 3.215 ns at ss and -40 °C | fnsp, -40 °C | extracted array | C12 |
+| write1 goal, mean less 5 sigma within the 8.4 ns pulse (200 samples) | at least 0 V | 0.089 V (mean 0.1359 V, sigma 9.5 mV) | snfp | schematic | C12 |
+| hold_snm, mean less 6 sigma (200 samples, 1.5 V) | at least 0.15 V | 0.330 V (mean 0.365 V, sigma 5.7 mV) | fnsp | schematic | C12 |
+| i_sleep, power-down current | at most 5 uA | 1.064 uA | ff | extracted array, sequencer leakage from Liberty | C12 |
+| t_wake, wake to ready | at most 20 ns | 11.10 ns | snfp | extracted array | C12 |
+| wake_errors, latches after two wakes and one read after each | 0 bits | 0 at every corner | all five | extracted array | C12 |
+| p_active, active power | at most 0.4 mW | 0.925 mW, missed, out of reach | tt | extracted array | C12 |
+| model_access_error, model against the whole path at an unfitted supply | at most 15 % | 12.2 % (model 3.68 ns, transistors 4.20 ns at 1.45 V) | ss | model, extracted array | C12 |
+| vmin_1ppm_stretch, one failing bit in a million | at most 1.4 V (stretch) | 1.440 V, missed | snfp | model | C12 |
 | seq_bench_failures | 0 | 0 | | RTL | C7 |
 | seq_reset_unknowns | 0 | 0 | | RTL | C7 |
 | seq_setup_slack, 5 % derate | at least 0 ns | 2.173 ns | slow | routed netlist | C7 |
 | seq_hold_slack, 5 % derate | at least 0 ns | 0.257 ns | fast | routed netlist | C7 |
 | seq_route_violations | 0 | 0 | | routed layout | C7 |
-| vmin_1ppm, one failing bit in a million (own rows, every corner and snfp alone) | at most 1.5 V | 1.440 V (1.434 V at ss, 1.280 V at tt, 1.249 V at fnsp, 1.161 V at ff) | snfp | model | C10 |
-| readpath goals, mean plus 4 sigma of clock to RDATA (own rows, 200 samples) | at most 5 ns | 4.16 ns (read of one, ss, mean 3.543 ns, sigma 0.154 ns), 3.64 ns (read of zero, snfp) | ss, snfp, -40 °C | read path schematic | C10 |
-| read_headroom, DC, printed (own row) | printed | 0.413 V at nominal mismatch | ss | schematic | C10 |
-| inputs_hold, every input (own rows) | at most -0.05 ns | -0.072 ns (WE, WADDR, WDATA) | ff, -40 °C | periphery schematic | C10 |
-| inputs_setup, every input (own rows) | at most 1.0 ns | 0.649 ns (RADDR) | ss, -40 °C | periphery schematic | C10 |
-| func_ff_cold, march from host flops at ff and -40 °C (own row) | 0 bits | 0 | ff, -40 °C | extracted array | MS1 |
-| write1_margin_samples, every one of 200 samples (own row) | at least 0 V | 0.114 V, the lowest of 200 samples | snfp | schematic | C10 |
-| write0_time, every one of 200 samples (own row) | at most 2.35 ns | 1.68 ns | snfp | schematic | C10 |
-| wtiming_pulse (own row) | at least 8.4 ns | 8.524 ns | snfp | extracted array | C10 |
-| wtiming_droop (own row) | at most 45 mV | 35.5 mV | snfp | extracted array | C10 |
-| wtiming_release_lead (own rows) | at least 0.1 ns | 0.267 ns | ff, 85 °C | extracted array | C10 |
-| wtiming_start_margin (own row) | at least 0 ns | 1.448 ns | snfp | extracted array | C10 |
-| wtiming_q_zero_peak (own row) | at most 0.2 V | 3.7 mV | ff | extracted array | C10 |
-| wtiming_wwl_glitch (own row) | at most 0.1 V | 48.7 mV | ff | extracted array | C10 |
-| t_access_ss_cold (own row) | at most 5 ns | 3.215 ns | ss, -40 °C | extracted array | C10 |
-| seq_cosim_ready, seq_cosim_idle (own rows) | READY above 0.9 VDD, CLAMP and HDR_OFF below 0.1 VDD | 1 and 0 | tt | RTL in ngspice | C10, capital-path check |
-| t_wake_late, SLEEP late in its window (own row) | at most 20 ns | 9.06 ns | ss | extracted array | C10 |
-| VDDV when SLEEP falls (own rows) | within 75 mV of 0 | -5.9 mV | ss | extracted array | C10 |
-| VDDV drift while i_sleep is averaged (own row) | at most 50 mV | 2.5 mV | ff | extracted array | C10 |
+| vmin_1ppm, one failing bit in a million (own rows, every corner and snfp alone) | at most 1.5 V | 1.440 V (1.434 V at ss, 1.280 V at tt, 1.249 V at fnsp, 1.161 V at ff) | snfp | model | C12 |
+| readpath goals, mean plus 4 sigma of clock to RDATA (own rows, 200 samples) | at most 5 ns | 4.16 ns (read of one, ss, mean 3.543 ns, sigma 0.154 ns), 3.64 ns (read of zero, snfp) | ss, snfp, -40 °C | read path schematic | C12 |
+| read_headroom, DC, printed (own row) | printed | 0.413 V at nominal mismatch | ss | schematic | C12 |
+| inputs_hold, every input (own rows) | at most -0.05 ns | -0.072 ns (WE, WADDR, WDATA) | ff, -40 °C | periphery schematic | C12 |
+| inputs_setup, every input (own rows) | at most 1.0 ns | 0.649 ns (RADDR) | ss, -40 °C | periphery schematic | C12 |
+| func_ff_cold, march from host flops at ff and -40 °C (own row) | 0 bits | 0 | ff, -40 °C | extracted array | C12 |
+| write1_margin_samples, every one of 200 samples (own row) | at least 0 V | 0.114 V, the lowest of 200 samples | snfp | schematic | C12 |
+| write0_time, every one of 200 samples (own row) | at most 2.35 ns | 1.68 ns | snfp | schematic | C12 |
+| wtiming_pulse (own row) | at least 8.4 ns | 8.524 ns | snfp | extracted array | C12 |
+| wtiming_droop (own row) | at most 45 mV | 35.5 mV | snfp | extracted array | C12 |
+| wtiming_release_lead (own rows) | at least 0.1 ns | 0.267 ns | ff, 85 °C | extracted array | C12 |
+| wtiming_start_margin (own row) | at least 0 ns | 1.448 ns | snfp | extracted array | C12 |
+| wtiming_q_zero_peak (own row) | at most 0.2 V | 3.7 mV | ff | extracted array | C12 |
+| wtiming_wwl_glitch (own row) | at most 0.1 V | 48.7 mV | ff | extracted array | C12 |
+| t_access_ss_cold (own row) | at most 5 ns | 3.215 ns | ss, -40 °C | extracted array | C12 |
+| seq_cosim_ready, seq_cosim_idle (own rows) | READY above 0.9 VDD, CLAMP and HDR_OFF below 0.1 VDD | 1 and 0 | tt | RTL in ngspice | C12, capital-path check |
+| t_wake_late, SLEEP late in its window (own row) | at most 20 ns | 9.06 ns | ss | extracted array | C12 |
+| VDDV when SLEEP falls (own rows) | within 75 mV of 0 | -5.9 mV | ss | extracted array | C12 |
+| VDDV drift while i_sleep is averaged (own row) | at most 50 mV | 2.5 mV | ff | extracted array | C12 |
 
 Access now ranges from 1.33 ns at ff and -40 °C to 4.24 ns at fnsp and -40 °C, where the read of zero is the slower read, and the read of one at ss and -40 °C takes 3.22 ns against 4.47 ns in run C7 (`doc/read_path.rst`). The figures of C7 in the table (the sequencer) come from the previous circuit, which differs in the read decoder, the receiver's input device and the input delay cells. Active power rose from 0.848 mW (C7) with the input delay cells, the second row driver of each read row and the dfxtp_2 read flops. The model's tables in `doc/model.rst` (run V1) come from the read path before its mending, and the figures above from C10. The array and its area are described in `doc/array_layout.rst`: 96.1 µm² a bit (133.3 µm by 184.5 µm with its dummy ring and tap columns, run L4), against about 55 µm² a bit for an array of sky130_fd_sc_hd flip-flops as placed.
 
