@@ -85,7 +85,7 @@ At the edge that captures SLEEP high, READY falls and the access of that edge co
 
 ## 4. Results
 
-The table below lists every row of the specification and the project's own rows, each with the latest run that measured it on the present circuit. `signoff/pending` lists every row and part that is not met or not built, with its reason and best figure. The datasheet, `doc/datasheet.rst`, still gives the tables of run C7, the previous edition's circuit, where this table gives newer figures.
+The table below lists every row of the specification and the project's own rows, each with the latest run that measured it on the present circuit. `signoff/pending` lists every row and part that is not met or not built, with its reason and best figure. The datasheet, `doc/datasheet.rst`, still gives the tables of run C7, the previous edition's circuit, where this table gives newer figures: `scripts/datasheet_tables.py` cannot yet read the read path's goals, whose figures are expressions of two rows, and stops on them (run C12); its plots come from C12.
 
 Run C12 is `.ci/run` on a clean clone of commit 5d0debd on 8 cores, with KLU in the macro decks; every figure of the table that run C10 (Sparse 1.3, commit 844e830) had measured came out the same at the digits shown, but the hold margin at fnsp, which moved by 1 mV with the hold bench's 10 mV steps. The macro rows simulate the extracted array (Magic's extraction, couplings under 0.1 fF grounded) with the periphery as schematic and its wire loads estimated, and the sign-off command labels them schematic because the periphery is not drawn. The one-cell and one-column rows (write1, hold, readhead, readpath) simulate schematic cells, as the specification asks, with the extracted wiring of the bit lines and wordlines where the bench has them. The input bench simulates the periphery's input flops, delay cells and clock buffers as schematic. The model rows come from the model of `doc/model.rst`, fitted from block simulations of the schematic cells with the extracted wiring, and checked against the access bench on the extracted array. The sequencer's rows come from its RTL and its routed netlist.
 
@@ -103,11 +103,11 @@ Run C12 is `.ci/run` on a clean clone of commit 5d0debd on 8 cores, with KLU in 
 | p_active, active power | at most 0.4 mW | 0.925 mW, missed, out of reach | tt | extracted array | C12 |
 | model_access_error, model against the whole path at an unfitted supply | at most 15 % | 12.2 % (model 3.68 ns, transistors 4.20 ns at 1.45 V) | ss | model, extracted array | C12 |
 | vmin_1ppm_stretch, one failing bit in a million | at most 1.4 V (stretch) | 1.440 V, missed | snfp | model | C12 |
-| seq_bench_failures | 0 | 0 | | RTL | C7 |
-| seq_reset_unknowns | 0 | 0 | | RTL | C7 |
-| seq_setup_slack, 5 % derate | at least 0 ns | 2.173 ns | slow | routed netlist | C7 |
-| seq_hold_slack, 5 % derate | at least 0 ns | 0.257 ns | fast | routed netlist | C7 |
-| seq_route_violations | 0 | 0 | | routed layout | C7 |
+| seq_bench_failures | 0 | 0 | | RTL | C12 |
+| seq_reset_unknowns | 0 | 0 | | RTL | C12 |
+| seq_setup_slack, 5 % derate | at least 0 ns | 2.173 ns | slow | routed netlist | C12 |
+| seq_hold_slack, 5 % derate | at least 0 ns | 0.257 ns | fast | routed netlist | C12 |
+| seq_route_violations | 0 | 0 | | routed layout | C12 |
 | vmin_1ppm, one failing bit in a million (own rows, every corner and snfp alone) | at most 1.5 V | 1.440 V (1.434 V at ss, 1.280 V at tt, 1.249 V at fnsp, 1.161 V at ff) | snfp | model | C12 |
 | readpath goals, mean plus 4 sigma of clock to RDATA (own rows, 200 samples) | at most 5 ns | 4.16 ns (read of one, ss, mean 3.543 ns, sigma 0.154 ns), 3.64 ns (read of zero, snfp) | ss, snfp, -40 °C | read path schematic | C12 |
 | read_headroom, DC, printed (own row) | printed | 0.413 V at nominal mismatch | ss | schematic | C12 |
@@ -128,7 +128,7 @@ Run C12 is `.ci/run` on a clean clone of commit 5d0debd on 8 cores, with KLU in 
 | VDDV when SLEEP falls (own rows) | within 75 mV of 0 | -5.9 mV | ss | extracted array | C12 |
 | VDDV drift while i_sleep is averaged (own row) | at most 50 mV | 2.5 mV | ff | extracted array | C12 |
 
-Access now ranges from 1.33 ns at ff and -40 °C to 4.24 ns at fnsp and -40 °C, where the read of zero is the slower read, and the read of one at ss and -40 °C takes 3.22 ns against 4.47 ns in run C7 (`doc/read_path.rst`). The figures of C7 in the table (the sequencer) come from the previous circuit, which differs in the read decoder, the receiver's input device and the input delay cells. Active power rose from 0.848 mW (C7) with the input delay cells, the second row driver of each read row and the dfxtp_2 read flops. The model's tables in `doc/model.rst` (run V1) come from the read path before its mending, and the figures above from C10. The array and its area are described in `doc/array_layout.rst`: 96.1 µm² a bit (133.3 µm by 184.5 µm with its dummy ring and tap columns, run L4), against about 55 µm² a bit for an array of sky130_fd_sc_hd flip-flops as placed.
+Access now ranges from 1.33 ns at ff and -40 °C to 4.24 ns at fnsp and -40 °C, where the read of zero is the slower read, and the read of one at ss and -40 °C takes 3.22 ns against 4.47 ns in run C7 (`doc/read_path.rst`). Active power rose from 0.848 mW (C7) with the input delay cells, the second row driver of each read row and the dfxtp_2 read flops. The model's tables in `doc/model.rst` and the datasheet's plots now come from run C12; the text of `doc/model.rst` still discusses the fits of run V1, before the read path's mending. The array and its area are described in `doc/array_layout.rst`: 96.1 µm² a bit (133.3 µm by 184.5 µm with its dummy ring and tap columns, run L4), against about 55 µm² a bit for an array of sky130_fd_sc_hd flip-flops as placed.
 
 The documents name earlier whole runs, which are listed below. Each is `.ci/run` on a clean clone, except M1.
 
@@ -162,6 +162,7 @@ The documents name earlier whole runs, which are listed below. Each is `.ci/run`
 | T2C | 341ce19 | T2A again, stopped after 24 minutes of wall time with its first two marches (tt and ss) at 1,334 s and 1,337 s of CPU each, unfinished, against 607 s and 677 s in run Q1, so a pinned run on this machine would take about 200 minutes (`signoff/pending`, ci_two_core_time) |
 | T2D | f5f7aba | `.ci/run` on a clean clone pinned to two cores with KLU in the macro decks, stopped after 110.6 minutes of wall time with every run of the specification's rows ended but the model at snfp and fnsp, 12,185 s of CPU in the runs that had ended; signoff prints its verdicts at the end, so none was printed (section 6) |
 | C11 | 37aceb6 | `.ci/run` on a clean clone on 8 cores, seven runs at once: SIGNOFF FAIL, because the model bench's whole-path deck did not find the load file of the bench harnesses (`doc/failures/bench-nested-include.rst`), so model_access_error, vmin_1ppm and vmin_1ppm_snfp gave no value and the access-width fault could catch nothing; signoff also reported p_active's out_of_reach as an error, since the locked records of runs P11 and P12 name no file; the other 37 items of the spec check passed, and the run stopped before the array's configuration after 56 minutes of wall time, 2,850 s of it on the macro's rows and 440 s on its faults |
+| C12 | 5d0debd | `.ci/run` on a clean clone on 8 cores, seven runs at once, after the load file's fix: SIGNOFF OPEN on ammportfile with only p_active open (pending), every fault caught, SIGNOFF PASS on array, 3,573 s of wall time, 16,125 s of simulation CPU (section 6) |
 | KL1 | 8ddbf02 | `signoff sim` of the march at tt and -40 °C and of access at ss and fnsp, both temperature ends, on a copy with `.options klu` in the macro decks, two to six runs at once, beside the same runs with Sparse 1.3 (the march) and run C10 (access): no wrong bit, 1,042 s of CPU against 2,464 s, and 141 s to 161 s for an access run against 248 s to 345 s in C10, every access figure the same to the printed digit (3.21522 ns at ss and 4.24306 ns at fnsp, -40 °C); ngspice's `rusage all` on a 2 ns slice of the march deck gave 28 ms against 81 ms a Newton iteration, the matrix factor and solve 1.6 s against 8.7 s in 230 iterations; the input bench at ss and -40 °C and the model's blocks deck at ss gave the same figures in 92 s against 98 s and 23 s against 32 s, and a read path sample 2.5 s against 2.1 s, so the read path and read time decks keep Sparse 1.3 |
 | RT1 | f5f7aba | run KL1's decks with a relative tolerance of 2e-3 (`.options reltol=2e-3`), a copy, four runs at once: the march at tt took 630 s against 913 s in 17,145 Newton iterations against 25,118, but access moved by 11 ps to 23 ps (4.254 ns against 4.243 ns at fnsp and -40 °C) for no more than a fifth less CPU, and wtiming at ss ended with the second write pulse still high at the end of the deck, where every earlier run had found its fall, so the self-timed pulse moves with the tolerance and the tolerance was not adopted |
 | HS1 | f5f7aba | `signoff sim ... hold --corner ss`, 200 samples, on a copy with 10 mV steps in each DC sweep instead of 5 mV: mean 0.47134 V and sigma 6.25 mV against 0.47135 V and 6.25 mV, no sample moved by more than 35 uV, 1.07 s of CPU a sample against 1.48 s to 1.51 s, adopted |
@@ -187,7 +188,30 @@ The project needs these tools on the path: ngspice 45 with its XSPICE code model
 
 CI may run on a machine of 2 cores and 24 GiB, and its limit is 120 minutes, so the simulations of one sign-off run, planted faults included, must add up to at most 9,000 s of CPU time. Every macro and one-cell deck ends by printing the CPU time and peak resident memory of its own ngspice process (`scripts/run_usage.py`). After the sign-off, `.ci/run` runs `make sim-time`, which collects those lines from `build/signoff/ammportfile` into a table of the form below, and fails on a run whose line is missing or garbled. `.ci/run` also passes `signoff run -j` the smaller of the number of cores and one run per 3 GiB of available memory, because a whole-macro run holds about 2,860 MiB and the march with its host flops 3,196 MiB, and only six marches run in one sign-off.
 
-@C11@
+Run C12 of section 4 is `.ci/run` on a clean clone of commit 5d0debd on 8 cores, seven runs at once, with KLU in the macro decks and 10 mV hold steps. It passed (SIGNOFF OPEN on the macro, with p_active alone open and pending, and SIGNOFF PASS on the array) in 3,573 s of wall time, with 16,125 s of simulation CPU, listed below as `make sim-time` printed it.
+
+| Testbench | Fault | Runs | CPU time (s) | Peak memory (MiB) |
+|---|---|---|---|---|
+| access |  | 10 | 1462 | 2996 |
+| celltrip |  | 5 | 4 | 34 |
+| hold |  | 1000 | 880 | 34 |
+| inputs |  | 4 | 321 | 453 |
+| march |  | 6 | 5671 | 3203 |
+| model |  | 5 | 2076 | 2996 |
+| power |  | 1 | 548 | 2992 |
+| readhead |  | 1 | 3 | 128 |
+| readpath |  | 400 | 689 | 140 |
+| seq_cosim |  | 1 | 0 | 24 |
+| sleep |  | 1 | 533 | 2992 |
+| wake |  | 5 | 1612 | 2998 |
+| write1 |  | 200 | 296 | 49 |
+| wtiming |  | 7 | 871 | 2996 |
+| model | access_width_vmin | 1 | 566 | 2996 |
+| write1 | access_width_write1 | 200 | 431 | 49 |
+| access | receiver_skew | 1 | 162 | 3007 |
+| total | | 1848 | 16125 | 3203 |
+
+On two cores these 16,125 s alone would take about 135 minutes.
 
 Run T2D of section 4 is `.ci/run` on a clean clone of commit f5f7aba, the first with KLU, pinned to two cores (taskset -c 0,1), so two runs at once. It was stopped after 110.6 minutes of wall time, with the build and the tests done in under 2 minutes and every run of the specification's rows but two corners of the model ended. The runs that had ended are listed below with the CPU time and peak memory that each deck printed.
 
@@ -203,7 +227,7 @@ Run T2D of section 4 is `.ci/run` on a clean clone of commit f5f7aba, the first 
 | model, tt, ss and ff | 3 | 1,231 | 2,996 |
 | total | | 12,185 | |
 
-These 12,185 s are the specification's own rows but two corners of the model, and on two cores they take 102 minutes, over the 100 minutes that the whole run may take. The rest of a run, by the CPU of the same benches in T2D and C11 (two model corners, the march at ff and -40 °C, the read path, input and write timing benches and the planted faults), is about 5,000 s more, so a whole pinned run on this machine would take about 150 minutes with KLU, against about 200 minutes without it (run T2C). The limit of 100 minutes on two cores therefore stands in `signoff/pending` (ci_two_core_time), beside the 9,000 s budget (ci_cpu_budget).
+These 12,185 s are the specification's own rows but two corners of the model, and on two cores they take 102 minutes, over the 100 minutes that the whole run may take. The rest of a run, by the CPU of the same benches in T2D and C11 (two model corners, the march at ff and -40 °C, the read path, input and write timing benches and the planted faults), is about 4,000 s more, so a whole pinned run on this machine would take about 135 minutes with KLU (C12's total on two cores), against about 200 minutes without it (run T2C). The limit of 100 minutes on two cores therefore stands in `signoff/pending` (ci_two_core_time), beside the 9,000 s budget (ci_cpu_budget).
 
 Run C10 (commit 844e830, Sparse 1.3, eight cores, seven runs at once) had spent 70 minutes on the specification's rows when the first of the project's rows started, its five marches had taken 10,756 s and its ten access runs 3,252 s, and the landing run of the same configuration did not finish within CI's 7,200 s (`doc/failures/ci-over-time.rst`). Against run C7 on the machine of the previous edition, the march took 10,756 s for five corners against 4,264 s, access 3,252 s against 1,284 s and hold 1,385 s against 862 s, with seven runs at once in both. Run C7 of the previous edition took 2,751 s and 15,036 s on 8 cores, and the review of the previous edition ran `.ci/run` on a clean clone of the landed commit 5c2515a pinned to two cores in 102.8 minutes with 11,239 s of simulation CPU, both on the machine of that edition.
 
