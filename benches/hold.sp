@@ -20,7 +20,7 @@ Rqb   force_qb xcell.qb 1e12
 .csparam supply = {vdd}
 
 * Each sweep steps 10 mV: over 200 samples at ss the margin moved by 35 uV
-* at most against 5 mV steps, with sigma 6.25 mV, in two thirds of the CPU
+* at most against 5 mV steps, with sigma 6.25 mV, in about 72 % of the CPU
 * (run HS1).
 
 .control
