@@ -50,7 +50,7 @@ $(LAYOUT_SIM): $(LAYOUT_GDS) $(LAYOUT_ROOT)/spice/ammportfile_array.spice \
 
 # Corner of the array with the dummy ring, committed as doc/array_layout.png
 layout-png: $(LAYOUT_GDS)
-	python3 scripts/layout_png.py $(LAYOUT_GDS) ammportfile_array doc/array_layout.png 900 0 0 30 24
+	python3 scripts/layout_png.py $(LAYOUT_GDS) ammportfile_array doc/array_layout.png 900 0 0 18 15
 
 clean-layout:
 	rm -rf $(LAYOUT_BUILD)

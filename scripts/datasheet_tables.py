@@ -51,7 +51,7 @@ WHERE = re.compile(
     r"(?P<at>(?: [A-Za-z]\w*=[-+0-9.eE]+)*)"
     r"(?:, (?P<statistic>mean|sigma|sigma/mean|3sigma) of (?P<samples>\d+) samples"
     r"| sample (?P<sample>\d+))?$")
-GOAL = re.compile(r"^spec\.(?P<mean>\w+) - (?P<k>\d+(?:\.\d+)?) \* spec\.(?P<sigma>\w+)$")
+GOAL = re.compile(r"^spec\.(?P<mean>\w+) (?P<sign>[-+]) (?P<k>\d+(?:\.\d+)?) \* spec\.(?P<sigma>\w+)$")
 UNITS = {"uA": "µA", "%": "%"}
 
 
@@ -408,7 +408,8 @@ def margins(run, config, points):
         match = GOAL.match(goal.get("value", ""))
         if match is None:
             raise DatasheetError(f"goal {goal.get('figure')}: cannot read {goal.get('value')!r}")
-        goals[match["mean"]] = (match["sigma"], float(match["k"]), goal)
+        k = float(match["k"]) if match["sign"] == "-" else -float(match["k"])
+        goals[match["mean"]] = (match["sigma"], k, goal)
 
     body = []
     rows = config["rows"]
@@ -428,16 +429,17 @@ def margins(run, config, points):
             limit = ", ".join(f"{key} {bound(goal[key] * factor)}" for key in ("min", "max") if key in goal)
             status = "met" if (("min" not in goal or margin >= goal["min"])
                                and ("max" not in goal or margin <= goal["max"])) else "missed"
-            cells = [bound(k), number(margin * factor), limit, status]
+            cells = [bound(k) if k >= 0 else f"+{bound(-k)}", number(margin * factor), limit, status]
         else:
             cells = ["", "", "none", "printed"]
         body.append([f"{label} ({name})", place(mean_point),
                      str(mean_point["samples"]), number(mean * factor), number(sigma * factor)]
                     + cells + [unit, mean_point["source"]])
-    header = ["Margin", "Corner", "Samples", "Mean", "Sigma", "k", "Mean less k sigma",
+    header = ["Margin", "Corner", "Samples", "Mean", "Sigma", "k", "At k sigma",
               "Goal", "Status", "Unit", "Simulated on"]
     intro = (f"The margins below are the mean and sigma of fixed-seed mismatch samples in run {run}, "
-             f"held at mean less k sigma against their goals.")
+             f"held at mean less k sigma against their goals. A time is held at its mean plus k sigma, "
+             f"and its k is printed with a plus sign.")
     return [intro, ""] + table(header, body)
 
 

@@ -140,6 +140,41 @@ def test_min_typ_max_and_corners(tmp_path, order):
     assert line_of(text, "t_access at -40 °C").split()[-4:] == ["1.900", "4.500", "1.300", "ns"]
 
 
+@pytest.mark.parametrize("sigma, value, status", [("0.1", "4.400", "met"), ("0.3", "5.200", "missed")])
+def test_time_goal_adds_k_sigma(tmp_path, sigma, value, status):
+    folder = project(tmp_path, VALUES + [
+        'read_mean,"ss vdd=1.5, mean of 200 samples",4.0,ns,schematic',
+        f'read_sigma,"ss vdd=1.5, sigma of 200 samples",{sigma},ns,schematic'])
+    limits = tmp_path / "signoff" / "demo.limits.toml"
+    limits.write_text(limits.read_text() + """
+[[spec]]
+name      = "read_mean"
+figure    = "readpath.t_read1_ns"
+unit      = "ns"
+corners   = ["ss"]
+samples   = 200
+statistic = "mean"
+stretch   = true
+
+[[spec]]
+name      = "read_sigma"
+figure    = "readpath.t_read1_ns"
+unit      = "ns"
+corners   = ["ss"]
+samples   = 200
+statistic = "sigma"
+stretch   = true
+
+[[goal]]
+figure = "read_mean_plus_4sigma_ns"
+value  = "spec.read_mean + 4 * spec.read_sigma"
+max    = 5.0
+""")
+    text = datasheet_tables.build("T1", [folder], tmp_path)
+    row = line_of(text, "Read_mean (read_mean)").split()
+    assert row[8:13] == ["+4", value, "max", "5", status]
+
+
 def test_margin_and_own_rows(tmp_path):
     text = datasheet_tables.build("T1", [project(tmp_path)], tmp_path)
     margin = line_of(text, "Hold_mean (hold_mean)").split()
