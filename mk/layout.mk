@@ -39,8 +39,9 @@ $(LAYOUT_GDS): $(LAYOUT_ROOT)/layout/ammportfile_array.tcl \
 # Extracted array of the macro benches
 # ============================================================================
 
-# Magic's extraction, with the couplings under 0.1 fF grounded so that the
-# macro runs stay within the sign-off's CPU budget. The sign-off command
+# Magic's extraction, with each device's fingers merged and the couplings
+# under 0.1 fF grounded, so that the macro runs stay within the sign-off's
+# CPU budget. The sign-off command
 # extracts the GDS again and checks this netlist against it.
 $(LAYOUT_SIM): $(LAYOUT_GDS) $(LAYOUT_ROOT)/spice/ammportfile_array.spice \
                $(LAYOUT_ROOT)/scripts/reduce_coupling.py

@@ -35,7 +35,7 @@ The macro contains these blocks. Leaf cells are xschem schematics in `xschem/`, 
 | Block | Cell | Contents |
 |---|---|---|
 | Bitcell | `ammportfile_bitcell` | Latch on VDD with a low trip on the Q side for the write of one, low-Vt write and read access devices, read inverter on VDDV |
-| Array | `ammportfile_array` | 16 x 16 cells in a ring of dummy cells, drawn by `layout/ammportfile_array.tcl` and typed out flat as drawn by `scripts/gen_netlists.py`. The macro benches simulate its extraction, with the couplings under 0.1 fF grounded by `scripts/reduce_coupling.py` |
+| Array | `ammportfile_array` | 16 x 16 cells in a ring of dummy cells, drawn by `layout/ammportfile_array.tcl` and typed out flat as drawn by `scripts/gen_netlists.py`. The macro benches simulate its extraction, with each device's fingers merged and the couplings under 0.1 fF grounded by `scripts/reduce_coupling.py` |
 | Row decoders | `ammportfile_predec`, `ammportfile_wldrv` | 2-to-4 predecoders with an enable, a NAND2 and a NOR2 driver per row whose NMOS clamps the wordline while CLAMP is high, two such drivers in parallel on each RWL |
 | Write driver | `ammportfile_wdrv` | Tristate inverter per column on VDDV, enabled by the write pulse of an access that READY qualified |
 | Read receiver | `ammportfile_rx` | Skewed inverter with a low-Vt input, PMOS half-keeper, and an isolation NOR on VDD that forces RDATA low outside an access |
