@@ -18,6 +18,13 @@ join the same nets with the same model and length, so they are merged into
 the device of the schematic: the widths add, and so do the junction areas
 and perimeters on each of its two nets.
 
+The compact cell also couples the latch nodes of neighbouring cells, whose
+li runs close across the cell's edge, by about 0.15 fF each. Those
+couplings between two inner nets that no transistor joins tripled the
+Newton iterations of a march at some corners, so they go to ground as the
+small ones do. Couplings inside one cell and from the lines to the cells
+stay.
+
 Usage: reduce_coupling.py EXTRACTED OUTPUT [GROUND]
 """
 
@@ -85,17 +92,34 @@ def merge_fingers(lines):
     return out, len(lines) - len(out)
 
 
+def ports_and_joins(lines):
+    """Port names of the subcircuit, and the pairs of nets that a transistor joins."""
+    ports, joined = set(), set()
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            ports.update(words[2:])
+        elif words and words[0][0] in "Xx" and len(words) >= 7 and FET.match(words[5]):
+            terminals = words[1:4]
+            for first in terminals:
+                for second in terminals:
+                    joined.add((first, second))
+    return ports, joined
+
+
 def reduce(lines, ground):
-    """Lines of the netlist with small couplings moved to ground."""
+    """Lines of the netlist with small and cell-to-cell couplings moved to ground."""
     kept, grounded = [], collections.defaultdict(float)
     moved = 0
     ground_names = {ground.lower(), "0", "gnd"}
+    ports, joined = ports_and_joins(lines)
     for line in lines:
         words = line.split()
         if words and words[0][0] in "Cc" and len(words) >= 4:
             first, second, value = words[1], words[2], farads(words[3])
             coupling = first.lower() not in ground_names and second.lower() not in ground_names
-            if coupling and first.lower() != second.lower() and value < THRESHOLD_F:
+            inner = first not in ports and second not in ports and (first, second) not in joined
+            if coupling and first.lower() != second.lower() and (value < THRESHOLD_F or inner):
                 grounded[first] += value
                 grounded[second] += value
                 moved += 1
@@ -131,8 +155,8 @@ def main():
     lines, fingers = merge_fingers(lines)
     reduced, moved = reduce(lines, ground)
     header = [f"* Written by scripts/reduce_coupling.py from {source.name}: {fingers} fingers merged",
-              f"* into their devices, {moved} coupling capacitors under {THRESHOLD_F * 1e15:g} fF",
-              f"* moved to {ground} at both ends."]
+              f"* into their devices, {moved} coupling capacitors under {THRESHOLD_F * 1e15:g} fF or",
+              f"* between inner nets that no transistor joins moved to {ground} at both ends."]
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text("\n".join(header + reduced) + "\n")
     print(f"{target}: {fingers} fingers merged, {moved} coupling capacitors grounded")

@@ -123,3 +123,26 @@ def test_garbled_device_fails(tmp_path):
     assert result.returncode != 0
     result, _ = run(tmp_path, FINGERS.replace("w=2.5 l=0.15\nX1", "w=wide l=0.15\nX1"))
     assert result.returncode != 0
+
+
+CELLS = """* two latches
+.subckt pair BL VSS
+X0 q0 qb0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X1 qb0 q0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X2 q1 qb1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X3 BL q1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+C0 q0 q1 0.15f
+C1 q0 qb0 0.4f
+C2 BL q0 0.3f
+.ends
+"""
+
+
+def test_only_unjoined_inner_couplings_go_to_ground(tmp_path):
+    result, target = run(tmp_path, CELLS)
+    assert result.returncode == 0, result.stderr
+    pairs = {frozenset((first, second)) for first, second, _ in capacitors(target)}
+    assert frozenset(("q0", "q1")) not in pairs
+    assert frozenset(("q0", "qb0")) in pairs
+    assert frozenset(("BL", "q0")) in pairs
+    assert frozenset(("q0", "VSS")) in pairs and frozenset(("q1", "VSS")) in pairs
