@@ -37,7 +37,13 @@ the gates of N2 and P2 over the Q wiring on a short metal1 link. The gap is
 as tall as N2's length requires, and VDDV runs on metal1 over the PMOS row.
 
 Rows are mirrored, so neighbouring rows share the VSS and VDD rails, the
-n-well, the substrate and N2's source. Columns are mirrored in pairs, so
+n-well, the substrate and N2's source. The bit-line contacts are not shared
+with the mirrored row. The WBL contact lies between NA's two fingers, so
+one contact serves both fingers of a cell, as a contact shared between two
+rows of single-finger cells would, and the RBL contact ends NRA's diffusion
+at the pair's inner edge. Sharing them across rows would take NA and NRA
+turned on their sides like N2, with their 4 um and 2 um widths along the
+row, which the cell's 4.69 um width does not hold beside N1. Columns are mirrored in pairs, so
 RBL lies on the inner edge of each pair and WBL on the outer edge. Each
 cell carries a VSS shield on metal2 between its WBL and its RBL, and a
 second VSS shield runs between the two RBL tracks of each pair.
@@ -349,3 +355,116 @@ Run C4 of ``README.md`` is the clean-clone CI run of commit cf57646, with
 both failures of run I1 mended. Every macro bench simulated the extracted
 array, every row of the specification that is built was met but active
 power, and its figures are those of the README's results.
+
+7. The compact array in the macro
+=================================
+
+7.1 Netlist
+-----------
+
+The compact cell draws N1, NA and PR in two fingers each, and Magic's
+extraction gives every finger as a transistor of its own: 3,564 array
+transistors in place of 2,592. The macro runs on that netlist were slow and
+converged poorly (``doc/failures/extracted-fingers.rst``), so
+``scripts/reduce_coupling.py`` now merges the fingers of each device into
+the device of the schematic, with their junction areas and perimeters
+added on each net. It then grounds the couplings under 0.1 fF, as before,
+and the 72 couplings between inner nets that no transistor joins. Those
+join the Q nodes of neighbouring cells, whose li runs close across the
+cell's edge, by 0.15 fF each, and they tripled the Newton iterations of
+the march at tt, ss, ff and snfp (run C13, stopped). The simulated netlist
+holds 2,592 transistors and 3,960 couplings between nets other than VSS,
+against 2,620 couplings for the earlier array. The new ones join the
+wordlines and VDDV to the latch nodes under them, because Q, QB and RD run
+in li under WWL and RWL (0.1 fF to 0.25 fF each).
+
+The runs below compared the netlists on the march deck, each alone in a
+folder of its own with the deck and cells that ``signoff sim`` or the
+sign-off wrote: the first 40 ns at tt and 27 C (run Y2), the whole 385 ns
+at tt and -40 C (run Y4), and the first 80 ns at tt and 27 C from run C13's
+own deck (run Y6). A run of 40 ns or 80 ns includes about 35 s of setup.
+
+=====  =====================================================  ==========  ==========  ============
+Run    Array netlist                                          Simulated   CPU         Newton
+                                                                                      iterations
+=====  =====================================================  ==========  ==========  ============
+Y2     earlier array                                          40 ns       116 s       2,399
+Y2     compact, fingers as devices                            40 ns       129 s       2,402
+Y2     compact, fingers as devices, every coupling of a bit   40 ns       403 s       9,160
+       line to a wordline grounded
+Y2     compact, fingers merged                                40 ns       105 s       2,320
+Y4     earlier array                                          385 ns      1,003 s     not printed
+Y4     compact, fingers merged                                385 ns      1,249 s     not printed
+Y6     earlier array                                          80 ns       183 s       4,861
+Y6     compact, fingers merged (run C13)                      80 ns       543 s       14,470
+Y6     C13's netlist, every coupling grounded                 80 ns       186 s       4,813
+Y6     C13's netlist, only couplings between different        80 ns       231 s       5,170
+       cells' inner nets grounded (176)
+Y6     C13's netlist, junction areas and perimeters left out  80 ns       299 s       8,363
+Y6     compact, ``scripts/reduce_coupling.py`` of 0d537ec     80 ns       220 s       5,159
+=====  =====================================================  ==========  ==========  ============
+
+The march at tt and -40 C (Y4) converged on the merged netlist of C13,
+while the same deck at 27 C did not, so the cost turned on the corner
+rather than on the netlist's size. Access at ss and fnsp, -40 C, moved by
+3 ps and 9 ps when the fingers were merged (run Y3, 3.03636 ns and
+4.09836 ns against 3.03981 ns and 4.08902 ns).
+
+7.2 Checks before the sign-off
+------------------------------
+
+Each run below is ``signoff sim signoff/ammportfile.toml BENCH --corner
+CORNER`` in a copy of the tree of its own. Runs Y1 took the commit of run
+L5 with the fingers simulated as devices, two to seven runs at once, and
+the run of access at fnsp and 85 C was first killed by the kernel when
+seven macro runs at once outgrew the memory, then run again. Run Y3 took
+commit 417efe5, with the fingers merged, and runs Y5 the same commit with
+each fault's patch applied to a copy, the access-width patch in its form of
+commit a1d22e7, whose context follows the bitcell's new junction line.
+
+=====  ==============================  ===========================================================
+Run    Bench and corner                Result
+=====  ==============================  ===========================================================
+Y1     access, ss and fnsp             3.040 ns at ss and 4.089 ns at fnsp, -40 C, against 3.215 ns
+                                       and 4.243 ns in run C12
+Y1     write1, snfp, 200 samples       mean 0.1391 V, sigma 9.56 mV, goal 0.0913 V, lowest sample
+                                       0.1173 V, against 0.089 V and 0.114 V in run C12
+Y1     readpath, ss, 200 samples       read of one, mean 3.379 ns, sigma 0.144 ns, mean plus 4 sigma
+                                       3.955 ns, against 4.16 ns in run C12
+Y1     power, tt                       0.821 mW in 1,051 s of CPU, against 0.925 mW and 548 s in
+                                       run C12
+Y1     march, tt                       stopped after 41 minutes of CPU at each temperature
+Y3     access, ss and fnsp             3.036 ns and 4.098 ns at -40 C, 114 s to 129 s of CPU a run
+Y5     receiver_skew fault, access     5.240 ns at ss and -40 C, caught by t_access_ss_cold
+Y5     access_width fault, write1      every one of 200 samples below 0 V (lowest -0.116 V),
+                                       caught by write1_margin_samples
+=====  ==============================  ===========================================================
+
+The skewed receiver is now caught with 0.24 ns to spare, against 0.67 ns
+on the earlier array, because the shorter RBL reaches the skewed trip
+sooner.
+
+7.3 Sign-off
+------------
+
+Run C14 simulated the compact array in every macro bench. The table gives
+the figures that it had printed when this edition closed, beside those of
+run C12 on the earlier array. Access is the access bench beside a write of
+another row, at both temperature ends of each corner.
+
+=============================  ==========  ==========  ==========  ==========
+Access, clock to RDATA         C12, -40 C  C12, 85 C   C14, -40 C  C14, 85 C
+=============================  ==========  ==========  ==========  ==========
+tt                             1.937 ns    1.943 ns    1.860 ns    1.853 ns
+ss                             3.215 ns    2.437 ns    3.036 ns    2.324 ns
+ff                             1.326 ns    1.423 ns    1.260 ns    1.351 ns
+snfp                           3.216 ns    2.951 ns    3.100 ns    2.816 ns
+fnsp                           4.243 ns    3.123 ns    4.098 ns    2.986 ns
+=============================  ==========  ==========  ==========  ==========
+
+The write-one margin at snfp over 200 samples has a mean of 0.1391 V and a
+sigma of 9.56 mV in C14, so mean less 5 sigma is 0.091 V (0.089 V in C12),
+its lowest sample is 0.1173 V and the slowest write of zero 1.557 ns
+(1.675 ns). The hold margins are those of C12 to the last printed digit,
+because the DC butterfly does not see the junction areas, and the lowest
+is 0.330 V at fnsp.

@@ -2,7 +2,7 @@
 
 ammportfile is a 16-word by 16-bit register file with one write port and one read port, built at transistor level on SKY130 for 1.5 V to 1.95 V and -40 °C to 85 °C. It holds the packet-descriptor queue of a network switch port: ingress writes one descriptor while egress reads another in the same 100 MHz cycle, and an idle port sleeps with its contents kept. Each bit is an 8T cell whose write half is a latch written through one low-Vt NMOS device from a single write bit line, and whose read half is an inverter on VDDV driving the read bit line through a low-Vt NMOS device, so the read needs no precharge. A PMOS header gates VDDV, which feeds the periphery and the cells' read inverters, while the latches stay on VDD.
 
-The design has passed its first whole circuit, the review of it and a review of the macro in its own cycle (`doc/design_review.rst`, section 3). Every block is at transistor level. Access is timed with another row written in the same cycle, the read path is judged as a time with mismatch (`doc/read_path.rst`), every input can be driven by a kit flop on CLK, and the model's Vmin counts the read within the cycle. The array is drawn in Magic with a ring of dummy cells, clean in DRC and LVS and signed off alone by `signoff/array.toml`, and every macro bench simulates its extraction (`doc/array_layout.rst`). The verdict of the sign-off run is SIGNOFF OPEN, because active power, the CI time budgets and the write assist stand in `signoff/pending`.
+The design has passed its first whole circuit, the review of it and a review of the macro in its own cycle (`doc/design_review.rst`, section 3). Every block is at transistor level. Access is timed with another row written in the same cycle, the read path is judged as a time with mismatch (`doc/read_path.rst`), every input can be driven by a kit flop on CLK, and the model's Vmin counts the read within the cycle. The array is drawn in Magic as a compact cell in a ring of dummy cells, 32.4 µm² a bit, clean in DRC and LVS and signed off alone by `signoff/array.toml`, and every macro bench simulates its extraction (`doc/array_layout.rst`). The verdict of the sign-off run is SIGNOFF OPEN, because active power, the CI time budgets and the write assist stand in `signoff/pending`.
 
 ## 1. Block diagram
 
@@ -128,7 +128,16 @@ Run C12 is `.ci/run` on a clean clone of commit 5d0debd on 8 cores, with KLU in 
 | VDDV when SLEEP falls (own rows) | within 75 mV of 0 | -5.9 mV | ss | extracted array | C12 |
 | VDDV drift while i_sleep is averaged (own row) | at most 50 mV | 2.5 mV | ff | extracted array | C12 |
 
-Access now ranges from 1.33 ns at ff and -40 °C to 4.24 ns at fnsp and -40 °C, where the read of zero is the slower read, and the read of one at ss and -40 °C takes 3.22 ns against 4.47 ns in run C7 (`doc/read_path.rst`). Active power rose from 0.848 mW (C7) with the input delay cells, the second row driver of each read row and the dfxtp_2 read flops. The model's tables in `doc/model.rst` and the datasheet's plots now come from run C12; the text of `doc/model.rst` still discusses the fits of run V1, before the read path's mending. The array and its area are described in `doc/array_layout.rst`: 96.1 µm² a bit (133.3 µm by 184.5 µm with its dummy ring and tap columns, run L4), against about 55 µm² a bit for an array of sky130_fd_sc_hd flip-flops as placed.
+Run C14 is the first sign-off on the compact array (`doc/array_layout.rst`, section 7). Its access ranges from 1.26 ns at ff and -40 °C to 4.098 ns at fnsp and -40 °C, where the read of zero is the slower read, and the read of one at ss and -40 °C takes 3.036 ns against 3.215 ns on the earlier array (run C12). The compact array takes 32.4 µm² a bit with its dummy ring and tap columns, as compared below with the arrays that it is meant to replace. The areas of the two arrays of this project come from their drawn layouts; the other two are those that the project's plan (ammportfile architecture, section 9) gives for this kit.
+
+| Array | Area per bit | Run and source |
+|---|---|---|
+| ammportfile, compact cell (4.69 x 4.96 µm), dummy ring and tap columns | 32.4 µm² | L5, drawn layout |
+| ammportfile, earlier cell (6.94 x 10.25 µm), one generated device per slot | 96.1 µm² | L4, drawn layout |
+| placed array of sky130_fd_sc_hd flip-flops (edfxtp_1 and mux4_1) | about 55 µm² | the kit's Liberty areas |
+| latch-based DFFRAM macro of 512 bytes, periphery included | about 38 µm² | the plan's figure for this kit |
+
+The compact array is 0.59 times the flip-flop array and 0.85 times the DFFRAM macro, whose figure includes its periphery while this one does not, and it misses the 30 µm² a bit aimed at by 2.4 µm² (`doc/array_layout.rst`, section 3). The datasheet's plots and the model's tables in `doc/model.rst` still come from run C12 and the datasheet's tables from run C7, both on the earlier array; `scripts/datasheet_tables.py` now reads the read path's goals, and `make datasheet RUN=NAME` writes them again from the compact array's first whole sign-off run. The text of `doc/model.rst` still discusses the fits of run V1, before the read path's mending.
 
 The documents name earlier whole runs, which are listed below. Each is `.ci/run` on a clean clone, except M1.
 
@@ -167,6 +176,14 @@ The documents name earlier whole runs, which are listed below. Each is `.ci/run`
 | RT1 | f5f7aba | run KL1's decks with a relative tolerance of 2e-3 (`.options reltol=2e-3`), a copy, four runs at once: the march at tt took 630 s against 913 s in 17,145 Newton iterations against 25,118, but access moved by 11 ps to 23 ps (4.254 ns against 4.243 ns at fnsp and -40 °C) for no more than a fifth less CPU, and wtiming at ss ended with the second write pulse still high at the end of the deck, where every earlier run had found its fall, so the self-timed pulse moves with the tolerance and the tolerance was not adopted |
 | HS1 | f5f7aba | `signoff sim ... hold --corner ss`, 200 samples, on a copy with 10 mV steps in each DC sweep instead of 5 mV: mean 0.47134 V and sigma 6.25 mV against 0.47135 V and 6.25 mV, no sample moved by more than 35 uV, 1.07 s of CPU a sample against 1.48 s to 1.51 s, adopted |
 | LD1 | cca2a5f | the RDATA, READY and clock-pin loads moved into one subcircuit (`benches/ammportfile_loads.spice`) that both bench harnesses use, on a copy: access at ss and wake at ss gave the same figures to the printed digit as C10, and the march at tt the same output file, byte for byte, as the march at tt of run T2D |
+| L5 | dcf419f | `make layout` and `signoff run signoff/array.toml` on the compact array: SIGNOFF PASS, clean in DRC (KLayout's deck and Magic's full rules) and LVS, RBL ceiling 1.036 V at ss, the missing tap column caught, 98 s of wall time (`doc/array_layout.rst`, section 5) |
+| Y1 | dcf419f | `signoff sim` of access (ss, fnsp), write1 (snfp), readpath (ss), power (tt) and the march (tt) on copies, with each finger of the compact cell simulated as a device (`doc/array_layout.rst`, section 7.2) |
+| Y2, Y4 | dcf419f, 417efe5 | the march deck of Y1 at tt on four array netlists in folders of their own, the first 40 ns (Y2) and the whole deck at -40 °C (Y4), for the CPU time of the fingers and the couplings (`doc/array_layout.rst`, section 7.1) |
+| Y3 | 417efe5 | access at ss and fnsp with the fingers merged: 3.036 ns and 4.098 ns at -40 °C |
+| Y5 | 417efe5 | the receiver and access-width faults applied to copies (the latter in its form of a1d22e7): 5.240 ns against t_access_ss_cold, and every write-one sample below 0 V |
+| C13 | a1d22e7 | `.ci/run` on a clean clone on 8 cores, seven runs at once, stopped after 66 minutes: its marches at tt, ss, ff and snfp had run 63 minutes each against the march's 90-minute time-out, while the one at fnsp ended in 826 s (`doc/failures/extracted-fingers.rst`); stopped before signoff wrote its report, so no verdict |
+| Y6 | a1d22e7, 0d537ec | the first 80 ns of C13's march deck at tt and 27 °C on the earlier array and on variants of the compact array's netlist, in folders of their own (`doc/array_layout.rst`, section 7.1) |
+| C14 | 0d537ec | `.ci/run` on a clean clone on 8 cores, seven runs at once, the first whole run on the compact array, started at 02:53; the figures that it had printed when this edition closed are those of section 4 and `doc/array_layout.rst`, section 7.3 |
 
 The corners are those of the specification's sign-off configuration.
 
