@@ -85,7 +85,7 @@ At the edge that captures SLEEP high, READY falls and the access of that edge co
 
 ## 4. Results
 
-The table below lists every row of the specification and the project's own rows, each with the latest run that measured it on the present circuit. `signoff/pending` lists every row and part that is not met or not built, with its reason and best figure. The datasheet, `doc/datasheet.rst`, still gives the tables of run C7, the previous edition's circuit, where this table gives newer figures: `scripts/datasheet_tables.py` cannot yet read the read path's goals, whose figures are expressions of two rows, and stops on them (run C12); its plots come from C12.
+The table below lists every row of the specification and the project's own rows, each with the latest run that measured it. Rows of run C14 were measured on the compact array; rows of run C12 were measured on the earlier array and had not been printed by run C14 when this edition closed. `signoff/pending` lists every row and part that is not met or not built, with its reason and best figure.
 
 Run C12 is `.ci/run` on a clean clone of commit 5d0debd on 8 cores, with KLU in the macro decks; every figure of the table that run C10 (Sparse 1.3, commit 844e830) had measured came out the same at the digits shown, but the hold margin at fnsp, which moved by 1 mV with the hold bench's 10 mV steps. The macro rows simulate the extracted array (Magic's extraction, couplings under 0.1 fF grounded) with the periphery as schematic and its wire loads estimated, and the sign-off command labels them schematic because the periphery is not drawn. The one-cell and one-column rows (write1, hold, readhead, readpath) simulate schematic cells, as the specification asks, with the extracted wiring of the bit lines and wordlines where the bench has them. The input bench simulates the periphery's input flops, delay cells and clock buffers as schematic. The model rows come from the model of `doc/model.rst`, fitted from block simulations of the schematic cells with the extracted wiring, and checked against the access bench on the extracted array. The sequencer's rows come from its RTL and its routed netlist.
 
@@ -93,10 +93,10 @@ Run C12 is `.ci/run` on a clean clone of commit 5d0debd on 8 cores, with KLU in 
 |---|---|---|---|---|---|
 | func_tt, march errors at typical, inputs from host flops | 0 bits | 0 | tt | extracted array | C12 |
 | func, march errors, inputs from host flops | 0 bits | 0 at every corner | all five | extracted array | C12 |
-| t_access, clock to RDATA beside a write of another row | at most 5 ns | 4.243 ns (read of zero) | fnsp, -40 °C | extracted array | C12 |
-| t_access_stretch | at most 3.5 ns (stretch) | 4.243 ns, missed at fnsp and -40 °C, 3.215 ns at ss and -40 °C | fnsp, -40 °C | extracted array | C12 |
-| write1 goal, mean less 5 sigma within the 8.4 ns pulse (200 samples) | at least 0 V | 0.089 V (mean 0.1359 V, sigma 9.5 mV) | snfp | schematic | C12 |
-| hold_snm, mean less 6 sigma (200 samples, 1.5 V) | at least 0.15 V | 0.330 V (mean 0.365 V, sigma 5.7 mV) | fnsp | schematic | C12 |
+| t_access, clock to RDATA beside a write of another row | at most 5 ns | 4.098 ns (read of zero) | fnsp, -40 °C | extracted compact array | C14 |
+| t_access_stretch | at most 3.5 ns (stretch) | 4.098 ns, missed at fnsp and -40 °C, 3.036 ns at ss and -40 °C | fnsp, -40 °C | extracted compact array | C14 |
+| write1 goal, mean less 5 sigma within the 8.4 ns pulse (200 samples) | at least 0 V | 0.091 V (mean 0.1391 V, sigma 9.6 mV) | snfp | schematic, WBL wiring of the compact array | C14 |
+| hold_snm, mean less 6 sigma (200 samples, 1.5 V) | at least 0.15 V | 0.330 V (mean 0.365 V, sigma 5.7 mV) | fnsp | schematic | C14 |
 | i_sleep, power-down current | at most 5 uA | 1.064 uA | ff | extracted array, sequencer leakage from Liberty | C12 |
 | t_wake, wake to ready | at most 20 ns | 11.10 ns | snfp | extracted array | C12 |
 | wake_errors, latches after two wakes and one read after each | 0 bits | 0 at every corner | all five | extracted array | C12 |
@@ -114,15 +114,15 @@ Run C12 is `.ci/run` on a clean clone of commit 5d0debd on 8 cores, with KLU in 
 | inputs_hold, every input (own rows) | at most -0.05 ns | -0.072 ns (WE, WADDR, WDATA) | ff, -40 °C | periphery schematic | C12 |
 | inputs_setup, every input (own rows) | at most 1.0 ns | 0.649 ns (RADDR) | ss, -40 °C | periphery schematic | C12 |
 | func_ff_cold, march from host flops at ff and -40 °C (own row) | 0 bits | 0 | ff, -40 °C | extracted array | C12 |
-| write1_margin_samples, every one of 200 samples (own row) | at least 0 V | 0.114 V, the lowest of 200 samples | snfp | schematic | C12 |
-| write0_time, every one of 200 samples (own row) | at most 2.35 ns | 1.68 ns | snfp | schematic | C12 |
+| write1_margin_samples, every one of 200 samples (own row) | at least 0 V | 0.117 V, the lowest of 200 samples | snfp | schematic | C14 |
+| write0_time, every one of 200 samples (own row) | at most 2.35 ns | 1.56 ns | snfp | schematic | C14 |
 | wtiming_pulse (own row) | at least 8.4 ns | 8.524 ns | snfp | extracted array | C12 |
 | wtiming_droop (own row) | at most 45 mV | 35.5 mV | snfp | extracted array | C12 |
 | wtiming_release_lead (own rows) | at least 0.1 ns | 0.267 ns | ff, 85 °C | extracted array | C12 |
 | wtiming_start_margin (own row) | at least 0 ns | 1.448 ns | snfp | extracted array | C12 |
 | wtiming_q_zero_peak (own row) | at most 0.2 V | 3.7 mV | ff | extracted array | C12 |
 | wtiming_wwl_glitch (own row) | at most 0.1 V | 48.7 mV | ff | extracted array | C12 |
-| t_access_ss_cold (own row) | at most 5 ns | 3.215 ns | ss, -40 °C | extracted array | C12 |
+| t_access_ss_cold (own row) | at most 5 ns | 3.036 ns | ss, -40 °C | extracted compact array | C14 |
 | seq_cosim_ready, seq_cosim_idle (own rows) | READY above 0.9 VDD, CLAMP and HDR_OFF below 0.1 VDD | 1 and 0 | tt | RTL in ngspice | C12, capital-path check |
 | t_wake_late, SLEEP late in its window (own row) | at most 20 ns | 9.06 ns | ss | extracted array | C12 |
 | VDDV when SLEEP falls (own rows) | within 75 mV of 0 | -5.9 mV | ss | extracted array | C12 |
