@@ -228,7 +228,7 @@ Run C12 of section 4 is `.ci/run` on a clean clone of commit 5d0debd on 8 cores,
 | access | receiver_skew | 1 | 162 | 3007 |
 | total | | 1848 | 16125 | 3203 |
 
-On two cores these 16,125 s alone would take about 135 minutes.
+On two cores these 16,125 s alone would take about 135 minutes. Run C14 on the compact array had not ended when this edition closed, so its table is not given here. Its march at tt took 1,525 s of CPU, against about 945 s for a march of C12, and its four other marches had each run more than 40 minutes (`doc/failures/extracted-fingers.rst`).
 
 Run T2D of section 4 is `.ci/run` on a clean clone of commit f5f7aba, the first with KLU, pinned to two cores (taskset -c 0,1), so two runs at once. It was stopped after 110.6 minutes of wall time, with the build and the tests done in under 2 minutes and every run of the specification's rows but two corners of the model ended. The runs that had ended are listed below with the CPU time and peak memory that each deck printed.
 
