@@ -2,7 +2,7 @@
 
 ammportfile is a 16-word by 16-bit register file with one write port and one read port, built at transistor level on SKY130 for 1.5 V to 1.95 V and -40 °C to 85 °C. It holds the packet-descriptor queue of a network switch port: ingress writes one descriptor while egress reads another in the same 100 MHz cycle, and an idle port sleeps with its contents kept. Each bit is an 8T cell whose write half is a latch written through one low-Vt NMOS device from a single write bit line, and whose read half is an inverter on VDDV driving the read bit line through a low-Vt NMOS device, so the read needs no precharge. A PMOS header gates VDDV, which feeds the periphery and the cells' read inverters, while the latches stay on VDD.
 
-The design has passed its first whole circuit, the review of it and a review of the macro in its own cycle (`doc/design_review.rst`, section 3). Every block is at transistor level. Access is timed with another row written in the same cycle, the read path is judged as a time with mismatch (`doc/read_path.rst`), every input can be driven by a kit flop on CLK, and the model's Vmin counts the read within the cycle. The array is drawn in Magic as a compact cell in a ring of dummy cells, 32.4 µm² a bit, clean in DRC and LVS and signed off alone by `signoff/array.toml`, and every macro bench simulates its extraction (`doc/array_layout.rst`). The verdict of the sign-off run is SIGNOFF OPEN, because active power, the CI time budgets and the write assist stand in `signoff/pending`.
+The design has passed its first whole circuit, the review of it and a review of the macro in its own cycle (`doc/design_review.rst`, section 3). Every block is at transistor level. Access is timed with another row written in the same cycle, the read path is judged as a time with mismatch (`doc/read_path.rst`), every input can be driven by a kit flop on CLK, and the model's Vmin counts the read within the cycle. The array is drawn in Magic with a ring of dummy cells, clean in DRC and LVS and signed off alone by `signoff/array.toml`, and every macro bench simulates its extraction (`doc/array_layout.rst`). The verdict of the sign-off run is SIGNOFF OPEN, because active power, the CI time budgets and the write assist stand in `signoff/pending`.
 
 ## 1. Block diagram
 
@@ -35,7 +35,7 @@ The macro contains these blocks. Leaf cells are xschem schematics in `xschem/`, 
 | Block | Cell | Contents |
 |---|---|---|
 | Bitcell | `ammportfile_bitcell` | Latch on VDD with a low trip on the Q side for the write of one, low-Vt write and read access devices, read inverter on VDDV |
-| Array | `ammportfile_array` | 16 x 16 cells in a ring of dummy cells, drawn by `layout/ammportfile_array.tcl` and typed out flat as drawn by `scripts/gen_netlists.py`. The macro benches simulate its extraction, with each device's fingers merged and the couplings under 0.1 fF grounded by `scripts/reduce_coupling.py` |
+| Array | `ammportfile_array` | 16 x 16 cells in a ring of dummy cells, drawn by `layout/ammportfile_array.tcl` and typed out flat as drawn by `scripts/gen_netlists.py`. The macro benches simulate its extraction, with the couplings under 0.1 fF grounded by `scripts/reduce_coupling.py` |
 | Row decoders | `ammportfile_predec`, `ammportfile_wldrv` | 2-to-4 predecoders with an enable, a NAND2 and a NOR2 driver per row whose NMOS clamps the wordline while CLAMP is high, two such drivers in parallel on each RWL |
 | Write driver | `ammportfile_wdrv` | Tristate inverter per column on VDDV, enabled by the write pulse of an access that READY qualified |
 | Read receiver | `ammportfile_rx` | Skewed inverter with a low-Vt input, PMOS half-keeper, and an isolation NOR on VDD that forces RDATA low outside an access |
@@ -85,7 +85,7 @@ At the edge that captures SLEEP high, READY falls and the access of that edge co
 
 ## 4. Results
 
-The table below lists every row of the specification and the project's own rows, each with the latest run that measured it. Rows of run C14 were measured on the compact array; rows of run C12 were measured on the earlier array and had not been printed by run C14 when this edition closed. `signoff/pending` lists every row and part that is not met or not built, with its reason and best figure.
+The table below lists every row of the specification and the project's own rows, each with the latest run that measured it on the present circuit. `signoff/pending` lists every row and part that is not met or not built, with its reason and best figure. The datasheet, `doc/datasheet.rst`, still gives the tables of run C7, the previous edition's circuit, where this table gives newer figures: `scripts/datasheet_tables.py` cannot yet read the read path's goals, whose figures are expressions of two rows, and stops on them (run C12); its plots come from C12.
 
 Run C12 is `.ci/run` on a clean clone of commit 5d0debd on 8 cores, with KLU in the macro decks; every figure of the table that run C10 (Sparse 1.3, commit 844e830) had measured came out the same at the digits shown, but the hold margin at fnsp, which moved by 1 mV with the hold bench's 10 mV steps. The macro rows simulate the extracted array (Magic's extraction, couplings under 0.1 fF grounded) with the periphery as schematic and its wire loads estimated, and the sign-off command labels them schematic because the periphery is not drawn. The one-cell and one-column rows (write1, hold, readhead, readpath) simulate schematic cells, as the specification asks, with the extracted wiring of the bit lines and wordlines where the bench has them. The input bench simulates the periphery's input flops, delay cells and clock buffers as schematic. The model rows come from the model of `doc/model.rst`, fitted from block simulations of the schematic cells with the extracted wiring, and checked against the access bench on the extracted array. The sequencer's rows come from its RTL and its routed netlist.
 
@@ -93,10 +93,10 @@ Run C12 is `.ci/run` on a clean clone of commit 5d0debd on 8 cores, with KLU in 
 |---|---|---|---|---|---|
 | func_tt, march errors at typical, inputs from host flops | 0 bits | 0 | tt | extracted array | C12 |
 | func, march errors, inputs from host flops | 0 bits | 0 at every corner | all five | extracted array | C12 |
-| t_access, clock to RDATA beside a write of another row | at most 5 ns | 4.098 ns (read of zero) | fnsp, -40 °C | extracted compact array | C14 |
-| t_access_stretch | at most 3.5 ns (stretch) | 4.098 ns, missed at fnsp and -40 °C, 3.036 ns at ss and -40 °C | fnsp, -40 °C | extracted compact array | C14 |
-| write1 goal, mean less 5 sigma within the 8.4 ns pulse (200 samples) | at least 0 V | 0.091 V (mean 0.1391 V, sigma 9.6 mV) | snfp | schematic, WBL wiring of the compact array | C14 |
-| hold_snm, mean less 6 sigma (200 samples, 1.5 V) | at least 0.15 V | 0.330 V (mean 0.365 V, sigma 5.7 mV) | fnsp | schematic | C14 |
+| t_access, clock to RDATA beside a write of another row | at most 5 ns | 4.243 ns (read of zero) | fnsp, -40 °C | extracted array | C12 |
+| t_access_stretch | at most 3.5 ns (stretch) | 4.243 ns, missed at fnsp and -40 °C, 3.215 ns at ss and -40 °C | fnsp, -40 °C | extracted array | C12 |
+| write1 goal, mean less 5 sigma within the 8.4 ns pulse (200 samples) | at least 0 V | 0.089 V (mean 0.1359 V, sigma 9.5 mV) | snfp | schematic | C12 |
+| hold_snm, mean less 6 sigma (200 samples, 1.5 V) | at least 0.15 V | 0.330 V (mean 0.365 V, sigma 5.7 mV) | fnsp | schematic | C12 |
 | i_sleep, power-down current | at most 5 uA | 1.064 uA | ff | extracted array, sequencer leakage from Liberty | C12 |
 | t_wake, wake to ready | at most 20 ns | 11.10 ns | snfp | extracted array | C12 |
 | wake_errors, latches after two wakes and one read after each | 0 bits | 0 at every corner | all five | extracted array | C12 |
@@ -114,30 +114,21 @@ Run C12 is `.ci/run` on a clean clone of commit 5d0debd on 8 cores, with KLU in 
 | inputs_hold, every input (own rows) | at most -0.05 ns | -0.072 ns (WE, WADDR, WDATA) | ff, -40 °C | periphery schematic | C12 |
 | inputs_setup, every input (own rows) | at most 1.0 ns | 0.649 ns (RADDR) | ss, -40 °C | periphery schematic | C12 |
 | func_ff_cold, march from host flops at ff and -40 °C (own row) | 0 bits | 0 | ff, -40 °C | extracted array | C12 |
-| write1_margin_samples, every one of 200 samples (own row) | at least 0 V | 0.117 V, the lowest of 200 samples | snfp | schematic | C14 |
-| write0_time, every one of 200 samples (own row) | at most 2.35 ns | 1.56 ns | snfp | schematic | C14 |
+| write1_margin_samples, every one of 200 samples (own row) | at least 0 V | 0.114 V, the lowest of 200 samples | snfp | schematic | C12 |
+| write0_time, every one of 200 samples (own row) | at most 2.35 ns | 1.68 ns | snfp | schematic | C12 |
 | wtiming_pulse (own row) | at least 8.4 ns | 8.524 ns | snfp | extracted array | C12 |
 | wtiming_droop (own row) | at most 45 mV | 35.5 mV | snfp | extracted array | C12 |
 | wtiming_release_lead (own rows) | at least 0.1 ns | 0.267 ns | ff, 85 °C | extracted array | C12 |
 | wtiming_start_margin (own row) | at least 0 ns | 1.448 ns | snfp | extracted array | C12 |
 | wtiming_q_zero_peak (own row) | at most 0.2 V | 3.7 mV | ff | extracted array | C12 |
 | wtiming_wwl_glitch (own row) | at most 0.1 V | 48.7 mV | ff | extracted array | C12 |
-| t_access_ss_cold (own row) | at most 5 ns | 3.036 ns | ss, -40 °C | extracted compact array | C14 |
+| t_access_ss_cold (own row) | at most 5 ns | 3.215 ns | ss, -40 °C | extracted array | C12 |
 | seq_cosim_ready, seq_cosim_idle (own rows) | READY above 0.9 VDD, CLAMP and HDR_OFF below 0.1 VDD | 1 and 0 | tt | RTL in ngspice | C12, capital-path check |
 | t_wake_late, SLEEP late in its window (own row) | at most 20 ns | 9.06 ns | ss | extracted array | C12 |
 | VDDV when SLEEP falls (own rows) | within 75 mV of 0 | -5.9 mV | ss | extracted array | C12 |
 | VDDV drift while i_sleep is averaged (own row) | at most 50 mV | 2.5 mV | ff | extracted array | C12 |
 
-Run C14 is the first sign-off on the compact array (`doc/array_layout.rst`, section 7). Its access ranges from 1.26 ns at ff and -40 °C to 4.098 ns at fnsp and -40 °C, where the read of zero is the slower read, and the read of one at ss and -40 °C takes 3.036 ns against 3.215 ns on the earlier array (run C12). The compact array takes 32.4 µm² a bit with its dummy ring and tap columns, as compared below with the arrays that it is meant to replace. The areas of the two arrays of this project come from their drawn layouts; the other two are those that the project's plan (ammportfile architecture, section 9) gives for this kit.
-
-| Array | Area per bit | Run and source |
-|---|---|---|
-| ammportfile, compact cell (4.69 x 4.96 µm), dummy ring and tap columns | 32.4 µm² | L5, drawn layout |
-| ammportfile, earlier cell (6.94 x 10.25 µm), one generated device per slot | 96.1 µm² | L4, drawn layout |
-| placed array of sky130_fd_sc_hd flip-flops (edfxtp_1 and mux4_1) | about 55 µm² | the kit's Liberty areas |
-| latch-based DFFRAM macro of 512 bytes, periphery included | about 38 µm² | the plan's figure for this kit |
-
-The compact array is 0.59 times the flip-flop array and 0.85 times the DFFRAM macro, whose figure includes its periphery while this one does not, and it misses the 30 µm² a bit aimed at by 2.4 µm² (`doc/array_layout.rst`, section 3). The datasheet's plots and the model's tables in `doc/model.rst` still come from run C12 and the datasheet's tables from run C7, both on the earlier array; `scripts/datasheet_tables.py` now reads the read path's goals, and `make datasheet RUN=NAME` writes them again from the compact array's first whole sign-off run. The text of `doc/model.rst` still discusses the fits of run V1, before the read path's mending.
+Access now ranges from 1.33 ns at ff and -40 °C to 4.24 ns at fnsp and -40 °C, where the read of zero is the slower read, and the read of one at ss and -40 °C takes 3.22 ns against 4.47 ns in run C7 (`doc/read_path.rst`). Active power rose from 0.848 mW (C7) with the input delay cells, the second row driver of each read row and the dfxtp_2 read flops. The model's tables in `doc/model.rst` and the datasheet's plots now come from run C12; the text of `doc/model.rst` still discusses the fits of run V1, before the read path's mending. The array and its area are described in `doc/array_layout.rst`: 96.1 µm² a bit (133.3 µm by 184.5 µm with its dummy ring and tap columns, run L4), against about 55 µm² a bit for an array of sky130_fd_sc_hd flip-flops as placed. A compact array of 32.4 µm² a bit was drawn and signed off alone (run L5), but it is held back from the macro, because the marches on its extraction took far more CPU than on this array (`doc/failures/compact-array-march-cpu.rst`).
 
 The documents name earlier whole runs, which are listed below. Each is `.ci/run` on a clean clone, except M1.
 
@@ -176,14 +167,8 @@ The documents name earlier whole runs, which are listed below. Each is `.ci/run`
 | RT1 | f5f7aba | run KL1's decks with a relative tolerance of 2e-3 (`.options reltol=2e-3`), a copy, four runs at once: the march at tt took 630 s against 913 s in 17,145 Newton iterations against 25,118, but access moved by 11 ps to 23 ps (4.254 ns against 4.243 ns at fnsp and -40 °C) for no more than a fifth less CPU, and wtiming at ss ended with the second write pulse still high at the end of the deck, where every earlier run had found its fall, so the self-timed pulse moves with the tolerance and the tolerance was not adopted |
 | HS1 | f5f7aba | `signoff sim ... hold --corner ss`, 200 samples, on a copy with 10 mV steps in each DC sweep instead of 5 mV: mean 0.47134 V and sigma 6.25 mV against 0.47135 V and 6.25 mV, no sample moved by more than 35 uV, 1.07 s of CPU a sample against 1.48 s to 1.51 s, adopted |
 | LD1 | cca2a5f | the RDATA, READY and clock-pin loads moved into one subcircuit (`benches/ammportfile_loads.spice`) that both bench harnesses use, on a copy: access at ss and wake at ss gave the same figures to the printed digit as C10, and the march at tt the same output file, byte for byte, as the march at tt of run T2D |
-| L5 | dcf419f | `make layout` and `signoff run signoff/array.toml` on the compact array: SIGNOFF PASS, clean in DRC (KLayout's deck and Magic's full rules) and LVS, RBL ceiling 1.036 V at ss, the missing tap column caught, 98 s of wall time (`doc/array_layout.rst`, section 5) |
-| Y1 | dcf419f | `signoff sim` of access (ss, fnsp), write1 (snfp), readpath (ss), power (tt) and the march (tt) on copies, with each finger of the compact cell simulated as a device (`doc/array_layout.rst`, section 7.2) |
-| Y2, Y4 | dcf419f, 417efe5 | the march deck of Y1 at tt on four array netlists in folders of their own, the first 40 ns (Y2) and the whole deck at -40 °C (Y4), for the CPU time of the fingers and the couplings (`doc/array_layout.rst`, section 7.1) |
-| Y3 | 417efe5 | access at ss and fnsp with the fingers merged: 3.036 ns and 4.098 ns at -40 °C |
-| Y5 | 417efe5 | the receiver and access-width faults applied to copies (the latter in its form of a1d22e7): 5.240 ns against t_access_ss_cold, and every write-one sample below 0 V |
-| C13 | a1d22e7 | `.ci/run` on a clean clone on 8 cores, seven runs at once, stopped after 66 minutes: its marches at tt, ss, ff and snfp had run 63 minutes each against the march's 90-minute time-out, while the one at fnsp ended in 826 s (`doc/failures/extracted-fingers.rst`); stopped before signoff wrote its report, so no verdict |
-| Y6 | a1d22e7, 0d537ec | the first 80 ns of C13's march deck at tt and 27 °C on the earlier array and on variants of the compact array's netlist, in folders of their own (`doc/array_layout.rst`, section 7.1) |
-| C14 | 0d537ec | `.ci/run` on a clean clone on 8 cores, seven runs at once, the first whole run on the compact array, started at 02:53; the figures that it had printed when this edition closed are those of section 4 and `doc/array_layout.rst`, section 7.3 |
+| L5 | dcf419f | `make layout` and `signoff run signoff/array.toml` on a compact array, on a commit that was reverted before landing: SIGNOFF PASS, 32.4 µm² a bit (`doc/failures/compact-array-march-cpu.rst`) |
+| C13, C14 | a1d22e7, 0d537ec | `.ci/run` on clean clones of the compact array's commits, stopped with their marches far over the earlier array's CPU time (`doc/failures/compact-array-march-cpu.rst`) |
 
 The corners are those of the specification's sign-off configuration.
 
@@ -228,7 +213,7 @@ Run C12 of section 4 is `.ci/run` on a clean clone of commit 5d0debd on 8 cores,
 | access | receiver_skew | 1 | 162 | 3007 |
 | total | | 1848 | 16125 | 3203 |
 
-On two cores these 16,125 s alone would take about 135 minutes. Run C14 on the compact array had not ended when this edition closed, so its table is not given here. Its march at tt took 1,525 s of CPU, against about 945 s for a march of C12, and its four other marches had each run more than 40 minutes (`doc/failures/extracted-fingers.rst`).
+On two cores these 16,125 s alone would take about 135 minutes.
 
 Run T2D of section 4 is `.ci/run` on a clean clone of commit f5f7aba, the first with KLU, pinned to two cores (taskset -c 0,1), so two runs at once. It was stopped after 110.6 minutes of wall time, with the build and the tests done in under 2 minutes and every run of the specification's rows but two corners of the model ended. The runs that had ended are listed below with the CPU time and peak memory that each deck printed.
 
