@@ -169,6 +169,8 @@ The documents name earlier whole runs, which are listed below. Each is `.ci/run`
 | LD1 | cca2a5f | the RDATA, READY and clock-pin loads moved into one subcircuit (`benches/ammportfile_loads.spice`) that both bench harnesses use, on a copy: access at ss and wake at ss gave the same figures to the printed digit as C10, and the march at tt the same output file, byte for byte, as the march at tt of run T2D |
 | L5 | dcf419f | `make layout` and `signoff run signoff/array.toml` on a compact array, on a commit that was reverted before landing: SIGNOFF PASS, 32.4 µm² a bit (`doc/failures/compact-array-march-cpu.rst`) |
 | C13, C14 | a1d22e7, 0d537ec | `.ci/run` on clean clones of the compact array's commits, stopped with their marches far over the earlier array's CPU time (`doc/failures/compact-array-march-cpu.rst`) |
+| Y1 | dcf419f | `signoff sim` of access (ss, fnsp), write1 (snfp), readpath (ss) and power (tt) on copies of the compact array's first commit: access 3.040 ns and 4.089 ns at -40 °C, write1 goal 0.091 V, read of one at ss 3.955 ns mean plus 4 sigma, 0.821 mW |
+| Y6 | a1d22e7, 0d537ec | the first 80 ns of run C13's march deck at tt and 27 °C on the earlier array and on variants of the compact array's netlist, in folders of their own: 4,861 Newton iterations on the earlier array, 14,470 on C13's netlist, 4,813 with every coupling grounded |
 
 The corners are those of the specification's sign-off configuration.
 
