@@ -38,9 +38,17 @@ every coupling grounded and 4,861 on the earlier array. With the cold march
 at ff and the faults after the marches, a whole run would come near or past
 CI's 120 minutes, and a march near its own 90-minute time-out.
 
+With ngspice's default solver, Sparse 1.3, in place of KLU, the first
+80 ns of the march took 4,841 iterations on C13's netlist at tt and 4,818
+on C14's at ss, against 14,470 and 6,422 with KLU and 4,925 for the
+earlier array at ss with KLU (run Y7, each alone in a folder of its own).
+The slow convergence therefore comes from KLU's solves on the compact
+array's matrix, not from the circuit. Sparse 1.3 took 2.5 times KLU's CPU
+for each iteration.
+
 Fix
 ---
 
-None yet. The compact array waits until the cause of the slow Newton
-convergence on its extraction is found at every corner, and a whole run on
-it ends within CI's time, before it replaces the earlier array.
+None yet. The compact array waits until the macro decks solve its
+extraction in as few iterations as the earlier array's at every corner,
+within CI's time, before it replaces the earlier array.
