@@ -14,13 +14,23 @@ tap columns 32.4 um2 a bit against 96.1 um2, about 55 um2 for a placed
 array of sky130_fd_sc_hd flip-flops and about 38 um2 for the DFFRAM macro
 of 512 bytes. Its own sign-off passed (run L5: clean in the kit's KLayout
 deck and Magic's full rules, LVS match, RBL ceiling 1.036 V at ss, the
-missing tap column caught). In the macro, access beside a write of another
-row was at most 4.098 ns (fnsp, -40 C) against 4.243 ns, the write-one goal
-0.091 V against 0.089 V and the hold margins unchanged (run C14), and
-active power fell from 0.925 mW to 0.821 mW (run Y1).
+missing tap column caught; every figure from the extracted layout). In the
+macro, access beside a write of another row was at most 4.098 ns (fnsp,
+-40 C) against 4.243 ns, on the extracted array with the schematic
+periphery, the write-one goal 0.091 V against 0.089 V on the schematic cell
+with the compact array's extracted WBL wiring, and the hold margins of the
+schematic cell unchanged (run C14). Active power on the extracted array
+fell from 0.925 mW to 0.821 mW (run Y1). The earlier runs named here are
+C12 and the others of README.md, section 4.
 
 Cause
 -----
+
+The reverted commits also hold two earlier failures of this array, each
+with its note: the cell first drawn at twice its size, because Magic's box
+takes lambda, which the extraction's match caught
+(``doc/failures/layout-compact-scale.rst``), and the fingers and couplings
+below (``doc/failures/extracted-fingers.rst``).
 
 Magic gives each finger of the compact cell as a transistor of its own,
 and the compact cell couples the latch nodes of neighbouring cells through

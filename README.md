@@ -169,7 +169,7 @@ The documents name earlier whole runs, which are listed below. Each is `.ci/run`
 | LD1 | cca2a5f | the RDATA, READY and clock-pin loads moved into one subcircuit (`benches/ammportfile_loads.spice`) that both bench harnesses use, on a copy: access at ss and wake at ss gave the same figures to the printed digit as C10, and the march at tt the same output file, byte for byte, as the march at tt of run T2D |
 | L5 | dcf419f | `make layout` and `signoff run signoff/array.toml` on a compact array, on a commit that was reverted before landing: SIGNOFF PASS, 32.4 µm² a bit (`doc/failures/compact-array-march-cpu.rst`) |
 | C13, C14 | a1d22e7, 0d537ec | `.ci/run` on clean clones of the compact array's commits, stopped with their marches far over the earlier array's CPU time (`doc/failures/compact-array-march-cpu.rst`) |
-| Y1 | dcf419f | `signoff sim` of access (ss, fnsp), write1 (snfp), readpath (ss) and power (tt) on copies of the compact array's first commit: access 3.040 ns and 4.089 ns at -40 °C, write1 goal 0.091 V, read of one at ss 3.955 ns mean plus 4 sigma, 0.821 mW |
+| Y1 | dcf419f | `signoff sim` of access (ss, fnsp), write1 (snfp), readpath (ss) and power (tt) on copies of the compact array's first commit: access 3.040 ns and 4.089 ns at -40 °C and 0.821 mW on the extracted compact array, write1 goal 0.091 V and read of one at ss 3.955 ns mean plus 4 sigma on the schematic cell with the compact array's extracted wiring |
 | Y6 | a1d22e7, 0d537ec | the first 80 ns of run C13's march deck at tt and 27 °C on the earlier array and on variants of the compact array's netlist, in folders of their own: 4,861 Newton iterations on the earlier array, 14,470 on C13's netlist, 4,813 with every coupling grounded |
 | Y7 | a1d22e7, 0d537ec | run Y6's decks at tt (C13's netlist) and at ss (C14's netlist) with Sparse 1.3 in place of KLU: 4,841 and 4,818 Newton iterations for the first 80 ns, against 14,470 and 6,422 with KLU and 4,925 on the earlier array at ss (`doc/failures/compact-array-march-cpu.rst`) |
 
