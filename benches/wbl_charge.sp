@@ -5,7 +5,7 @@
 
 * Two columns are written with opposite data every cycle, as the power
 * traffic does to neighbouring bit lines. Each carries the present WBL wiring
-* (30.9 fF, of which 6.3 fF couples to the neighbour), the drains of the
+* (22.0 fF, of which 3.1 fF couples to the neighbour), the drains of the
 * other rows' access devices (wrows, their total width) and one cell that
 * flips at every write. With share = 1 both lines are first shorted to a
 * common rail through the 2 um switch of the share attempts for tshare, and
@@ -16,8 +16,8 @@
 .param ten    = 1.2n
 .param twwl   = 0.35n
 .param period = 10n
-.param cwire  = 30.9f
-.param ccouple = 6.3f
+.param cwire  = 22.0f
+.param ccouple = 3.1f
 .param wrows  = 68
 .param flip   = 1
 
@@ -44,13 +44,13 @@ Vwwl wwl 0 pulse(0 {vdd} {ten + twwl} {edge} {edge} {period - ten - twwl + 0.5n 
 
 Xdrva dba en wbla vdd vddv 0 ammportfile_wdrv
 Xcella wbla wwl 0 0 vdd vddv 0 ammportfile_bitcell
-Xrowsa wbla 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={wrows} l=0.15 ad={wrows * 0.145} as={wrows * 0.29} pd={wrows * 1.0725} ps={wrows * 2.145}
+Xrowsa wbla 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={wrows} l=0.15 ad={wrows * 0.14} as={wrows * 0.285} pd={wrows * 1.14} ps={wrows * 2.285}
 Cwirea wbla 0 {cwire - ccouple}
 Xsha   wbla sh rail 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 Xdrvb dbb en wblb vdd vddv 0 ammportfile_wdrv
 Xcellb wblb wwl 0 0 vdd vddv 0 ammportfile_bitcell
-Xrowsb wblb 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={wrows} l=0.15 ad={wrows * 0.145} as={wrows * 0.29} pd={wrows * 1.0725} ps={wrows * 2.145}
+Xrowsb wblb 0 0 0 sky130_fd_pr__nfet_01v8_lvt w={wrows} l=0.15 ad={wrows * 0.14} as={wrows * 0.285} pd={wrows * 1.14} ps={wrows * 2.285}
 Cwireb wblb 0 {cwire - ccouple}
 Xshb   wblb sh rail 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

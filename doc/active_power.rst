@@ -9,9 +9,12 @@ Active power is measured by ``power`` at tt, 1.8 V and 27 C, with a write
 and a read of different rows every cycle at 100 MHz and the checkerboard
 and its inverse alternating, averaged over 20 cycles after five of warm-up.
 The specification allows 0.4 mW. The schematic with estimated wire loads
-gave 0.522 mW in run C1 of README.md, section 4, and the extracted array
-gives 0.848 mW in run C4, so the row stands in ``signoff/pending``. Section
-10 shows why the limit is out of reach for this cell and these bit lines.
+gave 0.522 mW in run C1 of README.md, section 4, the first extracted array
+gave 0.848 mW in run C4 and 0.925 mW in run C12 once the input delay cells
+and the read path's mending were added, and the compact array gave
+0.821 mW in run Y1, so the row stands in ``signoff/pending``. Section 10
+shows why the limit is out of reach for this cell and these bit lines, and
+section 11 gives the compact array's figures.
 
 2. Consumers
 ============
@@ -360,3 +363,30 @@ the always-on cells take 3.07 pJ today, which leaves 0.93 pJ for the write
 side, whose floor in the table is 2.0 pJ even with an ideal share. The
 limit therefore needs both ports changed beyond what the specification's
 cell allows, and no change of scheme in the periphery reaches it.
+
+11. With the compact array
+==========================
+
+The compact array of ``doc/array_layout.rst`` (run L5) holds the same cell
+and sizes in 32.4 um2 a bit, with bit lines half as long. Its extracted
+wiring is 22.0 fF on WBL, 21.4 fF on RBL, 22.8 fF on WWL and 24.0 fF on RWL,
+against 30.9 fF, 32.2 fF, 23.7 fF and 30.2 fF for the table of section 10.
+Every figure below is ``power`` at tt on the extracted array with the
+schematic periphery.
+
+==========================================================  ==========  ==========================================
+Array and netlist                                           p_active    Run
+==========================================================  ==========  ==========================================
+earlier array, present periphery                            0.925 mW    C12 of README.md
+compact array, each finger simulated as a device            0.821 mW    Y1 of README.md
+==========================================================  ==========  ==========================================
+
+The compact array saves about 104 uW, 11 % of the total and 20 % of the
+0.525 mW that the limit would need removed. With its wiring
+the least energy of section 10 falls from 3.77 pJ to 3.31 pJ a cycle (WBL
+0.33 pJ, RBL 0.56 pJ, WWL and RWL 0.07 pJ and 0.08 pJ, the other parts as
+there), which leaves 0.69 pJ a cycle under the 4 pJ of the limit for every
+driver, decoder, receiver, clock buffer and the write timer. The split of
+section 7 puts 0.61 pJ in the clock buffers and the write timer alone, so
+the row stays out of reach with the specification's cell.
+

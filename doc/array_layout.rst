@@ -7,29 +7,46 @@ Array layout
 
 The 16 x 16 array is drawn by ``layout/ammportfile_array.tcl``, which
 ``make layout`` runs in Magic to write ``build/layout/ammportfile_array.gds``.
-The script draws the bitcell once from the kit's device generators, with
-the width and length of every device read from the netlisted cell
-(``build/xschem/ammportfile_bitcell.spice``), and places the devices and
-their wiring from the generated geometry, so a change of size in the
-schematic is drawn without an edit of the script. Every device is drawn
-with one finger.
+The bitcell is drawn once, like a standard cell, from the kit's layers
+(diffusion, poly, contacts, li, metal1 and metal2), and Magic derives the
+implants and threshold layers from the device types. The script reads the
+width and length of every device from the netlisted cell
+(``build/xschem/ammportfile_bitcell.spice``), derives the finger widths and
+the heights of the rows from them, and stops if a device's model is not
+the one that the layout draws.
 
-The cell is built like a standard cell. The NMOS devices stand in a band
-over the VSS rail and the PMOS devices in a band under the VDD rail, and
-the devices of one slot share their gate poly across the gap between the
-bands. From left to right the slots hold the write access device NA, the
-inverter N2 and P2, the inverter N1 and P1, the read inverter NR and PR,
-and the read access device NRA. N2, 3 um long, is turned on its side, with
-its gate brought up to P2 by a poly riser beside it. The gap carries the
-trunks of Q, QB and the read node on metal1, which the diffusions reach in
-li. The wordlines run under the NMOS band, and the VDDV line runs under the
-VDD rail.
+The NMOS devices stand in one row over the VSS rail and the PMOS devices in
+one row under the VDD rail. From the RBL edge, one NMOS diffusion holds the
+read access device NRA, the read pull-down NR and N1 in two fingers of
+2.5 um around its QB contact, with RD and both VSS contacts shared. N2
+(0.42 um by 3 um) stands on its side next to it. Its gate is a poly slab
+over a vertical diffusion whose source contact on the VSS rail is shared
+with the mirrored row, its drain lies in the gap above the NMOS row, and its
+gate rises beside the drain to P2. The write access device NA follows in
+two fingers of 2 um around the WBL contact, with Q at both ends. The PMOS
+row holds PR in two fingers of 0.63 um around the VDDV contact, then P1 and
+P2 around a shared VDD contact. P1 stands on the poly of N1's second finger
+and drains into QB straight above N1's QB contact.
+
+The gap between the rows carries the gate contacts and the latch's wiring.
+WWL and RWL run there on metal1 with the contacts of NA's and NRA's gates
+under them. Q runs in li from N1's gate contact to N2's drain, both ends of
+NA and P2's drain, RD runs in li from the read inverter to NRA, and QB runs
+in li from N1's and P1's drains to the read inverter's gates. QB reaches
+the gates of N2 and P2 over the Q wiring on a short metal1 link. The gap is
+as tall as N2's length requires, and VDDV runs on metal1 over the PMOS row.
 
 Rows are mirrored, so neighbouring rows share the VSS and VDD rails, the
-n-well and the substrate. Columns are mirrored in pairs, so WBL lies on the
-outer edge of each pair and RBL on the inner edge. Each cell carries a VSS
-shield on metal2 between its WBL and its RBL, and a second VSS shield runs
-between the two RBL tracks of each pair.
+n-well, the substrate and N2's source. The bit-line contacts are not shared
+with the mirrored row. The WBL contact lies between NA's two fingers, so
+one contact serves both fingers of a cell, as a contact shared between two
+rows of single-finger cells would, and the RBL contact ends NRA's diffusion
+at the pair's inner edge. Sharing them across rows would take NA and NRA
+turned on their sides like N2, with their 4 um and 2 um widths along the
+row, which the cell's 4.69 um width does not hold beside N1. Columns are mirrored in pairs, so
+RBL lies on the inner edge of each pair and WBL on the outer edge. Each
+cell carries a VSS shield on metal2 between its WBL and its RBL, and a
+second VSS shield runs between the two RBL tracks of each pair.
 
 The array is set in a ring of dummy cells. Two dummy rows sit on the real
 bit lines, so every bit line carries 18 cells, and a dummy column stands at
@@ -46,9 +63,15 @@ array, ``spice/ammportfile_array.spice``, is typed out by
 expanded from the netlisted bitcell, and its inner nets are named as the
 extraction names them (``xr15c0_q``, ``xr15c0_qb``, ``xr15c0_rd``).
 
-The figure below shows the lower left corner of the array, with the left
-dummy column between two tap columns, bit columns 0 to 2 and the lower
-dummy row. ``make layout-png`` draws it.
+The junction areas and perimeters of the bitcell's schematic are those
+that Magic extracts from the drawn cell, summed over the fingers of each
+device, so the one-cell benches load Q, QB and RD as the array does. The
+widths and lengths of the devices are those of the earlier cell.
+
+The figure below shows the lower left corner of the array: the left tap
+column, the left dummy column, a tap column, bit columns 0 and 1 and part
+of column 2, with the lower dummy row and rows 0 and 1. ``make layout-png``
+draws it.
 
 .. image:: array_layout.png
 
@@ -64,9 +87,9 @@ WBL, RBL, VSS shield       metal2   vertical    0.14, 0.32 at vias
 Shield between paired RBL  metal2   vertical    0.14, 0.26 at vias
 VDD and VDDV straps        metal2   vertical    0.32, in every tap column
 VSS and VDD rails          metal1   horizontal  0.48, shared by two rows
-WWL, RWL                   metal1   horizontal  0.23
-VDDV                       metal1   horizontal  0.32
-Q, QB and read node        metal1   horizontal  0.29, inside the cell
+WWL, RWL, VDDV             metal1   horizontal  0.23
+QB link                    metal1   horizontal  0.23, inside the cell
+Q, QB and RD               li       both        0.17, inside the cell
 =========================  =======  ==========  ============================
 
 Every port is labelled on metal in the top cell.
@@ -86,64 +109,66 @@ VSS              metal1   first VSS rail
 3. Size
 =======
 
-The sizes below come from the drawn layout of run L4, ``make layout`` on
-commit cf57646, with the write devices of the cell that writes a one
-within its pulse (NA 4 um, N1 5 um) and the read devices of section 6.2. The array area divided by its 256 bits is
-compared with a flip-flop array of sky130_fd_sc_hd cells, which takes about
-55 um2 a bit when placed.
+The sizes below come from run L5, ``make layout`` on commit dcf419f. The
+cell of the earlier array (run L4, commit cf57646) placed one generated
+device per slot, each in one finger, and is given for comparison. Both
+cells hold the same device sizes. The array's area divided by its 256 bits
+is compared with a flip-flop array of sky130_fd_sc_hd cells, which takes
+about 55 um2 a bit when placed, and with the latch-based DFFRAM macro of
+512 bytes on this kit, about 38 um2 a bit for the whole macro.
 
-==============================  ===================
-Quantity                        Value
-==============================  ===================
-Cell                            6.94 x 10.25 um
-Array with dummies and taps     133.32 x 184.50 um
-Area per bit                    96.1 um2
-Flip-flop array, per bit        about 55 um2
-==============================  ===================
+==============================  ===================  ===================
+Quantity                        Earlier cell (L4)    Compact cell (L5)
+==============================  ===================  ===================
+Cell                            6.94 x 10.25 um      4.69 x 4.96 um
+Cell area                       71.1 um2             23.3 um2
+Array with dummies and taps     133.32 x 184.50 um   92.82 x 89.28 um
+Area per bit                    96.1 um2             32.4 um2
+Flip-flop array, per bit        about 55 um2         about 55 um2
+DFFRAM, 512 bytes, per bit      about 38 um2         about 38 um2
+==============================  ===================  ===================
 
-The drawn array takes about 1.75 times the area of a flip-flop array. The
-read inverter pull-up (1.26 um) sets the height of the PMOS band, and the
-NMOS band is as tall as N2 on its side (3.6 um). Two fingers for the wide
-devices, with N2 folded into the gap between the bands, are the next steps
-to a smaller cell.
-
-The script was also run with every width and length of the bitcell scaled
-by 1.5 and by 0.5 (at least the kit's minimum), and with widths and lengths
-scaled apart (1.5 and 0.7, 0.7 and 1.5). All four arrays were clean in DRC
-and matched in LVS through ``signoff run --only drc,lvs``. That was done on
-an earlier cell, whose arrays gave 59.5 to 113.9 um2 a bit.
+The compact array takes 0.59 times the area of a flip-flop array and 0.85
+times that of the DFFRAM macro, though that macro's figure includes its
+periphery and this one does not. The cell's height is set by N2, whose
+3 um length and drain stand between the NMOS row and the n-well, and its
+width by the fingers of N1 and NA and N2's slab between them. The dummy
+ring adds 27 % to the cell area (18 by 18 cells for 256 bits) and the
+seven tap columns 9 % to the width, which leaves 32.4 um2 a bit against the
+30 um2 aimed at. The area figure that ``signoff run signoff/array.toml``
+prints (8,348 um2, 32.6 um2 a bit) is the drawn extent, which includes the
+ends of the straps and shields past the outer cells.
 
 4. Extracted wiring
 ===================
 
 The capacitances below are the sums of every capacitor that Magic extracts
 on each line, couplings to the cells' inner nets included, averaged over
-the 16 lines of each kind (``signoff extract signoff/array.toml`` on the
-commit of run L3, parasitics "c"). The junctions and gates of the cells on
-a line are in the device models. The array before the read devices were
-widened (commit a434666) is given by the same sum for comparison, with the
-estimates that the schematic carried before the macro took the drawn array.
+the 16 lines of each kind (``signoff extract signoff/array.toml``,
+parasitics "c", on the arrays of runs L4 and L5). The junctions and gates of
+the cells on a line are in the device models.
 
-======  ========  =======  =======  ==============================================
-Line    Estimate  Before   After    Largest parts, after
-======  ========  =======  =======  ==============================================
-WBL     13 fF     30.5 fF  30.9 fF  8.0 fF to VSS, 6.3 fF to the next WBL, 8.0 fF to the straps of VDD and VDDV
-RBL     13 fF     29.7 fF  32.2 fF  22.6 fF to VSS, mostly the shields, 1.6 fF to the RBL of the mirrored column
-WWL     20 fF     23.0 fF  22.9 fF  9.9 fF to the RWL of its row, 7.7 fF to VSS
-RWL     20 fF     28.7 fF  29.0 fF  16.8 fF to VSS, 9.9 fF to the WWL of its row
-======  ========  =======  =======  ==============================================
+======  ========  =======  ==============================================
+Line    L4        L5       Largest parts in L5
+======  ========  =======  ==============================================
+WBL     30.9 fF   22.0 fF  8.9 fF to VSS, 5.7 fF to the cells' inner nets,
+                           3.1 fF to the neighbouring WBL where there is one
+RBL     32.2 fF   21.4 fF  11.5 fF to VSS, mostly the shields, 3.7 fF to the
+                           cells, 2.4 fF to the RBL of the mirrored column
+WWL     23.7 fF   22.8 fF  8.7 fF to the RWL of its row, 5.5 fF to the
+                           cells, 5.1 fF to VSS
+RWL     30.2 fF   24.0 fF  8.7 fF to the WWL of its row, 7.1 fF to the
+                           cells, 3.1 fF to VSS, 2.8 fF to VDDV
+======  ========  =======  ==============================================
 
-The same sums on the drawn array of run L4 (section 3), whose cell is
-wider for the write of one, are 30.9 fF (WBL), 32.2 fF (RBL), 23.7 fF (WWL)
-and 30.2 fF (RWL). The write-one bench loads WBL with the 30.9 fF, every
-coupling taken to ground.
-
-Every line is loaded more than estimated, and the taller cell lengthens
-the bit lines. Without the shield between the paired RBL tracks,
-an earlier drawing of the array had 10.4 fF between them, so a falling RBL
-pulled its neighbour at its weak high. The shield trades that for load to
-VSS. The WWL and RWL of a row run side by side on metal1, so a rising RWL
-lifts the WWL of its row, which its driver holds low.
+The bit lines are 89 um long against 185 um before, and the whole array
+carries 2,981 fF of extracted wiring against 4,606 fF. The wordlines keep
+most of theirs, because the cell is narrower by only a third and WWL and
+RWL still run side by side on metal1. The write-one bench loads WBL with
+the 22.0 fF, the read path and read headroom benches load RBL with the
+21.4 fF and the read path bench loads RWL with the 24.0 fF, every coupling
+taken to ground. The model's bench reads the same sums from the extraction
+itself.
 
 5. Verification
 ===============
@@ -164,25 +189,30 @@ schematic of run C1, so the bound is 0.84 V.
 The planted fault ``tests/faults/missing_tap_column.patch`` leaves out the
 tap column between bit columns 7 and 8, and DRC must fail.
 
-The results of run L3 are given below. Run L3 is ``signoff run
-signoff/array.toml`` on commit 28a20d4, on one core beside other work, and
-took 64 s of CPU (1.65 GB at most). The extracted wiring of the whole
-array (``ammportfile_array.wiring_fF``) is 4,606 fF. Every
-figure comes from the extracted layout.
+Run L5 is ``signoff run signoff/array.toml`` on commit dcf419f. It took
+98 s of wall time and 182 s of CPU, and its results are below, with those of run L3 on the
+earlier cell. Every figure comes from the extracted layout.
 
-================================  ===============  ==============================
-Check                             Limit            Result
-================================  ===============  ==============================
-DRC, KLayout and Magic full       0 errors         0
-LVS                               match            match, 2,592 devices
-RBL ceiling, tt                   at least 0.84 V  1.450 V
-RBL ceiling, ss                   at least 0.84 V  1.036 V
-RBL ceiling, ff                   at least 0.84 V  1.557 V
-Missing tap column                DRC fails        caught
-================================  ===============  ==============================
+================================  ===============  ===============  ===============
+Check                             Limit            L3, earlier      L5, compact
+================================  ===============  ===============  ===============
+DRC, KLayout and Magic full       0 errors         0                0
+LVS                               match            2,592 devices    2,592 devices
+RBL ceiling, tt                   at least 0.84 V  1.450 V          1.450 V
+RBL ceiling, ss                   at least 0.84 V  1.036 V          1.036 V
+RBL ceiling, ff                   at least 0.84 V  1.557 V          1.559 V
+Missing tap column                DRC fails        caught           caught
+================================  ===============  ===============  ===============
 
-6. In the macro
-===============
+The cell was first drawn at twice its size, which DRC could not see and the
+extraction's match caught (``doc/failures/layout-compact-scale.rst``).
+
+6. The earlier array in the macro
+=================================
+
+This section records how the earlier array (runs L3 and L4) was put into
+the macro benches, and the resizing that its loads asked for. Section 7
+gives the compact array's figures.
 
 6.1 Netlist
 -----------
@@ -325,3 +355,116 @@ Run C4 of ``README.md`` is the clean-clone CI run of commit cf57646, with
 both failures of run I1 mended. Every macro bench simulated the extracted
 array, every row of the specification that is built was met but active
 power, and its figures are those of the README's results.
+
+7. The compact array in the macro
+=================================
+
+7.1 Netlist
+-----------
+
+The compact cell draws N1, NA and PR in two fingers each, and Magic's
+extraction gives every finger as a transistor of its own: 3,564 array
+transistors in place of 2,592. The macro runs on that netlist were slow and
+converged poorly (``doc/failures/extracted-fingers.rst``), so
+``scripts/reduce_coupling.py`` now merges the fingers of each device into
+the device of the schematic, with their junction areas and perimeters
+added on each net. It then grounds the couplings under 0.1 fF, as before,
+and the 72 couplings between inner nets that no transistor joins. Those
+join the Q nodes of neighbouring cells, whose li runs close across the
+cell's edge, by 0.15 fF each, and they tripled the Newton iterations of
+the march at tt, ss, ff and snfp (run C13, stopped). The simulated netlist
+holds 2,592 transistors and 3,960 couplings between nets other than VSS,
+against 2,620 couplings for the earlier array. The new ones join the
+wordlines and VDDV to the latch nodes under them, because Q, QB and RD run
+in li under WWL and RWL (0.1 fF to 0.25 fF each).
+
+The runs below compared the netlists on the march deck, each alone in a
+folder of its own with the deck and cells that ``signoff sim`` or the
+sign-off wrote: the first 40 ns at tt and 27 C (run Y2), the whole 385 ns
+at tt and -40 C (run Y4), and the first 80 ns at tt and 27 C from run C13's
+own deck (run Y6). A run of 40 ns or 80 ns includes about 35 s of setup.
+
+=====  =====================================================  ==========  ==========  ============
+Run    Array netlist                                          Simulated   CPU         Newton
+                                                                                      iterations
+=====  =====================================================  ==========  ==========  ============
+Y2     earlier array                                          40 ns       116 s       2,399
+Y2     compact, fingers as devices                            40 ns       129 s       2,402
+Y2     compact, fingers as devices, every coupling of a bit   40 ns       403 s       9,160
+       line to a wordline grounded
+Y2     compact, fingers merged                                40 ns       105 s       2,320
+Y4     earlier array                                          385 ns      1,003 s     not printed
+Y4     compact, fingers merged                                385 ns      1,249 s     not printed
+Y6     earlier array                                          80 ns       183 s       4,861
+Y6     compact, fingers merged (run C13)                      80 ns       543 s       14,470
+Y6     C13's netlist, every coupling grounded                 80 ns       186 s       4,813
+Y6     C13's netlist, only couplings between different        80 ns       231 s       5,170
+       cells' inner nets grounded (176)
+Y6     C13's netlist, junction areas and perimeters left out  80 ns       299 s       8,363
+Y6     compact, ``scripts/reduce_coupling.py`` of 0d537ec     80 ns       220 s       5,159
+=====  =====================================================  ==========  ==========  ============
+
+The march at tt and -40 C (Y4) converged on the merged netlist of C13,
+while the same deck at 27 C did not, so the cost turned on the corner
+rather than on the netlist's size. Access at ss and fnsp, -40 C, moved by
+3 ps and 9 ps when the fingers were merged (run Y3, 3.03636 ns and
+4.09836 ns against 3.03981 ns and 4.08902 ns).
+
+7.2 Checks before the sign-off
+------------------------------
+
+Each run below is ``signoff sim signoff/ammportfile.toml BENCH --corner
+CORNER`` in a copy of the tree of its own. Runs Y1 took the commit of run
+L5 with the fingers simulated as devices, two to seven runs at once, and
+the run of access at fnsp and 85 C was first killed by the kernel when
+seven macro runs at once outgrew the memory, then run again. Run Y3 took
+commit 417efe5, with the fingers merged, and runs Y5 the same commit with
+each fault's patch applied to a copy, the access-width patch in its form of
+commit a1d22e7, whose context follows the bitcell's new junction line.
+
+=====  ==============================  ===========================================================
+Run    Bench and corner                Result
+=====  ==============================  ===========================================================
+Y1     access, ss and fnsp             3.040 ns at ss and 4.089 ns at fnsp, -40 C, against 3.215 ns
+                                       and 4.243 ns in run C12
+Y1     write1, snfp, 200 samples       mean 0.1391 V, sigma 9.56 mV, goal 0.0913 V, lowest sample
+                                       0.1173 V, against 0.089 V and 0.114 V in run C12
+Y1     readpath, ss, 200 samples       read of one, mean 3.379 ns, sigma 0.144 ns, mean plus 4 sigma
+                                       3.955 ns, against 4.16 ns in run C12
+Y1     power, tt                       0.821 mW in 1,051 s of CPU, against 0.925 mW and 548 s in
+                                       run C12
+Y1     march, tt                       stopped after 41 minutes of CPU at each temperature
+Y3     access, ss and fnsp             3.036 ns and 4.098 ns at -40 C, 114 s to 129 s of CPU a run
+Y5     receiver_skew fault, access     5.240 ns at ss and -40 C, caught by t_access_ss_cold
+Y5     access_width fault, write1      every one of 200 samples below 0 V (lowest -0.116 V),
+                                       caught by write1_margin_samples
+=====  ==============================  ===========================================================
+
+The skewed receiver is now caught with 0.24 ns to spare, against 0.67 ns
+on the earlier array, because the shorter RBL reaches the skewed trip
+sooner.
+
+7.3 Sign-off
+------------
+
+Run C14 simulated the compact array in every macro bench. The table gives
+the figures that it had printed when this edition closed, beside those of
+run C12 on the earlier array. Access is the access bench beside a write of
+another row, at both temperature ends of each corner.
+
+=============================  ==========  ==========  ==========  ==========
+Access, clock to RDATA         C12, -40 C  C12, 85 C   C14, -40 C  C14, 85 C
+=============================  ==========  ==========  ==========  ==========
+tt                             1.937 ns    1.943 ns    1.860 ns    1.853 ns
+ss                             3.215 ns    2.437 ns    3.036 ns    2.324 ns
+ff                             1.326 ns    1.423 ns    1.260 ns    1.351 ns
+snfp                           3.216 ns    2.951 ns    3.100 ns    2.816 ns
+fnsp                           4.243 ns    3.123 ns    4.098 ns    2.986 ns
+=============================  ==========  ==========  ==========  ==========
+
+The write-one margin at snfp over 200 samples has a mean of 0.1391 V and a
+sigma of 9.56 mV in C14, so mean less 5 sigma is 0.091 V (0.089 V in C12),
+its lowest sample is 0.1173 V and the slowest write of zero 1.557 ns
+(1.675 ns). The hold margins are those of C12 to the last printed digit,
+because the DC butterfly does not see the junction areas, and the lowest
+is 0.330 V at fnsp.

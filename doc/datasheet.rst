@@ -268,23 +268,25 @@ extracted array at a supply that was not fitted, 1.45 V at ss and snfp.
 7.2 Area
 --------
 
-The array is drawn and its size is given below. The figures come from the
-drawn layout of run L4 (``make layout`` on commit cf57646). The periphery
-is not drawn, so no area of the whole macro is given. A flip-flop array of
-sky130_fd_sc_hd cells (edfxtp_1 and mux4_1) takes about 55 µm² a bit as
-placed, by the kit's Liberty areas.
+The array is drawn and its size is given below, from the drawn layout of
+run L5 (``make layout`` on commit dcf419f). The periphery is not drawn, so
+no area of the whole macro is given. A flip-flop array of sky130_fd_sc_hd
+cells (edfxtp_1 and mux4_1) takes about 55 µm² a bit as placed, by the
+kit's Liberty areas, and the latch-based DFFRAM macro of 512 bytes about
+38 µm² a bit with its periphery.
 
 ==============================  ===================
 Quantity                        Value
 ==============================  ===================
-Cell                            6.94 x 10.25 µm
-Array with dummies and taps     133.32 x 184.50 µm
-Area per bit                    96.1 µm²
+Cell                            4.69 x 4.96 µm
+Array with dummies and taps     92.82 x 89.28 µm
+Area per bit                    32.4 µm²
 ==============================  ===================
 
-The figure below shows the lower left corner of the drawn array (run L4,
-layout), with the left dummy column between two tap columns, bit columns
-0 to 2 and the lower dummy row.
+The figure below shows the lower left corner of the drawn array (run L5,
+layout): the left tap column, the left dummy column, a tap column, bit
+columns 0 and 1 and part of column 2, with the lower dummy row and rows 0
+and 1.
 
 .. image:: array_layout.png
 

@@ -1,5 +1,5 @@
 # ==============================================================================
-# ammportfile_array.tcl  drawn 16 x 16 array with dummy ring
+# ammportfile_array.tcl  compact 16 x 16 array with dummy ring
 # ==============================================================================
 
 set netlist [file normalize $::env(BITCELL_NETLIST)]
@@ -9,9 +9,10 @@ cd $::env(LAYOUT_OUT)
 # Units and painting
 # ------------------------------------------------------------------------------
 
-# Magic's internal grid here is 5 nm.
-proc u {um} { return [expr {int(round($um * 200.0))}] }
-proc um {units} { return [expr {$units / 200.0}] }
+# Coordinates go to Magic in um, because its box takes lambda (10 nm) and
+# the cell is drawn on the 5 nm grid.
+proc u {um} { return [format %.3fum $um] }
+proc snap {um} { return [expr {round($um * 200.0) / 200.0}] }
 
 proc rect {layer x0 y0 x1 y1} {
     box values [u $x0] [u $y0] [u $x1] [u $y1]
@@ -23,26 +24,32 @@ proc centred {layer x y w h} {
                 [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
 }
 
-# li to metal1 contact with its landing
 proc mcon {x y} {
-    centred locali $x $y 0.17 0.17
     centred mcon   $x $y 0.17 0.17
-    centred metal1 $x $y 0.23 0.29
+    centred metal1 $x $y 0.29 0.23
 }
 
-# poly to li contact, landed on metal1 where asked
-proc polystack {x y {land 1}} {
-    centred poly     $x $y 0.27 0.35
-    centred polycont $x $y 0.17 0.17
-    centred locali   $x $y 0.17 0.35
-    if {$land} { mcon $x $y }
-}
-
-# metal1 to metal2 via with landings
 proc via1 {x y} {
     centred metal1 $x $y 0.32 0.32
     centred via1   $x $y 0.26 0.26
     centred metal2 $x $y 0.32 0.32
+}
+
+# Poly contact with its pad; the li runs along x or y past the cut
+proc polycont {x y li} {
+    centred poly     $x $y 0.27 0.33
+    centred polycont $x $y 0.17 0.17
+    if {$li eq "x"} {
+        centred locali $x $y 0.33 0.17
+    } else {
+        centred locali $x $y 0.17 0.33
+    }
+}
+
+# Column of diffusion contacts from y0 to y1 with its li
+proc contacts {type x y0 y1 {li_below 0.08} {li_above 0.08}} {
+    rect $type $x $y0 [expr {$x + 0.17}] $y1
+    rect locali $x [expr {$y0 - $li_below}] [expr {$x + 0.17}] [expr {$y1 + $li_above}]
 }
 
 # ------------------------------------------------------------------------------
@@ -61,174 +68,139 @@ foreach line [split [read $handle] "\n"] {
 }
 close $handle
 
-foreach name {N1 N2 NA NR NRA P1 P2 PR} {
+# Fingers of each device, and the threshold flavour its layout must match
+set drawn {
+    N1  2 sky130_fd_pr__nfet_01v8_lvt
+    NA  2 sky130_fd_pr__nfet_01v8_lvt
+    NRA 1 sky130_fd_pr__nfet_01v8_lvt
+    NR  1 sky130_fd_pr__nfet_01v8
+    N2  1 sky130_fd_pr__nfet_01v8
+    PR  2 sky130_fd_pr__pfet_01v8
+    P1  1 sky130_fd_pr__pfet_01v8_hvt
+    P2  1 sky130_fd_pr__pfet_01v8
+}
+foreach {name fingers model} $drawn {
     if {![dict exists $sizes $name]} {
         puts stderr "device $name not found in $netlist"
         exit 1
     }
+    lassign [dict get $sizes $name] found w l
+    if {$found ne $model} {
+        puts stderr "device $name is $found, the layout draws $model"
+        exit 1
+    }
+    set W($name) [snap [expr {double($w) / $fingers}]]
+    set L($name) $l
+}
+if {$W(P1) != $W(P2)} {
+    puts stderr "P1 and P2 share one diffusion and must be equally wide"
+    exit 1
 }
 
 # ------------------------------------------------------------------------------
-# Device cells and their geometry
+# Rules used by the floorplan (um)
 # ------------------------------------------------------------------------------
 
-# Every device is one finger with its gate contacts left off, because the
-# gates are joined and contacted in the cell's own poly between the bands.
-# A turned device is rotated by 90 degrees, its diffusions below and above
-# its gate.
-proc device {name {turned 0}} {
-    global sizes
-    lassign [dict get $sizes $name] model w l
-    set cell [magic::gencell_makecell sky130::$model w $w l $l nf 1 m 1 \
-                  guard 0 topc 0 botc 0 full_metal 0 \
-                  viasrc 0 viadrn 0 viagate 0]
-    load $cell
-    save $cell
+set cut       0.17
+set to_gate   0.055
+set diff_end  0.06
+set diff_gap  0.27
+set poly_diff 0.075
+set endcap    0.13
+set vt_gap    0.415
+set hvt_gap   0.36
+set pc_diff   0.19
+set pc_pdiff  0.235
+set li_gap    0.17
 
-    # Magic saves a cell on the 10 nm grid when it fits, so the file's own
-    # scale is read rather than assumed.
-    set geometry [dict create cell $cell]
-    set layer ""
-    set scale 2
-    set handle [open $cell.mag]
-    foreach line [split [read $handle] "\n"] {
-        if {[regexp {^magscale (\d+) (\d+)} $line -> numerator denominator]} {
-            set scale [expr {2 * $numerator / $denominator}]
-        }
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} continue
-        lassign [lmap v [list $x0 $y0 $x1 $y1] {expr {$v * $scale}}] x0 y0 x1 y1
-        if {$turned} {
-            lassign [list [expr {-$y1}] $x0 [expr {-$y0}] $x1] x0 y0 x1 y1
-        }
-        set r [list $x0 $y0 $x1 $y1]
-        switch -regexp -- $layer {
-            {^checkpaint$} { }
-            {^nwell$}      { dict lappend geometry well $r }
-            {^(n|p)mos}    { dict set geometry gate $r
-                             dict lappend geometry diff $r
-                             dict lappend geometry core $r }
-            {^(n|p)diffc$} { dict lappend geometry contacts $r
-                             dict lappend geometry diff $r
-                             dict lappend geometry core $r }
-            {^(n|p)diff$}  { dict lappend geometry diff $r
-                             dict lappend geometry core $r }
-            default        { dict lappend geometry core $r }
-        }
-    }
-    close $handle
+proc max {args} { return [tcl::mathfunc::max {*}$args] }
 
-    dict set geometry turned $turned
-    dict set geometry core [extent [dict get $geometry core]]
-    dict set geometry diff [extent [dict get $geometry diff]]
-    dict set geometry contacts [lsort -integer -index [expr {$turned ? 1 : 0}] \
-                                    [dict get $geometry contacts]]
-    if {[dict exists $geometry well]} {
-        dict set geometry well [extent [dict get $geometry well]]
-    }
-    return $geometry
-}
+# ------------------------------------------------------------------------------
+# NMOS row along x
+# ------------------------------------------------------------------------------
 
-proc extent {rects} {
-    set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
-    foreach r $rects {
-        lassign $r a b c d
-        set x0 [expr {min($x0, $a)}]; set y0 [expr {min($y0, $b)}]
-        set x1 [expr {max($x1, $c)}]; set y1 [expr {max($y1, $d)}]
-    }
-    return [list $x0 $y0 $x1 $y1]
-}
+# Read side first (RBL on the pair's inner edge), then the latch's QB-side
+# pull-downs, the long N2 on its side, and the write access device.
+set x_read   0.135
+set c_rbl    [expr {$x_read + $diff_end}]
+set g_nra    [expr {$c_rbl + $cut + $to_gate}]
+set c_rd     [expr {$g_nra + $L(NRA) + $to_gate}]
+set g_nr     [max [expr {$c_rd + $cut + $to_gate}] [expr {$g_nra + $L(NRA) + $vt_gap}]]
+set x_step   [expr {$g_nr + $L(NR) + $poly_diff}]
+set c_vss1   [max [expr {$x_step + 0.04}] [expr {$g_nr + $L(NR) + $to_gate}]]
+set g_n1a    [max [expr {$c_vss1 + $cut + $to_gate}] [expr {$g_nr + $L(NR) + $vt_gap}]]
+set c_qb     [expr {$g_n1a + $L(N1) + $to_gate}]
+set g_n1b    [expr {$c_qb + $cut + $to_gate}]
+set c_vss2   [expr {$g_n1b + $L(N1) + $to_gate}]
+set x_read_end [expr {$c_vss2 + $cut + $diff_end}]
 
-# N2 is long and narrow, so it stands on its side beside its gate riser.
-foreach name {N1 N2 NA NR NRA P1 P2 PR} {
-    set geometry($name) [device $name [expr {$name eq "N2"}]]
+set x_n2     [expr {$x_read_end + $diff_gap}]
+set x_n2_end [expr {$x_n2 + $W(N2)}]
+set x_riser  [expr {$x_n2_end + $poly_diff}]
+
+set x_write  [max [expr {$x_n2_end + $diff_gap}] [expr {$x_riser + 0.15 + $poly_diff}]]
+set c_q1     [expr {$x_write + $diff_end}]
+set g_naa    [expr {$c_q1 + $cut + $to_gate}]
+set c_wbl    [expr {$g_naa + $L(NA) + $to_gate}]
+set g_nab    [expr {$c_wbl + $cut + $to_gate}]
+set c_q2     [expr {$g_nab + $L(NA) + $to_gate}]
+set x_write_end [expr {$c_q2 + $cut + $diff_end}]
+set width    [snap [expr {$x_write_end + $diff_gap / 2.0}]]
+
+# ------------------------------------------------------------------------------
+# PMOS row along x
+# ------------------------------------------------------------------------------
+
+# P1 stands on N1b's poly and drains into QB straight above N1's QB contact.
+set c_prd1   [expr {$x_read + $diff_end}]
+set g_pra    [expr {$c_prd1 + $cut + $to_gate}]
+set c_vddv   [expr {$g_pra + $L(PR) + $to_gate}]
+set g_prb    [expr {$c_vddv + $cut + $to_gate}]
+set c_prd2   [expr {$g_prb + $L(PR) + $to_gate}]
+set x_pr_end [expr {$c_prd2 + $cut + $diff_end}]
+
+set x_latch  [expr {$c_qb - $diff_end}]
+set g_p1     $g_n1b
+set c_vdd    [expr {$g_p1 + $L(P1) + $to_gate}]
+set g_p2     [max [expr {$c_vdd + $cut + $to_gate}] [expr {$g_p1 + $L(P1) + $hvt_gap}]]
+set c_pq     [expr {$g_p2 + $L(P2) + $to_gate}]
+set x_latch_end [expr {$c_pq + $cut + $diff_end}]
+if {$x_latch - $x_pr_end < $diff_gap || $x_latch_end > $width - $diff_gap / 2.0} {
+    puts stderr "PMOS row does not fit the cell"
+    exit 1
 }
 
 # ------------------------------------------------------------------------------
-# Floorplan of one cell
+# Rows along y
 # ------------------------------------------------------------------------------
 
-# Slots from left to right, NMOS below and PMOS above, with the nets of the
-# left and right diffusion of each device (bottom and top for the turned
-# N2). The gate net of a slot is joined in poly across the gap between the
-# bands.
-set slots {
-    {NA  {}  WBL Q    {}    {}   WWL}
-    {N2  P2  VSS Q    Q     VDD  QB}
-    {N1  P1  VSS QB   VDD   QB   Q}
-    {NR  PR  VSS RD   VDDV  RD   QB}
-    {NRA {}  RD  RBL  {}    {}   RWL}
-}
+# Every NMOS device is aligned to the top of the row, next to the gap where
+# the gates are contacted.
+set y_nmos_bottom 0.24
+set y_nmos   [expr {$y_nmos_bottom + [max $W(N1) $W(NA) $W(NRA) $W(NR)]}]
+set y_wwl    [expr {$y_nmos + $pc_diff + $cut / 2.0}]
+set y_rwl    [expr {$y_wwl + 0.385}]
 
-# The edge leaves room for a VSS shield between the RBL tracks of a
-# mirrored pair.
-set edge     0.30
-set slot_gap 0.45
+# N2 shares its source contact on the VSS rail with the mirrored row and
+# drains into the Q trunk.
+set y_n2_gate 0.14
+set y_trunk  [max [expr {$y_wwl + $cut / 2.0 + $li_gap}] [expr {$y_n2_gate + $L(N2) + $to_gate}]]
+set y_n2_top [expr {$y_trunk + $cut + $diff_end}]
 
-# Horizontal rows, in um from the VSS edge
-set y_rwl   0.56
-set y_wwl   1.04
-set n_base  [expr {$y_wwl + 0.40}]
+set y_link   [max [expr {$y_n2_top + $pc_diff + $cut / 2.0}] [expr {$y_rwl + 0.37}]]
+set y_pmos   [snap [max [expr {$y_link + $cut / 2.0 + $pc_pdiff}] [expr {$y_n2_top + 0.34 + 0.18}]]]
+set y_well   [expr {$y_n2_top + 0.34}]
+set y_rd     [expr {$y_rwl + $cut / 2.0 + $li_gap}]
+set y_bar    [expr {$y_pmos - $poly_diff - 0.15}]
 
-proc diff_height {name} {
-    global geometry
-    lassign [dict get $geometry($name) diff] x0 y0 x1 y1
-    return [um [expr {$y1 - $y0}]]
-}
+set height   [expr {ceil(100 * [max [expr {$y_pmos + $W(PR) + $endcap + 0.105}] \
+                                     [expr {$y_pmos + $W(P1) + $endcap + 0.105}]]) / 100.0}]
+set y_vddv   [snap [expr {($y_link + 0.115 + $height - 0.24) / 2.0}]]
+set y_bitline 1.2
 
-set n_width 0.0
-foreach name {N1 N2 NA NR NRA} {
-    set n_width [expr {max($n_width, [diff_height $name])}]
-}
-set n_top   [expr {$n_base + $n_width}]
-set y_rd    [expr {$n_top + 0.30}]
-set y_qb    [expr {$y_rd + 0.46}]
-set y_q     [expr {$y_qb + 0.46}]
-set p_base  [expr {$y_q + 0.42}]
-set p_width 0.0
-foreach name {P1 P2 PR} {
-    set p_width [expr {max($p_width, [diff_height $name])}]
-}
-set p_top   [expr {$p_base + $p_width}]
-set y_vddv  [expr {$p_top + 0.35}]
-set height  [expr {$y_vddv + 0.56}]
-array set trunk_y [list Q $y_q QB $y_qb RD $y_rd]
-
-# Gate centre to the core edges of a device, in um
-proc reach {name} {
-    global geometry
-    lassign [dict get $geometry($name) gate] gx0 gy0 gx1 gy1
-    lassign [dict get $geometry($name) core] cx0 cy0 cx1 cy1
-    set centre [expr {($gx0 + $gx1) / 2.0}]
-    return [list [um [expr {$centre - $cx0}]] [um [expr {$cx1 - $centre}]]]
-}
-
-# A turned NMOS has its gate riser on its right, at the PMOS gate's width,
-# and the PMOS above stands on that riser.
-proc pmos_offset {nname pname} {
-    global geometry
-    if {$pname eq "" || ![dict get $geometry($nname) turned]} { return 0.0 }
-    lassign [dict get $geometry($nname) gate] gx0 gy0 gx1 gy1
-    lassign [dict get $geometry($pname) gate] px0 py0 px1 py1
-    return [um [expr {($gx1 - $gx0) / 2.0 + [u 0.08] + ($px1 - $px0) / 2.0}]]
-}
-
-set x $edge
-set centres {}
-foreach slot $slots {
-    lassign $slot nname pname
-    set offset [pmos_offset $nname $pname]
-    lassign [reach $nname] left right
-    if {$pname ne ""} {
-        lassign [reach $pname] a b
-        set left [expr {max($left, $a - $offset)}]
-        set right [expr {max($right, $b + $offset)}]
-    }
-    set centre [expr {$x + $left}]
-    lappend centres $centre
-    set x [expr {$centre + $right + $slot_gap}]
-}
-set width [expr {$x - $slot_gap + $edge}]
+set x_rbl    [expr {$c_rbl + $cut / 2.0 + 0.17}]
+set x_wbl    [expr {$c_wbl + $cut / 2.0}]
+set x_shield [expr {$x_wbl - 0.48}]
 
 # ------------------------------------------------------------------------------
 # Bitcell
@@ -238,168 +210,136 @@ load ammportfile_bitcell
 cellname writeable ammportfile_bitcell true
 box values 0 0 0 0
 
-# Place a device with its gate centred on x and its diffusion starting at
-# base; returns the two contacts as {x y0 y1} in um.
-proc place {name x base} {
-    global geometry
-    lassign [dict get $geometry($name) gate] gx0 gy0 gx1 gy1
-    lassign [dict get $geometry($name) diff] dx0 dy0 dx1 dy1
-    set dx [expr {[u $x] - ($gx0 + $gx1) / 2}]
-    set dy [expr {[u $base] - $dy0}]
-    set orient [expr {[dict get $geometry($name) turned] ? "90" : "0"}]
-    getcell [dict get $geometry($name) cell] $orient child 0 0 parent $dx $dy
-    set contacts {}
-    foreach c [dict get $geometry($name) contacts] {
-        lassign $c x0 y0 x1 y1
-        lappend contacts [list [um [expr {($x0 + $x1) / 2 + $dx}]] \
-                               [um [expr {$y0 + $dy}]] [um [expr {$y1 + $dy}]]]
-    }
-    set gate [list [um [expr {$gx0 + $dx}]] [um [expr {$gy0 + $dy}]] \
-                   [um [expr {$gx1 + $dx}]] [um [expr {$gy1 + $dy}]]]
-    return [list $contacts $gate]
+# Diffusions
+set y_nra [expr {$y_nmos - $W(NRA)}]
+set y_nr  [expr {$y_nmos - $W(NR)}]
+set y_n1  [expr {$y_nmos - $W(N1)}]
+set y_na  [expr {$y_nmos - $W(NA)}]
+rect ndiff $x_read $y_nra [expr {$c_rd + $cut + 0.04}] $y_nmos
+rect ndiff $x_read $y_nr $x_step $y_nmos
+rect ndiff $x_step $y_n1 $x_read_end $y_nmos
+rect ndiff $x_n2 [expr {-$cut / 2.0 - $diff_end}] $x_n2_end $y_n2_top
+rect ndiff $x_write $y_na $x_write_end $y_nmos
+rect pdiff $x_read $y_pmos $x_pr_end [expr {$y_pmos + $W(PR)}]
+rect pdiff $x_latch $y_pmos $x_latch_end [expr {$y_pmos + $W(P1)}]
+rect nwell -0.2 $y_well [expr {$width + 0.2}] $height
+
+# Gates and their poly
+set top_nmos [expr {$y_nmos + $endcap}]
+rect poly $g_nra [expr {$y_nra - $endcap}] [expr {$g_nra + $L(NRA)}] [expr {$y_rwl + 0.165}]
+rect poly $g_nr  [expr {$y_nr - $endcap}]  [expr {$g_nr + $L(NR)}]   [expr {$y_bar + 0.15}]
+rect poly $g_n1a [expr {$y_n1 - $endcap}]  [expr {$g_n1a + $L(N1)}]  [expr {$y_nmos + $poly_diff + 0.15}]
+rect poly $g_n1b [expr {$y_n1 - $endcap}]  [expr {$g_n1b + $L(N1)}]  $y_pmos
+rect poly $g_n1a [expr {$y_nmos + $poly_diff}] [expr {$g_n1b + $L(N1)}] [expr {$y_nmos + $poly_diff + 0.15}]
+rect poly $g_naa [expr {$y_na - $endcap}]  [expr {$g_naa + $L(NA)}]  [expr {$y_nmos + $poly_diff + 0.15}]
+rect poly $g_nab [expr {$y_na - $endcap}]  [expr {$g_nab + $L(NA)}]  [expr {$y_nmos + $poly_diff + 0.15}]
+rect poly $g_naa [expr {$y_nmos + $poly_diff}] [expr {$g_nab + $L(NA)}] [expr {$y_nmos + $poly_diff + 0.15}]
+
+# N2 on its side, its gate brought up beside the drain to P2
+rect poly [expr {$x_n2 - $endcap}] $y_n2_gate [expr {$x_riser + 0.15}] [expr {$y_n2_gate + $L(N2)}]
+rect poly $x_riser $y_n2_gate [expr {$x_riser + 0.15}] [expr {$y_link + 0.165}]
+
+rect poly $g_pra [expr {$y_bar}] [expr {$g_pra + $L(PR)}] [expr {$y_pmos + $W(PR) + $endcap}]
+rect poly $g_prb [expr {$y_bar}] [expr {$g_prb + $L(PR)}] [expr {$y_pmos + $W(PR) + $endcap}]
+rect poly $g_pra $y_bar [expr {$g_nr + $L(NR)}] [expr {$y_bar + 0.15}]
+rect poly $g_p1 [expr {$y_pmos - $endcap}] [expr {$g_p1 + $L(P1)}] [expr {$y_pmos + $W(P1) + $endcap}]
+rect poly $g_p2 [expr {$y_link - 0.165}] [expr {$g_p2 + $L(P2)}] [expr {$y_pmos + $W(P2) + $endcap}]
+rect poly $g_p2 [expr {$y_link - 0.165}] [expr {$x_riser + 0.15}] [expr {$y_link + 0.165}]
+
+# Threshold flavours on the gates
+rect nmoslvt $g_nra $y_nra [expr {$g_nra + $L(NRA)}] $y_nmos
+rect nmoslvt $g_n1a $y_n1 [expr {$g_n1a + $L(N1)}] $y_nmos
+rect nmoslvt $g_n1b $y_n1 [expr {$g_n1b + $L(N1)}] $y_nmos
+rect nmoslvt $g_naa $y_na [expr {$g_naa + $L(NA)}] $y_nmos
+rect nmoslvt $g_nab $y_na [expr {$g_nab + $L(NA)}] $y_nmos
+rect pmoshvt $g_p1 $y_pmos [expr {$g_p1 + $L(P1)}] [expr {$y_pmos + $W(P1)}]
+
+# Gate contacts
+set x_pc_nra [expr {$g_nra - 0.05 - $cut / 2.0}]
+polycont $x_pc_nra $y_rwl x
+set x_pc_qb  [expr {$g_nr + $L(NR) + 0.05 + $cut / 2.0}]
+set y_pc_qb  [expr {$y_nmos + $poly_diff + 0.15 + 0.21 + 0.08 + $cut / 2.0}]
+rect poly [expr {$g_nr + $L(NR)}] [expr {$y_pc_qb - 0.165}] $x_pc_qb [expr {$y_pc_qb + 0.165}]
+polycont $x_pc_qb $y_pc_qb x
+set x_pc_q   [expr {$c_qb + $cut + $li_gap + $cut / 2.0}]
+set y_pc_q   [expr {$y_trunk + $cut / 2.0}]
+polycont $x_pc_q $y_pc_q y
+set x_pc_wwl [expr {$c_wbl + $cut / 2.0}]
+polycont $x_pc_wwl $y_wwl x
+set x_pc_p2  [expr {$c_pq - $li_gap - $cut / 2.0}]
+polycont $x_pc_p2 $y_link y
+
+# Diffusion contacts
+set n_nra [list [expr {$y_nra + $diff_end}] [expr {$y_nmos - $diff_end}]]
+set n_n1  [list [expr {$y_n1 + $diff_end}] [expr {$y_nmos - $diff_end}]]
+set n_na  [list [expr {$y_na + $diff_end}] [expr {$y_nmos - $diff_end}]]
+set p_pr  [list [expr {$y_pmos + $diff_end}] [expr {$y_pmos + $W(PR) - $diff_end}]]
+set p_lat [list [expr {$y_pmos + $diff_end}] [expr {$y_pmos + $W(P1) - $diff_end}]]
+set top_n1 [expr {[lindex $n_n1 1] + 0.08}]
+
+contacts ndiffc $c_rbl {*}$n_nra
+contacts ndiffc $c_rd  {*}$n_nra 0.08 [expr {$y_rd + $cut - [lindex $n_nra 1]}]
+contacts ndiffc $c_vss1 {*}$n_n1 [expr {[lindex $n_n1 0] + $cut / 2.0}]
+contacts ndiffc $c_qb  {*}$n_n1 0.08 [expr {[lindex $p_lat 1] - [lindex $n_n1 1] + 0.08}]
+contacts ndiffc $c_vss2 {*}$n_n1 [expr {[lindex $n_n1 0] + $cut / 2.0}]
+contacts ndiffc $c_q1  {*}$n_na 0.08 [expr {$y_trunk + $cut - [lindex $n_na 1]}]
+contacts ndiffc $c_wbl {*}$n_na
+contacts ndiffc $c_q2  {*}$n_na 0.08 [expr {$y_trunk + $cut - [lindex $n_na 1]}]
+set x_n2_cut [expr {($x_n2 + $x_n2_end - $cut) / 2.0}]
+contacts ndiffc $x_n2_cut [expr {-$cut / 2.0}] [expr {$cut / 2.0}]
+rect ndiffc $x_n2_cut $y_trunk [expr {$x_n2_cut + $cut}] [expr {$y_trunk + $cut}]
+
+contacts pdiffc $c_prd1 {*}$p_pr [expr {[lindex $p_pr 0] - $y_rd}]
+contacts pdiffc $c_vddv {*}$p_pr
+contacts pdiffc $c_prd2 {*}$p_pr [expr {[lindex $p_pr 0] - $y_rd}]
+rect pdiffc $c_qb [lindex $p_lat 0] [expr {$c_qb + $cut}] [lindex $p_lat 1]
+contacts pdiffc $c_vdd {*}$p_lat 0.08 [expr {$height + $cut / 2.0 - [lindex $p_lat 1]}]
+contacts pdiffc $c_pq  {*}$p_lat [expr {[lindex $p_lat 0] - $y_trunk}]
+
+# li trunks of Q, QB and RD in the gap
+rect locali [expr {$x_pc_q - $cut / 2.0}] $y_trunk [expr {$c_q2 + $cut}] [expr {$y_trunk + $cut}]
+rect locali $x_pc_qb [expr {$y_pc_qb - $cut / 2.0}] $c_qb [expr {$y_pc_qb + $cut / 2.0}]
+rect locali $c_prd1 $y_rd [expr {$c_prd2 + $cut}] [expr {$y_rd + $cut}]
+
+# Supply, bit-line and wordline landings
+foreach x [list [expr {$c_vss1 + $cut / 2.0}] [expr {$c_vss2 + $cut / 2.0}] [expr {$x_n2_cut + $cut / 2.0}]] {
+    mcon $x 0.0
 }
+mcon [expr {$c_vdd + $cut / 2.0}] $height
+mcon [expr {$c_vddv + $cut / 2.0}] $y_vddv
+mcon $x_pc_wwl $y_wwl
+mcon $x_pc_nra $y_rwl
+mcon [expr {$c_rbl + $cut / 2.0}] $y_bitline
+rect metal1 [expr {$c_rbl + $cut / 2.0 - 0.115}] [expr {$y_bitline - 0.145}] $x_rbl [expr {$y_bitline + 0.145}]
+via1 $x_rbl $y_bitline
+mcon $x_wbl $y_bitline
+via1 $x_wbl $y_bitline
 
-set taps [dict create]
-proc tap {net x y} {
-    global taps
-    dict lappend taps $net [list $x $y]
-}
-
-# Vertical li from a contact to a row, landed by mcon there unless shared
-proc riser {net contact y} {
-    lassign $contact x y0 y1
-    if {$y < $y0} {
-        rect locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] $y1
-    } else {
-        rect locali [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] [expr {$y + 0.085}]
-    }
-    tap $net $x $y
-}
-
-set bitline_x [dict create]
-foreach slot $slots centre $centres {
-    lassign $slot nname pname nleft nright pleft pright gnet
-
-    # NMOS and its diffusion nets
-    lassign [place $nname $centre $n_base] ncontacts ngate
-    foreach contact $ncontacts net [list $nleft $nright] {
-        lassign $contact cx cy0 cy1
-        switch -- $net {
-            VSS     { riser VSS $contact 0.0 }
-            WBL -
-            RBL     { set mid [expr {($cy0 + $cy1) / 2.0}]
-                      mcon $cx $mid
-                      centred metal1 $cx $mid 0.32 0.40
-                      via1 $cx $mid
-                      dict set bitline_x $net $cx }
-            default { riser $net $contact $trunk_y($net) }
-        }
-    }
-
-    # PMOS and its diffusion nets
-    set pgate {}
-    set pcontacts {}
-    if {$pname ne ""} {
-        set offset [pmos_offset $nname $pname]
-        lassign [place $pname [expr {$centre + $offset}] $p_base] pcontacts pgate
-        foreach contact $pcontacts net [list $pleft $pright] {
-            switch -- $net {
-                VDD     { riser VDD $contact $height }
-                VDDV    { riser VDDV $contact $y_vddv }
-                default { riser $net $contact $trunk_y($net) }
-            }
-        }
-    }
-
-    # Gate poly and its contact
-    lassign $ngate gx0 gy0 gx1 gy1
-    if {$pgate eq ""} {
-        set row [expr {$gnet eq "WWL" ? $y_wwl : $y_rwl}]
-        rect poly $gx0 $row $gx1 $gy0
-        polystack [expr {($gx0 + $gx1) / 2.0}] $row
-    } else {
-        lassign $pgate px0 py0 px1 py1
-        if {[dict get $geometry($nname) turned]} {
-            # Riser beside the turned gate, from its endcap up
-            set rx0 $px0; set rx1 $px1
-            rect poly $rx0 $gy0 $rx1 $py0
-            rect poly $gx1 $gy0 $rx0 $gy1
-        } else {
-            set rx0 [expr {max($gx0, $px0)}]; set rx1 [expr {min($gx1, $px1)}]
-            if {$rx1 - $rx0 < 0.1499} {
-                set rx0 [expr {min($gx0, $px0)}]; set rx1 [expr {max($gx1, $px1)}]
-            }
-            rect poly $rx0 $gy1 $rx1 $py0
-        }
-        set row $trunk_y($gnet)
-
-        # Keep the contact clear of any li that passes the row on the right.
-        set contact_x [expr {($rx0 + $rx1) / 2.0}]
-        foreach contact [concat $ncontacts $pcontacts] net [list $nleft $nright $pleft $pright] {
-            lassign $contact cx cy0 cy1
-            if {$cx > $contact_x && $net ne $gnet && $net ni {VSS VDD VDDV WBL RBL}} {
-                set top [expr {$cy1 > $row ? $cy1 : $trunk_y($net)}]
-                set bottom [expr {$cy0 < $row ? $cy0 : $trunk_y($net)}]
-                if {$bottom <= $row + 0.35 && $top >= $row - 0.35} {
-                    set contact_x [expr {min($contact_x, $cx - 0.085 - 0.17 - 0.085)}]
-                }
-            }
-        }
-        # The pad's poly reaches up to the PMOS endcap, to leave no notch
-        # under it.
-        rect poly [expr {min($contact_x - 0.135, $rx0, $px0)}] [expr {$row - 0.175}] \
-                  [expr {max($contact_x + 0.135, $rx1, $px1)}] [expr {max($row + 0.175, $py0 - 0.13)}]
-        polystack $contact_x $row 0
-        tap $gnet $contact_x $row
-    }
-}
-
-# Trunks of the inner nets on metal1, with close contacts merged in li
-dict for {net points} $taps {
-    if {$net ni {Q QB RD}} continue
-    set row $trunk_y($net)
-    set xs [lsort -real [lmap p $points {lindex $p 0}]]
-    set cluster [list [lindex $xs 0]]
-    foreach x [concat [lrange $xs 1 end] 1e9] {
-        if {$x - [lindex $cluster end] < 0.45} {
-            lappend cluster $x
-            continue
-        }
-        set a [lindex $cluster 0]; set b [lindex $cluster end]
-        rect locali [expr {$a - 0.085}] [expr {$row - 0.085}] [expr {$b + 0.085}] [expr {$row + 0.085}]
-        mcon [expr {($a + $b) / 2.0}] $row
-        set cluster [list $x]
-    }
-    rect metal1 [expr {[lindex $xs 0] - 0.145}] [expr {$row - 0.145}] \
-                [expr {[lindex $xs end] + 0.145}] [expr {$row + 0.145}]
-    set trunk_x($net) [lindex $xs 0]
-}
-
-# Supply landings
-foreach net {VSS VDD VDDV} {
-    foreach point [dict get $taps $net] {
-        mcon {*}$point
-    }
-}
+# QB to the gates of N2 and P2 on metal1
+mcon [expr {$c_qb + $cut / 2.0}] $y_link
+mcon $x_pc_p2 $y_link
+rect metal1 [expr {$c_qb + $cut / 2.0 - 0.145}] [expr {$y_link - 0.115}] \
+            [expr {$x_pc_p2 + 0.145}] [expr {$y_link + 0.115}]
 
 # Horizontal lines: rails shared with the mirrored neighbour, wordlines, VDDV
 rect metal1 0 -0.24 $width 0.24
 rect metal1 0 [expr {$height - 0.24}] $width [expr {$height + 0.24}]
-foreach y [list $y_rwl $y_wwl] {
+foreach y [list $y_wwl $y_rwl $y_vddv] {
     rect metal1 0 [expr {$y - 0.115}] $width [expr {$y + 0.115}]
 }
-rect metal1 0 [expr {$y_vddv - 0.16}] $width [expr {$y_vddv + 0.16}]
 
 # Vertical bit lines and the VSS shield between them
-set x_wbl [dict get $bitline_x WBL]
-set x_rbl [dict get $bitline_x RBL]
-set x_shield [lindex $centres 2]
 foreach x [list $x_wbl $x_shield $x_rbl] {
     rect metal2 [expr {$x - 0.07}] -0.2 [expr {$x + 0.07}] [expr {$height + 0.2}]
 }
 via1 $x_shield 0.0
 
 save ammportfile_bitcell
+
+# Points of the latch nodes that the dummy rows' labels name, on the Q trunk
+# in li and the QB link in metal1
+set label_at(Q)  [list locali [expr {$c_q2 + $cut / 2.0}] [expr {$y_trunk + $cut / 2.0}]]
+set label_at(QB) [list metal1 [expr {($c_qb + $cut / 2.0 + $x_pc_p2) / 2.0}] $y_link]
 
 # ------------------------------------------------------------------------------
 # Array
@@ -437,7 +377,7 @@ foreach column $columns {
         set flip [expr {$dummy_count == 1}]
         incr dummy_count
     } else {
-        set flip [expr {$column % 2}]
+        set flip [expr {1 - $column % 2}]
     }
     lappend placed [list $column $x $flip]
     set x [expr {$x + $width}]
@@ -445,7 +385,8 @@ foreach column $columns {
 set array_width $x
 set array_height [expr {$rows * $height}]
 
-# Cells: odd rows flipped upside down, odd columns of a pair flipped sideways
+# Cells: odd rows flipped upside down, and the left column of each pair
+# flipped sideways, so that the two RBL tracks of a pair face each other
 foreach column $placed {
     lassign $column name x0 flip
     if {$name eq "tap"} continue
@@ -470,23 +411,17 @@ proc row_y {r y} {
 }
 
 # Rails, VDDV and n-wells over the whole width, tap columns included
-set well_bottom 1e9
-foreach name {P1 P2 PR} {
-    lassign [dict get $geometry($name) well] wx0 wy0
-    lassign [dict get $geometry($name) gate] gx0 gy0
-    set well_bottom [expr {min($well_bottom, $p_base - [um [expr {$gy0 - $wy0}]])}]
-}
+set well_reach [expr {$height - $y_well}]
 for {set b 0} {$b <= $rows} {incr b} {
     set y [expr {$b * $height}]
     rect metal1 0 [expr {$y - 0.24}] $array_width [expr {$y + 0.24}]
     if {$b % 2} {
-        set well_reach [expr {$height - $well_bottom}]
         rect nwell 0 [expr {$y - $well_reach}] $array_width [expr {$y + $well_reach}]
     }
 }
 for {set r 0} {$r < $rows} {incr r} {
     set y [row_y $r $y_vddv]
-    rect metal1 0 [expr {$y - 0.16}] $array_width [expr {$y + 0.16}]
+    rect metal1 0 [expr {$y - 0.115}] $array_width [expr {$y + 0.115}]
 }
 
 # Wordlines through the tap columns between real cells. The tap columns next
@@ -540,7 +475,7 @@ foreach column $placed {
 # VSS rail by a via as narrow as the gap allows
 foreach column $placed {
     lassign $column name x0 flip
-    if {$name eq "tap" || $name eq "D" || $flip} continue
+    if {$name eq "tap" || $name eq "D" || !$flip} continue
     set x [expr {$x0 + $width}]
     rect metal2 [expr {$x - 0.07}] -0.16 [expr {$x + 0.07}] [expr {$array_height + 0.16}]
     for {set b 0} {$b <= $rows} {incr b 2} {
@@ -558,8 +493,14 @@ foreach column $placed {
     set xs [column_x $x0 $flip $x_shield]
     for {set r 0} {$r < $rows} {incr r} {
         if {$name eq "D" || $r == 0 || $r == $rows - 1} {
-            via1 $xs [row_y $r $y_rwl]
-            via1 $xs [row_y $r $y_wwl]
+            set ya [row_y $r $y_wwl]
+            set yb [row_y $r $y_rwl]
+            foreach layer {metal1 metal2} {
+                rect $layer [expr {$xs - 0.16}] [expr {min($ya, $yb) - 0.16}] \
+                            [expr {$xs + 0.16}] [expr {max($ya, $yb) + 0.16}]
+            }
+            via1 $xs $ya
+            via1 $xs $yb
         }
     }
     if {$name eq "D"} {
@@ -599,19 +540,19 @@ foreach column $placed {
     if {$name eq "tap" || $name eq "D"} continue
     foreach r [list 0 [expr {$rows - 1}]] side {bottom top} {
         foreach net {Q QB} {
-            set x [column_x $x0 $flip $trunk_x($net)]
-            set y [row_y $r $trunk_y($net)]
-            centred metal1 $x $y 0.29 0.29
-            box values [u [expr {$x - 0.145}]] [u [expr {$y - 0.145}]] \
-                       [u [expr {$x + 0.145}]] [u [expr {$y + 0.145}]]
-            label xd${side}c${name}_[string tolower $net] c metal1
+            lassign $label_at($net) layer x y
+            set x [column_x $x0 $flip $x]
+            set y [row_y $r $y]
+            box values [u [expr {$x - 0.05}]] [u [expr {$y - 0.05}]] \
+                       [u [expr {$x + 0.05}]] [u [expr {$y + 0.05}]]
+            label xd${side}c${name}_[string tolower $net] c $layer
         }
     }
 }
 
 port_label VSS  metal1 [expr {$array_width / 2.0}] 0.0 1.0 0.48
 port_label VDD  metal1 [expr {$array_width / 2.0}] $height 1.0 0.48
-port_label VDDV metal1 [expr {$array_width / 2.0}] [row_y 0 $y_vddv] 1.0 0.32
+port_label VDDV metal1 [expr {$array_width / 2.0}] [row_y 0 $y_vddv] 1.0 0.23
 
 # ------------------------------------------------------------------------------
 # Output

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# reduce_coupling.py  grounds the array's smallest coupling capacitors
+# reduce_coupling.py  merges fingers, grounds the smallest couplings
 # ==============================================================================
 """Writes the extracted array that the macro benches simulate.
 
@@ -11,6 +11,13 @@ sparse solver fills in, so an extracted macro run took three times the CPU of
 the schematic one. Each of them is moved to ground at both of its ends, which
 keeps the capacitance of every net, and the larger ones stay as they are.
 
+The compact cell draws N1, NA and PR in two fingers each, and Magic gives
+every finger as a transistor of its own, which adds 972 transistors to the
+array and made its Newton iterations fragile. The fingers of one device
+join the same nets with the same model and length, so they are merged into
+the device of the schematic: the widths add, and so do the junction areas
+and perimeters on each of its two nets.
+
 Usage: reduce_coupling.py EXTRACTED OUTPUT [GROUND]
 """
 
@@ -20,6 +27,7 @@ import re
 import sys
 
 THRESHOLD_F = 0.1e-15
+FET = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
 SUFFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -28,6 +36,53 @@ def farads(word):
     if not match:
         raise SystemExit(f"not a capacitance: {word}")
     return float(match[1]) * SUFFIXES.get(match[2], 1.0)
+
+
+def number(word, name):
+    try:
+        return float(word)
+    except ValueError:
+        raise SystemExit(f"not a number: {word} in {name}") from None
+
+
+def merge_fingers(lines):
+    """Lines with parallel transistors of one model and length merged."""
+    merged, order = {}, []
+    out = []
+    for line in lines:
+        words = line.split()
+        if not words or words[0][0] not in "Xx" or len(words) < 7 or not FET.match(words[5]):
+            out.append(line)
+            continue
+        name, drain, gate, source, bulk, model = words[:6]
+        params = {}
+        for word in words[6:]:
+            key, equals, value = word.partition("=")
+            if not equals:
+                raise SystemExit(f"not a parameter: {word} in {name}")
+            params[key.lower()] = value
+        if not {"w", "l"} <= params.keys():
+            out.append(line)
+            continue
+        key = (frozenset((drain, source)), gate, bulk, model, params["l"])
+        if key not in merged:
+            merged[key] = {"name": name, "drain": drain, "source": source, "w": 0.0,
+                           "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0, "at": len(out)}
+            order.append(key)
+            out.append(None)
+        device = merged[key]
+        device["w"] += number(params["w"], name)
+        same = drain == device["drain"]
+        for mine, theirs in (("ad", "ad" if same else "as"), ("as", "as" if same else "ad"),
+                             ("pd", "pd" if same else "ps"), ("ps", "ps" if same else "pd")):
+            device[mine] += number(params.get(theirs, "0"), name)
+    for key in order:
+        device = merged[key]
+        gate, bulk, model, length = key[1], key[2], key[3], key[4]
+        out[device["at"]] = (f"{device['name']} {device['drain']} {gate} {device['source']} {bulk} {model} "
+                             f"ad={device['ad']:.6g} pd={device['pd']:.6g} as={device['as']:.6g} "
+                             f"ps={device['ps']:.6g} w={device['w']:.6g} l={length}")
+    return out, len(lines) - len(out)
 
 
 def reduce(lines, ground):
@@ -73,12 +128,14 @@ def main():
         else:
             lines.append(line)
 
+    lines, fingers = merge_fingers(lines)
     reduced, moved = reduce(lines, ground)
-    header = [f"* Written by scripts/reduce_coupling.py from {source.name}: {moved} coupling",
-              f"* capacitors under {THRESHOLD_F * 1e15:g} fF moved to {ground} at both ends."]
+    header = [f"* Written by scripts/reduce_coupling.py from {source.name}: {fingers} fingers merged",
+              f"* into their devices, {moved} coupling capacitors under {THRESHOLD_F * 1e15:g} fF",
+              f"* moved to {ground} at both ends."]
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text("\n".join(header + reduced) + "\n")
-    print(f"{target}: {moved} coupling capacitors grounded")
+    print(f"{target}: {fingers} fingers merged, {moved} coupling capacitors grounded")
 
 
 if __name__ == "__main__":

@@ -72,3 +72,54 @@ def test_garbled_input_fails(tmp_path):
     assert result.returncode != 0
     result, _ = run(tmp_path, "C0 A B 1f\n")
     assert result.returncode != 0
+
+
+FINGERS = """* cell
+.subckt cell A B VSS
+X0 A B VSS VSS sky130_fd_pr__nfet_01v8_lvt ad=0.35 pd=2.78 as=0.45 ps=2.9 w=2.5 l=0.15
+X1 VSS B A VSS sky130_fd_pr__nfet_01v8_lvt ad=0.7 pd=5.5 as=0.35 ps=2.78 w=2.5 l=0.15
+X2 A B VSS VSS sky130_fd_pr__nfet_01v8_lvt ad=0.1 pd=1 as=0.1 ps=1 w=1 l=0.3
+X3 A VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt ad=0.1 pd=1 as=0.1 ps=1 w=1 l=0.15
+X4 A B VSS VSS sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.42 l=0.15
+C0 A VSS 1f
+.ends
+"""
+
+
+def devices(path):
+    found = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("X"):
+            found[words[0]] = (words[1:6], dict(word.split("=") for word in words[6:]))
+    return found
+
+
+def test_fingers_merge_in_either_orientation(tmp_path):
+    result, target = run(tmp_path, FINGERS)
+    assert result.returncode == 0, result.stderr
+    found = devices(target)
+    assert set(found) == {"X0", "X2", "X3", "X4"}
+    nets, params = found["X0"]
+    assert nets == ["A", "B", "VSS", "VSS", "sky130_fd_pr__nfet_01v8_lvt"]
+    assert float(params["w"]) == pytest.approx(5.0)
+    assert float(params["ad"]) == pytest.approx(0.35 + 0.35)
+    assert float(params["as"]) == pytest.approx(0.45 + 0.7)
+    assert float(params["pd"]) == pytest.approx(2.78 + 2.78)
+    assert float(params["ps"]) == pytest.approx(2.9 + 5.5)
+    assert "1 fingers merged" in result.stdout
+
+
+def test_devices_that_differ_stay_apart(tmp_path):
+    result, target = run(tmp_path, FINGERS)
+    found = devices(target)
+    assert float(found["X2"][1]["w"]) == pytest.approx(1.0)
+    assert float(found["X3"][1]["w"]) == pytest.approx(1.0)
+    assert float(found["X4"][1]["w"]) == pytest.approx(0.42)
+
+
+def test_garbled_device_fails(tmp_path):
+    result, _ = run(tmp_path, FINGERS.replace("ad=0.7 pd=5.5", "ad=0.7 pd"))
+    assert result.returncode != 0
+    result, _ = run(tmp_path, FINGERS.replace("w=2.5 l=0.15\nX1", "w=wide l=0.15\nX1"))
+    assert result.returncode != 0

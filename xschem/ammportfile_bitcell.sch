@@ -24,7 +24,7 @@ model=pfet_01v8_hvt
 spiceprefix=X
 W=0.42
 L=0.35
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+ad=0.1197 as=0.0756 pd=1.41 ps=0.78
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 20 0 0 0 {name=l_P1_g lab=Q}
 N 60 30 60 50 {lab=QB}
@@ -43,7 +43,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 W=5
 L=0.15
-ad=1.45 as=1.45 pd=10.58 ps=10.58
+ad=0.7 as=1.169 pd=5.56 ps=8.485
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 20 170 0 0 {name=l_N1_g lab=Q}
 N 60 140 60 120 {lab=QB}
@@ -62,7 +62,7 @@ model=pfet_01v8
 spiceprefix=X
 W=0.42
 L=0.5
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+ad=0.1197 as=0.0756 pd=1.41 ps=0.78
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 500 0 0 0 {name=l_P2_g lab=QB}
 N 540 30 540 50 {lab=Q}
@@ -83,7 +83,7 @@ model=nfet_01v8
 spiceprefix=X
 W=0.42
 L=3
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+ad=0.1512 as=0.0588 pd=1.56 ps=0.7
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 500 170 0 0 {name=l_N2_g lab=QB}
 N 540 140 540 120 {lab=Q}
@@ -102,7 +102,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 W=4
 L=0.15
-ad=0.58 as=1.16 pd=4.29 ps=8.58
+ad=0.56 as=1.14 pd=4.56 ps=9.14
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1180 0 0 0 {name=l_NA_g lab=WWL}
 N 1220 -30 1220 -50 {lab=WBL}
@@ -125,7 +125,7 @@ model=pfet_01v8
 spiceprefix=X
 W=1.26
 L=0.15
-ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+ad=0.3591 as=0.1764 pd=3.66 ps=1.82
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1860 0 0 0 {name=l_PR_g lab=QB}
 N 1900 30 1900 50 {lab=RD}
@@ -142,7 +142,7 @@ model=nfet_01v8
 spiceprefix=X
 W=0.84
 L=0.15
-ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+ad=0.328 as=0.4565 pd=2.415 ps=2.915
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1860 170 0 0 {name=l_NR_g lab=QB}
 N 1900 140 1900 120 {lab=RD}
@@ -157,7 +157,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 W=2
 L=0.15
-ad=0.29 as=0.58 pd=2.29 ps=4.58
+ad=0.57 as=0.328 pd=4.57 ps=2.415
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 2340 0 0 0 {name=l_NRA_g lab=RWL}
 N 2380 -30 2380 -50 {lab=RBL}
