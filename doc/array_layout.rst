@@ -368,21 +368,30 @@ transistors in place of 2,592. The macro runs on that netlist were slow and
 converged poorly (``doc/failures/extracted-fingers.rst``), so
 ``scripts/reduce_coupling.py`` now merges the fingers of each device into
 the device of the schematic, with their junction areas and perimeters
-added on each net. It then grounds the couplings under 0.1 fF, as before,
-and the 72 couplings between inner nets that no transistor joins. Those
-join the Q nodes of neighbouring cells, whose li runs close across the
-cell's edge, by 0.15 fF each, and they tripled the Newton iterations of
-the march at tt, ss, ff and snfp (run C13, stopped). The simulated netlist
-holds 2,592 transistors and 3,960 couplings between nets other than VSS,
-against 2,620 couplings for the earlier array. The new ones join the
-wordlines and VDDV to the latch nodes under them, because Q, QB and RD run
-in li under WWL and RWL (0.1 fF to 0.25 fF each).
+added on each net. It then grounds the couplings under 0.1 fF, as before.
+The simulated netlist holds 2,592 transistors and 4,032 couplings between
+nets other than VSS, against 2,620 couplings for the earlier array. The new
+ones join the wordlines and VDDV to the latch nodes under them, because Q,
+QB and RD run in li under WWL and RWL (0.1 fF to 0.25 fF each), and the Q
+nodes of neighbouring cells, whose li runs close across the cell's edge
+(0.15 fF each).
+
+With the fingers merged the marches at tt, ss, ff and snfp still took two
+to three times the Newton iterations of the earlier array (run C13,
+stopped). Commit 0d537ec grounded the couplings between the cells' latch
+nodes, which helped on one 80 ns slice but left the marches of run C14
+slow. The cause was KLU's pivot tolerance
+(``doc/failures/compact-array-march-cpu.rst``): with ``pivrel=0.1`` in
+every macro deck the couplings stay as extracted and a march on the
+compact array takes 608 s to 854 s of CPU (run Y8), against about 945 s on
+the earlier array.
 
 The runs below compared the netlists on the march deck, each alone in a
 folder of its own with the deck and cells that ``signoff sim`` or the
 sign-off wrote: the first 40 ns at tt and 27 C (run Y2), the whole 385 ns
 at tt and -40 C (run Y4), and the first 80 ns at tt and 27 C from run C13's
-own deck (run Y6). A run of 40 ns or 80 ns includes about 35 s of setup.
+own deck (run Y6), and the same 80 ns on the netlist that landed (run Y8).
+A run of 40 ns or 80 ns includes about 35 s of setup.
 
 =====  =====================================================  ==========  ==========  ============
 Run    Array netlist                                          Simulated   CPU         Newton
@@ -402,6 +411,9 @@ Y6     C13's netlist, only couplings between different        80 ns       231 s 
        cells' inner nets grounded (176)
 Y6     C13's netlist, junction areas and perimeters left out  80 ns       299 s       8,363
 Y6     compact, ``scripts/reduce_coupling.py`` of 0d537ec     80 ns       220 s       5,159
+Y8     compact, couplings under 0.1 fF grounded, KLU's        80 ns       396 s       14,470
+       default pivot tolerance
+Y8     the same with ``pivrel=0.1``                           80 ns       142 s       4,841
 =====  =====================================================  ==========  ==========  ============
 
 The march at tt and -40 C (Y4) converged on the merged netlist of C13,
