@@ -12,7 +12,7 @@ The specification allows 0.4 mW. The schematic with estimated wire loads
 gave 0.522 mW in run C1 of README.md, section 4, the first extracted array
 gave 0.848 mW in run C4 and 0.925 mW in run C12 once the input delay cells
 and the read path's mending were added, and the compact array gave
-0.821 mW in run Y1, so the row stands in ``signoff/pending``. Section 10
+0.823 mW in run C15 (0.821 mW in run Y1), so the row stands in ``signoff/pending``. Section 10
 shows why the limit is out of reach for this cell and these bit lines, and
 section 11 gives the compact array's figures.
 
@@ -379,9 +379,10 @@ Array and netlist                                           p_active    Run
 ==========================================================  ==========  ==========================================
 earlier array, present periphery                            0.925 mW    C12 of README.md
 compact array, each finger simulated as a device            0.821 mW    Y1 of README.md
+compact array, fingers merged, as signed off                0.823 mW    C15 of README.md
 ==========================================================  ==========  ==========================================
 
-The compact array saves about 104 uW, 11 % of the total and 20 % of the
+The compact array saves about 102 uW in run C15, 11 % of the total and 20 % of the
 0.525 mW that the limit would need removed. With its wiring
 the least energy of section 10 falls from 3.77 pJ to 3.31 pJ a cycle (WBL
 0.33 pJ, RBL 0.56 pJ, WWL and RWL 0.07 pJ and 0.08 pJ, the other parts as

@@ -459,13 +459,14 @@ sooner.
 7.3 Sign-off
 ------------
 
-Run C14 simulated the compact array in every macro bench. The table gives
-the figures that it had printed when this edition closed, beside those of
-run C12 on the earlier array. Access is the access bench beside a write of
-another row, at both temperature ends of each corner.
+Run C15 is the first whole sign-off on the compact array, with every macro
+bench on its extraction and every row of the specification run again. The
+table gives access beside a write of another row, at both temperature ends
+of each corner, beside run C12 on the earlier array. Run C14, stopped on
+its slow marches, had printed the same access figures to the digit.
 
 =============================  ==========  ==========  ==========  ==========
-Access, clock to RDATA         C12, -40 C  C12, 85 C   C14, -40 C  C14, 85 C
+Access, clock to RDATA         C12, -40 C  C12, 85 C   C15, -40 C  C15, 85 C
 =============================  ==========  ==========  ==========  ==========
 tt                             1.937 ns    1.943 ns    1.860 ns    1.853 ns
 ss                             3.215 ns    2.437 ns    3.036 ns    2.324 ns
@@ -475,8 +476,16 @@ fnsp                           4.243 ns    3.123 ns    4.098 ns    2.986 ns
 =============================  ==========  ==========  ==========  ==========
 
 The write-one margin at snfp over 200 samples has a mean of 0.1391 V and a
-sigma of 9.56 mV in C14, so mean less 5 sigma is 0.091 V (0.089 V in C12),
+sigma of 9.56 mV in C15, so mean less 5 sigma is 0.091 V (0.089 V in C12),
 its lowest sample is 0.1173 V and the slowest write of zero 1.557 ns
 (1.675 ns). The hold margins are those of C12 to the last printed digit,
 because the DC butterfly does not see the junction areas, and the lowest
-is 0.330 V at fnsp.
+is 0.330 V at fnsp. The read of a one at ss and -40 C, from the read path
+bench with the compact array's RBL and RWL wiring, has a mean of 3.379 ns
+and a sigma of 0.144 ns, so mean plus 4 sigma is 3.955 ns against 4.16 ns
+in C12. Active power at tt is 0.823 mW against 0.925 mW, the wake at snfp
+11.10 ns as before, and the model's Vmin 1.422 V at snfp and 1.406 V at ss
+against 1.440 V and 1.434 V (``doc/model.rst``). Every march and wake ended
+with no wrong bit, and every planted fault was caught; the skewed
+receiver's read of a one took 5.240 ns at ss and -40 C, over the 5 ns of
+t_access_ss_cold, as in run Y5.

@@ -317,9 +317,10 @@ fault_write1_goal          the access-width fault is caught by the row on every 
 ========================
 
 The figures are simulated in ngspice 45 with the sky130A PDK and judged by
-the sign-off command ``signoff``. Run C12 is ``.ci/run`` on a clean clone of
-commit 5d0debd, on a machine of 8 cores with seven runs at once, the macro
-decks factoring their matrix with KLU; the CPU time of its simulations is
+the sign-off command ``signoff``. Run C15 is ``.ci/run`` on a clean clone of
+commit 6de0bda, on a machine of 8 cores with seven runs at once, the macro
+decks factoring their matrix with KLU at a pivot tolerance of 0.1, on the
+compact array; the CPU time of its simulations is
 given in README.md, section 6. ``make datasheet RUN=NAME`` writes the tables and plots again
 from the last sign-off run and names that run in them.
 
@@ -337,8 +338,8 @@ fnsp    sf (fast NMOS, slow PMOS)       1.5         85                typical
 
 The macro testbenches simulate the schematic of the periphery, with its
 wire loads estimated, around the extracted array. The array is extracted
-by Magic with capacitance only, and its couplings under 0.1 fF are
-grounded. The sign-off command labels these figures as schematic because
+by Magic with capacitance only, the fingers of each device are merged into
+one device, and its couplings under 0.1 fF are grounded. The sign-off command labels these figures as schematic because
 the periphery is not drawn. The one-cell testbenches simulate the bitcell's schematic,
 with the extracted wiring of the bit line where the testbench has one. The
 row of the array configuration is taken on the extracted array alone. The

@@ -518,7 +518,7 @@ def model(run, config, points):
 def wake_figure(run):
     return [f"The waveform below is the wake bench at tt in run {run}, on the schematic periphery "
             f"with the extracted array. It holds two power-downs, the second with SLEEP falling late "
-            f"in its window, and the read-back of every row.", "", ".. image:: wake.png"]
+            f"in its window, and the reads of rows 3 and 5 after the first wake and of row 9 after the second.", "", ".. image:: wake.png"]
 
 
 def summary(run, verdicts):

@@ -43,12 +43,16 @@ Fix
 
 Every macro deck passes ``pivrel=0.1`` with ``klu``. On the first 80 ns
 of the march, with the couplings of the extraction kept as they are, KLU
-then took 4,841 iterations at tt and 27 C (14,470 with the default
-tolerance), 4,839 at ss and -40 C (5,716) and 4,173 at fnsp and 85 C
-(4,337), the counts of Sparse 1.3, in 123 s to 142 s of CPU against 262 s
-for Sparse 1.3 at ss (run Y8). A tolerance of 0.5 gave the same counts and
-one of 1e-6 stopped with a time step too small. The whole marches on the
-compact array then took 705 s at tt and 27 C, 760 s at tt and -40 C, 608 s
-at ff and 85 C, 854 s at ff and -40 C and 677 s at snfp and 85 C, each with
-no error (run Y8, ``signoff sim signoff/ammportfile.toml march --corner
-C``), against about 945 s for a march on the earlier array in run C12.
+took 4,841 iterations at tt and 27 C and 4,173 at fnsp and 85 C with a
+tolerance of 0.1 or 0.5, against 14,470 and 4,337 with the default, and
+4,839 at ss and -40 C with 0.5, against 5,716 with the default: the counts
+of Sparse 1.3 at ss and tt, in 123 s to 142 s of CPU against 262 s for
+Sparse 1.3 at ss (run Y8). A tolerance of 1e-6 stopped with a time step
+too small. The whole marches on the compact array then took 705 s at tt
+and 27 C, 760 s at tt and -40 C, 608 s at ff and 85 C, 854 s at ff and
+-40 C, and 677 s and 614 s at snfp at both ends, each with no error (run
+Y8, ``signoff sim signoff/ammportfile.toml march --corner C``), against
+about 945 s for a march on the earlier array in run C12. In the first
+whole run on the compact array, run C15, the simulations took 12,266 s of
+CPU against 16,125 s in run C12, and every access figure was that of runs
+Y3 and C14 to the printed digit, so the tolerance moved none.

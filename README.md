@@ -85,50 +85,61 @@ At the edge that captures SLEEP high, READY falls and the access of that edge co
 
 ## 4. Results
 
-The table below lists every row of the specification and the project's own rows, each with the latest run that measured it on the present circuit. `signoff/pending` lists every row and part that is not met or not built, with its reason and best figure. The datasheet, `doc/datasheet.rst`, still gives the tables of run C7, the previous edition's circuit, where this table gives newer figures: `scripts/datasheet_tables.py` cannot yet read the read path's goals, whose figures are expressions of two rows, and stops on them (run C12); its plots come from C12.
+The table below lists every row of the specification and the project's own rows, each with the run that measured it. `signoff/pending` lists every row and part that is not met or not built, with its reason and best figure. The datasheet's tables and plots, `doc/datasheet.rst`, and the model's tables in `doc/model.rst` come from the same run.
 
-Run C12 is `.ci/run` on a clean clone of commit 5d0debd on 8 cores, with KLU in the macro decks; every figure of the table that run C10 (Sparse 1.3, commit 844e830) had measured came out the same at the digits shown, but the hold margin at fnsp, which moved by 1 mV with the hold bench's 10 mV steps. The macro rows simulate the extracted array (Magic's extraction, couplings under 0.1 fF grounded) with the periphery as schematic and its wire loads estimated, and the sign-off command labels them schematic because the periphery is not drawn. The one-cell and one-column rows (write1, hold, readhead, readpath) simulate schematic cells, as the specification asks, with the extracted wiring of the bit lines and wordlines where the bench has them. The input bench simulates the periphery's input flops, delay cells and clock buffers as schematic. The model rows come from the model of `doc/model.rst`, fitted from block simulations of the schematic cells with the extracted wiring, and checked against the access bench on the extracted array. The sequencer's rows come from its RTL and its routed netlist.
+Run C15 is `.ci/run` on a clean clone of commit 6de0bda on 8 cores, seven runs at once, the first whole run on the compact array (`doc/array_layout.rst`, section 7), with KLU given a pivot tolerance of 0.1 in the macro decks. The macro rows simulate the extracted compact array (Magic's extraction, each device's fingers merged, couplings under 0.1 fF grounded) with the periphery as schematic and its wire loads estimated, and the sign-off command labels them schematic because the periphery is not drawn. The one-cell and one-column rows (write1, hold, readhead, readpath) simulate schematic cells, as the specification asks, with the compact array's extracted wiring of the bit lines and wordlines where the bench has them (`tests/test_bench_wiring.py` holds those typed values to the extraction). The input bench simulates the periphery's input flops, delay cells and clock buffers as schematic. The model rows come from the model of `doc/model.rst`, fitted from block simulations of the schematic cells with the extracted wiring, and checked against the access bench on the extracted array. The sequencer's rows come from its RTL and its routed netlist.
 
 | Row | Limit | Value | Worst corner | Source | Run |
 |---|---|---|---|---|---|
-| func_tt, march errors at typical, inputs from host flops | 0 bits | 0 | tt | extracted array | C12 |
-| func, march errors, inputs from host flops | 0 bits | 0 at every corner | all five | extracted array | C12 |
-| t_access, clock to RDATA beside a write of another row | at most 5 ns | 4.243 ns (read of zero) | fnsp, -40 °C | extracted array | C12 |
-| t_access_stretch | at most 3.5 ns (stretch) | 4.243 ns, missed at fnsp and -40 °C, 3.215 ns at ss and -40 °C | fnsp, -40 °C | extracted array | C12 |
-| write1 goal, mean less 5 sigma within the 8.4 ns pulse (200 samples) | at least 0 V | 0.089 V (mean 0.1359 V, sigma 9.5 mV) | snfp | schematic | C12 |
-| hold_snm, mean less 6 sigma (200 samples, 1.5 V) | at least 0.15 V | 0.330 V (mean 0.365 V, sigma 5.7 mV) | fnsp | schematic | C12 |
-| i_sleep, power-down current | at most 5 uA | 1.064 uA | ff | extracted array, sequencer leakage from Liberty | C12 |
-| t_wake, wake to ready | at most 20 ns | 11.10 ns | snfp | extracted array | C12 |
-| wake_errors, latches after two wakes and one read after each | 0 bits | 0 at every corner | all five | extracted array | C12 |
-| p_active, active power | at most 0.4 mW | 0.925 mW, missed, out of reach | tt | extracted array | C12 |
-| model_access_error, model against the whole path at an unfitted supply | at most 15 % | 12.2 % (model 3.68 ns, transistors 4.20 ns at 1.45 V) | ss | model, extracted array | C12 |
-| vmin_1ppm_stretch, one failing bit in a million | at most 1.4 V (stretch) | 1.440 V, missed | snfp | model | C12 |
-| seq_bench_failures | 0 | 0 | | RTL | C12 |
-| seq_reset_unknowns | 0 | 0 | | RTL | C12 |
-| seq_setup_slack, 5 % derate | at least 0 ns | 2.173 ns | slow | routed netlist | C12 |
-| seq_hold_slack, 5 % derate | at least 0 ns | 0.257 ns | fast | routed netlist | C12 |
-| seq_route_violations | 0 | 0 | | routed layout | C12 |
-| vmin_1ppm, one failing bit in a million (own rows, every corner and snfp alone) | at most 1.5 V | 1.440 V (1.434 V at ss, 1.280 V at tt, 1.249 V at fnsp, 1.161 V at ff) | snfp | model | C12 |
-| readpath goals, mean plus 4 sigma of clock to RDATA (own rows, 200 samples) | at most 5 ns | 4.16 ns (read of one, ss, mean 3.543 ns, sigma 0.154 ns), 3.64 ns (read of zero, snfp) | ss, snfp, -40 °C | read path schematic | C12 |
-| read_headroom, DC, printed (own row) | printed | 0.413 V at nominal mismatch | ss | schematic | C12 |
-| inputs_hold, every input (own rows) | at most -0.05 ns | -0.072 ns (WE, WADDR, WDATA) | ff, -40 °C | periphery schematic | C12 |
-| inputs_setup, every input (own rows) | at most 1.0 ns | 0.649 ns (RADDR) | ss, -40 °C | periphery schematic | C12 |
-| func_ff_cold, march from host flops at ff and -40 °C (own row) | 0 bits | 0 | ff, -40 °C | extracted array | C12 |
-| write1_margin_samples, every one of 200 samples (own row) | at least 0 V | 0.114 V, the lowest of 200 samples | snfp | schematic | C12 |
-| write0_time, every one of 200 samples (own row) | at most 2.35 ns | 1.68 ns | snfp | schematic | C12 |
-| wtiming_pulse (own row) | at least 8.4 ns | 8.524 ns | snfp | extracted array | C12 |
-| wtiming_droop (own row) | at most 45 mV | 35.5 mV | snfp | extracted array | C12 |
-| wtiming_release_lead (own rows) | at least 0.1 ns | 0.267 ns | ff, 85 °C | extracted array | C12 |
-| wtiming_start_margin (own row) | at least 0 ns | 1.448 ns | snfp | extracted array | C12 |
-| wtiming_q_zero_peak (own row) | at most 0.2 V | 3.7 mV | ff | extracted array | C12 |
-| wtiming_wwl_glitch (own row) | at most 0.1 V | 48.7 mV | ff | extracted array | C12 |
-| t_access_ss_cold (own row) | at most 5 ns | 3.215 ns | ss, -40 °C | extracted array | C12 |
-| seq_cosim_ready, seq_cosim_idle (own rows) | READY above 0.9 VDD, CLAMP and HDR_OFF below 0.1 VDD | 1 and 0 | tt | RTL in ngspice | C12, capital-path check |
-| t_wake_late, SLEEP late in its window (own row) | at most 20 ns | 9.06 ns | ss | extracted array | C12 |
-| VDDV when SLEEP falls (own rows) | within 75 mV of 0 | -5.9 mV | ss | extracted array | C12 |
-| VDDV drift while i_sleep is averaged (own row) | at most 50 mV | 2.5 mV | ff | extracted array | C12 |
+| func_tt, march errors at typical, inputs from host flops | 0 bits | 0 | tt | extracted compact array | C15 |
+| func, march errors, inputs from host flops | 0 bits | 0 at every corner | all five | extracted compact array | C15 |
+| t_access, clock to RDATA beside a write of another row | at most 5 ns | 4.098 ns (read of zero) | fnsp, -40 °C | extracted compact array | C15 |
+| t_access_stretch | at most 3.5 ns (stretch) | 4.098 ns, missed at fnsp and -40 °C, 3.036 ns at ss and -40 °C | fnsp, -40 °C | extracted compact array | C15 |
+| write1 goal, mean less 5 sigma within the 8.4 ns pulse (200 samples) | at least 0 V | 0.091 V (mean 0.1391 V, sigma 9.6 mV) | snfp | schematic, WBL wiring of the compact array | C15 |
+| hold_snm, mean less 6 sigma (200 samples, 1.5 V) | at least 0.15 V | 0.330 V (mean 0.365 V, sigma 5.7 mV) | fnsp | schematic | C15 |
+| i_sleep, power-down current | at most 5 uA | 1.069 uA | ff | extracted compact array, sequencer leakage from Liberty | C15 |
+| t_wake, wake to ready | at most 20 ns | 11.10 ns | snfp | extracted compact array | C15 |
+| wake_errors, latches after two wakes and one read after each | 0 bits | 0 at every corner | all five | extracted compact array | C15 |
+| p_active, active power | at most 0.4 mW | 0.823 mW, missed, out of reach | tt | extracted compact array | C15 |
+| model_access_error, model against the whole path at an unfitted supply | at most 15 % | 9.8 % (model 3.56 ns, transistors 3.95 ns at 1.45 V) | ss | model, extracted compact array | C15 |
+| vmin_1ppm_stretch, one failing bit in a million | at most 1.4 V (stretch) | 1.422 V, missed | snfp | model | C15 |
+| seq_bench_failures | 0 | 0 | | RTL | C15 |
+| seq_reset_unknowns | 0 | 0 | | RTL | C15 |
+| seq_setup_slack, 5 % derate | at least 0 ns | 2.173 ns | slow | routed netlist | C15 |
+| seq_hold_slack, 5 % derate | at least 0 ns | 0.257 ns | fast | routed netlist | C15 |
+| seq_route_violations | 0 | 0 | | routed layout | C15 |
+| vmin_1ppm, one failing bit in a million (own rows, every corner and snfp alone) | at most 1.5 V | 1.422 V (1.406 V at ss, 1.275 V at tt, 1.267 V at fnsp, 1.185 V at ff) | snfp | model | C15 |
+| readpath goals, mean plus 4 sigma of clock to RDATA (own rows, 200 samples) | at most 5 ns | 3.96 ns (read of one, ss, mean 3.379 ns, sigma 0.144 ns), 3.54 ns (read of zero, snfp) | ss, snfp, -40 °C | read path schematic, RBL and RWL wiring of the compact array | C15 |
+| read_headroom, DC, printed (own row) | printed | 0.413 V at nominal mismatch | ss | schematic | C15 |
+| inputs_hold, every input (own rows) | at most -0.05 ns | -0.072 ns (WE, WADDR, WDATA) | ff, -40 °C | periphery schematic | C15 |
+| inputs_setup, every input (own rows) | at most 1.0 ns | 0.649 ns (RADDR) | ss, -40 °C | periphery schematic | C15 |
+| func_ff_cold, march from host flops at ff and -40 °C (own row) | 0 bits | 0 | ff, -40 °C | extracted compact array | C15 |
+| write1_margin_samples, every one of 200 samples (own row) | at least 0 V | 0.117 V, the lowest of 200 samples | snfp | schematic, WBL wiring of the compact array | C15 |
+| write0_time, every one of 200 samples (own row) | at most 2.35 ns | 1.56 ns | snfp | schematic, WBL wiring of the compact array | C15 |
+| wtiming_pulse (own row) | at least 8.4 ns | 8.476 ns | snfp | extracted compact array | C15 |
+| wtiming_droop (own row) | at most 45 mV | 36.3 mV | snfp | extracted compact array | C15 |
+| wtiming_release_lead (own rows) | at least 0.1 ns | 0.254 ns | ff, 85 °C | extracted compact array | C15 |
+| wtiming_start_margin (own row) | at least 0 ns | 1.458 ns | snfp | extracted compact array | C15 |
+| wtiming_q_zero_peak (own row) | at most 0.2 V | 0.3 mV | ff | extracted compact array | C15 |
+| wtiming_wwl_glitch (own row) | at most 0.1 V | 42.9 mV | ff | extracted compact array | C15 |
+| t_access_ss_cold (own row) | at most 5 ns | 3.036 ns | ss, -40 °C | extracted compact array | C15 |
+| seq_cosim_ready, seq_cosim_idle (own rows) | READY above 0.9 VDD, CLAMP and HDR_OFF below 0.1 VDD | 1 and 0 | tt | RTL in ngspice | C15, capital-path check |
+| t_wake_late, SLEEP late in its window (own row) | at most 20 ns | 9.06 ns | ss | extracted compact array | C15 |
+| VDDV when SLEEP falls (own rows) | within 75 mV of 0 | -8.1 mV | ff | extracted compact array | C15 |
+| VDDV drift while i_sleep is averaged (own row) | at most 50 mV | 3.0 mV | ff | extracted compact array | C15 |
 
-Access now ranges from 1.33 ns at ff and -40 °C to 4.24 ns at fnsp and -40 °C, where the read of zero is the slower read, and the read of one at ss and -40 °C takes 3.22 ns against 4.47 ns in run C7 (`doc/read_path.rst`). Active power rose from 0.848 mW (C7) with the input delay cells, the second row driver of each read row and the dfxtp_2 read flops. The model's tables in `doc/model.rst` and the datasheet's plots now come from run C12; the text of `doc/model.rst` still discusses the fits of run V1, before the read path's mending. The array and its area are described in `doc/array_layout.rst`: 96.1 µm² a bit (133.3 µm by 184.5 µm with its dummy ring and tap columns, run L4), against about 55 µm² a bit for an array of sky130_fd_sc_hd flip-flops as placed. A compact array of 32.4 µm² a bit was drawn and signed off alone (run L5), but it is held back from the macro, because the marches on its extraction took far more CPU than on this array (`doc/failures/compact-array-march-cpu.rst`).
+On the compact array access ranges from 1.26 ns at ff and -40 °C to 4.098 ns at fnsp and -40 °C, where the read of zero is the slower read, against 1.33 ns and 4.243 ns on the earlier array (run C12), and the read of one at ss and -40 °C takes 3.036 ns against 3.215 ns. Active power fell from 0.925 mW (C12) to 0.823 mW, the model's error against the whole path from 12.2 % to 9.8 %, and Vmin from 1.440 V to 1.422 V at snfp and from 1.434 V to 1.406 V at ss, still over the 1.4 V stretch (`doc/model.rst`). The text of `doc/model.rst` still discusses the fits of run V1, before the read path's mending; its tables are those of run C15.
+
+The compact array takes 32.4 µm² a bit with its dummy ring and tap columns (run L5; C15 signed the same array off again, SIGNOFF PASS, with a drawn extent of 8,348 µm²), as compared below with the arrays that it is meant to replace. The areas of the two arrays of this project come from their drawn layouts; the other two are those that the project's plan (ammportfile architecture, section 9) gives for this kit.
+
+| Array | Area per bit | Run and source |
+|---|---|---|
+| ammportfile, compact cell (4.69 x 4.96 µm), dummy ring and tap columns | 32.4 µm² | L5 and C15, drawn layout |
+| ammportfile, earlier cell (6.94 x 10.25 µm), one generated device per slot | 96.1 µm² | L4, drawn layout |
+| placed array of sky130_fd_sc_hd flip-flops (edfxtp_1 and mux4_1) | about 55 µm² | the kit's Liberty areas |
+| latch-based DFFRAM macro of 512 bytes, periphery included | about 38 µm² | the plan's figure for this kit |
+
+The compact array is 0.59 times the flip-flop array and 0.85 times the DFFRAM macro, whose figure includes its periphery while this one does not, and it misses the 30 µm² a bit aimed at by 2.4 µm² (`doc/array_layout.rst`, section 3).
 
 The documents name earlier whole runs, which are listed below. Each is `.ci/run` on a clean clone, except M1.
 
@@ -167,11 +178,17 @@ The documents name earlier whole runs, which are listed below. Each is `.ci/run`
 | RT1 | f5f7aba | run KL1's decks with a relative tolerance of 2e-3 (`.options reltol=2e-3`), a copy, four runs at once: the march at tt took 630 s against 913 s in 17,145 Newton iterations against 25,118, but access moved by 11 ps to 23 ps (4.254 ns against 4.243 ns at fnsp and -40 °C) for no more than a fifth less CPU, and wtiming at ss ended with the second write pulse still high at the end of the deck, where every earlier run had found its fall, so the self-timed pulse moves with the tolerance and the tolerance was not adopted |
 | HS1 | f5f7aba | `signoff sim ... hold --corner ss`, 200 samples, on a copy with 10 mV steps in each DC sweep instead of 5 mV: mean 0.47134 V and sigma 6.25 mV against 0.47135 V and 6.25 mV, no sample moved by more than 35 uV, 1.07 s of CPU a sample against 1.48 s to 1.51 s, adopted |
 | LD1 | cca2a5f | the RDATA, READY and clock-pin loads moved into one subcircuit (`benches/ammportfile_loads.spice`) that both bench harnesses use, on a copy: access at ss and wake at ss gave the same figures to the printed digit as C10, and the march at tt the same output file, byte for byte, as the march at tt of run T2D |
-| L5 | dcf419f | `make layout` and `signoff run signoff/array.toml` on a compact array, on a commit that was reverted before landing: SIGNOFF PASS, 32.4 µm² a bit (`doc/failures/compact-array-march-cpu.rst`) |
-| C13, C14 | a1d22e7, 0d537ec | `.ci/run` on clean clones of the compact array's commits, stopped with their marches far over the earlier array's CPU time (`doc/failures/compact-array-march-cpu.rst`) |
-| Y1 | dcf419f | `signoff sim` of access (ss, fnsp), write1 (snfp), readpath (ss) and power (tt) on copies of the compact array's first commit: access 3.040 ns and 4.089 ns at -40 °C and 0.821 mW on the extracted compact array, write1 goal 0.091 V and read of one at ss 3.955 ns mean plus 4 sigma on the schematic cell with the compact array's extracted wiring |
-| Y6 | a1d22e7, 0d537ec | the first 80 ns of run C13's march deck at tt and 27 °C on the earlier array and on variants of the compact array's netlist, in folders of their own: 4,861 Newton iterations on the earlier array, 14,470 on C13's netlist, 4,813 with every coupling grounded |
+| L5 | dcf419f | `make layout` and `signoff run signoff/array.toml` on the compact array: SIGNOFF PASS, clean in DRC (KLayout's deck and Magic's full rules) and LVS, RBL ceiling 1.036 V at ss, the missing tap column caught, 98 s of wall time (`doc/array_layout.rst`, section 5) |
+| Y1 | dcf419f | `signoff sim` of access (ss, fnsp), write1 (snfp), readpath (ss), power (tt) and the march (tt) on copies, with each finger of the compact cell simulated as a device: access 3.040 ns and 4.089 ns at -40 °C and 0.821 mW on the extracted compact array, write1 goal 0.091 V and read of one at ss 3.955 ns mean plus 4 sigma on the schematic cell with the compact array's extracted wiring (`doc/array_layout.rst`, section 7.2) |
+| Y2, Y4 | dcf419f, 417efe5 | the march deck of Y1 at tt on four array netlists in folders of their own, the first 40 ns (Y2) and the whole deck at -40 °C (Y4), for the CPU time of the fingers and the couplings (`doc/array_layout.rst`, section 7.1) |
+| Y3 | 417efe5 | access at ss and fnsp with the fingers merged: 3.036 ns and 4.098 ns at -40 °C |
+| Y5 | 417efe5 | the receiver and access-width faults applied to copies (the latter in its form of a1d22e7): 5.240 ns against t_access_ss_cold, and every write-one sample below 0 V |
+| C13 | a1d22e7 | `.ci/run` on a clean clone on 8 cores, seven runs at once, stopped after 66 minutes: its marches at tt, ss, ff and snfp had run 63 minutes each against the march's 90-minute time-out, while the one at fnsp ended in 826 s (`doc/failures/extracted-fingers.rst`); stopped before signoff wrote its report, so no verdict |
+| Y6 | a1d22e7, 0d537ec | the first 80 ns of C13's march deck at tt and 27 °C on the earlier array and on variants of the compact array's netlist, in folders of their own: 4,861 Newton iterations on the earlier array, 14,470 on C13's netlist, 4,813 with every coupling grounded (`doc/array_layout.rst`, section 7.1) |
+| C14 | 0d537ec | `.ci/run` on a clean clone on 8 cores, seven runs at once, stopped with its marches far over the earlier array's CPU time: tt 1,525 s and fnsp 2,471 s, ss, ff and snfp more than 50 minutes each; the commits of the compact array were then reverted before a landing (`doc/failures/compact-array-march-cpu.rst`) |
 | Y7 | a1d22e7, 0d537ec | run Y6's decks at tt (C13's netlist) and at ss (C14's netlist) with Sparse 1.3 in place of KLU: 4,841 and 4,818 Newton iterations for the first 80 ns, against 14,470 and 6,422 with KLU and 4,925 on the earlier array at ss (`doc/failures/compact-array-march-cpu.rst`) |
+| Y8 | 417a702, 6de0bda | the first 80 ns of the march deck that `signoff sim` wrote at ss and -40 °C, tt and 27 °C and fnsp and 85 °C, on the compact array with the couplings between latch nodes kept, by ngspice alone in folders of their own: with KLU's default pivot tolerance 5,716, 14,470 and 4,337 Newton iterations; with a tolerance of 0.5 4,839, 4,841 and 4,173, the counts of Sparse 1.3 at ss and tt; with 0.1 at tt and fnsp the same counts as 0.5; with 1e-6 at ss a time step too small; then `signoff sim signoff/ammportfile.toml march --corner C` at tt, ff and snfp with 0.1, on copies, five to six runs at once: no error, 608 s to 854 s of CPU a march (`doc/failures/compact-array-march-cpu.rst`) |
+| C15 | 6de0bda | `.ci/run` on a clean clone on 8 cores, seven runs at once, the first whole run on the compact array: SIGNOFF OPEN on ammportfile with only p_active open (pending), every fault caught, SIGNOFF PASS on array, 2,636 s of wall time, 12,266 s of simulation CPU (section 6); the results above |
 
 The corners are those of the specification's sign-off configuration.
 
@@ -192,6 +209,35 @@ The project needs these tools on the path: ngspice 45 with its XSPICE code model
 ## 6. Simulation time
 
 CI may run on a machine of 2 cores and 24 GiB, and its limit is 120 minutes, so the simulations of one sign-off run, planted faults included, must add up to at most 9,000 s of CPU time. Every macro and one-cell deck ends by printing the CPU time and peak resident memory of its own ngspice process (`scripts/run_usage.py`). After the sign-off, `.ci/run` runs `make sim-time`, which collects those lines from `build/signoff/ammportfile` into a table of the form below, and fails on a run whose line is missing or garbled. `.ci/run` also passes `signoff run -j` the smaller of the number of cores and one run per 3 GiB of available memory, because a whole-macro run holds about 2,860 MiB and the march with its host flops 3,196 MiB, and only six marches run in one sign-off.
+
+Run C15 of section 4 is `.ci/run` on a clean clone of commit 6de0bda on 8 cores, seven runs at once, the first on the compact array and with KLU's pivot tolerance at 0.1 in the macro decks. It passed (SIGNOFF OPEN on the macro, with p_active alone open and pending, and SIGNOFF PASS on the array) in 2,636 s of wall time, with 12,266 s of simulation CPU, listed below as `make sim-time` printed it. Against run C12 on the earlier array, the marches took 4,072 s against 5,671 s, the wakes 1,355 s against 1,612 s and access 1,016 s against 1,462 s; the hold, read path and input benches, which simulate no array, took about a quarter less as well (687 s against 880 s for hold), so part of the fall is the machine of this session and not the netlist.
+
+| Testbench | Fault | Runs | CPU time (s) | Peak memory (MiB) |
+|---|---|---|---|---|
+| access |  | 10 | 1016 | 2998 |
+| celltrip |  | 5 | 5 | 34 |
+| hold |  | 1000 | 687 | 34 |
+| inputs |  | 4 | 239 | 453 |
+| march |  | 6 | 4072 | 3204 |
+| model |  | 5 | 1614 | 2997 |
+| power |  | 1 | 476 | 2993 |
+| readhead |  | 1 | 1 | 128 |
+| readpath |  | 400 | 527 | 140 |
+| seq_cosim |  | 1 | 0 | 24 |
+| sleep |  | 1 | 463 | 2993 |
+| wake |  | 5 | 1355 | 2999 |
+| write1 |  | 200 | 305 | 49 |
+| wtiming |  | 7 | 765 | 2997 |
+| model | access_width_vmin | 1 | 358 | 2997 |
+| write1 | access_width_write1 | 200 | 281 | 49 |
+| access | receiver_skew | 1 | 102 | 3008 |
+| total | | 1848 | 12266 | 3204 |
+| seq_bench |  | command | not measured | not measured |
+| seq_flow |  | command | not measured | not measured |
+| seq_reset |  | command | not measured | not measured |
+| seq_bench | seq_ready_late | command | not measured | not measured |
+
+On two cores these 12,266 s alone would take about 102 minutes.
 
 Run C12 of section 4 is `.ci/run` on a clean clone of commit 5d0debd on 8 cores, seven runs at once, with KLU in the macro decks and 10 mV hold steps. It passed (SIGNOFF OPEN on the macro, with p_active alone open and pending, and SIGNOFF PASS on the array) in 3,573 s of wall time, with 16,125 s of simulation CPU, listed below as `make sim-time` printed it.
 
