@@ -39,12 +39,9 @@ Xtb clk_src clk_src sleep_src reset_src we_src
 * 20 cycles after five of warm-up.
 .include benches/power_stimulus.spice
 
-* KLU factors the macro's matrix about four times faster than Sparse 1.3,
-* with the same figures to the printed digit (run KL1). KLU keeps the pivots
-* of its first factoring; at its default pivot tolerance of 1e-3 it kept
-* pivots that fit only the first time step on the compact array's matrix,
-* and Newton took up to three times the iterations. A tolerance of 0.1 picks
-* them as Sparse 1.3 does (run Y8, doc/failures/compact-array-march-cpu.rst).
+* KLU factors the macro's matrix about four times faster than Sparse 1.3
+* (run KL1). Its pivot tolerance of 0.1 keeps Newton's iterations at those
+* of Sparse 1.3 (run Y8, doc/failures/compact-array-march-cpu.rst).
 .options xtrtol=7 klu pivrel=0.1
 
 .control

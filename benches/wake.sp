@@ -45,12 +45,9 @@ Xtb clk_src sleep_clk_src sleep_src reset_src we_src
 * 0 V with the header's full off current flowing.
 Xdrain xtb.xdut.vddv drain_gate 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15
 
-* KLU factors the macro's matrix about four times faster than Sparse 1.3,
-* with the same figures to the printed digit (run KL1). KLU keeps the pivots
-* of its first factoring; at its default pivot tolerance of 1e-3 it kept
-* pivots that fit only the first time step on the compact array's matrix,
-* and Newton took up to three times the iterations. A tolerance of 0.1 picks
-* them as Sparse 1.3 does (run Y8, doc/failures/compact-array-march-cpu.rst).
+* KLU factors the macro's matrix about four times faster than Sparse 1.3
+* (run KL1). Its pivot tolerance of 0.1 keeps Newton's iterations at those
+* of Sparse 1.3 (run Y8, doc/failures/compact-array-march-cpu.rst).
 .options xtrtol=7 klu pivrel=0.1
 
 .control
