@@ -141,6 +141,8 @@ The compact array takes 32.4 µm² a bit with its dummy ring and tap columns (ru
 
 The compact array is 0.59 times the flip-flop array and 0.85 times the DFFRAM macro, whose figure includes its periphery while this one does not, and it misses the 30 µm² a bit aimed at by 2.4 µm² (`doc/array_layout.rst`, section 3).
 
+Run X2 is `signoff run --release` on each configuration in the clean clone of run C15 (commit 6de0bda), after C15. The array's configuration passed (SIGNOFF PASS). The macro's ended SIGNOFF FAIL: under the release bars every row passed but p_active, whose out_of_reach signoff reports as an error because the locked records of runs P11 and P12 name no file, so the row that the locked limits allow at a release still fails it. What stands between the project and a release is therefore: p_active's locked record, which is not the project's to change (`signoff/pending`); the CI budgets of 9,000 s of simulation CPU and 100 minutes on two cores (section 6); the write assist, which is not built (design review, DR-26 to DR-28); and the write-one goal under the access-width fault, which signoff cannot judge (fault_write1_goal). The stretch goals t_access_stretch and vmin_1ppm_stretch are missed and gate nothing.
+
 The documents name earlier whole runs, which are listed below. Each is `.ci/run` on a clean clone, except M1.
 
 | Run | Commit | What it was |
@@ -189,6 +191,7 @@ The documents name earlier whole runs, which are listed below. Each is `.ci/run`
 | Y7 | a1d22e7, 0d537ec | run Y6's decks at tt (C13's netlist) and at ss (C14's netlist) with Sparse 1.3 in place of KLU: 4,841 and 4,818 Newton iterations for the first 80 ns, against 14,470 and 6,422 with KLU and 4,925 on the earlier array at ss (`doc/failures/compact-array-march-cpu.rst`) |
 | Y8 | 417a702, 6de0bda | the first 80 ns of the march deck that `signoff sim` wrote at ss and -40 °C, tt and 27 °C and fnsp and 85 °C, on the compact array with the couplings between latch nodes kept, by ngspice alone in folders of their own: with KLU's default pivot tolerance 5,716, 14,470 and 4,337 Newton iterations; with a tolerance of 0.5 4,839, 4,841 and 4,173, the counts of Sparse 1.3 at ss and tt; with 0.1 at tt and fnsp the same counts as 0.5; with 1e-6 at ss a time step too small; then `signoff sim signoff/ammportfile.toml march --corner C` at tt, ff and snfp with 0.1, on copies, five to six runs at once: no error, 608 s to 854 s of CPU a march (`doc/failures/compact-array-march-cpu.rst`) |
 | C15 | 6de0bda | `.ci/run` on a clean clone on 8 cores, seven runs at once, the first whole run on the compact array: SIGNOFF OPEN on ammportfile with only p_active open (pending), every fault caught, SIGNOFF PASS on array, 2,636 s of wall time, 12,266 s of simulation CPU (section 6); the results above |
+| X2 | 6de0bda | `signoff run --release` on signoff/ammportfile.toml and signoff/array.toml in the clean clone of run C15, seven runs at once on 8 cores: SIGNOFF FAIL on ammportfile, because p_active's out_of_reach is reported as an error (its locked records of runs P11 and P12 name no file), 40 of 41 rows passed and every fault caught, 2,148 s of wall time; SIGNOFF PASS on array, 50 s |
 
 The corners are those of the specification's sign-off configuration.
 
