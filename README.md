@@ -192,6 +192,7 @@ The documents name earlier whole runs, which are listed below. Each is `.ci/run`
 | Y8 | 417a702, 6de0bda | the first 80 ns of the march deck that `signoff sim` wrote at ss and -40 °C, tt and 27 °C and fnsp and 85 °C, on the compact array with the couplings between latch nodes kept, by ngspice alone in folders of their own: with KLU's default pivot tolerance 5,716, 14,470 and 4,337 Newton iterations; with a tolerance of 0.5 4,839, 4,841 and 4,173, the counts of Sparse 1.3 at ss and tt; with 0.1 at tt and fnsp the same counts as 0.5; with 1e-6 at ss a time step too small; then `signoff sim signoff/ammportfile.toml march --corner C` at tt, ff and snfp with 0.1, on copies, five to six runs at once: no error, 608 s to 854 s of CPU a march (`doc/failures/compact-array-march-cpu.rst`) |
 | C15 | 6de0bda | `.ci/run` on a clean clone on 8 cores, seven runs at once, the first whole run on the compact array: SIGNOFF OPEN on ammportfile with only p_active open (pending), every fault caught, SIGNOFF PASS on array, 2,636 s of wall time, 12,266 s of simulation CPU (section 6); the results above |
 | X2 | 6de0bda | `signoff run --release` on signoff/ammportfile.toml and signoff/array.toml in the clean clone of run C15, seven runs at once on 8 cores: SIGNOFF FAIL on ammportfile, because p_active's out_of_reach is reported as an error (its locked records of runs P11 and P12 name no file), 40 of 41 rows passed and every fault caught, 2,148 s of wall time; SIGNOFF PASS on array, 50 s |
+| T2E | 355edb4 | `.ci/run` on a clean clone pinned to two cores (taskset -c 0,1), the same circuit and benches as C15 after documents and comments: passed, SIGNOFF OPEN on ammportfile with only p_active open, SIGNOFF PASS on array, every figure equal to C15's, 6,257 s (104.3 minutes) of wall time and 11,148 s of simulation CPU (section 6) |
 
 The corners are those of the specification's sign-off configuration.
 
@@ -241,6 +242,33 @@ Run C15 of section 4 is `.ci/run` on a clean clone of commit 6de0bda on 8 cores,
 | seq_bench | seq_ready_late | command | not measured | not measured |
 
 On two cores these 12,266 s alone would take about 102 minutes.
+
+Run T2E of section 4 is `.ci/run` on a clean clone of commit 355edb4, the same circuit and benches as C15, pinned to two cores (taskset -c 0,1), so two runs at once. It passed with the same verdicts and every figure of `values.csv` equal to C15's, in 6,257 s (104.3 minutes) of wall time, with 11,148 s of simulation CPU, listed below. That is 4.3 minutes over the 100 minutes that an issue's last clean-clone run may take pinned to two cores, and 16 minutes within CI's 120. The specification's own rows (the march at the five corners, wake, access, power, sleep, the model, hold and write one) took 8,114 s of it; the project's rows of the previous edition (the march at ff and -40 °C, the read path, input and write timing benches) 2,350 s, and the planted faults 684 s. The wall time is about 11 minutes more than half the CPU, spent in the build, the tests, the sequencer's flow and the array's checks, which the table does not count, and wherever one run went alone; how it splits was not measured.
+
+| Testbench | Fault | Runs | CPU time (s) | Peak memory (MiB) |
+|---|---|---|---|---|
+| access |  | 10 | 902 | 2997 |
+| celltrip |  | 5 | 4 | 34 |
+| hold |  | 1000 | 515 | 34 |
+| inputs |  | 4 | 219 | 453 |
+| march |  | 6 | 3735 | 3203 |
+| model |  | 5 | 1632 | 2997 |
+| power |  | 1 | 430 | 2992 |
+| readhead |  | 1 | 2 | 128 |
+| readpath |  | 400 | 533 | 139 |
+| seq_cosim |  | 1 | 0 | 24 |
+| sleep |  | 1 | 404 | 2993 |
+| wake |  | 5 | 1223 | 2999 |
+| write1 |  | 200 | 194 | 49 |
+| wtiming |  | 7 | 671 | 2996 |
+| model | access_width_vmin | 1 | 338 | 2997 |
+| write1 | access_width_write1 | 200 | 255 | 49 |
+| access | receiver_skew | 1 | 91 | 3008 |
+| total | | 1848 | 11148 | 3203 |
+| seq_bench |  | command | not measured | not measured |
+| seq_flow |  | command | not measured | not measured |
+| seq_reset |  | command | not measured | not measured |
+| seq_bench | seq_ready_late | command | not measured | not measured |
 
 Run C12 of section 4 is `.ci/run` on a clean clone of commit 5d0debd on 8 cores, seven runs at once, with KLU in the macro decks and 10 mV hold steps. It passed (SIGNOFF OPEN on the macro, with p_active alone open and pending, and SIGNOFF PASS on the array) in 3,573 s of wall time, with 16,125 s of simulation CPU, listed below as `make sim-time` printed it.
 
