@@ -475,17 +475,21 @@ snfp                           3.216 ns    2.951 ns    3.100 ns    2.816 ns
 fnsp                           4.243 ns    3.123 ns    4.098 ns    2.986 ns
 =============================  ==========  ==========  ==========  ==========
 
-The write-one margin at snfp over 200 samples has a mean of 0.1391 V and a
+On the schematic cell with the compact array's extracted WBL wiring, the
+write-one margin at snfp over 200 samples has a mean of 0.1391 V and a
 sigma of 9.56 mV in C15, so mean less 5 sigma is 0.091 V (0.089 V in C12),
 its lowest sample is 0.1173 V and the slowest write of zero 1.557 ns
-(1.675 ns). The hold margins are those of C12 to the last printed digit,
-because the DC butterfly does not see the junction areas, and the lowest
-is 0.330 V at fnsp. The read of a one at ss and -40 C, from the read path
-bench with the compact array's RBL and RWL wiring, has a mean of 3.379 ns
+(1.675 ns). The hold margins of the schematic cell are those of C12 to the last
+printed digit, because the DC butterfly does not see the junction areas,
+and the lowest is 0.330 V at fnsp. The read of a one at ss and -40 C, from
+the read path bench on schematic cells with the compact array's RBL and RWL
+wiring, has a mean of 3.379 ns
 and a sigma of 0.144 ns, so mean plus 4 sigma is 3.955 ns against 4.16 ns
-in C12. Active power at tt is 0.823 mW against 0.925 mW, the wake at snfp
-11.10 ns as before, and the model's Vmin 1.422 V at snfp and 1.406 V at ss
+in C12. On the extracted array with the schematic periphery, active power
+at tt is 0.823 mW against 0.925 mW and the wake at snfp 11.10 ns as
+before, and the model's Vmin 1.422 V at snfp and 1.406 V at ss
 against 1.440 V and 1.434 V (``doc/model.rst``). Every march and wake ended
 with no wrong bit, and every planted fault was caught; the skewed
-receiver's read of a one took 5.240 ns at ss and -40 C, over the 5 ns of
+receiver's read of a one on the extracted array took 5.240 ns at ss and
+-40 C, over the 5 ns of
 t_access_ss_cold, as in run Y5.

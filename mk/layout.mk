@@ -40,9 +40,8 @@ $(LAYOUT_GDS): $(LAYOUT_ROOT)/layout/ammportfile_array.tcl \
 # ============================================================================
 
 # Magic's extraction, with each device's fingers merged and the couplings
-# under 0.1 fF grounded, so that the macro runs stay within the sign-off's
-# CPU budget. The sign-off command
-# extracts the GDS again and checks this netlist against it.
+# under 0.1 fF grounded, which keeps down the CPU of the macro runs. The
+# sign-off command extracts the GDS again and checks this netlist against it.
 $(LAYOUT_SIM): $(LAYOUT_GDS) $(LAYOUT_ROOT)/spice/ammportfile_array.spice \
                $(LAYOUT_ROOT)/scripts/reduce_coupling.py
 	$(SIGNOFF) extract signoff/array.toml ammportfile_array > $(LAYOUT_BUILD)/extract.log 2>&1 \

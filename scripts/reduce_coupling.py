@@ -13,7 +13,7 @@ keeps the capacitance of every net, and the larger ones stay as they are.
 
 The compact cell draws N1, NA and PR in two fingers each, and Magic gives
 every finger as a transistor of its own, which adds 972 transistors to the
-array and made its Newton iterations fragile. The fingers of one device
+array and to the device load of every macro run. The fingers of one device
 join the same nets with the same model and length, so they are merged into
 the device of the schematic: the widths add, and so do the junction areas
 and perimeters on each of its two nets.

@@ -54,5 +54,6 @@ and 27 C, 760 s at tt and -40 C, 608 s at ff and 85 C, 854 s at ff and
 Y8, ``signoff sim signoff/ammportfile.toml march --corner C``), against
 about 945 s for a march on the earlier array in run C12. In the first
 whole run on the compact array, run C15, the simulations took 12,266 s of
-CPU against 16,125 s in run C12, and every access figure was that of runs
+CPU against 16,125 s in run C12, and every access figure on the extracted
+array was that of runs
 Y3 and C14 to the printed digit, so the tolerance moved none.
