@@ -193,6 +193,7 @@ The documents name earlier whole runs, which are listed below. Each is `.ci/run`
 | C15 | 6de0bda | `.ci/run` on a clean clone on 8 cores, seven runs at once, the first whole run on the compact array: SIGNOFF OPEN on ammportfile with only p_active open (pending), every fault caught, SIGNOFF PASS on array, 2,636 s of wall time, 12,266 s of simulation CPU (section 6); the results above |
 | X2 | 6de0bda | `signoff run --release` on signoff/ammportfile.toml and signoff/array.toml in the clean clone of run C15, seven runs at once on 8 cores: SIGNOFF FAIL on ammportfile, because p_active's out_of_reach is reported as an error (its locked records of runs P11 and P12 name no file), 40 of 41 rows passed and every fault caught, 2,148 s of wall time; SIGNOFF PASS on array, 50 s |
 | T2E | 355edb4 | `.ci/run` on a clean clone pinned to two cores (taskset -c 0,1), the same circuit and benches as C15 after documents and comments: passed, SIGNOFF OPEN on ammportfile with only p_active open, SIGNOFF PASS on array, every figure equal to C15's, 6,257 s (104.3 minutes) of wall time and 11,148 s of simulation CPU (section 6) |
+| C16 | 97b6b8a | `.ci/run` with CI=true on a clean clone on 8 cores, seven runs at once, after the documents of T2E: the same verdicts as C15 and every value of `values.csv` equal to C15's, 2,790 s of wall time and 12,876 s of simulation CPU |
 
 The corners are those of the specification's sign-off configuration.
 
