@@ -21,9 +21,9 @@ L 4 0 -120 840 -120 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 40 0 0 0 {name=PI
 model=pfet_01v8_hvt
 spiceprefix=X
-W=0.42
-L=0.5
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+W=1.65
+L=0.35
+ad=0.4785 as=0.4785 pd=3.88 ps=3.88
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 20 0 0 0 {name=l_PI_g lab=RBL}
 N 60 30 60 50 {lab=RXB}
@@ -32,10 +32,12 @@ N 60 -30 60 -50 {lab=VDDV}
 C {lab_pin.sym} 60 -50 0 1 {name=l_PI_s lab=VDDV}
 N 60 0 180 0 {lab=VDD}
 C {lab_pin.sym} 180 0 0 1 {name=l_PI_b lab=VDD}
-T {Weak high-Vt pull-up skews the
-trip low, and stays nearly off
-while RBL sits at its weak high,
-to avoid a crowbar current} 250 -25 0 0 0.25 0.25 {}
+T {High-Vt pull-up skews the trip
+low and stays nearly off at the
+weak high. 1.65/0.35 raises RXB
+fast on a read of zero at fnsp.
+Not 0.42/0.5, whose ss model bin
+is five times stronger than tt} 250 -25 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 40 170 0 0 {name=NI
 model=nfet_01v8_lvt
 spiceprefix=X
