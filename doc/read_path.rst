@@ -31,7 +31,7 @@ Read clock         clkbuf_4 on VDDV                  kit cell, eight flop clocks
 Read flops         8 dfxtp_2 on VDDV                 one for each predecoded line
 Row drivers        2 ammportfile_wldrv in parallel   each a NAND2 and a NOR2 driver with its clamp
 Cell read port     PR, NR, NRA of the bitcell        1.26/0.15, 0.84/0.15, low-Vt 2/0.15
-Receiver           PI, NI, PK of ammportfile_rx      high-Vt 0.42/0.5, low-Vt 4.5/0.15, 0.42/1
+Receiver           PI, NI, PK of ammportfile_rx      high-Vt 1.65/0.35, low-Vt 4.5/0.15, 0.42/1
 Isolation NOR      PO1, PO2, NO1, NO2                2.5/0.15 on VDD, 0.64/0.15
 =================  ================================  ===============================================
 
@@ -85,8 +85,8 @@ t_rwl_rdata0_ns    RWL15 to RDATA, read of zero
 
 The parameters ``supply`` and ``droop`` of the deck set VDD and the drop of
 VDDV below it. The project's rows take the mean and sigma of 200 samples of
-each read at ss and snfp, both at 1.5 V and -40 C, and a goal holds mean
-plus 4 sigma of each within 5 ns. One corner is run while designing with
+each read at ss, snfp and fnsp, all at 1.5 V and -40 C, and a goal holds
+mean plus 4 sigma of each within 5 ns. One corner is run while designing with
 ``signoff sim signoff/ammportfile.toml readpath --corner ss -j 2``.
 
 The deck takes a maximum step of 50 ps. At nominal mismatch at ss, a
@@ -192,3 +192,63 @@ On the macro with the write of row 0 beside the timed read, access at ss
 and -40 C takes 3.213 ns, and 5.664 ns with the receiver fault applied to
 a copy, so the row t_access_ss_cold catches it (runs A2 and K1 of the
 project's README).
+
+5. Read of zero at fnsp
+=======================
+
+A read of zero pulls RBL to VSS within about 0.6 ns of RWL, and the
+receiver's pull-up PI must then raise RXB past the isolation NOR's trip
+alone, because the input device is off and the keeper only holds RBL. PI
+is high-Vt so that it stays nearly off at RBL's weak high. With fast NMOS
+and slow PMOS (fnsp) at -40 C the pull-up is weakest against the rest of
+the path, and there the read of zero became the slowest read of the macro
+once the input device had been widened for the read of one
+(``doc/failures/read-zero-fnsp.rst``).
+
+The pull-up was sized from its drain current at VGS of -1.455 V and VDS of
+-0.5 V in every corner section of the kit (run RZ0, ngspice by hand on a
+deck of single devices). The 0.42/0.5 device of the earlier receiver is
+modelled five times stronger at ss than at tt, so its ss figures do not
+follow the process. The adopted 1.65/0.35 device follows the usual corner
+order, as the table below shows.
+
+==============  ==========  ==========  ==========  ==========  ==========
+PI, -40 C (uA)  tt          ss          ff          snfp        fnsp
+==============  ==========  ==========  ==========  ==========  ==========
+0.42/0.5        5.0         25.0        6.7         7.4         3.3
+1.65/0.35       21.0        16.1        27.0        29.8        14.7
+==============  ==========  ==========  ==========  ==========  ==========
+
+The single changes were first tried at nominal mismatch on the read path
+bench at ss, snfp and fnsp, -40 C (run RZ0, ngspice by hand on the decks
+that signoff wrote, with the receiver changed in their cell netlist). A
+wider or shorter PI gave most of the gain. A low-Vt NOR pull-down, which
+lowers the NOR's trip, and narrower NOR pull-ups, which unload RXB, each
+took another 0.05 ns to 0.3 ns off the read of zero but slowed the read of
+one at ss by up to 0.1 ns, so neither was adopted. The attempt adopted is
+listed below, with the mean, sigma and mean plus 4 sigma in ns of 200
+samples on the schematic with the compact array's extracted wiring.
+
+=======  ====================  ====================  ====================  ====================  ====================  ====================
+Attempt  ss, read of one       ss, read of zero      snfp, read of one     snfp, read of zero    fnsp, read of one     fnsp, read of zero
+=======  ====================  ====================  ====================  ====================  ====================  ====================
+Before   3.379 / 0.144 / 3.96  below 3.96            below 3.54            3.54 at most          2.25 / 0.04           4.50 / 0.21 / 5.34
+RZ1      3.425 / 0.145 / 4.00  3.094 / 0.096 / 3.48  2.612 / 0.135 / 3.15  2.048 / 0.053 / 2.26  2.270 / 0.043 / 2.44  2.634 / 0.063 / 2.89
+=======  ====================  ====================  ====================  ====================  ====================  ====================
+
+The earlier receiver's ss and snfp figures come from run C15, which
+printed mean plus 4 sigma only for the slowest read at each corner, and
+its fnsp figures from the run of the design review's DR-29, since no row
+covered fnsp then. RZ1 is ``signoff sim signoff/ammportfile.toml readpath --corner C
+--samples 200 -j 3`` at each corner (fnsp with ``--at temp=-40``), run in
+a copy of the tree whose receiver netlist held the adopted PI, before the
+schematic was changed. Its runs took 326 s (fnsp), 330 s (ss) and 424 s
+(snfp) of CPU time for 200 samples each, as their decks printed, with
+three at once on a machine shared with other work, and a peak of 140 MiB.
+
+On the macro with the write beside the timed read, access at fnsp and
+-40 C fell from 4.098 ns (run C15) to 2.473 ns, and at ss and -40 C it
+rose from 3.036 ns to 3.068 ns (run RZ2, ``signoff sim
+signoff/ammportfile.toml access --corner C --at temp=-40 -j 1`` on the
+adopted receiver, extracted compact array). The two runs took 160 s and
+134 s of CPU time with a peak of 2,997 MiB.
