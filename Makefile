@@ -8,6 +8,15 @@ SIGNOFF_JOBS ?=
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 
+# python3 is resolved once to the interpreter itself and put first on the
+# path of every recipe. A sign-off starts Python about 4,000 times (each
+# deck's usage line, each post script), and a version manager's shim costs
+# about 0.14 s of CPU at each start.
+PYTHON_LINK_DIR := $(CURDIR)/build/python
+PYTHON_REAL     := $(shell $(PYTHON) -c 'import os, sys; print(os.path.realpath(sys.executable))')
+$(shell mkdir -p $(PYTHON_LINK_DIR) && ln -sfn $(PYTHON_REAL) $(PYTHON_LINK_DIR)/python3)
+export PATH := $(PYTHON_LINK_DIR):$(PATH)
+
 # The included makefiles define targets of their own, so the default goal
 # is named here.
 .DEFAULT_GOAL := all
@@ -53,11 +62,26 @@ check-generated: generated
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The array's configuration runs beside the macro's, one run at a time,
+# because its checks use one core each and would otherwise leave the other
+# cores idle at the end. Its simulations hold about 2.1 GiB. Each log is
+# printed whole once both runs have ended.
+ARRAY_RUN := signoff/array.toml
+
 test: build check-generated unit capital-path
+	@mkdir -p build/logs
 	@for config in $(RUNS); do \
+	    name=$$(basename $$config .toml); \
+	    if [ $$config = $(ARRAY_RUN) ]; then jobs="-j 1"; else jobs="$(if $(SIGNOFF_JOBS),-j $(SIGNOFF_JOBS))"; fi; \
+	    ( $(SIGNOFF) run $$jobs $$config > build/logs/$$name.log 2>&1; \
+	      echo $$? > build/logs/$$name.status ) & \
+	done; wait
+	@status=0; for config in $(RUNS); do \
+	    name=$$(basename $$config .toml); \
 	    echo "== $(SIGNOFF) run $$config"; \
-	    $(SIGNOFF) run $(if $(SIGNOFF_JOBS),-j $(SIGNOFF_JOBS)) $$config || exit 1; \
-	done
+	    cat build/logs/$$name.log; \
+	    test "$$(cat build/logs/$$name.status)" = 0 || status=1; \
+	done; exit $$status
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
