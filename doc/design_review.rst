@@ -116,16 +116,18 @@ the test or run that covers it. A run named here is a bench of
      - Some 47 whole-macro transients and 13,000 samples would run well
        past the 30-minute aim of CI.
      - Each bench's CPU time is measured at tt before it joins CI.
-     - The CPU time of each bench and the wall time of CI in README.md.
+     - The CPU time of each bench and the wall time of CI in README.md,
+       section 7, and ``doc/run_log.rst``, section 4.
    * - DR-11
      - high
      - The sequencer of the d_cosim bench cannot be set asleep by .ic, so
        the sleep and wake benches ran with VDDV still charged, hiding the
        header's off current and its recovery.
      - As for DR-8. VDDV settles near 0.3 V at ff (0.29 V to 0.32 V over
-       the averaging window of ``sleep`` in run C1 of README.md, on the
-       schematic), where the header's off current meets the leakage of the
-       VDDV domain, so ``sleep`` averages its current only after that.
+       the averaging window of ``sleep`` in run C1 of
+       ``doc/run_log.rst``, on the schematic), where the header's off
+       current meets the leakage of the VDDV domain, so ``sleep`` averages
+       its current only after that.
      - ``sleep`` with the project's row sleep_vddv_drift, and ``wake`` with
        wake_start_vddv and wake_late_start_vddv.
    * - DR-12
@@ -146,9 +148,9 @@ the test or run that covers it. A run named here is a bench of
        low, and three of them present the row read in the next cycle with
        the word that it does not hold.
      - ``march``: 36 cycles scored against a model of the array, with no
-       error at any corner (run Q1 of README.md, section 6). The four
-       decoder faults and a write with WE low are caught on the plan model
-       in tests/test_scoring.py and were not simulated.
+       error at any corner (run Q1 of ``doc/run_log.rst``, section 6.3).
+       The four decoder faults and a write with WE low are caught on the
+       plan model in tests/test_scoring.py and were not simulated.
    * - DR-13
      - high
      - No bench measured the weak-high read margin with mismatch, so a
@@ -174,7 +176,7 @@ gate at wake, and VDDV inrush.
 
 
 2. Review of the first whole circuit
-===================================
+====================================
 
 The first whole circuit was rerun outside CI, its netlists and benches
 were read, and the revised plan for corners, mismatch and the drawn array
@@ -203,7 +205,7 @@ was read once more against them. The findings below come from that review.
        wtiming_pulse and wtiming_droop hold the macro to that pulse and
        droop. The row write0_time bounds the write of zero in every
        sample. The DC margin was printed by ``write1dc`` until the CI cuts
-       of section 3 dropped it.
+       of ``doc/run_log.rst``, section 5, dropped it.
    * - DR-16
      - high
      - The first circuit's sign-off spent about 12,500 s of CPU, which a
@@ -213,12 +215,13 @@ was read once more against them. The findings below come from that review.
        receiver fault reruns one access point, the extracted array's
        smallest couplings are grounded, and CI sets signoff's parallel
        runs from the cores and the memory. Not met: run C7 of
-       ``README.md`` took 15,036 s with seven runs at once (12,816 s in
-       run X1 with five), and the runs that the specification requires
-       take about 8,300 s with the 36-cycle march, before the model's
-       1,500 s (listed in ``signoff/pending``).
-     - The simulation-time table of ``README.md``, made by
-       ``scripts/sim_time.py`` from the logs of the sign-off run.
+       ``doc/run_log.rst`` took 15,036 s with seven runs at once
+       (12,816 s in run X1 with five), and the runs that the
+       specification requires take about 8,300 s with the 36-cycle
+       march, before the model's 1,500 s (listed in ``signoff/pending``).
+     - The simulation-time tables of ``README.md``, section 7, and
+       ``doc/run_log.rst``, section 4, made by ``scripts/sim_time.py``
+       from the logs of the sign-off run.
    * - DR-17
      - high
      - Replacing the bitcell by the drawn array in the sign-off list
@@ -380,3 +383,176 @@ on a write assist that is not built.
        built, gets its own line per row, apart from VSS, taps and shields,
        and a design review of its own before it is drawn.
      - None while no assist is built (``signoff/pending``).
+
+
+
+4. Review of the landed macro on the compact array
+==================================================
+
+The landed macro on the compact array (commit 4fec632) was run again
+outside CI and read, in the manner of the earlier sections. Its read path
+bench was run at a corner that its rows do not cover, its access
+waveforms and the VDDV of its march were read, and the revised plan for
+the drawn periphery and the whole macro was read against the landed
+netlists, layout script and flow files. The figures of DR-29 and DR-35
+come from ``signoff sim`` on commit 4fec632. Those of DR-30 to DR-34 were
+read or worked out from the project's tables and layout script, the kit's
+Liberty and the flow's scripts, and none of them was simulated. DR-30 to DR-34 bear on the drawn
+periphery, the placed control and the views of later work, and each is
+covered when its part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR-29
+     - high
+     - The receiver's low-Vt input device NI was widened to 4.5 um for the
+       read of one (DR-21), so on a read of zero the high-Vt 0.42/0.5
+       pull-up PI alone raises RXB. In ``access`` at fnsp and -40 C on the
+       extracted compact array RBL reaches zero within 0.6 ns of RWL, but
+       RXB then rises as a ramp of about 3 ns into the gates of the output
+       stage, so access is 4.10 ns at nominal mismatch, 2.11 ns of it from
+       RBL to the receiver. The read path bench at the same point, which the
+       readpath rows do not cover, gave for the read of zero a mean of
+       4.50 ns, a sigma of 0.21 ns and a worst sample of 5.13 ns in 200,
+       so mean plus 4 sigma is 5.34 ns, and for the read of one a mean of
+       2.25 ns and a sigma of 0.04 ns (schematic read path with the
+       compact array's extracted wiring).
+     - The read path gets its rows at fnsp and -40 C for both values. The
+       receiver's pull-up (PI) and the load on its output (RXB, which
+       drives the keeper PK and the isolation NOR) are the lever, changed
+       until the read of zero holds, with the read of one at ss and snfp
+       as the other side of the trade. That read has about 1 ns to spare at mean
+       plus 4 sigma (3.96 ns at ss in run C15, schematic read path).
+     - ``readpath`` at ss, snfp and fnsp, -40 C, 200 samples each, with
+       mean plus 4 sigma of both values within 5 ns. ``access`` at every
+       corner.
+   * - DR-30
+     - high
+     - This finding concerns the placed control. The kit's OpenROAD flow
+       removes buffers ahead of timing-driven global placement
+       (remove_buffers) unless they are kept, so a control block placed
+       by it would lose the delay cells ahead of the write input flops,
+       the delay gate on SLEEP, the write timer's delay cell and the
+       buffer ahead of the write clock. Without the input delays the hold
+       of the write pins returns to about +0.2 ns at ff, against 0.14 to
+       0.20 ns of clock-to-Q in a host flop, which is the race of DR-22.
+       Without the timer's cell the release lead falls to about 0.15 ns
+       at ff. The flow's hold repair sees only the block's SDC, whose
+       input delays are 2 ns as both minimum and maximum, so it finds
+       nothing to mend, and the inputs bench, which types its own copy of
+       the path, would still pass.
+     - Every timing cell of the control is kept (dont_touch), the ports
+       are not buffered, the clock buffers are placed as designed instead
+       of being rebuilt by clock-tree synthesis, and the SDC's minimum
+       input delay is the fastest clock-to-Q of a host flop, so that hold
+       repair sees the host.
+     - Covered when the control is placed: LVS of the whole macro against
+       the schematic, cell by cell and count by count, and ``inputs``,
+       the march at ff at both temperature ends and ``wtiming`` on the
+       extraction of the routed block.
+   * - DR-31
+     - high
+     - This finding concerns the Liberty view of later work. signoff's
+       models checks simulate each table of a Liberty view again at its
+       grid points and between them, and each setup and hold at its value
+       and 30 % short, one bit of a bus at a time. For this macro that is
+       about 400 whole-macro transients at three corners, near 37,000 s
+       of CPU at about 90 s a run, against 11,148 s for the whole
+       sign-off of run T2E and the about 1,900 s of CPU that T2E left
+       within CI's 120 minutes on two cores.
+     - The Liberty is built from the project's own characterisation, with
+       its figures taken from runs that CI already makes (``access`` for
+       clock to RDATA, ``inputs`` for setup and hold, ``sleep`` for
+       leakage) and held to them in CI by the smallest check of the
+       project's own. signoff's full models check of the Liberty is a
+       long run outside CI, recorded with its verdict, and a row in
+       ``signoff/pending`` gives its reason.
+     - Covered when the Liberty is written: the long run recorded in
+       ``doc/long_runs.rst`` with its verdict, and the project's own
+       check in CI.
+   * - DR-32
+     - medium
+     - This finding concerns the whole-macro extraction of the drawn
+       periphery. A flat extraction names a net x1_n where the schematic
+       has x1.n, and every macro bench sets or probes hierarchical names:
+       the 512 latch nodes set by ``.ic`` in each stimulus file, the nodes
+       of the dummy rows, the latch read-back of ``wake``, the write
+       drivers' enables in ``wtiming``, the receiver outputs in
+       ``access``, and the predecoder nodes of the start margin in
+       ``wtiming``, which are gone once the predecoders are placed kit
+       cells. On the extraction the latches would start unset and the
+       read-back would read vectors that do not exist.
+     - Stimulus and probe names are taken from the netlist that is
+       simulated, every node that a bench sets or probes is labelled in
+       the layout, and the start margin is measured at a node that
+       survives placement.
+     - Covered when the whole macro is extracted: a test that every
+       ``.ic``, save and meas node of each macro deck exists in the
+       netlist that signoff simulates, and the sign-off on the
+       whole-macro extraction.
+   * - DR-33
+     - medium
+     - This finding concerns the drawn row drivers. The real wordlines run
+       only across bit columns 0 to 15, and on each side 7.09 um separate
+       them from the array's edge. That space holds a tap column, a dummy
+       column whose own WWL and RWL segments are tied to VSS on the same
+       metal1 tracks, and a tap column with no wordline metal, whose VDD
+       and VDDV straps are 0.14 um apart. Row drivers abutted at the edge
+       would short all 32 wordlines to VSS, and tying the real lines to
+       the dummy gates instead would let each dummy read inverter drive
+       its RBL, which is tied to VSS, for the whole cycle.
+     - The dummy column on a driver's side becomes a variant with its
+       gates tied to VSS inside the cell and no wordline metal, so the
+       real lines continue on metal1 to the edge, or that side has no
+       dummy column.
+     - Covered when the row strips are drawn: DRC and LVS of the
+       assembled core, and ``march`` and ``access`` on its extraction.
+   * - DR-34
+     - medium
+     - This finding concerns the placed control. In the schematic every
+       kit cell of the control on VDDV has its VPB on VDD, but the kit's
+       tap cell (tapvpwrvgnd_1) ties the n-well to VPWR and the flow's
+       power grid joins VPB to the block's supply. In a block on VDDV the
+       n-well would then sit on VDDV and LVS would fail on the body of
+       every PMOS. Moving VPB to VDDV in the schematic instead would put
+       about 1,000 um2 of n-well capacitance on VDDV and take the back
+       bias off those PMOS, which moves the droop, the wake and the
+       power-down current.
+     - The n-wells stay on VDD as in the schematic, through a tap cell
+       with its own well pin and a power-grid script of the project's
+       that ties VPB to VDD and VPWR to VDDV. If VPB moves to VDDV in the
+       schematic instead, every row that it moves is run again.
+     - Covered when the control is placed: LVS of the whole macro, and
+       ``wake``, ``sleep`` and ``wtiming`` on its extraction.
+   * - DR-35
+     - medium
+     - The droop row wtiming_droop (36.3 mV at snfp in run C15, extracted
+       compact array) is measured while the read port stays on row 7, so
+       RWL, RBL, the receivers and RDATA are still while the written
+       row's WWL is high. In the march's traffic, which reads another row
+       in every cycle, VDDV fell 44.3 mV below VDD during its second
+       write at snfp (extracted compact array), 0.7 mV inside the 45 mV at
+       which ``write1`` searches the write-one margin. A read whose word
+       differs from the last on every bit, beside a write that flips every
+       bit, would draw more.
+     - The droop is judged in ``wtiming`` with a read beside the write
+       whose RBL, receivers and RDATA all switch in that cycle. If the
+       droop passes 45 mV, the header or the write's timing is changed,
+       or the write-one margin is searched at the droop measured.
+     - ``wtiming`` at snfp with that read beside the write, and the row
+       wtiming_droop judged on it.
+
+Candidates that could not be shown failing were the bridge delays of the
+d_cosim sequencer against a routed sequencer, IR drop along the VDDV
+straps, which an extraction of capacitance alone cannot show, the whole
+macro's area against the flip-flop array, the delay of RWL at its far
+end, wire on WPH and the predecoded lines eroding the release lead,
+latch-up distance in the row strips, and the shielding of RBL past the
+write driver.
