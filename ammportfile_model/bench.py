@@ -33,9 +33,10 @@ BATCH = 10
 # batch, counted up by ten for each supply and by one for each batch
 SEEDS = {"write1": 101, "hold": 211, "readtime": 503}
 
-# Whole-path supplies of each corner, none of them fitted. Near 1.45 V the
-# read of one at ss and snfp nears the poles of its stages' fits, so those
-# two corners are compared there alone, where the model is least sure.
+# Whole-path supplies of each corner at its own temperature, none of them
+# fitted. Near 1.45 V the read of one at ss and snfp nears the poles of its
+# stages' fits, so those two corners are compared there alone, where the
+# model is least sure.
 COMPARE = {
     "tt":   (1.8,),
     "ss":   (1.45,),
@@ -43,6 +44,18 @@ COMPARE = {
     "snfp": (1.45,),
     "fnsp": (1.6,),
 }
+
+# Whole-path supplies away from a corner's own temperature. The read of zero
+# is slowest at fnsp and -40 C. A run here fits only the read stages' blocks
+# and runs the whole path, because the margins and Vmin belong to the
+# corner's own run.
+COMPARE_AWAY = {
+    ("fnsp", -40): (1.45,),
+}
+
+# Model access is written from the lowest whole-path supply of any run, so
+# that every corner's line reaches the lowest transistor point
+CURVE_STEP_V = 0.01
 
 # Unselected cells on a read bit line, 15 rows and 2 dummy rows
 UNSELECTED = 17
@@ -416,14 +429,27 @@ def supply_header(header, supply):
     return changed
 
 
-def comparison_supplies(corner):
+def comparison(corner, temp):
+    """(whole-path supplies, scope) of a run, scope "access" away from the
+    corner's own temperature and "full" at it."""
     if corner not in COMPARE:
         raise MeasurementError(f"no whole-path supply set for corner {corner}")
-    supplies = COMPARE[corner]
+    if not np.isfinite(temp):
+        raise MeasurementError(f"corner {corner}: temperature {temp} is not a number")
+    away = COMPARE_AWAY.get((corner, round(temp)))
+    supplies, scope = (away, "access") if away else (COMPARE[corner], "full")
     fitted = [supply for supply in supplies if any(abs(supply - point) < 1e-6 for point in SUPPLIES)]
     if fitted:
-        raise MeasurementError(f"corner {corner}: whole-path supply {fitted[0]} V is a fitted supply")
-    return supplies
+        raise MeasurementError(f"corner {corner} at {temp:g} C: whole-path supply {fitted[0]} V is a fitted supply")
+    return supplies, scope
+
+
+def curve_supplies():
+    """Supplies of the written access curve, from the lowest whole-path
+    supply of any run to the highest fitted one."""
+    compared = [supply for supplies in (*COMPARE.values(), *COMPARE_AWAY.values()) for supply in supplies]
+    low = min(*compared, *SUPPLIES)
+    return np.round(np.arange(low, max(SUPPLIES) + 1e-9, CURVE_STEP_V), 4)
 
 
 def run_whole_path(settings, supply):
@@ -555,87 +581,69 @@ def supply_name(supply):
     return f"{supply:.3f}".replace(".", "v").rstrip("0")
 
 
+def access_points(fits, whole):
+    """Model against the whole path at each compared supply, and the worst."""
+    points = []
+    for supply, cases in whole.items():
+        model_ns = float(model.access_time(fits, supply)) * 1e9
+        transistor_ns = max(cases.values()) * 1e9
+        if not np.isfinite(model_ns):
+            raise model.ModelError(f"the model gives no access time at {supply} V")
+        points.append({"supply_v": supply, "model_ns": model_ns, "transistor_ns": transistor_ns,
+                       "error_pct": model.error_pct(model_ns, transistor_ns)})
+    if not points:
+        raise MeasurementError("no whole-path point")
+    return points, max(points, key=lambda point: point["error_pct"])
+
+
+def access_curve(fits):
+    supplies = curve_supplies()
+    times = [float(model.access_time(fits, supply)) * 1e9 for supply in supplies]
+    if not np.all(np.isfinite(times)):
+        raise model.ModelError(f"the model's access is not finite from {supplies[0]} V to {supplies[-1]} V")
+    return supplies.tolist(), times
+
+
 def main():
     started = time.time()
     settings = environment()
     folder = settings["dir"]
     (folder / ".spiceinit").write_text(SPICEINIT)
     wiring = extracted_wiring(settings["netlist"])
-    compared = comparison_supplies(settings["corner"])
+    compared, scope = comparison(settings["corner"], settings["temp"])
 
     delays, pulses = run_blocks(settings, wiring)
     whole = {supply: run_whole_path(settings, supply) for supply in compared}
-    samples = run_margins(settings, wiring, pulses)
-    reads = run_readtime(settings, wiring)
+    if scope == "full":
+        samples = run_margins(settings, wiring, pulses)
+        reads = run_readtime(settings, wiring)
 
     # Access at each unfitted supply
     fits = {case: [model.fit_alpha_power(SUPPLIES, delays[case][stage]) for stage in STAGES] for case in CASES}
-    points = []
-    for supply, cases in whole.items():
-        model_ns = model.access_time(fits, supply) * 1e9
-        transistor_ns = max(cases.values()) * 1e9
-        points.append({"supply_v": supply, "model_ns": model_ns, "transistor_ns": transistor_ns,
-                       "error_pct": model.error_pct(model_ns, transistor_ns)})
-    worst = max(points, key=lambda point: point["error_pct"])
+    points, worst = access_points(fits, whole)
+    curve_v, curve_ns = access_curve(fits)
 
-    # Bit failure
-    terms = {name: model.margin_fit(SUPPLIES, samples[name]) for name in MARGINS}
-    for case in CASES:
-        terms[case] = model.read_fit(SUPPLIES, reads[case], fits[case][STAGES.index("clk_rwl")])
-    vmin, bound = model.vmin(terms)
-    limiting = max(terms, key=lambda name: float(model.margin_failure(terms[name], vmin)))
-
-    # Parameters, per corner
-    print(f"corner {settings['corner']}, {settings['vdd']} V, {settings['temp']} C", file=sys.stderr)
+    print(f"corner {settings['corner']}, {settings['vdd']} V, {settings['temp']} C, {scope}", file=sys.stderr)
     for case in CASES:
         for stage, (k, vt, alpha) in zip(STAGES, fits[case]):
             residual = model.fit_error_pct(SUPPLIES, delays[case][stage], (k, vt, alpha))
             print(f"{case} {stage}: k {k * 1e9:.4g} ns, Vt {vt:.3f} V, alpha {alpha:.3f}, "
                   f"fit error {residual:.2f} %", file=sys.stderr)
-    for name, fit in terms.items():
-        print(f"{name}: mean {fit['mean_fit'][0]:.4f} V/V x {fit['mean_fit'][1]:+.4f} V, "
-              f"sigma {fit['sigma_fit'][0]:.4f} V/V x {fit['sigma_fit'][1]:+.4f} V", file=sys.stderr)
     for point in points:
         print(f"whole path at {point['supply_v']} V: model {point['model_ns']:.3f} ns, "
               f"transistors {point['transistor_ns']:.3f} ns, error {point['error_pct']:.2f} %", file=sys.stderr)
-    print(f"vmin_1ppm_v is {bound + ' ' if bound else ''}{vmin:.4f} V, set by {limiting}", file=sys.stderr)
 
-    # Access is drawn within the sampled supplies, and the failure curve
-    # runs on below them to show the extrapolation that Vmin may need
-    access_grid = np.round(np.arange(SUPPLIES[0], SUPPLIES[-1] + 1e-9, 0.01), 4)
-    failure_grid = np.round(np.arange(1.3, 2.0 + 1e-9, 0.01), 4)
     record = {
         "corner": settings["corner"], "process": settings["process"], "vdd": settings["vdd"],
-        "temp": settings["temp"], "supplies": list(SUPPLIES), "samples": SAMPLES, "wiring_f": wiring,
+        "temp": settings["temp"], "scope": scope, "supplies": list(SUPPLIES), "wiring_f": wiring,
         "write_pulse_ns": [pulse * 1e9 for pulse in pulses],
         "stages": [{"name": stage, "case": case, "delay_ns": [value * 1e9 for value in delays[case][stage]],
                     "k_ns": k * 1e9, "vt_v": vt, "alpha": alpha,
                     "fit_error_pct": model.fit_error_pct(SUPPLIES, delays[case][stage], (k, vt, alpha))}
                    for case in CASES for stage, (k, vt, alpha) in zip(STAGES, fits[case])],
-        "access": {"curve_v": access_grid.tolist(),
-                   "curve_ns": [model.access_time(fits, supply) * 1e9 for supply in access_grid],
+        "access": {"curve_v": curve_v, "curve_ns": curve_ns,
                    "points": points, "worst": worst, "error_pct": worst["error_pct"]},
-        "margins": [{"name": name, "label": LABELS[name], "supplies": list(SUPPLIES),
-                     "samples_v": samples[name], **terms[name]} for name in MARGINS],
-        "reads": [{"name": case, "label": LABELS[case], "supplies": list(SUPPLIES),
-                   "samples_ns": [[value * 1e9 for value in values] for values in reads[case]],
-                   "mean_ns": [value * 1e9 for value in terms[case]["mean_s"]],
-                   "sigma_ns": [value * 1e9 for value in terms[case]["sigma_s"]],
-                   "k_ns": terms[case]["time_fit"][0] * 1e9, "vt_v": terms[case]["time_fit"][1],
-                   "alpha": terms[case]["time_fit"][2],
-                   "shift_mean_v": terms[case]["shift_mean_v"], "shift_sigma_v": terms[case]["shift_sigma_v"],
-                   "mean_fit": terms[case]["mean_fit"], "sigma_fit": terms[case]["sigma_fit"],
-                   "clock_to_rdata_ns_at_vmin": float(model.read_time(terms[case], vmin)) * 1e9}
-                  for case in CASES],
-        "failure": {"curve_v": failure_grid.tolist(),
-                    "log10_p_bit": [float(np.log10(max(model.bit_failure(terms, supply), 1e-300)))
-                                    for supply in failure_grid],
-                    "log10_p": {name: [float(np.log10(max(model.margin_failure(terms[name], supply), 1e-300)))
-                                       for supply in failure_grid] for name in terms}},
-        "vmin_1ppm_v": vmin, "vmin_bound": bound, "vmin_limited_by": limiting,
     }
-    (folder / "model.json").write_text(json.dumps(record, indent=1))
-
     figures = [
         ("access_error_pct",   worst["error_pct"]),
         ("model_access_ns",    worst["model_ns"]),
@@ -644,11 +652,50 @@ def main():
     ]
     for point in points:
         figures.append((f"access_error_{supply_name(point['supply_v'])}_pct", point["error_pct"]))
-    figures += [
-        ("vmin_1ppm_v",        vmin),
-        ("read1_ns_at_vmin",   float(model.read_time(terms["read1"], vmin)) * 1e9),
-        ("write_pulse_ns",     pulses[0] * 1e9),
-    ]
+
+    # Bit failure, at the corner's own temperature only
+    if scope == "full":
+        terms = {name: model.margin_fit(SUPPLIES, samples[name]) for name in MARGINS}
+        for case in CASES:
+            terms[case] = model.read_fit(SUPPLIES, reads[case], fits[case][STAGES.index("clk_rwl")])
+        vmin, bound = model.vmin(terms)
+        limiting = max(terms, key=lambda name: float(model.margin_failure(terms[name], vmin)))
+        for name, fit in terms.items():
+            print(f"{name}: mean {fit['mean_fit'][0]:.4f} V/V x {fit['mean_fit'][1]:+.4f} V, "
+                  f"sigma {fit['sigma_fit'][0]:.4f} V/V x {fit['sigma_fit'][1]:+.4f} V", file=sys.stderr)
+        print(f"vmin_1ppm_v is {bound + ' ' if bound else ''}{vmin:.4f} V, set by {limiting}", file=sys.stderr)
+
+        # The failure curve runs on below the sampled supplies to show the
+        # extrapolation that Vmin may need
+        failure_grid = np.round(np.arange(1.3, 2.0 + 1e-9, 0.01), 4)
+        record.update({
+            "samples": SAMPLES,
+            "margins": [{"name": name, "label": LABELS[name], "supplies": list(SUPPLIES),
+                         "samples_v": samples[name], **terms[name]} for name in MARGINS],
+            "reads": [{"name": case, "label": LABELS[case], "supplies": list(SUPPLIES),
+                       "samples_ns": [[value * 1e9 for value in values] for values in reads[case]],
+                       "mean_ns": [value * 1e9 for value in terms[case]["mean_s"]],
+                       "sigma_ns": [value * 1e9 for value in terms[case]["sigma_s"]],
+                       "k_ns": terms[case]["time_fit"][0] * 1e9, "vt_v": terms[case]["time_fit"][1],
+                       "alpha": terms[case]["time_fit"][2],
+                       "shift_mean_v": terms[case]["shift_mean_v"], "shift_sigma_v": terms[case]["shift_sigma_v"],
+                       "mean_fit": terms[case]["mean_fit"], "sigma_fit": terms[case]["sigma_fit"],
+                       "clock_to_rdata_ns_at_vmin": float(model.read_time(terms[case], vmin)) * 1e9}
+                      for case in CASES],
+            "failure": {"curve_v": failure_grid.tolist(),
+                        "log10_p_bit": [float(np.log10(max(model.bit_failure(terms, supply), 1e-300)))
+                                        for supply in failure_grid],
+                        "log10_p": {name: [float(np.log10(max(model.margin_failure(terms[name], supply), 1e-300)))
+                                           for supply in failure_grid] for name in terms}},
+            "vmin_1ppm_v": vmin, "vmin_bound": bound, "vmin_limited_by": limiting,
+        })
+        figures += [
+            ("vmin_1ppm_v",        vmin),
+            ("read1_ns_at_vmin",   float(model.read_time(terms["read1"], vmin)) * 1e9),
+            ("write_pulse_ns",     pulses[0] * 1e9),
+        ]
+    (folder / "model.json").write_text(json.dumps(record, indent=1))
+
     print_figures(figures)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"run usage: cpu {usage.ru_utime + usage.ru_stime:.1f} s, peak {usage.ru_maxrss / 1024:.0f} MiB",

@@ -93,9 +93,11 @@ within the cycle. It stays a row of the read headroom bench.
 ==============
 
 The bench runs once at every corner of the specification and simulates
-the decks listed below, all with the corner's models and temperature. The
-schematic cells come from ``$SIGNOFF_NETLIST``, and the array's wiring is
-summed from the extracted array in the same netlist.
+the decks listed below, all with the corner's models and temperature. It
+runs once more at fnsp and -40 °C, where it simulates only the blocks and
+the whole path (section 3). The schematic cells come from
+``$SIGNOFF_NETLIST``, and the array's wiring is summed from the extracted
+array in the same netlist.
 
 =============  ==========================================================  ===============  ==========
 Deck           Contents                                                    Supplies         Samples
@@ -103,8 +105,7 @@ Deck           Contents                                                    Suppl
 blocks         read clock buffer, read decoder, row 15 and two columns of  3                nominal
                18 cells with RWL, RBL and the receivers, RDATA into a
                capture flop, and the write timer and write decoder
-whole path     the access bench on the extracted array                     1 or 2, section  nominal
-                                                                           3
+whole path     the access bench on the extracted array                     1, section 3     nominal
 write1         write-one margin within the write pulse, as the write-one   3                50
                bench, WWL searched in 10 halvings
 hold           hold noise margin in power-down, as the hold bench          3                50
@@ -172,28 +173,48 @@ because every copy waits for the slowest to converge at each point.
 
 The whole path is the access bench on the extracted array, with the write
 of the inverse word into row 0 beside the timed read, run at the supplies
-listed below at the corner's own temperature. None of them is a fitted
-supply, and the bench fails if a corner has no supply here, if one of
-them is fitted or if the write beside the read misses a bit.
+listed below. None of them is a fitted supply, and the bench fails if a
+run has no supply here, if one of them is fitted or if the write beside
+the read misses a bit.
 
-======  ==================  ==============================================
-Corner  Supplies (V)        Reason
-======  ==================  ==============================================
-tt      1.8                 the corner's own supply, between fitted points
-ss      1.45                below the fitted points, near the stops of
-                            the read of one's stages (1.385 V)
-ff      1.85                between fitted points
-snfp    1.45                below the fitted points, near the stops of
-                            the read of one's stages (1.336 V)
-fnsp    1.6                 between fitted points
-======  ==================  ==============================================
+======  ================  ============  ============================================
+Corner  Temperature (°C)  Supply (V)    Reason
+======  ================  ============  ============================================
+tt      27                1.8           the corner's own supply, between fitted
+                                        points
+ss      -40               1.45          below the fitted points, near the stops of
+                                        the read of one's stages (1.385 V)
+ff      85                1.85          between fitted points
+snfp    -40               1.45          below the fitted points, near the stops of
+                                        the read of one's stages (1.336 V)
+fnsp    85                1.6           between fitted points
+fnsp    -40               1.45          the macro's slowest read, a read of zero,
+                                        below the fitted points
+======  ================  ============  ============================================
 
-The model_access_error figure of a corner is the worst error over its
+The model_access_error figure of a run is the worst error over its
 supplies, and the error at each supply is printed too. Run V1 also
 compared ss and snfp at 1.6 V, where the errors were 9.4 % and 8.6 %
 against 7.3 % and 10.7 % at 1.45 V. The 1.6 V runs were then dropped to
 pay for the bench's CPU, since they lie between fitted points as tt, ff
 and fnsp do.
+
+The read of zero at fnsp and -40 °C is the slowest read of the macro
+(4.098 ns at 1.5 V in run C15), while the corner's own temperature is
+85 °C. That point is therefore judged by a row of the project's own,
+model_access_error_fnsp_cold, against the same 15 %. Its run fits the
+read stages from the blocks deck at the three supplies and runs the whole
+path once. It leaves out the write-one, hold and read time samples,
+because the margins and Vmin are judged at the corner's own temperature.
+Note that ``signoff sim ... model --corner C`` gives this row's -40 °C to
+any corner that it names, so at every corner but fnsp it runs the whole
+bench a second time at -40 °C. Giving ``--at temp=`` the corner's own
+temperature runs it once.
+
+The model's access is written for the datasheet's plot from the lowest
+whole-path supply of any run (1.45 V) to 1.95 V at every run, so that each
+line reaches the lowest transistor point. Below 1.5 V the line is an
+extrapolation of the fitted laws, and the plot draws it dotted there.
 
 4. Results
 ==========
@@ -237,6 +258,33 @@ is that of run V1, with the patch applied, the bench at snfp gave 1.730 V,
 set by the write of a one, whose mean margin at 1.5 V fell to -69 mV
 (run F1, 1,070 s of CPU).
 
+Runs MF1 to MF3 are ``signoff sim signoff/ammportfile.toml model`` on
+commit 468e39b with the run at fnsp and -40 °C added, and with the
+receiver as committed there. MF1 ran fnsp at -40 °C alone
+(``--corner fnsp --at temp=-40``), MF2 ran fnsp (``--corner fnsp``), which
+runs the corner at 85 °C and again at -40 °C for the row above, and MF3
+ran ss (``--corner ss --at temp=-40``). Their figures, listed below, come
+from the model fitted on the schematic blocks with the compact array's
+extracted wiring, against the whole path on the extracted compact array
+with the schematic periphery. The figures at fnsp and 85 °C and at ss are
+those of run C15 to the printed digit.
+
+=====  ======  ================  ==========  ==========  ===============  =========  ========  ===========
+Run    Corner  Temperature (°C)  Supply (V)  Model (ns)  Whole path (ns)  Error (%)  CPU (s)   Peak (MiB)
+=====  ======  ================  ==========  ==========  ===============  =========  ========  ===========
+MF1    fnsp    -40               1.45        4.600       4.999            8.0        184       2997
+MF2    fnsp    85                1.6         2.299       2.470            6.9        453       2997
+MF2    fnsp    -40               1.45        4.600       4.999            8.0        219       2997
+MF3    ss      -40               1.45        3.562       3.949            9.8        528       2997
+=====  ======  ================  ==========  ==========  ===============  =========  ========  ===========
+
+At fnsp and -40 °C the model lies 8.0 % below the whole path, within the
+15 % of the row, and the read of zero is the slower read in both. Its last
+stage, RBL to RDATA, fits with Vt near 1.23 V and takes 2.23 ns of the
+model's 3.72 ns at 1.5 V, so it grows fastest towards 1.45 V. At 1.45 V
+the model gives 1.37 ns from the clock to RWL and 2.89 ns from RBL to
+RDATA, against 1.52 ns and 3.13 ns on the whole path (MF1).
+
 .. include:: model_tables.rst
    :start-after: .. section access
    :end-before: .. end access
@@ -273,6 +321,12 @@ snfp    111     727         81      149   65        1134   2749
 fnsp    68      241         66      89    50        514    2749
 total   468     2150        392     577   266       3854   2749
 ======  ======  ==========  ======  ====  ========  =====  ===========
+
+The run at fnsp and -40 °C adds one whole-macro run to the sign-off. In
+run MF1 it took 184 s of CPU with a peak of 2,997 MiB, of which the whole
+path took 119 s and the three blocks decks 65 s. In run MF2, which ran
+beside MF3, it took 219 s, against 453 s for the whole bench at fnsp and
+85 °C, of which the write-one, hold and read time samples took 262 s.
 
 The machine ran other simulations beside V1, and a run is charged far more
 under that load than in run C7, in which the bench of five corners took

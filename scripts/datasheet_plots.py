@@ -206,12 +206,13 @@ def need(data, key, path, kind=None):
 
 
 def read_models(folder):
-    """{corner: model} of every model.json, or None when the run has no
-    model bench at all."""
+    """Every model.json of the run, or None when the run has no model bench
+    at all. A record of scope "full" is a corner at its own temperature and
+    holds the margins; one of scope "access" compares access alone."""
     place = folder / "spec" / "model"
     if not place.is_dir():
         return None
-    models = {}
+    models = []
     for run in sorted(place.iterdir()):
         path = run / "model.json"
         if not path.is_file():
@@ -220,65 +221,114 @@ def read_models(folder):
             model = json.loads(path.read_text())
         except json.JSONDecodeError as error:
             raise PlotError(f"{path}: {error}") from None
-        corner = need(model, "corner", path)
+        need(model, "corner", path)
         need(model, "vdd", path, "number")
+        need(model, "temp", path, "number")
+        need(model, "supplies", path, "numbers")
+        scope = need(model, "scope", path)
+        if scope not in ("full", "access"):
+            raise PlotError(f"{path}: scope is {scope!r}, not full or access")
         access = need(model, "access", path)
         curve_v = need(access, "curve_v", path, "numbers")
         if len(need(access, "curve_ns", path, "numbers")) != len(curve_v):
             raise PlotError(f"{path}: curve_v and curve_ns differ in length")
+        if sorted(curve_v) != curve_v:
+            raise PlotError(f"{path}: curve_v is not in rising order")
         points = need(access, "points", path)
         if not isinstance(points, list) or not points:
             raise PlotError(f"{path}: no whole-path point")
         for point in points:
             need(point, "supply_v", path, "number")
             need(point, "transistor_ns", path, "number")
-        for margin in need(model, "margins", path):
-            need(margin, "name", path)
-            supplies = need(margin, "supplies", path, "numbers")
-            samples = need(margin, "samples_v", path)
-            if len(samples) != len(supplies):
-                raise PlotError(f"{path}: {margin['name']} has {len(samples)} sample sets for {len(supplies)} supplies")
-            for values in samples:
-                need({"samples_v": values}, "samples_v", path, "numbers")
-        models[corner] = model
+        if scope == "full":
+            for margin in need(model, "margins", path):
+                need(margin, "name", path)
+                supplies = need(margin, "supplies", path, "numbers")
+                samples = need(margin, "samples_v", path)
+                if len(samples) != len(supplies):
+                    raise PlotError(f"{path}: {margin['name']} has {len(samples)} sample sets for "
+                                    f"{len(supplies)} supplies")
+                for values in samples:
+                    need({"samples_v": values}, "samples_v", path, "numbers")
+        model["path"] = str(path)
+        models.append(model)
     if not models:
         raise PlotError(f"{place}: no model runs")
+    seen = {}
+    for model in models:
+        key = (model["corner"], model["temp"]) if model["scope"] == "access" else model["corner"]
+        if key in seen:
+            raise PlotError(f"{model['path']}: the same run as {seen[key]}")
+        seen[key] = model["path"]
     return models
+
+
+def full(models):
+    """{corner: record} of the corners' own runs."""
+    return {model["corner"]: model for model in models if model["scope"] == "full"}
 
 
 def ordered(models):
     rank = {corner: index for index, corner in enumerate(COLOURS)}
-    return sorted(models.items(), key=lambda item: (rank.get(item[0], len(rank)), item[0]))
+    return sorted(models, key=lambda model: (rank.get(model["corner"], len(rank)), model["corner"],
+                                             model["scope"] != "full", model["temp"]))
+
+
+def supply_list(values):
+    words = [f"{value:g}" for value in sorted(set(values))]
+    return ", ".join(words[:-1]) + " and " + words[-1] if len(words) > 1 else words[0]
 
 
 def plot_access_supply(run, models, root, out):
+    lowest = min(point["supply_v"] for model in models for point in model["access"]["points"])
     figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
-    for corner, model in ordered(models):
+    fitted = set()
+    for model in ordered(models):
         access = model["access"]
-        colour = COLOURS.get(corner, "#808080")
-        axis.plot(access["curve_v"], access["curve_ns"], color=colour, linewidth=1.2, label=f"{corner} model")
+        curve_v, curve_ns = np.array(access["curve_v"]), np.array(access["curve_ns"])
+        if curve_v[0] > lowest + 1e-6:
+            raise PlotError(f"{model['path']}: the model's line starts at {curve_v[0]:g} V, above the "
+                            f"transistor point at {lowest:g} V")
+        fitted.update(model["supplies"])
+        low = min(model["supplies"])
+        colour = COLOURS.get(model["corner"], "#808080")
+        label = f"{model['corner']} {model['temp']:g} °C"
+        style, marker = ("-", "o") if model["scope"] == "full" else ("--", "s")
+
+        # Solid or dashed within the fitted supplies, dotted below them
+        inside, below = curve_v >= low - 1e-9, curve_v <= low + 1e-9
+        axis.plot(curve_v[inside], curve_ns[inside], style, color=colour, linewidth=1.2, label=f"{label} model")
+        if below.sum() > 1:
+            axis.plot(curve_v[below], curve_ns[below], ":", color=colour, linewidth=1.2)
         axis.plot([point["supply_v"] for point in access["points"]],
-                  [point["transistor_ns"] for point in access["points"]], "o", color=colour, markersize=5,
-                  label=f"{corner} transistors")
+                  [point["transistor_ns"] for point in access["points"]], marker, color=colour, markersize=5,
+                  linestyle="none", label=f"{label} transistors")
     axis.axhline(spec_limit(root, "t_access"), color="black", linewidth=0.8, linestyle="--",
                  label="t_access limit")
     axis.set_xlabel("supply (V)")
     axis.set_ylabel("access time (ns)")
     axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=7, ncol=2)
+    axis.legend(fontsize=6, ncol=2)
     axis.set_title(f"Access against supply, run {run}: model lines, transistor points ({MACRO})", fontsize=9)
-    figure.tight_layout()
+    figure.text(0.5, 0.01, f"Lines are the model fitted at {supply_list(fitted)} V, dotted where extrapolated "
+                f"below {min(fitted):g} V. Points are the whole path.\nDashed lines and squares lie away "
+                f"from the corner's own temperature.", ha="center", va="bottom", fontsize=7)
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
     save(figure, out / "access_supply.png")
 
 
 def plot_margins(run, models, out):
+    models = full(models)
+    if not models:
+        raise PlotError("no model run at a corner's own temperature, so no margin samples")
     names = [margin["name"] for margin in next(iter(models.values()))["margins"]]
     figure, axes = plt.subplots(1, len(names), figsize=SIZE, dpi=DPI)
     axes = np.atleast_1d(axes)
     supplies = set()
     for axis, name in zip(axes, names):
         label = name
-        for corner, model in ordered(models):
+        for model in ordered(models.values()):
+            corner = model["corner"]
             found = [margin for margin in model["margins"] if margin["name"] == name]
             if len(found) != 1:
                 raise PlotError(f"{corner}: margin {name} appears {len(found)} times")

@@ -259,10 +259,79 @@ def test_run_without_model_draws_nothing(tmp_path, capsys):
 def test_garbled_model_fails(tmp_path, capsys):
     place = tmp_path / "spec" / "model" / "tt"
     place.mkdir(parents=True)
-    (place / "model.json").write_text(json.dumps({"corner": "tt", "vdd": 1.8,
+    (place / "model.json").write_text(json.dumps({"corner": "tt", "vdd": 1.8, "temp": 27, "scope": "full",
+                                                  "supplies": [1.5, 1.725, 1.95],
                                                   "access": {"curve_v": [1.5, 1.8], "curve_ns": [2.0]}}))
     assert datasheet_plots.main(["--run", "T1", "--out", str(tmp_path), str(tmp_path), "access_supply"]) == 1
     assert "differ in length" in capsys.readouterr().err
+
+
+def model_record(corner, temp, scope, low=1.45, point=1.45):
+    curve_v = [round(low + 0.05 * step, 2) for step in range(int(round((1.95 - low) / 0.05)) + 1)]
+    record = {"corner": corner, "vdd": 1.5, "temp": temp, "scope": scope, "supplies": [1.5, 1.725, 1.95],
+              "access": {"curve_v": curve_v, "curve_ns": [6.0 / supply for supply in curve_v],
+                         "points": [{"supply_v": point, "model_ns": 6.0 / point, "transistor_ns": 4.5}]}}
+    if scope == "full":
+        record["margins"] = [{"name": name, "label": name, "supplies": [1.5, 1.725, 1.95],
+                              "samples_v": [[0.10 + 0.001 * k for k in range(20)]] * 3}
+                             for name in ("write1", "hold")]
+    return record
+
+
+def model_run(tmp_path, records):
+    (tmp_path / "signoff").mkdir(exist_ok=True)
+    (tmp_path / "signoff" / "ammportfile.limits.toml").write_text(LIMITS)
+    for record in records:
+        place = tmp_path / "spec" / "model" / f"{record['corner']}_{record['temp']}"
+        place.mkdir(parents=True)
+        (place / "model.json").write_text(json.dumps(record))
+    return ["--run", "T1", "--root", str(tmp_path), "--out", str(tmp_path), str(tmp_path)]
+
+
+def test_access_plot_with_a_comparison_away_from_the_corner(tmp_path, monkeypatch):
+    drawn = []
+    original = datasheet_plots.plt.Axes.plot
+
+    def plot(axis, *arguments, **options):
+        drawn.append((options.get("label"), arguments))
+        return original(axis, *arguments, **options)
+
+    monkeypatch.setattr(datasheet_plots.plt.Axes, "plot", plot)
+    records = [model_record("ss", -40, "full", point=1.45), model_record("fnsp", 85, "full", point=1.6),
+               model_record("fnsp", -40, "access")]
+    assert datasheet_plots.main(model_run(tmp_path, records) + ["access_supply", "margins"]) == 0
+    assert (tmp_path / "access_supply.png").is_file() and (tmp_path / "margins.png").is_file()
+    lines = {label: arguments for label, arguments in drawn if label and label.endswith("model")}
+    assert set(lines) == {"ss -40 °C model", "fnsp 85 °C model", "fnsp -40 °C model"}
+    # Solid within the fitted supplies, and the dotted extrapolation below
+    assert min(lines["fnsp 85 °C model"][0]) == pytest.approx(1.5)
+    assert lines["fnsp -40 °C model"][2] == "--"
+    dotted = [arguments for label, arguments in drawn if not label and arguments[2:] == (":",)]
+    assert len(dotted) == 3 and all(min(arguments[0]) == pytest.approx(1.45) for arguments in dotted)
+
+
+def test_model_line_above_the_lowest_point_fails(tmp_path, capsys):
+    records = [model_record("ss", -40, "full"), model_record("fnsp", 85, "full", low=1.5, point=1.6)]
+    assert datasheet_plots.main(model_run(tmp_path, records) + ["access_supply"]) == 1
+    assert "starts at 1.5 V, above the transistor point at 1.45 V" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"scope": "sampled"}, "not full or access"),
+    ({"temp": "cold"}, "temp is not a number"),
+    ({"supplies": []}, "supplies is not a list of numbers"),
+])
+def test_garbled_comparison_record_fails(tmp_path, capsys, change, message):
+    records = [model_record("ss", -40, "full"), {**model_record("fnsp", -40, "access"), **change}]
+    assert datasheet_plots.main(model_run(tmp_path, records) + ["access_supply"]) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_record_without_scope_fails(tmp_path, capsys):
+    record = model_record("ss", -40, "full")
+    del record["scope"]
+    assert datasheet_plots.main(model_run(tmp_path, [record]) + ["access_supply"]) == 1
+    assert "no scope" in capsys.readouterr().err
 
 
 def test_missing_wake_table_fails(tmp_path, capsys):

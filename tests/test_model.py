@@ -2,6 +2,7 @@
 # test_model.py  access and bit-failure model, known answers
 # ==============================================================================
 
+import json
 import math
 
 import numpy as np
@@ -228,18 +229,105 @@ def test_read_that_never_ends_or_missing_wave_fails():
 # Whole-path supplies and batches
 # ------------------------------------------------------------------------------
 
+OWN_TEMPS = {"tt": 27, "ss": -40, "ff": 85, "snfp": -40, "fnsp": 85}
+
+
 def test_every_corner_is_compared_off_the_fitted_supplies():
-    for corner in ("tt", "ss", "ff", "snfp", "fnsp"):
-        assert bench.comparison_supplies(corner)
-    assert 1.45 in bench.COMPARE["ss"] and 1.45 in bench.COMPARE["snfp"]
+    for corner, temp in OWN_TEMPS.items():
+        supplies, scope = bench.comparison(corner, temp)
+        assert supplies and scope == "full"
+    assert bench.comparison("ss", -40) == ((1.45,), "full")
+    assert bench.comparison("snfp", -40.0) == ((1.45,), "full")
     with pytest.raises(MeasurementError):
-        bench.comparison_supplies("nokit")
+        bench.comparison("nokit", 27)
+
+
+def test_slowest_read_is_compared_alone_away_from_its_corner():
+    assert bench.comparison("fnsp", -40) == ((1.45,), "access")
+    assert bench.comparison("fnsp", -40.0) == ((1.45,), "access")
+    assert bench.comparison("fnsp", 85) == ((1.6,), "full")
+    with pytest.raises(MeasurementError):
+        bench.comparison("fnsp", float("nan"))
 
 
 def test_a_fitted_whole_path_supply_fails(monkeypatch):
     monkeypatch.setitem(bench.COMPARE, "ss", (1.6, 1.725))
     with pytest.raises(MeasurementError):
-        bench.comparison_supplies("ss")
+        bench.comparison("ss", -40)
+    monkeypatch.setitem(bench.COMPARE_AWAY, ("fnsp", -40), (1.5,))
+    with pytest.raises(MeasurementError):
+        bench.comparison("fnsp", -40)
+
+
+def test_access_curve_reaches_the_lowest_whole_path_supply(monkeypatch):
+    supplies = bench.curve_supplies()
+    assert supplies[0] == pytest.approx(1.45)
+    assert supplies[-1] == pytest.approx(1.95)
+    assert 1.5 in supplies.tolist()
+    monkeypatch.setitem(bench.COMPARE_AWAY, ("fnsp", -40), (1.4,))
+    assert bench.curve_supplies()[0] == pytest.approx(1.4)
+
+
+# Stages of a read of one that stops near 1.35 V and a faster read of zero
+STAGE_LAWS = {"read0": [(0.3e-9, 0.5, 1.3), (0.2e-9, 0.4, 1.2), (0.2e-9, 0.5, 1.3)],
+              "read1": [(0.3e-9, 0.5, 1.3), (0.05e-9, 1.35, 1.6), (0.2e-9, 0.5, 1.3)]}
+
+
+def test_access_points_of_known_laws():
+    slow = sum(model.alpha_power(1.45, *stage) for stage in STAGE_LAWS["read1"])
+    high = sum(model.alpha_power(1.8, *stage) for stage in STAGE_LAWS["read1"])
+    whole = {1.45: {"read0": 1e-9, "read1": slow * 1.1}, 1.8: {"read0": 0.5e-9, "read1": high / 0.75}}
+    points, worst = bench.access_points(STAGE_LAWS, whole)
+    assert points[0]["model_ns"] == pytest.approx(slow * 1e9)
+    assert points[0]["transistor_ns"] == pytest.approx(slow * 1.1e9)
+    assert points[0]["error_pct"] == pytest.approx(100 * (1 - 1 / 1.1))
+    assert worst["supply_v"] == 1.8
+    assert worst["error_pct"] == pytest.approx(25.0)
+    with pytest.raises(MeasurementError):
+        bench.access_points(STAGE_LAWS, {})
+
+
+class Called(Exception):
+    pass
+
+
+def refuse(*_arguments):
+    raise Called("margins or read samples simulated in a comparison run")
+
+
+def comparison_run(monkeypatch, tmp_path, corner, temp, whole_ns):
+    """The bench's main with its simulations replaced by known stage laws."""
+    settings = {"dir": tmp_path, "header": "header", "netlist": "cells", "vdd": 1.5, "corner": corner,
+                "temp": temp, "process": "sf"}
+    delays = {case: {stage: [float(model.alpha_power(supply, *law)) for supply in SUPPLIES]
+                     for stage, law in zip(bench.STAGES, laws)} for case, laws in STAGE_LAWS.items()}
+    monkeypatch.setattr(bench, "environment", lambda: settings)
+    monkeypatch.setattr(bench, "extracted_wiring", lambda netlist: {"c_rwl": 30e-15})
+    monkeypatch.setattr(bench, "run_blocks", lambda *_: (delays, [8.5e-9] * 3))
+    monkeypatch.setattr(bench, "run_whole_path", lambda _settings, supply: {"read0": whole_ns * 1e-9,
+                                                                              "read1": 1e-9})
+    monkeypatch.setattr(bench, "run_margins", refuse)
+    monkeypatch.setattr(bench, "run_readtime", refuse)
+    bench.main()
+
+
+def test_comparison_run_prints_access_alone(monkeypatch, tmp_path, capsys):
+    comparison_run(monkeypatch, tmp_path, "fnsp", -40.0, 2.0)
+    printed = capsys.readouterr().out
+    slow = sum(model.alpha_power(1.45, *stage) for stage in STAGE_LAWS["read1"]) * 1e9
+    figures = dict(line.split(" = ") for line in printed.strip().splitlines())
+    assert float(figures["access_error_pct"]) == pytest.approx(100 * abs(slow - 2.0) / 2.0, rel=1e-3)
+    assert float(figures["access_error_supply_v"]) == pytest.approx(1.45)
+    assert "vmin_1ppm_v" not in figures
+    record = json.loads((tmp_path / "model.json").read_text())
+    assert record["scope"] == "access" and "margins" not in record
+    assert record["access"]["curve_v"][0] == pytest.approx(1.45)
+    assert record["access"]["curve_ns"][0] == pytest.approx(slow, rel=1e-6)
+
+
+def test_run_at_the_corners_own_temperature_samples_the_margins(monkeypatch, tmp_path):
+    with pytest.raises(Called):
+        comparison_run(monkeypatch, tmp_path, "fnsp", 85.0, 2.0)
 
 
 def test_supply_header(tmp_path):

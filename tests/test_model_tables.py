@@ -16,7 +16,7 @@ spec.loader.exec_module(model_tables)
 
 def record(corner):
     return {
-        "corner": corner, "vdd": 1.5, "temp": -40,
+        "corner": corner, "vdd": 1.5, "temp": -40, "scope": "full",
         "stages": [{"name": name, "case": case, "delay_ns": [1.0, 0.9, 0.8], "k_ns": 0.3, "vt_v": 0.5, "alpha": 1.3}
                    for case in model_tables.CASES for name in model_tables.STAGES],
         "access": {"points": [{"supply_v": 1.6, "model_ns": 3.3, "transistor_ns": 3.5, "error_pct": 5.7}]},
@@ -29,11 +29,26 @@ def record(corner):
     }
 
 
-def tree(tmp_path, corners=model_tables.CORNERS):
+def away(corner="fnsp", temp=-40):
+    """A run that compares access alone, away from the corner's own temperature."""
+    entry = record(corner)
+    for name in ("margins", "reads", "vmin_1ppm_v", "vmin_bound", "vmin_limited_by"):
+        del entry[name]
+    entry.update({"scope": "access", "temp": temp})
+    entry["access"]["points"] = [{"supply_v": 1.45, "model_ns": 3.71, "transistor_ns": 4.35, "error_pct": 14.7}]
+    entry["stages"][0]["delay_ns"] = [1.234, 1.1, 1.0]
+    return entry
+
+
+def tree(tmp_path, corners=model_tables.CORNERS, extra=()):
     for corner in corners:
         folder = tmp_path / "spec" / "model" / corner
         folder.mkdir(parents=True)
         (folder / "model.json").write_text(json.dumps(record(corner)))
+    for entry in extra:
+        folder = tmp_path / "spec" / "model" / f"{entry['corner']}_temp_{entry['temp']}"
+        folder.mkdir(parents=True)
+        (folder / "model.json").write_text(json.dumps(entry))
     return tmp_path
 
 
@@ -70,4 +85,40 @@ def test_record_without_reads_or_points_fails(tmp_path):
     broken = record("ss")
     broken["access"]["points"] = []
     (root / "spec" / "model" / "ss" / "model.json").write_text(json.dumps(broken))
+    assert model_tables.main(["--run", "C9", "--out", str(tmp_path / "t.rst"), str(root)]) == 1
+
+
+def test_comparison_away_from_the_corners_temperature(tmp_path):
+    out = tmp_path / "tables.rst"
+    assert model_tables.main(["--run", "C9", "--out", str(out), str(tree(tmp_path, extra=[away()]))]) == 0
+    text = out.read_text()
+    access = text[text.index(".. section access"):text.index(".. end access")]
+    assert "and at fnsp and -40 C, where only the read stages were fitted" in access
+    rows = [line.split() for line in access.splitlines() if line.startswith("fnsp ")]
+    assert rows == [["fnsp", "1.6", "-40", "3.300", "3.500", "5.7"], ["fnsp", "1.45", "-40", "3.710", "4.350", "14.7"]]
+    stages = text[text.index(".. section stages"):text.index(".. end stages")]
+    assert "1.234 / 1.100 / 1.000" in stages
+    vmin = text[text.index(".. section vmin"):text.index(".. end vmin")]
+    assert len([line for line in vmin.splitlines() if line.startswith("fnsp ")]) == 1
+
+
+@pytest.mark.parametrize("change", [{"scope": "sampled"}, {"scope": None}, {"corner": "nokit"}])
+def test_garbled_comparison_record_fails(tmp_path, change):
+    entry = {**away(), **change}
+    if entry["scope"] is None:
+        del entry["scope"]
+    root = tree(tmp_path, extra=[entry])
+    assert model_tables.main(["--run", "C9", "--out", str(tmp_path / "t.rst"), str(root)]) == 1
+
+
+def test_second_full_run_of_a_corner_fails(tmp_path):
+    second = {**record("fnsp"), "temp": 27}
+    root = tree(tmp_path, extra=[second])
+    assert model_tables.main(["--run", "C9", "--out", str(tmp_path / "t.rst"), str(root)]) == 1
+
+
+def test_comparison_without_points_fails(tmp_path):
+    entry = away()
+    entry["access"]["points"] = []
+    root = tree(tmp_path, extra=[entry])
     assert model_tables.main(["--run", "C9", "--out", str(tmp_path / "t.rst"), str(root)]) == 1
