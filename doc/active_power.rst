@@ -9,7 +9,7 @@ Active power is measured by ``power`` at tt, 1.8 V and 27 C, with a write
 and a read of different rows every cycle at 100 MHz and the checkerboard
 and its inverse alternating, averaged over 20 cycles after five of warm-up.
 The specification allows 0.4 mW. The schematic with estimated wire loads
-gave 0.522 mW in run C1 of README.md, section 4, the first extracted array
+gave 0.522 mW in run C1 of ``doc/run_log.rst``, section 1, the first extracted array
 gave 0.848 mW in run C4 and 0.925 mW in run C12 once the input delay cells
 and the read path's mending were added, and the compact array gave
 0.823 mW in run C15 (0.821 mW in run Y1), so the row stands in ``signoff/pending``. Section 10
@@ -305,8 +305,8 @@ figure has no row at ff. Each march took 48 cycles and about 900 s of CPU.
 The following were not run again on either attempt: access, wake, sleep,
 hold, readhead, write1dc, celltrip, power at corners other than tt, the
 march at ss, ff, snfp and fnsp, the write timing at tt, ss and fnsp, the
-corner crossings, the planted faults and CI. README.md still gives the
-results of run C4.
+corner crossings, the planted faults and CI. The project's results
+therefore stayed those of run C4 (``doc/run_log.rst``, section 1).
 
 9.4 Verdict
 -----------
@@ -377,9 +377,9 @@ schematic periphery.
 ==========================================================  ==========  ==========================================
 Array and netlist                                           p_active    Run
 ==========================================================  ==========  ==========================================
-earlier array, present periphery                            0.925 mW    C12 of README.md
-compact array, each finger simulated as a device            0.821 mW    Y1 of README.md
-compact array, fingers merged, as signed off                0.823 mW    C15 of README.md
+earlier array, present periphery                            0.925 mW    C12 of ``doc/run_log.rst``
+compact array, each finger simulated as a device            0.821 mW    Y1 of ``doc/run_log.rst``
+compact array, fingers merged, as signed off                0.823 mW    C15 of ``doc/run_log.rst``
 ==========================================================  ==========  ==========================================
 
 The compact array saves about 102 uW in run C15, 11 % of the total and 20 % of the

@@ -317,7 +317,7 @@ March errors, 64 cycles              not rerun           0 (run M2)
 ====================================  ==================  ==================
 
 The read headroom of run R2 has a mean of 0.486 V and a sigma of 11.7 mV,
-and run C1 of README.md gave 0.374 V on an earlier cell. The write-one
+and run C1 of ``doc/run_log.rst`` gave 0.374 V on an earlier cell. The write-one
 margin of run W2 has a mean of 0.121 V and a sigma of 9.7 mV. Active power
 was already over the specification's 0.4 mW, and the wider read path adds
 0.049 mW to it. Run P2, with the read inverter of run X4, gave 0.893 mW. Run M2 took 1,111 s of CPU, against 1,061 s for run M1, the same march on the cell of run X4.
@@ -351,10 +351,10 @@ its first two marches, which took 1,062 s (ss) and 1,014 s (tt) of CPU
 time, more than with seven at once in run I1 (891 s and 836 s), so running
 fewer at once did not lower the CPU time that a run is charged.
 
-Run C4 of ``README.md`` is the clean-clone CI run of commit cf57646, with
-both failures of run I1 mended. Every macro bench simulated the extracted
-array, every row of the specification that is built was met but active
-power, and its figures are those of the README's results.
+Run C4 of ``doc/run_log.rst`` is the clean-clone CI run of commit
+cf57646, with both failures of run I1 mended. Every macro bench simulated
+the extracted array, and every row of the specification that is built was
+met but active power.
 
 7. The compact array in the macro
 =================================

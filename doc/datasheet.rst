@@ -92,7 +92,8 @@ input one ahead of its predecoder, so every hold time is negative. Setup
 and hold in ns against CLK are listed below, both taken at half of VDD,
 as the worst of rising and falling data. The write pins share one setup
 time. The figures come from the input bench on the schematic periphery
-(run IB1 at ss and ff, run IB2 at tt, snfp and fnsp of README.md).
+(run IB1 at ss and ff, run IB2 at tt, snfp and fnsp of
+``doc/run_log.rst``).
 
 ======  ===========  ===========  =======  ==========  ==========  ===========  ==========
 Corner  Temp (C)     Setup write  Hold WE  Hold WADDR  Hold WDATA  Setup RADDR  Hold RADDR
@@ -320,9 +321,10 @@ The figures are simulated in ngspice 45 with the sky130A PDK and judged by
 the sign-off command ``signoff``. Run C15 is ``.ci/run`` on a clean clone of
 commit 6de0bda, on a machine of 8 cores with seven runs at once, the macro
 decks factoring their matrix with KLU at a pivot tolerance of 0.1, on the
-compact array; the CPU time of its simulations is
-given in README.md, section 6. ``make datasheet RUN=NAME`` writes the tables and plots again
-from the last sign-off run and names that run in them.
+compact array. The CPU time of its simulations is given in
+``doc/run_log.rst``, section 4.1. ``make datasheet RUN=NAME`` writes the
+tables and plots again from the last sign-off run and names that run in
+them.
 
 The corners are those of the specification.
 

@@ -153,8 +153,8 @@ faster than linearly with the number of kit devices (2.4 s for 200 devices
 and 18.8 s for 800 in a bare test), so the bench keeps only the devices
 that move at the timed edge or load it. A full decoder and 36 whole
 bitcells took 20.7 s a sample. In the same session the read headroom
-bench took 785 s for its 200 samples at ss, against 355 s in run C7 of the
-project's README, so the machine's load about doubled the charge, and the
+bench took 785 s for its 200 samples at ss, against 355 s in run C7 of
+``doc/run_log.rst``, so the machine's load about doubled the charge, and the
 read path bench may cost about 400 s on a quieter machine.
 
 4. Whole macro
@@ -165,7 +165,7 @@ bench, the extracted array and the periphery as schematic (run RM1,
 ``signoff sim signoff/ammportfile.toml access --corner ss --out
 build/signoff/access_ss -j 1`` on commit 64923c3). Its write port is idle.
 The figures are listed below against 4.474 ns for the earlier circuit in
-run C7 of the project's README.
+run C7 of ``doc/run_log.rst``.
 
 =============  ==========  ==========  =============  ============  ===============
 Temperature    t_access    Worse read  CLK to RWL     RWL to trip   Trip to RDATA
@@ -190,8 +190,8 @@ the read path bench at nominal mismatch at ss it slows the read of one to
 6.35 ns, against 4.97 ns had it kept the adopted 4.5 um width (run RN1).
 On the macro with the write of row 0 beside the timed read, access at ss
 and -40 C takes 3.213 ns, and 5.664 ns with the receiver fault applied to
-a copy, so the row t_access_ss_cold catches it (runs A2 and K1 of the
-project's README).
+a copy, so the row t_access_ss_cold catches it (runs A2 and K1 of
+``doc/run_log.rst``).
 
 5. Read of zero at fnsp
 =======================

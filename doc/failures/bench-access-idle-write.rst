@@ -6,7 +6,7 @@ cycle that the product never runs. With row 0 written with the inverse of
 its word at the timed edge, every WBL and every cell of that row flipping,
 access at ss and -40 C took 4.957 ns against 4.474 ns with the write port
 idle (both on the extracted array, ``signoff sim`` of ``access`` at ss and
--40 C, nominal mismatch, runs A1 and A0 of section 4 of README.md).
+-40 C, nominal mismatch, runs A1 and A0 of ``doc/run_log.rst``, section 1).
 
 Cause
 -----

@@ -2,7 +2,7 @@ Default-goal test failed under make test
 ========================================
 
 The test of make's default goal passed when pytest ran alone, but failed
-in the first clean-clone run pinned to two cores (run T2A of README.md).
+in the first clean-clone run pinned to two cores (run T2A of ``doc/run_log.rst``).
 Under ``make test`` the dry run of make ended with a line ``make[1]:
 Leaving directory``, not with the march command.
 

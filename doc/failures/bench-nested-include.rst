@@ -3,7 +3,7 @@ Load file not found by the model bench
 
 When the RDATA, READY and clock-pin loads moved into their own file
 (``benches/ammportfile_loads.spice``), both bench harnesses included it as
-``benches/ammportfile_loads.spice``. Run LD1 of README.md checked access,
+``benches/ammportfile_loads.spice``. Run LD1 of ``doc/run_log.rst`` checked access,
 wake and the march through signoff, whose decks find that name on the
 project's source path. The model bench writes its whole-path deck with
 absolute includes and runs ngspice without that path, so in run C11 every

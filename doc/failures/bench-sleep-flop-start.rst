@@ -24,7 +24,7 @@ The same start again in the wake bench
 --------------------------------------
 
 The wake bench at fnsp lost the write at the edge that captures SLEEP
-(run C2 of README.md, and again with the extracted array at a 0.2 ns
+(run C2 of ``doc/run_log.rst``, and again with the extracted array at a 0.2 ns
 largest step). The wake bench's host flop is clocked from 15 ns on, so
 the first edge after reset was also the host flop's first edge, and the
 sequencer captured the one that the flop had powered up with. With the

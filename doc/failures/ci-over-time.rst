@@ -2,7 +2,7 @@ Sign-off over CI's time limit
 =============================
 
 The landing run of the edition that put the macro in its own cycle did not
-finish within CI's 7,200 s on eight cores. Run C10 of README.md, the same
+finish within CI's 7,200 s on eight cores. Run C10 of ``doc/run_log.rst``, the same
 configuration on this machine, had spent 70 minutes on the specification's
 rows before the first of the project's rows started, and its march at ff
 and -40 °C, the longest run, then ran alone with the planted faults behind
@@ -30,5 +30,5 @@ The march at tt and -40 °C took 1,042 s of CPU against 2,464 s with Sparse
 1.3, with no wrong bit, and access at ss and fnsp gave the same figures to
 the printed digit in 141 s to 161 s a run (KL1). The small decks of one
 cell or one column keep Sparse 1.3, on which a read path sample was no
-slower. The whole-run figures with KLU are those of the clean-clone run
-named in README.md, section 6.
+slower. The whole-run figures with KLU are those of the clean-clone runs in
+``doc/run_log.rst``, section 4.

@@ -1,7 +1,7 @@
 Header drop over its bound at snfp
 ==================================
 
-The first clean-clone CI run of the final write pulse (run C3 of README.md)
+The first clean-clone CI run of the final write pulse (run C3 of ``doc/run_log.rst``)
 measured 45.4 mV of VDDV droop at snfp during a write, against the 45 mV at
 which the write-one margin is searched (row wtiming_droop).
 

@@ -40,7 +40,7 @@ The march at ff and -40 C with the delays and a largest step of 0.05 ns
 did not finish within the bench's 60 minutes (run IH2), against 1,936 s
 of CPU for run IH1 at 0.2 ns, so the march keeps its step of 0.2 ns. With
 the delays it read no wrong bit at ff at 85 C or at -40 C (run MS1 of
-README.md, 2,234 s and 3,101 s of CPU with four macro runs at once). The
+``doc/run_log.rst``, 2,234 s and 3,101 s of CPU with four macro runs at once). The
 race itself is judged by the input bench, whose step is 10 ps, and the
 march shows the function with the host's flops. A host dfxtp_1 changes
 its output at least 0.14 ns after CLK, and the pins may change from

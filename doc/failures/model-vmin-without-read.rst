@@ -2,7 +2,7 @@ Model Vmin below the supply of a read
 =====================================
 
 The model bench printed a supply for one failing bit in a million of
-1.395 V at ss (run C7 of README.md), which met the stretch goal of 1.4 V by
+1.395 V at ss (run C7 of ``doc/run_log.rst``), which met the stretch goal of 1.4 V by
 5 mV. At that supply the model's own access fit gives a read of one of
 about 20 ns, so a nominal bit could not be read within the 10 ns cycle.
 

@@ -6,7 +6,7 @@ weak high of RBL, a threshold below VDDV, was expected to be lowest with
 slow NMOS and cold. The model bench samples the headroom at every corner,
 and its 50 samples at 1.5 V put ss lowest, with a mean of 0.368 V against
 0.484 V at snfp. A ``readhead`` run of 200 samples at ss (run R1 of
-README.md) gives a mean of 0.368 V and a sigma of 11.4 mV, so mean less
+``doc/run_log.rst``) gives a mean of 0.368 V and a sigma of 11.4 mV, so mean less
 4 sigma is 0.322 V against the 0.438 V that the rows reported at snfp.
 
 Cause

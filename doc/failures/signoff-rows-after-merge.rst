@@ -6,7 +6,7 @@ read path work, whose conflict in ``signoff/ammportfile.toml`` was settled
 by taking that branch's side below the read headroom row, brought the two
 rows back without their bench. ``signoff validate`` reads keys only and
 passed. signoff fails a row whose bench is missing, so run C10 of
-README.md would have ended SIGNOFF FAIL on them.
+``doc/run_log.rst`` would have ended SIGNOFF FAIL on them.
 
 Cause
 -----
