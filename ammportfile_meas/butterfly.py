@@ -2,41 +2,59 @@
 # butterfly.py  static noise margin from a latch butterfly
 # ==============================================================================
 
+import bisect
 import math
-
-import numpy as np
 
 from ammportfile_meas import MeasurementError
 
 ROOT2 = math.sqrt(2.0)
 
 
-def sorted_sweep(sweep, response, label):
-    sweep = np.asarray(sweep, dtype=float)
-    response = np.asarray(response, dtype=float)
-    if sweep.ndim != 1 or sweep.shape != response.shape:
+def as_list(sequence, label):
+    values = sequence.tolist() if hasattr(sequence, "tolist") else list(sequence)
+    if not all(isinstance(value, (int, float)) for value in values):
         raise MeasurementError(f"{label}: sweep and response differ in shape")
-    if sweep.size < 3:
+    return [float(value) for value in values]
+
+
+def sorted_sweep(sweep, response, label):
+    sweep, response = as_list(sweep, label), as_list(response, label)
+    if len(sweep) != len(response):
+        raise MeasurementError(f"{label}: sweep and response differ in shape")
+    if len(sweep) < 3:
         raise MeasurementError(f"{label}: fewer than three sweep points")
-    if not (np.all(np.isfinite(sweep)) and np.all(np.isfinite(response))):
+    if not all(math.isfinite(value) for value in sweep + response):
         raise MeasurementError(f"{label}: value that is not finite")
-    order = np.argsort(sweep)
-    sweep, response = sweep[order], response[order]
-    if np.any(np.diff(sweep) <= 0):
+    order = sorted(range(len(sweep)), key=sweep.__getitem__)
+    sweep, response = [sweep[index] for index in order], [response[index] for index in order]
+    if any(later - earlier <= 0 for earlier, later in zip(sweep, sweep[1:])):
         raise MeasurementError(f"{label}: sweep repeats a point")
     return sweep, response
 
 
 def rotate(x, y, direction, label):
-    across = (x - y) / ROOT2
-    along = (x + y) / ROOT2
+    across = [(a - b) / ROOT2 for a, b in zip(x, y)]
+    along = [(a + b) / ROOT2 for a, b in zip(x, y)]
 
     # The rotated curve is single-valued only while the response changes slower than its sweep
-    if np.any(direction * np.diff(across) <= 0):
+    if any(direction * (later - earlier) <= 0 for earlier, later in zip(across, across[1:])):
         raise MeasurementError(f"{label}: not a falling transfer curve")
     if direction < 0:
         across, along = across[::-1], along[::-1]
     return across, along
+
+
+def interpolate(points, xs, ys):
+    """Linear interpolation at points within [xs[0], xs[-1]], xs rising, as numpy.interp."""
+    values = []
+    for point in points:
+        index = bisect.bisect_right(xs, point) - 1
+        if index >= len(xs) - 1 or xs[index] == point:
+            values.append(ys[index])
+        else:
+            slope = (ys[index + 1] - ys[index]) / (xs[index + 1] - xs[index])
+            values.append(slope * (point - xs[index]) + ys[index])
+    return values
 
 
 def lobes(sweep_a, b_of_a, sweep_b, a_of_b):
@@ -61,12 +79,12 @@ def lobes(sweep_a, b_of_a, sweep_b, a_of_b):
         raise MeasurementError("the curves do not overlap on both sides of the line A = B")
 
     # Gap on shared grid
-    grid = np.concatenate((across1, across2, [0.0]))
-    grid = np.unique(grid[(grid >= low) & (grid <= high)])
-    gap = np.interp(grid, across1, along1) - np.interp(grid, across2, along2)
+    grid = sorted({point for point in across1 + across2 + [0.0] if low <= point <= high})
+    gap = [first - second for first, second in
+           zip(interpolate(grid, across1, along1), interpolate(grid, across2, along2))]
 
-    side1 = np.max(gap[grid <= 0.0]) / ROOT2
-    side2 = np.max(-gap[grid >= 0.0]) / ROOT2
+    side1 = max(value for value, point in zip(gap, grid) if point <= 0.0) / ROOT2
+    side2 = max(-value for value, point in zip(gap, grid) if point >= 0.0) / ROOT2
     return float(side1), float(side2)
 
 

@@ -2,25 +2,31 @@
 # delay.py  threshold crossings, delays and worst-case pick
 # ==============================================================================
 
+import bisect
 import math
-
-import numpy as np
 
 from ammportfile_meas import MeasurementError
 
 EDGES = ("rise", "fall")
 
 
+def as_list(sequence):
+    """A plain list of floats from a list or a one-dimensional array."""
+    values = sequence.tolist() if hasattr(sequence, "tolist") else list(sequence)
+    if not all(isinstance(value, (int, float)) for value in values):
+        raise MeasurementError("a waveform must be one-dimensional and numeric")
+    return [float(value) for value in values]
+
+
 def check_waveform(time, wave):
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if time.ndim != 1 or time.shape != wave.shape:
-        raise MeasurementError(f"time and waveform differ in shape: {time.shape} and {wave.shape}")
-    if time.size < 2:
+    time, wave = as_list(time), as_list(wave)
+    if len(time) != len(wave):
+        raise MeasurementError(f"time and waveform differ in shape: {len(time)} and {len(wave)} points")
+    if len(time) < 2:
         raise MeasurementError("a waveform needs at least two points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
+    if not all(math.isfinite(value) for value in time + wave):
         raise MeasurementError("waveform holds a value that is not finite")
-    if np.any(np.diff(time) < 0):
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
         raise MeasurementError("time runs backwards")
     return time, wave
 
@@ -35,20 +41,25 @@ def crossing(time, wave, level, edge, after=0.0, before=math.inf):
         raise MeasurementError(f"edge must be rise or fall, not {edge!r}")
     time, wave = check_waveform(time, wave)
 
-    first, second = wave[:-1], wave[1:]
-    if edge == "rise":
-        found = (first < level) & (second >= level)
-    else:
-        found = (first > level) & (second <= level)
-    indices = np.nonzero(found)[0]
-
-    fraction = (level - first[indices]) / (second[indices] - first[indices])
-    times = time[indices] + fraction * (time[indices + 1] - time[indices])
-    times = times[times >= after]
-    if times.size == 0 or times[0] > before:
-        raise MeasurementError(
-            f"no {edge} crossing of {level:.4g} V between {after:.4g} s and {before:.4g} s")
-    return float(times[0])
+    # Intervals that end before `after` cannot hold a crossing at or after it
+    start = max(0, bisect.bisect_left(time, after) - 2)
+    for index in range(start, len(wave) - 1):
+        first, second = wave[index], wave[index + 1]
+        if edge == "rise":
+            found = first < level <= second
+        else:
+            found = first > level >= second
+        if not found:
+            continue
+        fraction = (level - first) / (second - first)
+        moment = time[index] + fraction * (time[index + 1] - time[index])
+        if moment < after:
+            continue
+        if moment <= before:
+            return moment
+        break
+    raise MeasurementError(
+        f"no {edge} crossing of {level:.4g} V between {after:.4g} s and {before:.4g} s")
 
 
 def delay(time, trigger, trigger_level, trigger_edge, target, target_level, target_edge,

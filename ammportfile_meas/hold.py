@@ -41,7 +41,7 @@ def pick_layout(header):
 
 def margins(path):
     """Return {case: (lobe 1, lobe 2)} for every case in the file."""
-    vectors = wrdata.read(path)
+    vectors = wrdata.columns(path)
     if SWEEP not in vectors:
         raise MeasurementError(f"{FILE}: the scale must be {SWEEP}, not {next(iter(vectors))}")
     sweep = vectors[SWEEP]

@@ -103,7 +103,7 @@ def main():
 
     directory = signoff_dir()
     settings = settle({name: getattr(arguments, name) for name in SETTINGS}, directory)
-    vectors = wrdata.read(os.path.join(directory, FILE))
+    vectors = wrdata.columns(os.path.join(directory, FILE))
     print_figures(figures(vectors, settings["edge"], settings["vdd"], settings["window"]))
 
 

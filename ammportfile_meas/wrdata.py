@@ -4,8 +4,6 @@
 
 import math
 
-import numpy as np
-
 from ammportfile_meas import MeasurementError
 
 
@@ -17,8 +15,8 @@ def is_number(text):
     return True
 
 
-def read(path, names=None):
-    """Return {vector name: array} from a file written by ngspice's wrdata.
+def columns(path, names=None):
+    """Return {vector name: list of floats} from a file written by ngspice's wrdata.
 
     The deck must set wr_singlescale and wr_vecnames, so the file holds one
     header line of names (the scale first) and then numeric rows. When names
@@ -39,7 +37,7 @@ def read(path, names=None):
     if not rows:
         raise MeasurementError(f"{path}: no data rows")
 
-    table = np.empty((len(rows), len(header)))
+    table = [[] for _ in header]
     for index, fields in enumerate(rows):
         line_number = index + 2
         if len(fields) != len(header):
@@ -52,12 +50,21 @@ def read(path, names=None):
                 raise MeasurementError(f"{path}:{line_number}: not a number: {field!r}") from None
             if not math.isfinite(value):
                 raise MeasurementError(f"{path}:{line_number}: {field!r} in {header[column]}")
-            table[index, column] = value
+            table[column].append(value)
 
-    vectors = {name: table[:, column] for column, name in enumerate(header)}
+    vectors = dict(zip(header, table))
     if names is None:
         return vectors
     missing = [name for name in names if name not in vectors]
     if missing:
         raise MeasurementError(f"{path}: no vector {', '.join(missing)} among {header}")
     return {name: vectors[name] for name in names}
+
+
+def read(path, names=None):
+    """Return {vector name: numpy array}, as columns() reads them."""
+    # numpy is imported here alone, because the post scripts of the sampled
+    # benches run once a sample and start faster without it.
+    import numpy as np
+
+    return {name: np.array(values, dtype=float) for name, values in columns(path, names).items()}

@@ -109,8 +109,9 @@ let read_one = v(rdata0)
 let rdata0 = read_zero
 let rdata1 = read_one
 wrdata access.txt clk rwl rbl0 rbl1 rx0 rx1 rdata0 rdata1
-* CPU time and peak memory for scripts/sim_time.py
-shell python3 $ROOT/scripts/run_usage.py
+* CPU time and peak memory for scripts/sim_time.py. Python skips its site
+* packages here, about 60 ms less in each of some 2,000 runs.
+shell python3 -S $ROOT/scripts/run_usage.py
 .endc
 
 .end

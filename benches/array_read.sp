@@ -32,8 +32,9 @@ if stored < supply / 2
   echo "error: the read cell lost its one"
 end
 echo "ceiling_v = $&ceiling_v"
-* CPU time and peak memory for scripts/sim_time.py
-shell python3 $ROOT/scripts/run_usage.py
+* CPU time and peak memory for scripts/sim_time.py. Python skips its site
+* packages here, about 60 ms less in each of some 2,000 runs.
+shell python3 -S $ROOT/scripts/run_usage.py
 .endc
 
 .end

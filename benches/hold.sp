@@ -51,8 +51,9 @@ let q_of_qb_wbl1 = dc4.q_of_qb
 set wr_singlescale
 set wr_vecnames
 wrdata hold_vtc.txt qb_of_q_wbl0 q_of_qb_wbl0 qb_of_q_wbl1 q_of_qb_wbl1
-* CPU time and peak memory for scripts/sim_time.py
-shell python3 $ROOT/scripts/run_usage.py
+* CPU time and peak memory for scripts/sim_time.py. Python skips its site
+* packages here, about 60 ms less in each of some 2,000 runs.
+shell python3 -S $ROOT/scripts/run_usage.py
 .endc
 
 .end

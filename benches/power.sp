@@ -51,8 +51,9 @@ let supply_power = -v(vdd) * i(vdd)
 meas tran p_macro avg supply_power from=75n to=275n
 let p_active_mw = p_macro * 1e3
 echo "p_active_mw = $&p_active_mw"
-* CPU time and peak memory for scripts/sim_time.py
-shell python3 $ROOT/scripts/run_usage.py
+* CPU time and peak memory for scripts/sim_time.py. Python skips its site
+* packages here, about 60 ms less in each of some 2,000 runs.
+shell python3 -S $ROOT/scripts/run_usage.py
 .endc
 
 .end

@@ -97,8 +97,9 @@ echo "p_wdrv_uw = $&p_wdrv_uw"
 meas tran i_rxv avg v.xtb.xdut.vs_rxv#branch from=75n to=275n
 let p_rxv_uw = i_rxv * v_supply * 1e6
 echo "p_rxv_uw = $&p_rxv_uw"
-* CPU time and peak memory for scripts/sim_time.py
-shell python3 $ROOT/scripts/run_usage.py
+* CPU time and peak memory for scripts/sim_time.py. Python skips its site
+* packages here, about 60 ms less in each of some 2,000 runs.
+shell python3 -S $ROOT/scripts/run_usage.py
 .endc
 
 .end

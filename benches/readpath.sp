@@ -154,8 +154,9 @@ let rwl = v(rwl15)
 let rdata0 = v(rdata_zero)
 let rdata1 = v(rdata_one)
 wrdata readpath.txt clk rwl rdata0 rdata1
-* CPU time and peak memory for scripts/sim_time.py
-shell python3 $ROOT/scripts/run_usage.py
+* CPU time and peak memory for scripts/sim_time.py. Python skips its site
+* packages here, about 60 ms less in each of some 2,000 runs.
+shell python3 -S $ROOT/scripts/run_usage.py
 .endc
 
 .end

@@ -23,8 +23,9 @@ let ready_fraction = ready_v / supply[0]
 let idle_fraction = (clamp_v + hdr_off_v) / supply[0]
 echo "ready_fraction = $&ready_fraction"
 echo "idle_fraction = $&idle_fraction"
-* CPU time and peak memory for scripts/sim_time.py
-shell python3 $ROOT/scripts/run_usage.py
+* CPU time and peak memory for scripts/sim_time.py. Python skips its site
+* packages here, about 60 ms less in each of some 2,000 runs.
+shell python3 -S $ROOT/scripts/run_usage.py
 .endc
 
 .end

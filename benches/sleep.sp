@@ -64,8 +64,9 @@ let vddv_drift_v = abs(vddv_end_v - vddv_start_v)
 echo "vddv_drift_v = $&vddv_drift_v"
 let i_sleep_ua = (-i_macro + seq_leakage_a) * 1e6
 echo "i_sleep_ua = $&i_sleep_ua"
-* CPU time and peak memory for scripts/sim_time.py
-shell python3 $ROOT/scripts/run_usage.py
+* CPU time and peak memory for scripts/sim_time.py. Python skips its site
+* packages here, about 60 ms less in each of some 2,000 runs.
+shell python3 -S $ROOT/scripts/run_usage.py
 .endc
 
 .end

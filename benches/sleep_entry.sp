@@ -69,8 +69,9 @@ let vddv_last_drift_v = abs(vddv_4us_v - vddv_3us_v)
 echo "vddv_last_drift_v = $&vddv_last_drift_v"
 let i_sleep_ua = (-i_last + seq_leakage_a) * 1e6
 echo "i_sleep_ua = $&i_sleep_ua"
-* CPU time and peak memory for scripts/sim_time.py
-shell python3 $ROOT/scripts/run_usage.py
+* CPU time and peak memory for scripts/sim_time.py. Python skips its site
+* packages here, about 60 ms less in each of some 2,000 runs.
+shell python3 -S $ROOT/scripts/run_usage.py
 .endc
 
 .end

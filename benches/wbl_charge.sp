@@ -79,7 +79,7 @@ foreach mode 0 1
   echo "wbl_at_enable_$mode = $&wbl_shared"
   destroy all
 end
-shell python3 $ROOT/scripts/run_usage.py
+shell python3 -S $ROOT/scripts/run_usage.py
 .endc
 
 .end

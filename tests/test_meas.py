@@ -518,3 +518,31 @@ def test_readpath_failures(tmp_path):
     write_table(tmp_path / "readpath.txt", vectors)
     result = post("readpath", tmp_path, "--edge", "5n", "--vdd", "1.5")
     assert result.returncode != 0 and "rdata1" in result.stderr
+
+# ------------------------------------------------------------------------------
+# Posts of the sampled benches
+# ------------------------------------------------------------------------------
+
+
+def test_sampled_posts_start_without_site_packages():
+    # hold and readpath run once a sample with python3 -S, which finds no numpy
+    code = ("import sys, ammportfile_meas.hold, ammportfile_meas.readpath; "
+            "sys.exit('numpy' in sys.modules)")
+    done = subprocess.run([sys.executable, "-S", "-c", code], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+
+
+def test_columns_match_read(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text(" time v(a)\n 0 1.5\n 1e-9 -2.25e-3\n")
+    assert wrdata.columns(path) == {"time": [0.0, 1e-9], "v(a)": [1.5, -2.25e-3]}
+    assert {name: list(values) for name, values in wrdata.read(path).items()} == wrdata.columns(path)
+
+
+@pytest.mark.parametrize("seed", [1, 2])
+def test_interpolate_as_numpy(seed):
+    generator = np.random.default_rng(seed)
+    xs = np.sort(generator.uniform(-1.0, 1.0, 40))
+    ys = generator.uniform(-1.0, 1.0, 40)
+    points = np.concatenate((xs, np.sort(generator.uniform(xs[0], xs[-1], 200))))
+    assert butterfly.interpolate(points.tolist(), xs.tolist(), ys.tolist()) == np.interp(points, xs, ys).tolist()
