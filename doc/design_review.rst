@@ -430,6 +430,13 @@ covered when its part is built.
        until the read of zero holds, with the read of one at ss and snfp
        as the other side of the trade. That read has about 1 ns to spare at mean
        plus 4 sigma (3.96 ns at ss in run C15, schematic read path).
+       PI became a high-Vt 1.65/0.35 device, whose model bin follows the
+       corner order, while the 0.42/0.5 bin is five times stronger at ss
+       than at tt and had made the read of zero at ss look fast. Mean plus
+       4 sigma is then 2.89 ns for the read of zero at fnsp and 4.00 ns for
+       the read of one at ss (run RZ1, schematic read path), and access at
+       fnsp and -40 C falls from 4.098 ns to 2.473 ns (run RZ2, extracted
+       compact array).
      - ``readpath`` at ss, snfp and fnsp, -40 C, 200 samples each, with
        mean plus 4 sigma of both values within 5 ns. ``access`` at every
        corner.
