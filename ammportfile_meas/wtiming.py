@@ -13,12 +13,12 @@ from ammportfile_meas import delay, wrdata
 
 FILE = "wtiming.txt"
 NEEDED = ("time", "clk", "vdd", "vddv", "wwla", "wwlb", "en", "enb")
-GROUPS = ("wbl", "addr", "qzero", "idle")
+GROUPS = ("wbl", "addr", "qzero", "idle", "rbl", "rdata")
 
 HELP = f"""\
 Print the write timing figures from $SIGNOFF_DIR/{FILE}, a wrdata table
 with scale time and the vectors {', '.join(NEEDED[1:])}, and the numbered
-groups wbl0.., addr0.., qzero0.. and idle0...
+groups wbl0.., addr0.., qzero0.., idle0.., rbl0.. and rdata0...
 
 Row A is written in one cycle (wwla) and row B in the next (wwlb) with the
 inverse word, so the bit lines of flipping bits change between the two
@@ -26,6 +26,10 @@ writes. The start margins are the worse of the starts of A and B, each
 taken from the clock edge before it. en and enb are the write drivers' enable and its inverse, addr the
 write address where it meets the enable in the predecoders, qzero the Q of
 the cells of A written to zero, and idle the wordlines of the other rows.
+rbl and rdata are the read bit lines and RDATA of the read beside the
+writes, each of which must switch in B's cycle, so that the droop is judged
+with a whole read switching beside the write that flips every WBL. The
+droop is the worse of A's and B's pulses.
 
 Figures: wwl_pulse_ns, vddv_droop_v, release_lead_ns, start_margin_ns,
 start_enable_margin_ns, q_zero_peak_v and wwl_glitch_v. Levels are
@@ -108,9 +112,9 @@ def figures(vectors, path=FILE):
         raise MeasurementError(f"{path}: no clock edge ends the pulse of A")
     cycle_end = delay.crossing(time, vectors["clk"], supply / 2, "rise", b_rise)
 
-    # Droop during A
-    during = (time >= a_rise) & (time <= a_fall)
-    droop = float(np.max(vectors["vdd"][during] - vectors["vddv"][during]))
+    # Droop while A's or B's WWL is high
+    droop = max(float(np.max(vectors["vdd"][during] - vectors["vddv"][during]))
+                for during in ((time >= a_rise) & (time <= a_fall), (time >= b_rise) & (time <= b_fall)))
 
     # Release at the ending edge
     release = max(a_fall,
@@ -141,6 +145,15 @@ def figures(vectors, path=FILE):
         enable = delay.crossing(time, vectors["en"], tenth, "rise", start_edge)
         margins.append(start - settled)
         enable_margins.append(enable - settled)
+
+    # The read beside B switches on every bit: each RBL and RDATA moves by
+    # more than half of VDD from the edge that starts B's cycle to the middle
+    # of B's pulse
+    b_middle = (b_rise + b_fall) / 2
+    for name in ("rbl", "rdata"):
+        for index, wave in enumerate(group(vectors, name, path)):
+            if abs(value_at(time, wave, b_middle) - value_at(time, wave, edge)) < supply / 2:
+                raise MeasurementError(f"{path}: {name}{index} does not switch beside the write of B")
 
     # Zeros of A held through the next cycle
     window = (time >= a_fall) & (time <= cycle_end)

@@ -50,11 +50,22 @@ Vwaddr3 waddr_src3 0 pwl(0 {vdd} 16n {vdd} 16.1n 0 26n 0 26.1n {vdd} 36n {vdd} 3
 Vwdeven wd_even    0 pwl(0 0 16n 0 16.1n {vdd} 26n {vdd} 26.1n 0)
 Vwdodd  wd_odd     0 pwl(0 0 26n 0 26.1n {vdd})
 
-* Row 7 is read throughout
-Vraddr0 raddr_src0 0 {vdd}
-Vraddr1 raddr_src1 0 {vdd}
-Vraddr2 raddr_src2 0 {vdd}
-Vraddr3 raddr_src3 0 0
+* ------------------------------------------------------------------------------
+* Read beside the writes
+* ------------------------------------------------------------------------------
+
+* Row 7 holds 0xFFFF and row 8 0x0000, and the read moves between them at
+* every edge from the first access, so every RBL and receiver switches in
+* both write cycles and every RDATA in B's. B reads the ones, so all 16 RBL
+* rise from VDDV as A's WWL falls. Every RADDR bit flips at each move.
+* RADDR changes 1 ns after the edge before the one that takes it, with the
+* write inputs, so its predecoders switch beside the write address as they
+* do when a host flop drives both. Changing it 5 ns after the edge gave
+* 4 mV less droop.
+Vraddr0 raddr_src0 0 pwl(0 {vdd} 16n {vdd} 16.1n 0 26n 0 26.1n {vdd} 36n {vdd} 36.1n 0)
+Vraddr1 raddr_src1 0 pwl(0 {vdd} 16n {vdd} 16.1n 0 26n 0 26.1n {vdd} 36n {vdd} 36.1n 0)
+Vraddr2 raddr_src2 0 pwl(0 {vdd} 16n {vdd} 16.1n 0 26n 0 26.1n {vdd} 36n {vdd} 36.1n 0)
+Vraddr3 raddr_src3 0 pwl(0 0 16n 0 16.1n {vdd} 26n {vdd} 26.1n 0 36n 0 36.1n {vdd})
 
 .include benches/wtiming_stimulus.spice
 
@@ -80,7 +91,15 @@ save v(clk) v(vdd) v(xtb.xdut.vddv) v(xtb.xdut.wwl0) v(xtb.xdut.wwl15)
 + v(xtb.xdut.wwl3) v(xtb.xdut.wwl4) v(xtb.xdut.wwl5) v(xtb.xdut.wwl6)
 + v(xtb.xdut.wwl7) v(xtb.xdut.wwl8) v(xtb.xdut.wwl9) v(xtb.xdut.wwl10)
 + v(xtb.xdut.wwl11) v(xtb.xdut.wwl12) v(xtb.xdut.wwl13) v(xtb.xdut.wwl14)
-tran 10p 47n 0 0.1n uic
++ v(xtb.xdut.rbl0) v(xtb.xdut.rbl1) v(xtb.xdut.rbl2) v(xtb.xdut.rbl3)
++ v(xtb.xdut.rbl4) v(xtb.xdut.rbl5) v(xtb.xdut.rbl6) v(xtb.xdut.rbl7)
++ v(xtb.xdut.rbl8) v(xtb.xdut.rbl9) v(xtb.xdut.rbl10) v(xtb.xdut.rbl11)
++ v(xtb.xdut.rbl12) v(xtb.xdut.rbl13) v(xtb.xdut.rbl14) v(xtb.xdut.rbl15)
++ v(rdata0) v(rdata1) v(rdata2) v(rdata3) v(rdata4) v(rdata5) v(rdata6)
++ v(rdata7) v(rdata8) v(rdata9) v(rdata10) v(rdata11) v(rdata12) v(rdata13)
++ v(rdata14) v(rdata15)
+* B's WWL falls 2 ns after the last edge at ss, so the run goes on 3 ns
+tran 10p 48n 0 0.1n uic
 linearize
 set wr_singlescale
 set wr_vecnames
@@ -141,13 +160,50 @@ let idle10 = v(xtb.xdut.wwl11)
 let idle11 = v(xtb.xdut.wwl12)
 let idle12 = v(xtb.xdut.wwl13)
 let idle13 = v(xtb.xdut.wwl14)
+let rbl0 = v(xtb.xdut.rbl0)
+let rbl1 = v(xtb.xdut.rbl1)
+let rbl2 = v(xtb.xdut.rbl2)
+let rbl3 = v(xtb.xdut.rbl3)
+let rbl4 = v(xtb.xdut.rbl4)
+let rbl5 = v(xtb.xdut.rbl5)
+let rbl6 = v(xtb.xdut.rbl6)
+let rbl7 = v(xtb.xdut.rbl7)
+let rbl8 = v(xtb.xdut.rbl8)
+let rbl9 = v(xtb.xdut.rbl9)
+let rbl10 = v(xtb.xdut.rbl10)
+let rbl11 = v(xtb.xdut.rbl11)
+let rbl12 = v(xtb.xdut.rbl12)
+let rbl13 = v(xtb.xdut.rbl13)
+let rbl14 = v(xtb.xdut.rbl14)
+let rbl15 = v(xtb.xdut.rbl15)
+let rdata0 = v(rdata0)
+let rdata1 = v(rdata1)
+let rdata2 = v(rdata2)
+let rdata3 = v(rdata3)
+let rdata4 = v(rdata4)
+let rdata5 = v(rdata5)
+let rdata6 = v(rdata6)
+let rdata7 = v(rdata7)
+let rdata8 = v(rdata8)
+let rdata9 = v(rdata9)
+let rdata10 = v(rdata10)
+let rdata11 = v(rdata11)
+let rdata12 = v(rdata12)
+let rdata13 = v(rdata13)
+let rdata14 = v(rdata14)
+let rdata15 = v(rdata15)
 wrdata wtiming.txt clk vdd vddv wwla wwlb en enb wbl0 wbl1 wbl2 wbl3 wbl4 wbl5
 + wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 addr0 addr1 addr2
 + addr3 addr4 addr5 addr6 addr7 qzero0 qzero1 qzero2 qzero3 qzero4 qzero5
 + qzero6 qzero7 idle0 idle1 idle2 idle3 idle4 idle5 idle6 idle7 idle8 idle9
 + idle10 idle11 idle12 idle13
-* CPU time and peak memory for scripts/sim_time.py
-shell python3 $ROOT/scripts/run_usage.py
++ rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13
++ rbl14 rbl15
++ rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7 rdata8 rdata9
++ rdata10 rdata11 rdata12 rdata13 rdata14 rdata15
+* CPU time and peak memory for scripts/sim_time.py. Python skips its site
+* packages here, about 60 ms less in each of some 2,000 runs.
+shell python3 -S $ROOT/scripts/run_usage.py
 .endc
 
 .end

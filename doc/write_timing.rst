@@ -79,13 +79,30 @@ there is larger than it needs to be.
 ``benches/wtiming.sp`` writes 0x5555 into row 0 (A) at the first access
 and 0xAAAA into row 15 (B) in the next cycle, so every WBL flips between the
 writes. Every address bit flips at the start of both writes and at the end
-of the second. ``ammportfile_meas/wtiming.py`` prints the figures below.
+of the second.
+
+A read runs beside the writes, as in the macro's own traffic. Row 7 holds
+0xFFFF and row 8 0x0000, and the read moves from row 7 to row 8 at A's
+edge, back to row 7 at B's edge and to row 8 at the edge that ends B, with
+every RADDR bit flipping at each move. Every RBL and receiver switches in
+both write cycles, and every RDATA in B's cycle as well, because RDATA is
+held low before the first access. B's read raises all 16 RBL from VDDV,
+which gives a deeper droop than the opposite order (run WD5 in section 5).
+
+RADDR changes 1 ns after the edge before the one that takes it, as the
+write inputs do, so the read predecoders switch beside the write address,
+as they do when host flops on CLK drive both ports. The run lasts 48 ns,
+because B's WWL falls 2 ns after the last edge at ss.
+
+``ammportfile_meas/wtiming.py`` prints the figures below. It fails the run
+when an RBL or RDATA has not switched between the edge that starts B's
+cycle and the middle of B's pulse.
 
 ======================  ===================================================================================
 Figure                  Definition
 ======================  ===================================================================================
 wwl_pulse_ns            width of A's WWL at half of VDDV
-vddv_droop_v            VDD less the lowest VDDV while A's WWL is above half of VDDV
+vddv_droop_v            VDD less the lowest VDDV while A's or B's WWL is above half of VDDV
 release_lead_ns         from the later of A's WWL falling through half and the drivers' enable switching, to
                         the first WBL of a flipping bit moving 10 % of VDD from its level at the edge
 start_margin_ns         WWL rising through 10 % of VDD, less the time the last address node settles within
@@ -110,6 +127,7 @@ The project's rows on these figures are listed below.
 Row                                Limit               Corners                 Reason for the limit
 =================================  ==================  ======================  =======================================
 wtiming_pulse                      at least 8.4 ns     snfp                    8.60 ns in run W1 less a 0.2 ns guard
+wtiming_droop                      at most 45 mV       snfp                    the write-one margin is searched there
 wtiming_release_lead               at least 0.1 ns     ff at -40 C and 85 C    no WBL move while the old row is open
 wtiming_release_lead_low_supply    at least 0.1 ns     ff at 1.5 V             as above
 wtiming_start_margin               at least 0 ns       ss, snfp                no row selected on a moving address
@@ -117,16 +135,81 @@ wtiming_q_zero_peak                at most 0.2 V       ff                      u
 wtiming_wwl_glitch                 at most 0.1 V       every corner            well below the access device's threshold
 =================================  ==================  ======================  =======================================
 
-At snfp VDDV dips 36 mV as the pulse starts and 42 mV at its ending edge,
-and stays within 10 mV of VDD in between. The write-one margin is searched
-within a pulse of exactly 8.4 ns at snfp,
-so the pulse row and the write-one bench must change together. The cell
-trip is the Q level at which a stored zero flips with the access device
-off. ``benches/celltrip.sp`` gives 0.54 V at ff in run W1, and 0.42 V at
-fnsp, its lowest. It is printed at every corner as the stretch row
-celltrip.
+The write-one margin is searched within a pulse of exactly 8.4 ns and with
+VDDV 45 mV below VDD at snfp, so the pulse and droop rows and the write-one
+bench must change together. The cell trip is the Q level at which a stored
+zero flips with the access device off. ``benches/celltrip.sp`` gives 0.54 V
+at ff in run W1, and 0.42 V at fnsp, its lowest. It is printed at every
+corner as the stretch row celltrip.
 
-5. Caveats
+5. Droop with a read beside the write
+=====================================
+
+The table below compares the bench with the read port held on row 7 (runs
+WD8, WD9 and WD11, and WD17 at ff) with the bench of section 3 (runs WD15,
+WD16, WD18 and WD19). Each run is ``signoff sim signoff/ammportfile.toml
+wtiming --corner C`` on the extracted compact array with the schematic
+periphery. Runs WD5, WD17 and WD20 to WD22 are copies of the decks that
+signoff wrote, changed where the text says and run by ngspice alone. Only
+the rows of section 4 are judged, each at its own corners.
+
+=========================  ==============  ==============  ==============  ==============
+Figure                     snfp            tt              ss              ff, 85 C
+=========================  ==============  ==============  ==============  ==============
+vddv_droop_v (mV)          36.2 / 50.2     46.1 / 76.5     35.5 / 43.4     72.3 / 106.6
+wwl_pulse_ns               8.477 / 8.503   9.159 / 9.156   8.021 / 7.974   9.338 / 9.309
+release_lead_ns            0.622 / 0.639   0.300 / 0.354   0.954 / 1.004   0.254 / 0.272
+start_margin_ns            1.460 / 1.473   0.869 / 0.899   2.001 / 2.049   0.693 / 0.732
+start_enable_margin_ns     0.752 / 0.800   0.430 / 0.460   1.106 / 1.138   0.345 / 0.380
+q_zero_peak_v (mV)         5.2 / 5.1       2.0 / 2.3       5.7 / 5.6       0.30 / 0.38
+wwl_glitch_v (mV)          27.1 / 30.4     37.9 / 47.4     21.0 / 22.8     43.0 / 59.4
+=========================  ==============  ==============  ==============  ==============
+
+At ff the release lead is 0.306 ns at -40 C and 0.478 ns at 1.5 V with the
+read beside the writes, against 0.291 ns and 0.460 ns without it.
+
+The droop row is missed at snfp, by 5.2 mV. At the edge that ends A, B's
+read selects the row of ones, and all 16 RBL rise together from VDDV
+through the cells' read inverters, from 0.1 V to 0.6 V between 1.13 ns and
+1.45 ns after CLK. A's WWL is still falling then, and crosses half of VDDV
+1.24 ns after CLK. VDDV is lowest, 54.8 mV below VDD, 0.1 ns after that
+crossing, and the row takes 50.2 mV at the crossing itself. The read's
+flops and row drivers switching at the same edge deepen the dip at the
+clock edge from 36.2 mV to 46.1 mV. The opposite order, ones read beside A
+and zeros beside B, gives 47.4 mV (run WD5), because the row of ones is
+then read at an edge where no earlier write is ending. The cause and the
+fixes are given in ``doc/failures/droop-read-beside-write.rst``.
+
+The read moves the other figures by tens of picoseconds. Its flops and row
+drivers switch just after each edge and slow the write timer on VDDV, so
+WPH rises up to 52 ps later at snfp. At ss and snfp, the corners of the
+start margin, the write address settles within 16 ps of where it did, so
+the start margin grows by 13 ps at snfp and 48 ps at ss, and the pulse at
+ss narrows by 47 ps. The glitch
+was already set by row 7's RWL rising when CLAMP falls, and row 8's RWL
+rising at A's edge now couples more into its own WWL, 59.4 mV at ff.
+
+With RADDR changing 5 ns after the edge, as in the runs of the table, the
+read predecoders switch in the middle of a pulse. When it changes 1 ns
+after the edge, as the write inputs do and as a host flop on CLK launches
+it, the predecoders switch beside A's end and B's start, B's WWL starts
+34 ps later, and the droop at snfp reaches 54.1 mV (run WD20). The bench
+therefore changes RADDR 1 ns after the edge.
+
+The header was widened to meet the row (``doc/failures/droop-read-beside-write.rst``).
+With 20 segments of 10 um in place of 6 um, the bench of section 3 gives
+38.9 mV at snfp, a pulse of 8.516 ns, a release lead of 0.626 ns and a
+start margin of 1.452 ns (run WH1, ``signoff sim signoff/ammportfile.toml
+wtiming --corner snfp``, extracted compact array with the schematic
+periphery). Segments of 8 um gave 45.7 mV and of 12 um 32.8 mV (runs WD23
+and WH2, copies of the deck run by ngspice alone).
+
+The deck runs 48 ns against 47 ns and saves 32 more vectors. Two pairs of
+runs at snfp, each pair started together, took 146 s and 149 s of CPU
+against 143 s and 138 s for the deck with the read held (runs WD21 and
+WD22), with 3.0 GB of peak memory in both.
+
+6. Caveats
 ==========
 
 The first write after READY rises waits for the sequencer's access flag as
@@ -153,7 +236,7 @@ and -40 C, run through ``signoff sim`` outside CI, clock to RDATA rose from
 4.54 ns on commit 522d23b to 4.58 ns on this circuit, most of it in the
 clock-to-RWL stage (1.58 ns against 1.62 ns).
 
-6. Regression
+7. Regression
 =============
 
 The march, wake, access, sleep and power benches were run again on this

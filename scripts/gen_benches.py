@@ -104,11 +104,20 @@ def access_contents():
     return contents([0x5555] + [0xAAAA] * (pattern.ROWS - 2) + [0x5555], dummy_word=0xAAAA)
 
 
+# Rows of the read beside wtiming's writes, holding ones and zeros
+WTIMING_READ_ONES = 7
+WTIMING_READ_ZEROS = 8
+
+
 def wtiming_contents():
-    """Row 0 holds 0xAAAA and row 15 0x5555, so both writes flip every cell."""
+    """Row 0 holds 0xAAAA and row 15 0x5555, so both writes flip every cell.
+    Row 7 holds 0xFFFF and row 8 0x0000, so every RBL, receiver and RDATA
+    switches when the read beside the writes moves between them."""
     words = [pattern.checkerboard(row) for row in range(pattern.ROWS)]
     words[0] = 0xAAAA
     words[pattern.ROWS - 1] = 0x5555
+    words[WTIMING_READ_ONES] = 0xFFFF
+    words[WTIMING_READ_ZEROS] = 0x0000
     return contents(words)
 
 

@@ -32,15 +32,21 @@ def clock():
     return wave(*points, (50, 0))
 
 
+def dip(at, depth):
+    """VDDV dipping to VDD less depth at `at` ns, over 1 ns each way."""
+    return wave((0, VDDV), (at - 1, VDDV), (at, VDD - depth), (at + 1, VDDV), (50, VDDV))
+
+
 def case(wbl_starts=(36.0, 36.5), settles=(36.0, 35.5), peaks=(0.2, 0.3), glitches=(0.05, 0.08), early=25.5):
     """A written 28 to 35.3 ns (50 % at 28.1 and 35.4, so 7.3 ns), B from
     37.5 ns, and the drivers enabled from 37.1 ns. VDDV dips 0.1 V during A. Bit line 0 falls and 1 rises, each
-    over 1 ns from its start, so each is 10 % of VDD on its way 0.1 ns in."""
+    over 1 ns from its start, so each is 10 % of VDD on its way 0.1 ns in.
+    The read beside B raises RBL 0 and RDATA 0 and lowers RBL 1 and RDATA 1."""
     vectors = {
         "time": TIME,
         "clk":  clock(),
         "vdd":  np.full(TIME.size, VDD),
-        "vddv": wave((0, VDDV), (30, VDDV), (31, VDD - 0.1), (32, VDDV), (50, VDDV)),
+        "vddv": dip(31, 0.1),
         "wwla": pulse(28.0, 35.3, VDDV),
         "wwlb": pulse(37.5, 45.3, VDDV),
         "en":   pulse(27.6, 35.1, VDDV) + pulse(37.1, 45.1, VDDV),
@@ -60,6 +66,10 @@ def case(wbl_starts=(36.0, 36.5), settles=(36.0, 35.5), peaks=(0.2, 0.3), glitch
         vectors[f"qzero{index}"] = wave((0, VDD), (20, VDD), (29, 0), (38, 0), (39, peak), (40, 0), (50, 0))
     for index, glitch in enumerate(glitches):
         vectors[f"idle{index}"] = wave((0, 0.7), (2, 0), (30, 0), (30.2, glitch), (30.4, 0), (50, 0))
+    vectors["rbl0"] = wave((0, 0), (37, 0), (38, VDDV), (50, VDDV))
+    vectors["rbl1"] = wave((0, VDDV), (37, VDDV), (38, 0), (50, 0))
+    vectors["rdata0"] = wave((0, 0), (38.5, 0), (38.6, VDD), (50, VDD))
+    vectors["rdata1"] = wave((0, VDD), (38.5, VDD), (38.6, 0), (50, 0))
     return vectors
 
 
@@ -87,6 +97,16 @@ def test_known_answer():
 def test_early_data_gives_a_negative_lead():
     got = as_dict(case(wbl_starts=(35.0, 36.5)))
     assert got["release_lead_ns"] == pytest.approx(-0.3, abs=0.005)
+
+
+@pytest.mark.parametrize("at, depth, droop", [(31, 0.15, 0.15),   # deeper in A
+                                              (41, 0.15, 0.15),   # deeper in B
+                                              (36.5, 0.3, 0.1),   # between the pulses
+                                              (47, 0.3, 0.1)])    # after B
+def test_droop_is_the_worse_of_the_two_pulses(at, depth, droop):
+    vectors = case()
+    vectors["vddv"] = np.minimum(vectors["vddv"], dip(at, depth))
+    assert as_dict(vectors)["vddv_droop_v"] == pytest.approx(droop, abs=1e-6)
 
 
 def test_late_enable_sets_the_release():
@@ -140,6 +160,21 @@ def test_no_flipping_bit_line_fails():
         wtiming.figures(vectors)
 
 
+@pytest.mark.parametrize("name", ["rbl1", "rdata0"])
+def test_a_read_bit_that_does_not_switch_beside_b_fails(name):
+    vectors = case()
+    vectors[name] = np.full(TIME.size, float(vectors[name][0]))
+    with pytest.raises(MeasurementError, match=f"{name} does not switch"):
+        wtiming.figures(vectors)
+
+
+def test_a_read_that_switches_only_after_b_fails():
+    vectors = case()
+    vectors["rbl0"] = wave((0, 0), (46, 0), (47, VDDV), (50, VDDV))
+    with pytest.raises(MeasurementError, match="rbl0 does not switch"):
+        wtiming.figures(vectors)
+
+
 def test_missing_second_write_fails():
     vectors = case()
     vectors["wwlb"] = np.zeros(TIME.size)
@@ -170,12 +205,13 @@ def test_command_without_a_vector_fails(tmp_path):
     assert "enb" in result.stderr
 
 
-def test_command_without_a_group_fails(tmp_path):
-    vectors = {name: values for name, values in case().items() if not name.startswith("addr")}
+@pytest.mark.parametrize("prefix", ["addr", "rbl", "rdata"])
+def test_command_without_a_group_fails(tmp_path, prefix):
+    vectors = {name: values for name, values in case().items() if not name.startswith(prefix)}
     write_table(tmp_path / wtiming.FILE, vectors)
     result = post("wtiming", tmp_path)
     assert result.returncode != 0
-    assert "addr0" in result.stderr
+    assert f"{prefix}0" in result.stderr
 
 
 def test_command_with_a_garbled_file_fails(tmp_path):
