@@ -318,6 +318,59 @@ a clean clone unless its entry gives another command.
        at once, after the documents of T2E: the same verdicts as C15 and
        every value of ``values.csv`` equal to C15's, 2,790 s of wall
        time and 12,876 s of simulation CPU
+   * - RZ0
+     - 468e39b
+     - ngspice by hand on the read path decks that ``signoff sim`` wrote
+       at ss, snfp and fnsp, -40 °C, with the receiver changed in their
+       cell netlist, and on a deck of single PMOS devices in every corner
+       section of the kit (``doc/read_path.rst``, section 5)
+   * - RZ1
+     - 468e39b
+     - ``signoff sim ... readpath --corner C --samples 200 -j 3`` at ss,
+       snfp and fnsp at -40 °C in a copy of the tree whose receiver
+       netlist held the 1.65/0.35 pull-up (``doc/read_path.rst``,
+       section 5)
+   * - RZ2
+     - 90a7206
+     - ``signoff sim ... access`` at every corner and both temperature
+       ends on the new receiver: 3.068 ns at most (ss, -40 °C), 2.473 ns at
+       fnsp and -40 °C
+   * - MF1 to MF3
+     - 90a7206
+     - ``signoff sim ... model`` at fnsp and -40 °C, fnsp and ss, the
+       model's comparison at fnsp and -40 °C (``doc/model.rst``)
+   * - WD4 to WD25
+     - 90a7206
+     - the write timing bench with a read beside the write, and write1 at
+       45 mV and 55 mV of droop (``doc/write_timing.rst``, section 5)
+   * - WH1, WH2
+     - f6b82ef
+     - the write timing bench with header segments of 10 um at snfp
+       (``signoff sim``), and of 12 um (a copy of the deck run by ngspice
+       alone): 38.9 mV and 32.8 mV of droop
+   * - OV1
+     - 5590923
+     - ``signoff sim ... hold --corner tt --samples 40 -j 1`` twice, with
+       python3 through the version manager's shim and through the
+       interpreter itself: 78.5 s and 62.7 s of CPU in all, of which the
+       decks took 45.6 s, so the Python around each sample fell from
+       0.82 s to 0.43 s
+   * - SP1
+     - f6b82ef
+     - ``signoff sim ... hold --corner tt --samples 20 -j 1`` on a machine
+       with nothing else running: 0.72 s of deck CPU a sample, against
+       0.52 s in run T2E, so this session's machine charges about 40 %
+       more CPU than that of T2E for the same deck
+   * - MX1
+     - c17be64
+     - ``signoff sim ... march --corner tt -j 1`` with the earlier receiver
+       in its cell netlist, beside three to five other macro runs: 1,016 s
+       of CPU, against an average of 622 s a march in run T2E
+   * - T2F
+     - c17be64
+     - ``.ci/run`` pinned to two cores, stopped after 38 minutes, when
+       four marches had taken 796 s to 962 s of CPU each beside other
+       work on the machine
 
 2. Run C15
 ==========
@@ -565,6 +618,36 @@ traffic turns from the checkerboard to its inverse draw 0.60 to 0.65 mW
 against 0.87 mW (run P1), and averaging the power-down current from 150 ns
 instead of 300 ns would move it by 12 % while VDDV still rises (run S1),
 so neither was cut.
+
+The later edition, which added the read path rows at fnsp and -40 °C, the
+model's comparison there and the read beside the write in the write timing
+bench, cut no run. It took the Python that runs around every sample
+instead, which the CPU table does not count because it is not ngspice's
+own. The table below lists those changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30
+
+   * - Change
+     - Saving
+   * - python3 resolved once to the interpreter, past the version
+       manager's shim, for every recipe of the Makefile
+     - about 0.14 s of CPU at each start of Python, some 4,000 starts a
+       sign-off (run OV1 with the next change measured 0.39 s a sample)
+   * - Every deck's usage line runs python3 -S, and the hold and read
+       path posts run python3 -S with a table reader, crossing and
+       butterfly that need no numpy
+     - about 0.25 s of CPU a sample, the same figures on 40 hold, 200
+       read path, 12 access and 15 write timing runs
+   * - The array's configuration runs beside the macro's
+     - its checks, about 2.6 minutes on one core, no longer leave the
+       other core idle
+   * - Additions: 200 read path samples at fnsp and -40 °C, the model at
+       fnsp and -40 °C, and the read beside the write in the write timing
+       bench
+     - about 380 s, 184 s and 3 to 8 % of the write timing runs' CPU
+       (runs RZ1, MF1, WD21 and WD22)
 
 6. The previous edition
 =======================
