@@ -59,7 +59,7 @@ Row decoders      ``ammportfile_predec``, ``ammportfile_wldrv``     2-to-4 prede
 Write driver      ``ammportfile_wdrv``                              tristate inverter per column on VDDV
 Read receiver     ``ammportfile_rx``                                skewed inverter with a low-Vt input, PMOS half-keeper,
                                                                     isolation NOR on VDD that holds RDATA low
-Header            ``ammportfile_header``                            20 high-Vt PMOS segments of 6 um between VDD and VDDV
+Header            ``ammportfile_header``                            20 high-Vt PMOS segments of 10 um between VDD and VDDV
 Control           sky130_fd_sc_hd cells                             input flops on VDDV, write pulse timer and phase gate,
                                                                     always-on clock hold and buffers
 Sequencer         ``ammportfile_seq``                               power-mode state machine on VDD

@@ -553,6 +553,12 @@ covered when its part is built.
        whose RBL, receivers and RDATA all switch in that cycle. If the
        droop passes 45 mV, the header or the write's timing is changed,
        or the write-one margin is searched at the droop measured.
+       With rows of ones and zeros read beside both writes and RADDR
+       launched with the write inputs, the droop was 54.1 mV at snfp, so
+       the header's 20 segments went from 6 um to 10 um, which gives
+       38.9 mV (runs WD20 and WH1, extracted compact array). The write-one
+       margin is still searched at 45 mV, where its goal is 0.091 V (run
+       WD24, schematic cell).
      - ``wtiming`` at snfp with that read beside the write, and the row
        wtiming_droop judged on it.
 

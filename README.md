@@ -37,7 +37,7 @@ The macro contains these blocks. Leaf cells are xschem schematics in `xschem/`, 
 | Row decoders | `ammportfile_predec`, `ammportfile_wldrv` | 2-to-4 predecoders with an enable, a NAND2 and a NOR2 driver per row whose NMOS clamps the wordline while CLAMP is high, two such drivers in parallel on each RWL |
 | Write driver | `ammportfile_wdrv` | Tristate inverter per column on VDDV, enabled by the write pulse of an access that READY qualified |
 | Read receiver | `ammportfile_rx` | Skewed inverter with a low-Vt input, PMOS half-keeper, and an isolation NOR on VDD that forces RDATA low outside an access |
-| Header | `ammportfile_header` | 20 high-Vt PMOS segments of 6 um between VDD and VDDV |
+| Header | `ammportfile_header` | 20 high-Vt PMOS segments of 10 um between VDD and VDDV |
 | Control | kit cells | sky130_fd_sc_hd input flops on VDDV with a clock buffer per port (dfxtp_2 on the read side), a delay cell ahead of each input flop or predecoder, the write pulse timer and phase gate, the always-on clock-hold OR gate and the CLAMP, HDR_OFF and OFF buffers |
 | Sequencer | `ammportfile_seq` | Power-mode state machine, run in every macro testbench through d_cosim with Verilator |
 
