@@ -260,7 +260,8 @@ set by the write of a one, whose mean margin at 1.5 V fell to -69 mV
 
 Runs MF1 to MF3 are ``signoff sim signoff/ammportfile.toml model`` on
 commit 468e39b with the run at fnsp and -40 °C added, and with the
-receiver as committed there. MF1 ran fnsp at -40 °C alone
+earlier receiver, whose pull-up was a 0.42/0.5 device (``doc/read_path.rst``,
+section 5). MF1 ran fnsp at -40 °C alone
 (``--corner fnsp --at temp=-40``), MF2 ran fnsp (``--corner fnsp``), which
 runs the corner at 85 °C and again at -40 °C for the row above, and MF3
 ran ss (``--corner ss --at temp=-40``). Their figures, listed below, come
