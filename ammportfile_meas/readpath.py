@@ -4,6 +4,7 @@
 
 import argparse
 import os
+import sys
 
 from ammportfile_meas import MeasurementError, parse_number, print_figures, run, signoff_dir
 from ammportfile_meas import delay, wrdata
@@ -17,6 +18,10 @@ EVENTS     = "readpath_events.txt"
 SETTINGS   = ("edge", "vdd", "window")
 VECTORS    = ("time", "clk", "rwl", "rdata0", "rdata1")
 WINDOW     = 8e-9
+
+# A read still running at the end of the window is printed as the window, so
+# the window must reach past the 5 ns that a read is allowed
+SHORTEST_WINDOW = 5e-9
 EDGE_SLACK = 1e-9
 
 # Direction of RDATA after the edge that reads each value
@@ -30,7 +35,9 @@ and rdata1 (the column that reads a one), both read at one edge.
 Each setting is taken from the command line, else from
 $SIGNOFF_DIR/{EVENTS} (lines such as "edge = 11n"). The edge is the rising
 CLK 50% point within 1 ns of its time, and every crossing must follow it
-within the window (default 8n). Delays are 50% to 50% of vdd.
+within the window (default 8n, at least 5n). Delays are 50% to 50% of vdd.
+A read whose RDATA has not passed 50% either way by the end of the window
+is printed as the window.
 
 Figures printed in ns: t_read0_ns and t_read1_ns (CLK to RDATA),
 t_clk_rwl_ns, and t_rwl_rdata0_ns and t_rwl_rdata1_ns.
@@ -65,7 +72,30 @@ def settle(given, directory):
     for name in ("vdd", "window"):
         if settings[name] <= 0:
             raise MeasurementError(f"{name} must be positive")
+    if settings["window"] < SHORTEST_WINDOW:
+        raise MeasurementError(f"window must be at least {SHORTEST_WINDOW * 1e9:g} ns")
     return settings
+
+
+def read_time(time, rdata, half, edge, start, limit):
+    """Time at which RDATA crosses half in the direction of the read.
+
+    A read whose RDATA does not pass half in either direction before the
+    limit has not ended within the window, and the limit is returned as a
+    lower bound, so that a row of every sample fails on it instead of losing
+    the sample. A crossing the other way is an error.
+    """
+    try:
+        return delay.crossing(time, rdata, half, edge, start, limit)
+    except MeasurementError:
+        other = "fall" if edge == "rise" else "rise"
+        try:
+            delay.crossing(time, rdata, half, other, start, limit)
+        except MeasurementError:
+            print(f"RDATA did not {edge} past {half:.4g} V within the window: "
+                  f"the read is printed as the window", file=sys.stderr)
+            return limit
+        raise
 
 
 def figures(vectors, edge, vdd, window=WINDOW):
@@ -79,7 +109,7 @@ def figures(vectors, edge, vdd, window=WINDOW):
     clk = delay.crossing(time, vectors["clk"], half, "rise", edge - EDGE_SLACK, edge + EDGE_SLACK)
     limit = clk + window
     rwl = delay.crossing(time, vectors["rwl"], half, "rise", clk, limit)
-    rdata = {value: delay.crossing(time, vectors[f"rdata{value}"], half, edge_of, rwl, limit)
+    rdata = {value: read_time(time, vectors[f"rdata{value}"], half, edge_of, rwl, limit)
              for value, edge_of in RDATA_EDGE.items()}
 
     nano = 1e9

@@ -546,3 +546,15 @@ def test_interpolate_as_numpy(seed):
     ys = generator.uniform(-1.0, 1.0, 40)
     points = np.concatenate((xs, np.sort(generator.uniform(xs[0], xs[-1], 200))))
     assert butterfly.interpolate(points.tolist(), xs.tolist(), ys.tolist()) == np.interp(points, xs, ys).tolist()
+
+
+def test_readpath_unfinished_read_is_the_window(tmp_path):
+    readpath_file(tmp_path, 2.1, 1.2, 3.3)
+    vectors = wrdata.read(tmp_path / "readpath.txt")
+    vectors["rdata1"] = np.zeros_like(ACCESS_TIME)
+    write_table(tmp_path / "readpath.txt", vectors)
+    result = post("readpath", tmp_path, "--edge", "5n", "--vdd", "1.5")
+    assert result.returncode == 0 and "printed as the window" in result.stderr
+    figures = figures_of(result)
+    assert figures["t_read1_ns"] == pytest.approx(8.0, abs=0.01)
+    assert figures["t_read0_ns"] == pytest.approx(3.3, abs=1e-3)
