@@ -12,7 +12,9 @@ The specification allows 0.4 mW. The schematic with estimated wire loads
 gave 0.522 mW in run C1 of ``doc/run_log.rst``, section 1, the first extracted array
 gave 0.848 mW in run C4 and 0.925 mW in run C12 once the input delay cells
 and the read path's mending were added, and the compact array gave
-0.823 mW in run C15 (0.821 mW in run Y1), so the row stands in ``signoff/pending``. Section 10
+0.823 mW in run C15 (0.821 mW in run Y1). The stronger receiver pull-up
+and the wider header gave 0.835 mW in run X3, so the row stands in
+``signoff/pending``. Section 10
 shows why the limit is out of reach for this cell and these bit lines, and
 section 11 gives the compact array's figures.
 
@@ -380,6 +382,7 @@ Array and netlist                                           p_active    Run
 earlier array, present periphery                            0.925 mW    C12 of ``doc/run_log.rst``
 compact array, each finger simulated as a device            0.821 mW    Y1 of ``doc/run_log.rst``
 compact array, fingers merged, as signed off                0.823 mW    C15 of ``doc/run_log.rst``
+receiver pull-up 1.65/0.35, header segments of 10 um        0.835 mW    X3 of ``doc/run_log.rst``
 ==========================================================  ==========  ==========================================
 
 The compact array saves about 102 uW in run C15, 11 % of the total and 20 % of the
@@ -390,4 +393,9 @@ there), which leaves 0.69 pJ a cycle under the 4 pJ of the limit for every
 driver, decoder, receiver, clock buffer and the write timer. The split of
 section 7 puts 0.61 pJ in the clock buffers and the write timer alone, so
 the row stays out of reach with the specification's cell.
+
+The receiver's pull-up of 1.65/0.35 and the header's segments of 10 um
+(``doc/read_path.rst``, section 5, and ``doc/write_timing.rst``) raised
+active power by 12 uW, 1.5 %, in run X3. The split of section 7 was not
+run again, so where the 12 uW go was not measured.
 

@@ -371,6 +371,23 @@ a clean clone unless its entry gives another command.
      - ``.ci/run`` pinned to two cores, stopped after 38 minutes, when
        four marches had taken 796 s to 962 s of CPU each beside other
        work on the machine
+   * - X3
+     - f6b82ef
+     - ``signoff run --release`` on signoff/array.toml (one run at a time)
+       and signoff/ammportfile.toml (three at once) in a clean clone, on
+       six cores beside run T2G: SIGNOFF PASS on array; SIGNOFF FAIL on
+       ammportfile, 41 of 42 rows passed with only p_active open (out of
+       reach), every goal met, and the receiver-skew fault not caught,
+       because the skewed receiver read in 4.91 ns at ss and -40 °C with
+       the wider header; 6,054 s of wall time; the results of README.md,
+       section 2
+   * - FC1
+     - 09e6c2f
+     - ``signoff sim signoff/ammportfile.toml readpath --corner ss
+       --samples 200 -j 5`` in a copy of the tree with the receiver-skew
+       patch applied: the new row readpath_read1_samples_ss missed in 192
+       of 200 samples, from 4.60 ns up to reads unfinished within the 8 ns
+       window, so the fault is caught there
 
 2. Run C15
 ==========

@@ -43,48 +43,50 @@ The macro contains these blocks. Leaf cells are xschem schematics in `xschem/`, 
 
 ## 2. Results
 
-The table below lists every row of the specification and the project's own rows from run C15, `.ci/run` on a clean clone of commit 6de0bda, each with its source (section 6). The run log, `doc/run_log.rst`, describes run C15 in its section 2 and lists every earlier run in its section 1. `signoff/pending` lists every row and part that is not met or not built, with its reason and best figure. The datasheet's tables and plots, `doc/datasheet.rst`, and the model's tables in `doc/model.rst` come from the same run.
+The table below lists every row of the specification and the project's own rows from run X3, `signoff run --release` on both configurations in a clean clone of commit f6b82ef, each with its source (section 6). The run log, `doc/run_log.rst`, lists every run in its section 1. `signoff/pending` lists every row and part that is not met or not built, with its reason and best figure. The datasheet's tables and plots, `doc/datasheet.rst`, and the model's tables in `doc/model.rst` come from the same run.
 
 | Row | Limit | Value | Worst corner | Source | Run |
 |---|---|---|---|---|---|
-| func_tt, march errors at typical, inputs from host flops | 0 bits | 0 | tt | extracted compact array | C15 |
-| func, march errors, inputs from host flops | 0 bits | 0 at every corner | all five | extracted compact array | C15 |
-| t_access, clock to RDATA beside a write of another row | at most 5 ns | 4.098 ns (read of zero) | fnsp, -40 °C | extracted compact array | C15 |
-| t_access_stretch | at most 3.5 ns (stretch) | 4.098 ns, missed at fnsp and -40 °C, 3.036 ns at ss and -40 °C | fnsp, -40 °C | extracted compact array | C15 |
-| write1 goal, mean less 5 sigma within the 8.4 ns pulse (200 samples) | at least 0 V | 0.091 V (mean 0.1391 V, sigma 9.6 mV) | snfp | schematic, WBL wiring of the compact array | C15 |
-| hold_snm, mean less 6 sigma (200 samples, 1.5 V) | at least 0.15 V | 0.330 V (mean 0.365 V, sigma 5.7 mV) | fnsp | schematic | C15 |
-| i_sleep, power-down current | at most 5 uA | 1.069 uA | ff | extracted compact array, sequencer leakage from Liberty | C15 |
-| t_wake, wake to ready | at most 20 ns | 11.10 ns | snfp | extracted compact array | C15 |
-| wake_errors, latches after two wakes and one read after each | 0 bits | 0 at every corner | all five | extracted compact array | C15 |
-| p_active, active power | at most 0.4 mW | 0.823 mW, missed, out of reach | tt | extracted compact array | C15 |
-| model_access_error, model against the whole path at an unfitted supply | at most 15 % | 9.8 % (model 3.56 ns, transistors 3.95 ns at 1.45 V) | ss | model, extracted compact array | C15 |
-| vmin_1ppm_stretch, one failing bit in a million | at most 1.4 V (stretch) | 1.422 V, missed | snfp | model | C15 |
-| seq_bench_failures | 0 | 0 | | RTL | C15 |
-| seq_reset_unknowns | 0 | 0 | | RTL | C15 |
-| seq_setup_slack, 5 % derate | at least 0 ns | 2.173 ns | slow | routed netlist | C15 |
-| seq_hold_slack, 5 % derate | at least 0 ns | 0.257 ns | fast | routed netlist | C15 |
-| seq_route_violations | 0 | 0 | | routed layout | C15 |
-| vmin_1ppm, one failing bit in a million (own rows, every corner and snfp alone) | at most 1.5 V | 1.422 V (1.406 V at ss, 1.275 V at tt, 1.267 V at fnsp, 1.185 V at ff) | snfp | model | C15 |
-| readpath goals, mean plus 4 sigma of clock to RDATA (own rows, 200 samples) | at most 5 ns | 3.96 ns (read of one, ss, mean 3.379 ns, sigma 0.144 ns), 3.54 ns (read of zero, snfp) | ss, snfp, -40 °C | read path schematic, RBL and RWL wiring of the compact array | C15 |
-| read_headroom, DC, printed (own row) | printed | 0.413 V at nominal mismatch | ss | schematic | C15 |
-| inputs_hold, every input (own rows) | at most -0.05 ns | -0.072 ns (WE, WADDR, WDATA) | ff, -40 °C | periphery schematic | C15 |
-| inputs_setup, every input (own rows) | at most 1.0 ns | 0.649 ns (RADDR) | ss, -40 °C | periphery schematic | C15 |
-| func_ff_cold, march from host flops at ff and -40 °C (own row) | 0 bits | 0 | ff, -40 °C | extracted compact array | C15 |
-| write1_margin_samples, every one of 200 samples (own row) | at least 0 V | 0.117 V, the lowest of 200 samples | snfp | schematic, WBL wiring of the compact array | C15 |
-| write0_time, every one of 200 samples (own row) | at most 2.35 ns | 1.56 ns | snfp | schematic, WBL wiring of the compact array | C15 |
-| wtiming_pulse (own row) | at least 8.4 ns | 8.476 ns | snfp | extracted compact array | C15 |
-| wtiming_droop (own row) | at most 45 mV | 36.3 mV | snfp | extracted compact array | C15 |
-| wtiming_release_lead (own rows) | at least 0.1 ns | 0.254 ns | ff, 85 °C | extracted compact array | C15 |
-| wtiming_start_margin (own row) | at least 0 ns | 1.458 ns | snfp | extracted compact array | C15 |
-| wtiming_q_zero_peak (own row) | at most 0.2 V | 0.3 mV | ff | extracted compact array | C15 |
-| wtiming_wwl_glitch (own row) | at most 0.1 V | 42.9 mV | ff | extracted compact array | C15 |
-| t_access_ss_cold (own row) | at most 5 ns | 3.036 ns | ss, -40 °C | extracted compact array | C15 |
-| seq_cosim_ready, seq_cosim_idle (own rows) | READY above 0.9 VDD, CLAMP and HDR_OFF below 0.1 VDD | 1 and 0 | tt | RTL in ngspice | C15, capital-path check |
-| t_wake_late, SLEEP late in its window (own row) | at most 20 ns | 9.06 ns | ss | extracted compact array | C15 |
-| VDDV when SLEEP falls (own rows) | within 75 mV of 0 | -8.1 mV | ff | extracted compact array | C15 |
-| VDDV drift while i_sleep is averaged (own row) | at most 50 mV | 3.0 mV | ff | extracted compact array | C15 |
+| func_tt, march errors at typical, inputs from host flops | 0 bits | 0 | tt | extracted compact array | X3 |
+| func, march errors, inputs from host flops | 0 bits | 0 at every corner | all five | extracted compact array | X3 |
+| t_access, clock to RDATA beside a write of another row | at most 5 ns | 2.938 ns (read of one) | ss, -40 °C | extracted compact array | X3 |
+| t_access_stretch | at most 3.5 ns (stretch) | 2.938 ns, met at all ten points (2.401 ns at fnsp and -40 °C) | ss, -40 °C | extracted compact array | X3 |
+| write1 goal, mean less 5 sigma within the 8.4 ns pulse (200 samples) | at least 0 V | 0.091 V (mean 0.1391 V, sigma 9.6 mV) | snfp | schematic, WBL wiring of the compact array | X3 |
+| hold_snm, mean less 6 sigma (200 samples, 1.5 V) | at least 0.15 V | 0.330 V (mean 0.365 V, sigma 5.7 mV) | fnsp | schematic | X3 |
+| i_sleep, power-down current | at most 5 uA | 1.076 uA | ff | extracted compact array, sequencer leakage from Liberty | X3 |
+| t_wake, wake to ready | at most 20 ns | 11.10 ns | snfp | extracted compact array | X3 |
+| wake_errors, latches after two wakes and one read after each | 0 bits | 0 at every corner | all five | extracted compact array | X3 |
+| p_active, active power | at most 0.4 mW | 0.835 mW, missed, out of reach | tt | extracted compact array | X3 |
+| model_access_error, model against the whole path at an unfitted supply | at most 15 % | 7.4 % (model 3.52 ns, transistors 3.80 ns at 1.45 V) | ss | model, extracted compact array | X3 |
+| vmin_1ppm_stretch, one failing bit in a million | at most 1.4 V (stretch) | 1.426 V, missed | snfp | model | X3 |
+| seq_bench_failures | 0 | 0 | | RTL | X3 |
+| seq_reset_unknowns | 0 | 0 | | RTL | X3 |
+| seq_setup_slack, 5 % derate | at least 0 ns | 2.173 ns | slow | routed netlist | X3 |
+| seq_hold_slack, 5 % derate | at least 0 ns | 0.257 ns | fast | routed netlist | X3 |
+| seq_route_violations | 0 | 0 | | routed layout | X3 |
+| vmin_1ppm, one failing bit in a million (own rows, every corner and snfp alone) | at most 1.5 V | 1.426 V (1.410 V at ss, 1.286 V at tt, 1.126 V at ff, 1.094 V at fnsp) | snfp | model | X3 |
+| model_access_error_fnsp_cold, model against the whole path at fnsp and -40 °C (own row) | at most 15 % | 7.8 % (model 2.60 ns, transistors 2.82 ns at 1.45 V) | fnsp, -40 °C | model, extracted compact array | X3 |
+| readpath goals, mean plus 4 sigma of clock to RDATA (own rows, 200 samples, ss, snfp and fnsp at -40 °C) | at most 5 ns | 4.00 ns (read of one, ss, mean 3.425 ns, sigma 0.145 ns), 2.89 ns (read of zero, fnsp) | ss, -40 °C | read path schematic, RBL and RWL wiring of the compact array | X3 |
+| readpath_read1_samples_ss, every read of one at ss (own row, 200 samples) | at most 5 ns | 3.978 ns, the slowest of 200 samples | ss, -40 °C | read path schematic, RBL and RWL wiring of the compact array | X3 (the same samples) |
+| read_headroom, DC, printed (own row) | printed | 0.559 V at nominal mismatch | ss | schematic | X3 |
+| inputs_hold, every input (own rows) | at most -0.05 ns | -0.072 ns (WE, WADDR, WDATA) | ff, -40 °C | periphery schematic | X3 |
+| inputs_setup, every input (own rows) | at most 1.0 ns | 0.649 ns (RADDR) | ss, -40 °C | periphery schematic | X3 |
+| func_ff_cold, march from host flops at ff and -40 °C (own row) | 0 bits | 0 | ff, -40 °C | extracted compact array | X3 |
+| write1_margin_samples, every one of 200 samples (own row) | at least 0 V | 0.117 V, the lowest of 200 samples | snfp | schematic, WBL wiring of the compact array | X3 |
+| write0_time, every one of 200 samples (own row) | at most 2.35 ns | 1.557 ns | snfp | schematic, WBL wiring of the compact array | X3 |
+| wtiming_pulse (own row) | at least 8.4 ns | 8.516 ns | snfp | extracted compact array | X3 |
+| wtiming_droop, with a read beside the write (own row) | at most 45 mV | 38.9 mV | snfp | extracted compact array | X3 |
+| wtiming_release_lead (own rows) | at least 0.1 ns | 0.262 ns | ff, 85 °C | extracted compact array | X3 |
+| wtiming_start_margin (own row) | at least 0 ns | 1.452 ns | snfp | extracted compact array | X3 |
+| wtiming_q_zero_peak (own row) | at most 0.2 V | 0.3 mV | ff | extracted compact array | X3 |
+| wtiming_wwl_glitch (own row) | at most 0.1 V | 59.5 mV | ff | extracted compact array | X3 |
+| t_access_ss_cold (own row) | at most 5 ns | 2.938 ns | ss, -40 °C | extracted compact array | X3 |
+| seq_cosim_ready, seq_cosim_idle (own rows) | READY above 0.9 VDD, CLAMP and HDR_OFF below 0.1 VDD | 1 and 0 | tt | RTL in ngspice | X3, capital-path check |
+| t_wake_late, SLEEP late in its window (own row) | at most 20 ns | 9.06 ns | ss | extracted compact array | X3 |
+| VDDV when SLEEP falls (own rows) | within 75 mV of 0 | -8.4 mV | ff | extracted compact array | X3 |
+| VDDV drift while i_sleep is averaged (own row) | at most 50 mV | 2.3 mV | ff | extracted compact array | X3 |
 
-The verdict of run C15 on the macro is SIGNOFF OPEN, because active power, the CI time budgets and the write assist stand in `signoff/pending`, and its verdict on the array is SIGNOFF PASS. The findings DR-29 to DR-35 of the design review (`doc/design_review.rst`, section 4) were made on the landed macro after run C15.
+Run X3 ran commit f6b82ef, before the row readpath_read1_samples_ss was added, and its value above is the slowest of the same 200 samples of its read path bench at ss. Its verdict on the array is SIGNOFF PASS. Its verdict on the macro is SIGNOFF FAIL, for one reason: with the header widened, the planted receiver-skew fault read in 4.91 ns at ss and -40 °C, within the 5 ns of t_access_ss_cold at which it was then aimed. Every row of the specification was met but active power, which is out of reach and may stand at a release. The fault now aims at readpath_read1_samples_ss, where the skewed receiver misses 5 ns in 192 of 200 samples and takes 4.60 ns in the fastest (run FC1 in `doc/run_log.rst`, on commit 09e6c2f).
 
 ## 3. Pins
 
