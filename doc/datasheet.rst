@@ -318,11 +318,12 @@ fault_write1_goal          the access-width fault is caught by the row on every 
 ========================
 
 The figures are simulated in ngspice 45 with the sky130A PDK and judged by
-the sign-off command ``signoff``. Run C15 is ``.ci/run`` on a clean clone of
-commit 6de0bda, on a machine of 8 cores with seven runs at once, the macro
-decks factoring their matrix with KLU at a pivot tolerance of 0.1, on the
-compact array. The CPU time of its simulations is given in
-``doc/run_log.rst``, section 4.1. ``make datasheet RUN=NAME`` writes the
+the sign-off command ``signoff``. Run X3 is ``signoff run --release`` on
+both configurations in a clean clone of commit f6b82ef, three macro runs at
+once on six cores, the macro decks factoring their matrix with KLU at a
+pivot tolerance of 0.1, on the compact array, with the receiver's 1.65/0.35
+pull-up and the header's 10 um segments. The CPU time of the simulations
+of a whole run is given in ``doc/run_log.rst``, section 4. ``make datasheet RUN=NAME`` writes the
 tables and plots again from the last sign-off run and names that run in
 them.
 
