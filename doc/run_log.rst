@@ -371,6 +371,13 @@ a clean clone unless its entry gives another command.
      - ``.ci/run`` pinned to two cores, stopped after 38 minutes, when
        four marches had taken 796 s to 962 s of CPU each beside other
        work on the machine
+   * - T2G
+     - f6b82ef
+     - ``.ci/run`` with CI=true on a clean clone pinned to two cores
+       (taskset -c 0,1), beside run X3 on the other six cores; still
+       running after 132 minutes, with the model's runs and the planted
+       faults to come; the benches that T2E also ran took 13,086 s of
+       CPU against T2E's 8,607 s
    * - X3
      - f6b82ef
      - ``signoff run --release`` on signoff/array.toml (one run at a time)

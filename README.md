@@ -190,6 +190,8 @@ Run T2E, `.ci/run` on a clean clone of commit 355edb4 pinned to two cores (tasks
 | seq_reset |  | command | not measured | not measured |
 | seq_bench | seq_ready_late | command | not measured | not measured |
 
+Run T2G, `.ci/run` on a clean clone of commit f6b82ef pinned the same way, was still running after 132 minutes. This session's machine charges about 40 % more CPU than T2E's for the same deck (run SP1), and T2G shared it with the release run X3, so its time cannot be set against T2E's. The 100-minute part stays in `signoff/pending` (ci_two_core_time).
+
 The run log (`doc/run_log.rst`, sections 4 to 6) splits that time between the specification's rows, the project's rows and the planted faults, and gives the tables of the earlier runs and the cuts made to shorten a run.
 
 ## 8. Area
