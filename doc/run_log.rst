@@ -374,10 +374,11 @@ a clean clone unless its entry gives another command.
    * - T2G
      - f6b82ef
      - ``.ci/run`` with CI=true on a clean clone pinned to two cores
-       (taskset -c 0,1), beside run X3 on the other six cores; still
-       running after 132 minutes, with the model's runs and the planted
-       faults to come; the benches that T2E also ran took 13,086 s of
-       CPU against T2E's 8,607 s
+       (taskset -c 0,1), beside run X3 on the other six cores for its
+       first 101 minutes: red, for the receiver-skew fault as in X3,
+       SIGNOFF PASS on array, 8,725 s (145.4 minutes) of wall time and
+       16,162 s of simulation CPU, of which the benches that T2E also ran
+       took 13,086 s against T2E's 8,607 s
    * - X3
      - f6b82ef
      - ``signoff run --release`` on signoff/array.toml (one run at a time)

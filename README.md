@@ -190,7 +190,34 @@ Run T2E, `.ci/run` on a clean clone of commit 355edb4 pinned to two cores (tasks
 | seq_reset |  | command | not measured | not measured |
 | seq_bench | seq_ready_late | command | not measured | not measured |
 
-Run T2G, `.ci/run` on a clean clone of commit f6b82ef pinned the same way, was still running after 132 minutes. This session's machine charges about 40 % more CPU than T2E's for the same deck (run SP1), and T2G shared it with the release run X3, so its time cannot be set against T2E's. The 100-minute part stays in `signoff/pending` (ci_two_core_time).
+Run T2G, `.ci/run` on a clean clone of commit f6b82ef pinned the same way, took 8,725 s (145.4 minutes) with 16,162 s of simulation CPU, listed below, and ended red on the receiver-skew fault that commit 09e6c2f retargets (section 2). This session's machine charges about 40 % more CPU than T2E's for the same deck (run SP1), and T2G shared it with the release run X3 for its first 101 minutes, so its time cannot be set against T2E's. The 100-minute part stays in `signoff/pending` (ci_two_core_time).
+
+| Testbench | Fault | Runs | CPU time (s) | Peak memory (MiB) |
+|---|---|---|---|---|
+| access |  | 10 | 1493 | 2997 |
+| celltrip |  | 5 | 5 | 34 |
+| hold |  | 1000 | 989 | 34 |
+| inputs |  | 4 | 305 | 453 |
+| march |  | 6 | 5312 | 3203 |
+| model |  | 6 | 2053 | 2997 |
+| power |  | 1 | 582 | 2992 |
+| readhead |  | 1 | 4 | 128 |
+| readpath |  | 600 | 1056 | 140 |
+| seq_cosim |  | 1 | 0 | 24 |
+| sleep |  | 1 | 606 | 2993 |
+| wake |  | 5 | 1725 | 2999 |
+| write1 |  | 200 | 414 | 49 |
+| wtiming |  | 7 | 829 | 3000 |
+| model | access_width_vmin | 1 | 383 | 2997 |
+| write1 | access_width_write1 | 200 | 289 | 49 |
+| access | receiver_skew | 1 | 115 | 3008 |
+| total | | 2049 | 16162 | 3203 |
+| seq_bench |  | command | not measured | not measured |
+| seq_flow |  | command | not measured | not measured |
+| seq_reset |  | command | not measured | not measured |
+| seq_bench | seq_ready_late | command | not measured | not measured |
+
+From commit 09e6c2f on, the receiver-skew fault reruns the 200 read path samples at ss instead of one access run.
 
 The run log (`doc/run_log.rst`, sections 4 to 6) splits that time between the specification's rows, the project's rows and the planted faults, and gives the tables of the earlier runs and the cuts made to shorten a run.
 
