@@ -163,7 +163,7 @@ The corners are those of the specification's sign-off configuration.
 
 CI may run on a machine of 2 cores and 24 GiB, and its limit is 120 minutes, so the simulations of one sign-off run, planted faults included, must add up to at most 9,000 s of CPU time. Every macro and one-cell deck ends by printing the CPU time and peak resident memory of its own ngspice process (`scripts/run_usage.py`). After the sign-off, `.ci/run` runs `make sim-time`, which collects those lines from `build/signoff/ammportfile` into a table of the form below, and fails on a run whose line is missing or garbled. `.ci/run` also passes `signoff run -j` the smaller of the number of cores and one run per 3 GiB of available memory, because a whole-macro run holds about 2,860 MiB and the march with its host flops 3,196 MiB, and only six marches run in one sign-off.
 
-Run T2E, `.ci/run` on a clean clone of commit 355edb4 pinned to two cores (taskset -c 0,1), is the last pinned run. It passed in 6,257 s (104.3 minutes) of wall time, 4.3 minutes over the 100 minutes that the last clean-clone run may take pinned to two cores, with 11,148 s of simulation CPU, listed below as `make sim-time` printed it.
+Run T2E, `.ci/run` on a clean clone of commit 355edb4 pinned to two cores (taskset -c 0,1), is the last pinned run that passed. It took 6,257 s (104.3 minutes) of wall time, 4.3 minutes over the 100 minutes that the last clean-clone run may take pinned to two cores, with 11,148 s of simulation CPU, listed below as `make sim-time` printed it.
 
 | Testbench | Fault | Runs | CPU time (s) | Peak memory (MiB) |
 |---|---|---|---|---|
