@@ -81,9 +81,10 @@ def read_time(time, rdata, half, edge, start, limit):
     """Time at which RDATA crosses half in the direction of the read.
 
     A read whose RDATA does not pass half in either direction before the
-    limit has not ended within the window, and the limit is returned as a
-    lower bound, so that a row of every sample fails on it instead of losing
-    the sample. A crossing the other way is an error.
+    limit has not ended within the window, and the limit, or the end of the
+    run where that comes first, is returned as a lower bound, so that a row
+    of every sample fails on it instead of losing the sample. A crossing the
+    other way is an error.
     """
     try:
         return delay.crossing(time, rdata, half, edge, start, limit)
@@ -94,7 +95,8 @@ def read_time(time, rdata, half, edge, start, limit):
         except MeasurementError:
             print(f"RDATA did not {edge} past {half:.4g} V within the window: "
                   f"the read is printed as the window", file=sys.stderr)
-            return limit
+            # The run may end a little before the window does
+            return min(limit, float(time[-1]))
         raise
 
 

@@ -25,8 +25,9 @@ within 5 ns. That bench holds VDDV at the 45 mV limit, so the row does not
 move with the header. The correct receiver's slowest sample is 3.978 ns
 (run X3), while the skewed receiver misses 5 ns in 192 of 200 samples
 (run FC1). Some skewed samples never finish the read within the bench's
-8 ns window, and the post script now prints such a read as the window, a
-lower bound, instead of failing the sample, because signoff counts a fault
+8 ns window, and the post script now prints such a read as the window,
+or as the end of the run where that comes first, a lower bound, instead of
+failing the sample, because signoff counts a fault
 as caught only by a failed row and not by a run that gives no value. A
 read that crosses the wrong way is still an error, and the window must be
 at least 5 ns.
