@@ -30,7 +30,8 @@ Xtb clk_src clk_src sleep_src reset_src we_src
 + ready sleep clk vdd vddtb 0 ammportfile_tb
 
 * SLEEP is launched at the first edge after reset, so the header turns off
-* at the fourth (45 ns)
+* at the fourth (45 ns). Every cell, the dummy ring included, holds zero,
+* the content of the most leakage.
 .include benches/sleep_stimulus.spice
 
 * Settled VDDV

@@ -533,20 +533,34 @@ for {set r 1} {$r < $rows - 1} {incr r} {
     port_label WWL$k metal1 [expr {$first_real + 0.4}] [row_y $r $y_wwl] 0.6 0.23
     port_label RWL$k metal1 [expr {$first_real + 0.4}] [row_y $r $y_rwl] 0.6 0.23
 }
-# The dummy rows' latches are alike in the netlist, so their nodes carry
-# labels that let the match name them and the access bench set them.
+# The dummies' latches are alike in the netlist, so their nodes carry
+# labels that let the match name them and the benches set them.
+proc latch_labels {prefix x0 flip r} {
+    global label_at
+    foreach net {Q QB} {
+        lassign $label_at($net) layer x y
+        set x [column_x $x0 $flip $x]
+        set y [row_y $r $y]
+        box values [u [expr {$x - 0.05}]] [u [expr {$y - 0.05}]] \
+                   [u [expr {$x + 0.05}]] [u [expr {$y + 0.05}]]
+        label ${prefix}_[string tolower $net] c $layer
+    }
+}
+set dummy_sides {left right}
+set dummy_count 0
 foreach column $placed {
     lassign $column name x0 flip
-    if {$name eq "tap" || $name eq "D"} continue
-    foreach r [list 0 [expr {$rows - 1}]] side {bottom top} {
-        foreach net {Q QB} {
-            lassign $label_at($net) layer x y
-            set x [column_x $x0 $flip $x]
-            set y [row_y $r $y]
-            box values [u [expr {$x - 0.05}]] [u [expr {$y - 0.05}]] \
-                       [u [expr {$x + 0.05}]] [u [expr {$y + 0.05}]]
-            label xd${side}c${name}_[string tolower $net] c $layer
+    if {$name eq "tap"} continue
+    if {$name eq "D"} {
+        set side [lindex $dummy_sides $dummy_count]
+        incr dummy_count
+        for {set r 0} {$r < $rows} {incr r} {
+            latch_labels xd${side}r$r $x0 $flip $r
         }
+        continue
+    }
+    foreach r [list 0 [expr {$rows - 1}]] side {bottom top} {
+        latch_labels xd${side}c$name $x0 $flip $r
     }
 }
 

@@ -125,22 +125,30 @@ def initial_contents():
     return contents([pattern.initial(row) for row in range(pattern.ROWS)])
 
 
-def contents(words, dummy_word=None):
-    """.ic lines for the latches, by row, and for the two dummy rows on the
-    bit lines when dummy_word is given."""
-    rows = [(f"r{row}", word) for row, word in enumerate(words)]
+def cleared_contents():
+    """Every cell holds zero, the dummy ring too. A cell holding zero has its
+    low-Vt QB pull-down off with the whole supply across it, so this is the
+    content of the most power-down current."""
+    return contents([0] * pattern.ROWS, dummy_word=0, dummy_columns=True)
+
+
+def contents(words, dummy_word=None, dummy_columns=False):
+    """.ic lines for the latches, by row, for the two dummy rows on the bit
+    lines when dummy_word is given, and for the dummy columns, corners
+    included, holding dummy_word when dummy_columns is set."""
+    cells = [(f"r{row}c{bit}", (word >> bit) & 1) for row, word in enumerate(words)
+             for bit in range(pattern.BITS)]
     if dummy_word is not None:
-        rows += [("dbottom", dummy_word), ("dtop", dummy_word)]
-    lines = []
-    for name, word in rows:
-        cells = []
-        for bit in range(pattern.BITS):
-            high = (word >> bit) & 1
-            cells.append(f"v(xtb.xdut.xarray.x{name}c{bit}_q)={'{vdd}' if high else 0}")
-            cells.append(f"v(xtb.xdut.xarray.x{name}c{bit}_qb)={0 if high else '{vdd}'}")
-        for start in range(0, len(cells), 4):
-            lines.append(".ic " + " ".join(cells[start:start + 4]))
-    return lines
+        cells += [(f"d{side}c{bit}", (dummy_word >> bit) & 1)
+                  for side in ("bottom", "top") for bit in range(pattern.BITS)]
+    if dummy_columns:
+        cells += [(f"d{side}r{row}", dummy_word & 1)
+                  for side in ("left", "right") for row in range(pattern.ROWS + 2)]
+    nodes = []
+    for name, high in cells:
+        nodes.append(f"v(xtb.xdut.xarray.x{name}_q)={'{vdd}' if high else 0}")
+        nodes.append(f"v(xtb.xdut.xarray.x{name}_qb)={0 if high else '{vdd}'}")
+    return [".ic " + " ".join(nodes[start:start + 4]) for start in range(0, len(nodes), 4)]
 
 
 def write_block(name, lines):
@@ -158,7 +166,7 @@ def main():
                 + [drain(pattern.WAKE_DISCHARGE_NS)] + [""] + initial_contents())
     asleep = [pattern.Edge(sleep=1) for _ in range(51)]
     write_block("sleep", edge_stimulus(asleep) + [drain(pattern.SLEEP_DISCHARGE_NS)] + [""]
-                + initial_contents())
+                + cleared_contents())
     write_block("access", access_contents())
     write_block("wtiming", wtiming_contents())
 

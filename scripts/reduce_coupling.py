@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# reduce_coupling.py  merges fingers, grounds the smallest couplings
+# reduce_coupling.py  counts fingers, grounds the smallest couplings
 # ==============================================================================
 """Writes the extracted array that the macro benches simulate.
 
@@ -13,10 +13,13 @@ keeps the capacitance of every net, and the larger ones stay as they are.
 
 The compact cell draws N1, NA and PR in two fingers each, and Magic gives
 every finger as a transistor of its own, which adds 972 transistors to the
-array and to the device load of every macro run. The fingers of one device
-join the same nets with the same model and length, so they are merged into
-the device of the schematic: the widths add, and so do the junction areas
-and perimeters on each of its two nets.
+array and to the device load of every macro run. Equal fingers of one device
+join the same nets with the same model, width and length, so they are
+counted into one instance with m (and mult, which scales the kit's mismatch
+to the whole device). A finger keeps its drawn width, because the kit's
+models are binned by width and a device of the summed width falls in
+another bin, whose off-current differs several times. Junction areas and
+perimeters are shared out equally among the fingers.
 
 Usage: reduce_coupling.py EXTRACTED OUTPUT [GROUND]
 """
@@ -46,7 +49,7 @@ def number(word, name):
 
 
 def merge_fingers(lines):
-    """Lines with parallel transistors of one model and length merged."""
+    """Lines with equal parallel fingers counted into one instance."""
     merged, order = {}, []
     out = []
     for line in lines:
@@ -61,27 +64,33 @@ def merge_fingers(lines):
             if not equals:
                 raise SystemExit(f"not a parameter: {word} in {name}")
             params[key.lower()] = value
-        if not {"w", "l"} <= params.keys():
+        if not {"w", "l"} <= params.keys() or {"m", "mult", "nf"} & params.keys():
             out.append(line)
             continue
-        key = (frozenset((drain, source)), gate, bulk, model, params["l"])
+        width = number(params["w"], name)
+        key = (frozenset((drain, source)), gate, bulk, model, params["l"], width)
         if key not in merged:
-            merged[key] = {"name": name, "drain": drain, "source": source, "w": 0.0,
+            merged[key] = {"name": name, "drain": drain, "source": source, "count": 0,
                            "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0, "at": len(out)}
             order.append(key)
             out.append(None)
         device = merged[key]
-        device["w"] += number(params["w"], name)
+        device["count"] += 1
         same = drain == device["drain"]
         for mine, theirs in (("ad", "ad" if same else "as"), ("as", "as" if same else "ad"),
                              ("pd", "pd" if same else "ps"), ("ps", "ps" if same else "pd")):
             device[mine] += number(params.get(theirs, "0"), name)
     for key in order:
         device = merged[key]
-        gate, bulk, model, length = key[1], key[2], key[3], key[4]
-        out[device["at"]] = (f"{device['name']} {device['drain']} {gate} {device['source']} {bulk} {model} "
-                             f"ad={device['ad']:.6g} pd={device['pd']:.6g} as={device['as']:.6g} "
-                             f"ps={device['ps']:.6g} w={device['w']:.6g} l={length}")
+        gate, bulk, model, length, width = key[1:]
+        count = device["count"]
+        line = (f"{device['name']} {device['drain']} {gate} {device['source']} {bulk} {model} "
+                f"ad={device['ad'] / count:.6g} pd={device['pd'] / count:.6g} "
+                f"as={device['as'] / count:.6g} ps={device['ps'] / count:.6g} "
+                f"w={width:.6g} l={length}")
+        if count > 1:
+            line += f" m={count} mult={count}"
+        out[device["at"]] = line
     return out, len(lines) - len(out)
 
 
@@ -130,12 +139,12 @@ def main():
 
     lines, fingers = merge_fingers(lines)
     reduced, moved = reduce(lines, ground)
-    header = [f"* Written by scripts/reduce_coupling.py from {source.name}: {fingers} fingers merged",
-              f"* into their devices, {moved} coupling capacitors under {THRESHOLD_F * 1e15:g} fF",
+    header = [f"* Written by scripts/reduce_coupling.py from {source.name}: {fingers} fingers counted",
+              f"* into their devices at their drawn width, {moved} coupling capacitors under {THRESHOLD_F * 1e15:g} fF",
               f"* moved to {ground} at both ends."]
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text("\n".join(header + reduced) + "\n")
-    print(f"{target}: {fingers} fingers merged, {moved} coupling capacitors grounded")
+    print(f"{target}: {fingers} fingers counted, {moved} coupling capacitors grounded")
 
 
 if __name__ == "__main__":

@@ -95,19 +95,29 @@ def devices(path):
     return found
 
 
-def test_fingers_merge_in_either_orientation(tmp_path):
+def test_fingers_are_counted_at_their_drawn_width(tmp_path):
     result, target = run(tmp_path, FINGERS)
     assert result.returncode == 0, result.stderr
     found = devices(target)
     assert set(found) == {"X0", "X2", "X3", "X4"}
     nets, params = found["X0"]
     assert nets == ["A", "B", "VSS", "VSS", "sky130_fd_pr__nfet_01v8_lvt"]
-    assert float(params["w"]) == pytest.approx(5.0)
-    assert float(params["ad"]) == pytest.approx(0.35 + 0.35)
-    assert float(params["as"]) == pytest.approx(0.45 + 0.7)
-    assert float(params["pd"]) == pytest.approx(2.78 + 2.78)
-    assert float(params["ps"]) == pytest.approx(2.9 + 5.5)
-    assert "1 fingers merged" in result.stdout
+    assert float(params["w"]) == pytest.approx(2.5)
+    assert params["m"] == "2" and params["mult"] == "2"
+    assert float(params["ad"]) == pytest.approx((0.35 + 0.35) / 2)
+    assert float(params["as"]) == pytest.approx((0.45 + 0.7) / 2)
+    assert float(params["pd"]) == pytest.approx((2.78 + 2.78) / 2)
+    assert float(params["ps"]) == pytest.approx((2.9 + 5.5) / 2)
+    assert "1 fingers counted" in result.stdout
+
+
+def test_fingers_of_another_width_stay_apart(tmp_path):
+    text = FINGERS.replace("ad=0.7 pd=5.5 as=0.35 ps=2.78 w=2.5", "ad=0.7 pd=5.5 as=0.35 ps=2.78 w=3")
+    result, target = run(tmp_path, text)
+    assert result.returncode == 0, result.stderr
+    found = devices(target)
+    assert {"X0", "X1"} <= set(found)
+    assert "m" not in found["X0"][1] and float(found["X1"][1]["w"]) == pytest.approx(3.0)
 
 
 def test_devices_that_differ_stay_apart(tmp_path):
@@ -116,6 +126,7 @@ def test_devices_that_differ_stay_apart(tmp_path):
     assert float(found["X2"][1]["w"]) == pytest.approx(1.0)
     assert float(found["X3"][1]["w"]) == pytest.approx(1.0)
     assert float(found["X4"][1]["w"]) == pytest.approx(0.42)
+    assert all("m" not in found[name][1] for name in ("X2", "X3", "X4"))
 
 
 def test_garbled_device_fails(tmp_path):
