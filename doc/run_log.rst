@@ -396,6 +396,12 @@ a clean clone unless its entry gives another command.
        patch applied: the new row readpath_read1_samples_ss missed in 192
        of 200 samples, from 4.60 ns up to reads unfinished within the 8 ns
        window, so the fault is caught there
+   * - S1
+     - ddc9f39
+     - ``signoff sim signoff/ammportfile.toml sleep --corner ff`` with every
+       cell and dummy holding zero and the extraction's fingers at their
+       drawn width, on the cell with N1 at L 0.15: 5.92 uA, missed
+       against 5 uA; 391 s of CPU and 2,993 MiB
 
 2. Run C15
 ==========
