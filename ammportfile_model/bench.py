@@ -494,7 +494,7 @@ def write1_deck(supply, pulse, wiring, count):
             f"Xdrv{k} db en wbl{k} vdd vddv 0 ammportfile_wdrv",
             f"Ewwl{k} wwl{k} 0 wwl 0 1",
             f"Xcell{k} wbl{k} wwl{k} 0 0 vdd vddv 0 ammportfile_bitcell",
-            f"Xrows{k} wbl{k} 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=68 l=0.15 ad=9.86 as=19.72 pd=72.93 ps=145.86",
+            f"Xrows{k} wbl{k} 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.35 as=0.7125 pd=2.78 ps=5.57 m=34 mult=34",
             f"Cwbl{k} wbl{k} 0 {{cwire}}",
             f".ic v(xcell{k}.q)=0 v(xcell{k}.qb)={{supply}} v(wbl{k})=0",
         ]

@@ -30,7 +30,7 @@ X14 0 0 rbl 0   vdd vddv 0 ammportfile_bitcell
 X15 0 0 rbl rwl vdd vddv 0 ammportfile_bitcell
 X16 0 0 rbl 0   vdd vddv 0 ammportfile_bitcell
 X17 0 0 rbl 0   vdd vddv 0 ammportfile_bitcell
-Crbl rbl 0 21.4f
+Crbl rbl 0 21.35f
 
 .nodeset v(x0.q)=0  v(x1.q)=0  v(x2.q)=0  v(x3.q)=0  v(x4.q)=0
 .nodeset v(x5.q)=0  v(x6.q)=0  v(x7.q)=0  v(x8.q)=0  v(x9.q)=0

@@ -14,8 +14,8 @@
 .param droop  = 0.045
 
 * Extracted wiring of RWL15 and of RBL0 and RBL1
-.param c_rwl  = 24.0f
-.param c_rbl  = 21.4f
+.param c_rwl  = 25.3f
+.param c_rbl  = 21.35f
 
 * ------------------------------------------------------------------------------
 * Supplies and clock

@@ -5,7 +5,7 @@
 
 * Two columns are written with opposite data every cycle, as the power
 * traffic does to neighbouring bit lines. Each carries the present WBL wiring
-* (22.0 fF, of which 3.1 fF couples to the neighbour), the drains of the
+* (23.5 fF, of which 3.1 fF couples to the neighbour), the drains of the
 * other rows' access devices (wrows, their total width) and one cell that
 * flips at every write. With share = 1 both lines are first shorted to a
 * common rail through the 2 um switch of the share attempts for tshare, and
@@ -16,7 +16,7 @@
 .param ten    = 1.2n
 .param twwl   = 0.35n
 .param period = 10n
-.param cwire  = 22.0f
+.param cwire  = 23.5f
 .param ccouple = 3.1f
 .param wrows  = 68
 .param flip   = 1

@@ -13,7 +13,7 @@
 .param edge  = 0.15n
 .param start = 1n
 .param lag   = 0.3n
-.param cwire = 22.0f
+.param cwire = 23.5f
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -39,7 +39,7 @@ Xcell wbl wwl 0 0 vdd vddv 0 ammportfile_bitcell
 
 * Other rows of the column, holding zero, as the access devices that load
 * WBL: the drains of 17 NA pairs, one contact between each pair's fingers
-Xrows wbl 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=68 l=0.15 ad=9.52 as=19.38 pd=77.52 ps=155.38
+Xrows wbl 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.35 as=0.7125 pd=2.78 ps=5.57 m=34 mult=34
 Cwbl  wbl 0 {cwire}
 
 .ic v(xcell.q)=0 v(xcell.qb)={vdd} v(wbl)=0
@@ -55,7 +55,7 @@ Xdrv0  db0 en wbl0 vdd vddv 0 ammportfile_wdrv
 Vwwl0  wwl0  0 pwl(0 0 {start + lag - edge / 2} 0 {start + lag + edge / 2} {vdd - droop}
 +                  {start + lag + pulse - edge / 2} {vdd - droop} {start + lag + pulse + edge / 2} 0)
 Xzero  wbl0 wwl0 0 0 vdd vddv 0 ammportfile_bitcell
-Xrows0 wbl0 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=68 l=0.15 ad=9.52 as=19.38 pd=77.52 ps=155.38
+Xrows0 wbl0 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.35 as=0.7125 pd=2.78 ps=5.57 m=34 mult=34
 Cwbl0  wbl0 0 {cwire}
 .ic v(xzero.q)={vdd} v(xzero.qb)=0 v(wbl0)={vdd}
 

@@ -63,12 +63,15 @@ foreach line [split [read $handle] "\n"] {
             $line -> name model params]} {
         regexp -nocase {\mw=([0-9.eE+-]+)} $params -> w
         regexp -nocase {\ml=([0-9.eE+-]+)} $params -> l
-        dict set sizes $name [list $model $w $l]
+        set m 1
+        regexp -nocase {\mm=([0-9]+)} $params -> m
+        dict set sizes $name [list $model $w $l $m]
     }
 }
 close $handle
 
-# Fingers of each device, and the threshold flavour its layout must match
+# Fingers of each device, its m in the netlist, and the threshold flavour
+# its layout must match
 set drawn {
     N1  2 sky130_fd_pr__nfet_01v8_lvt
     NA  2 sky130_fd_pr__nfet_01v8_lvt
@@ -84,12 +87,16 @@ foreach {name fingers model} $drawn {
         puts stderr "device $name not found in $netlist"
         exit 1
     }
-    lassign [dict get $sizes $name] found w l
+    lassign [dict get $sizes $name] found w l m
     if {$found ne $model} {
         puts stderr "device $name is $found, the layout draws $model"
         exit 1
     }
-    set W($name) [snap [expr {double($w) / $fingers}]]
+    if {$m != $fingers} {
+        puts stderr "device $name has m=$m, the layout draws $fingers fingers"
+        exit 1
+    }
+    set W($name) [snap $w]
     set L($name) $l
 }
 if {$W(P1) != $W(P2)} {

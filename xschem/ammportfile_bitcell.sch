@@ -41,10 +41,11 @@ rises too slowly to write a zero} 250 -25 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 40 170 0 0 {name=N1
 model=nfet_01v8_lvt
 spiceprefix=X
-W=5
-L=0.15
-ad=0.7 as=1.169 pd=5.56 ps=8.485
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L ad=@ad as=@as pd=@pd ps=@ps"}
+W=2.5
+L=0.35
+ad=0.35 as=0.5845 pd=2.78 ps=4.2425
+mult=2
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L ad=@ad as=@as pd=@pd ps=@ps m=@mult mult=@mult"}
 C {lab_pin.sym} 20 170 0 0 {name=l_N1_g lab=Q}
 N 60 140 60 120 {lab=QB}
 C {lab_pin.sym} 60 120 0 1 {name=l_N1_d lab=QB}
@@ -52,11 +53,12 @@ N 60 200 60 220 {lab=VSS}
 C {lab_pin.sym} 60 220 0 1 {name=l_N1_s lab=VSS}
 N 60 170 180 170 {lab=VSS}
 C {lab_pin.sym} 180 170 0 1 {name=l_N1_b lab=VSS}
-T {Wide low-Vt QB pull-down, sets
-that low trip against P1 and
-pulls QB down fast once Q is
-past it. 5, so a one is written
-within the pulse at snfp} 250 145 0 0 0.25 0.25 {}
+T {Low-Vt QB pull-down, two
+fingers of 2.5. Long, out of
+the short-channel roll-off, so
+a cell holding zero leaks 20x
+less at ff, and its lower Vt
+still writes a one at snfp} 250 145 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=P2
 model=pfet_01v8
 spiceprefix=X
@@ -100,10 +102,11 @@ L 4 1160 -120 1520 -120 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=NA
 model=nfet_01v8_lvt
 spiceprefix=X
-W=4
+W=2.5
 L=0.15
-ad=0.56 as=1.14 pd=4.56 ps=9.14
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L ad=@ad as=@as pd=@pd ps=@ps"}
+ad=0.35 as=0.7125 pd=2.78 ps=5.57
+mult=2
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L ad=@ad as=@as pd=@pd ps=@ps m=@mult mult=@mult"}
 C {lab_pin.sym} 1180 0 0 0 {name=l_NA_g lab=WWL}
 N 1220 -30 1220 -50 {lab=WBL}
 C {lab_pin.sym} 1220 -50 0 1 {name=l_NA_d lab=WBL}
@@ -113,20 +116,22 @@ N 1220 0 1340 0 {lab=VSS}
 C {lab_pin.sym} 1340 0 0 1 {name=l_NA_b lab=VSS}
 T {Low-Vt write access passes a
 one high enough at 1.5 V and
-beats N2. 4, so a one is
+beats N2. Two fingers of 2.5,
+as tall as N1, so a one is
 written within the pulse at
-snfp. The WBL contact is
-shared with the mirrored row,
-hence half the drain} 1410 -25 0 0 0.25 0.25 {}
+snfp. The fingers share the
+WBL contact, hence half the
+drain} 1410 -25 0 0 0.25 0.25 {}
 T {Read port} 1840 -160 0 0 0.4 0.4 {}
 L 4 1840 -120 2680 -120 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1880 0 0 0 {name=PR
 model=pfet_01v8
 spiceprefix=X
-W=1.26
+W=0.63
 L=0.15
-ad=0.3591 as=0.1764 pd=3.66 ps=1.82
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L ad=@ad as=@as pd=@pd ps=@ps"}
+ad=0.1796 as=0.0882 pd=1.83 ps=0.91
+mult=2
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L ad=@ad as=@as pd=@pd ps=@ps m=@mult mult=@mult"}
 C {lab_pin.sym} 1860 0 0 0 {name=l_PR_g lab=QB}
 N 1900 30 1900 50 {lab=RD}
 C {lab_pin.sym} 1900 50 0 1 {name=l_PR_d lab=RD}
@@ -134,8 +139,9 @@ N 1900 -30 1900 -50 {lab=VDDV}
 C {lab_pin.sym} 1900 -50 0 1 {name=l_PR_s lab=VDDV}
 N 1900 0 2020 0 {lab=VDD}
 C {lab_pin.sym} 2020 0 0 1 {name=l_PR_b lab=VDD}
-T {Read inverter pull-up on VDDV.
-2 read only 26 ps faster at ss
+T {Read inverter pull-up on VDDV,
+two fingers of 0.63. 2 um in all
+read only 26 ps faster at ss
 and cost height and power} 2090 -25 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 170 0 0 {name=NR
 model=nfet_01v8
