@@ -10,20 +10,20 @@ The 16 x 16 array is drawn by ``layout/ammportfile_array.tcl``, which
 The bitcell is drawn once, like a standard cell, from the kit's layers
 (diffusion, poly, contacts, li, metal1 and metal2), and Magic derives the
 implants and threshold layers from the device types. The script reads the
-width and length of every device from the netlisted cell
-(``build/xschem/ammportfile_bitcell.spice``), derives the finger widths and
-the heights of the rows from them, and stops if a device's model is not
-the one that the layout draws.
+finger width, length and finger count (m) of every device from the
+netlisted cell (``build/xschem/ammportfile_bitcell.spice``), derives the
+heights of the rows from them, and stops if a device's model or finger
+count is not the one that the layout draws.
 
 The NMOS devices stand in one row over the VSS rail and the PMOS devices in
 one row under the VDD rail. From the RBL edge, one NMOS diffusion holds the
 read access device NRA, the read pull-down NR and N1 in two fingers of
-2.5 um around its QB contact, with RD and both VSS contacts shared. N2
+2.5 um by 0.35 um around its QB contact, with RD and both VSS contacts shared. N2
 (0.42 um by 3 um) stands on its side next to it. Its gate is a poly slab
 over a vertical diffusion whose source contact on the VSS rail is shared
 with the mirrored row, its drain lies in the gap above the NMOS row, and its
 gate rises beside the drain to P2. The write access device NA follows in
-two fingers of 2 um around the WBL contact, with Q at both ends. The PMOS
+two fingers of 2.5 um around the WBL contact, with Q at both ends. The PMOS
 row holds PR in two fingers of 0.63 um around the VDDV contact, then P1 and
 P2 around a shared VDD contact. P1 stands on the poly of N1's second finger
 and drains into QB straight above N1's QB contact.
@@ -42,8 +42,8 @@ with the mirrored row. The WBL contact lies between NA's two fingers, so
 one contact serves both fingers of a cell, as a contact shared between two
 rows of single-finger cells would, and the RBL contact ends NRA's diffusion
 at the pair's inner edge. Sharing them across rows would take NA and NRA
-turned on their sides like N2, with their 4 um and 2 um widths along the
-row, which the cell's 4.69 um width does not hold beside N1. Columns are mirrored in pairs, so
+turned on their sides like N2, with their 5 um and 2 um widths along the
+row, which the cell's 5.09 um width does not hold beside N1. Columns are mirrored in pairs, so
 RBL lies on the inner edge of each pair and WBL on the outer edge. Each
 cell carries a VSS shield on metal2 between its WBL and its RBL, and a
 second VSS shield runs between the two RBL tracks of each pair.
@@ -63,10 +63,11 @@ array, ``spice/ammportfile_array.spice``, is typed out by
 expanded from the netlisted bitcell, and its inner nets are named as the
 extraction names them (``xr15c0_q``, ``xr15c0_qb``, ``xr15c0_rd``).
 
-The junction areas and perimeters of the bitcell's schematic are those
-that Magic extracts from the drawn cell, summed over the fingers of each
-device, so the one-cell benches load Q, QB and RD as the array does. The
-widths and lengths of the devices are those of the earlier cell.
+The bitcell's schematic gives each device of two fingers as one finger
+with m=2, at the drawn finger's width, and with the junction areas and
+perimeters that Magic extracts for a finger. The one-cell benches
+therefore see the model bins of the drawn fingers and load Q, QB and RD as
+the array does.
 
 The figure below shows the lower left corner of the array: the left tap
 column, the left dummy column, a tap column, bit columns 0 and 1 and part
@@ -109,35 +110,37 @@ VSS              metal1   first VSS rail
 3. Size
 =======
 
-The sizes below come from run L5, ``make layout`` on commit dcf419f. The
-cell of the earlier array (run L4, commit cf57646) placed one generated
-device per slot, each in one finger, and is given for comparison. Both
-cells hold the same device sizes. The array's area divided by its 256 bits
-is compared with a flip-flop array of sky130_fd_sc_hd cells, which takes
+The sizes below come from run L6, ``make layout`` on commit d25e357, whose
+cell draws N1 at a length of 0.35 um and NA in fingers of 2.5 um. The
+compact cell of run L5 (commit dcf419f), with N1 at 0.15 um and NA in
+fingers of 2 um, and the cell of the earlier array (run L4, commit
+cf57646), which placed one generated device per slot, each in one finger,
+are given for comparison. The array's area divided by its 256 bits is
+compared with a flip-flop array of sky130_fd_sc_hd cells, which takes
 about 55 um2 a bit when placed, and with the latch-based DFFRAM macro of
 512 bytes on this kit, about 38 um2 a bit for the whole macro.
 
-==============================  ===================  ===================
-Quantity                        Earlier cell (L4)    Compact cell (L5)
-==============================  ===================  ===================
-Cell                            6.94 x 10.25 um      4.69 x 4.96 um
-Cell area                       71.1 um2             23.3 um2
-Array with dummies and taps     133.32 x 184.50 um   92.82 x 89.28 um
-Area per bit                    96.1 um2             32.4 um2
-Flip-flop array, per bit        about 55 um2         about 55 um2
-DFFRAM, 512 bytes, per bit      about 38 um2         about 38 um2
-==============================  ===================  ===================
+==============================  ===================  ===================  ===================
+Quantity                        Earlier cell (L4)    Compact cell (L5)    Present cell (L6)
+==============================  ===================  ===================  ===================
+Cell                            6.94 x 10.25 um      4.69 x 4.96 um       5.09 x 4.96 um
+Cell area                       71.1 um2             23.3 um2             25.2 um2
+Array with dummies and taps     133.32 x 184.50 um   92.82 x 89.28 um     100.02 x 89.28 um
+Area per bit                    96.1 um2             32.4 um2             34.9 um2
+Flip-flop array, per bit        about 55 um2         about 55 um2         about 55 um2
+DFFRAM, 512 bytes, per bit      about 38 um2         about 38 um2         about 38 um2
+==============================  ===================  ===================  ===================
 
-The compact array takes 0.59 times the area of a flip-flop array and 0.85
+The present array takes 0.63 times the area of a flip-flop array and 0.92
 times that of the DFFRAM macro, though that macro's figure includes its
 periphery and this one does not. The cell's height is set by N2, whose
 3 um length and drain stand between the NMOS row and the n-well, and its
 width by the fingers of N1 and NA and N2's slab between them. The dummy
 ring adds 27 % to the cell area (18 by 18 cells for 256 bits) and the
-seven tap columns 9 % to the width, which leaves 32.4 um2 a bit against the
-30 um2 aimed at. The area figure that ``signoff run signoff/array.toml``
-prints (8,348 um2, 32.6 um2 a bit) is the drawn extent, which includes the
-ends of the straps and shields past the outer cells.
+seven tap columns 8 % to the width, which leaves 34.9 um2 a bit. The area
+figure that ``signoff run signoff/array.toml`` prints (8,995.8 um2, 35.1 um2
+a bit, run L6) is the drawn extent, which includes the ends of the straps
+and shields past the outer cells.
 
 4. Extracted wiring
 ===================
@@ -145,30 +148,29 @@ ends of the straps and shields past the outer cells.
 The capacitances below are the sums of every capacitor that Magic extracts
 on each line, couplings to the cells' inner nets included, averaged over
 the 16 lines of each kind (``signoff extract signoff/array.toml``,
-parasitics "c", on the arrays of runs L4 and L5). The junctions and gates of
+parasitics "c", on the arrays of runs L4 and L6). The junctions and gates of
 the cells on a line are in the device models.
 
 ======  ========  =======  ==============================================
-Line    L4        L5       Largest parts in L5
+Line    L4        L6       Largest parts in L6
 ======  ========  =======  ==============================================
-WBL     30.9 fF   22.0 fF  8.9 fF to VSS, 5.7 fF to the cells' inner nets,
+WBL     30.9 fF   23.5 fF  8.9 fF to VSS, 7.0 fF to the cells' inner nets,
                            3.1 fF to the neighbouring WBL where there is one
-RBL     32.2 fF   21.4 fF  11.5 fF to VSS, mostly the shields, 3.7 fF to the
+RBL     32.2 fF   21.3 fF  11.3 fF to VSS, mostly the shields, 4.1 fF to the
                            cells, 2.4 fF to the RBL of the mirrored column
-WWL     23.7 fF   22.8 fF  8.7 fF to the RWL of its row, 5.5 fF to the
-                           cells, 5.1 fF to VSS
-RWL     30.2 fF   24.0 fF  8.7 fF to the WWL of its row, 7.1 fF to the
-                           cells, 3.1 fF to VSS, 2.8 fF to VDDV
+WWL     23.7 fF   24.6 fF  9.4 fF to the RWL of its row, 6.0 fF to the
+                           cells, 5.2 fF to VSS
+RWL     30.2 fF   25.3 fF  9.4 fF to the WWL of its row, 7.3 fF to the
+                           cells, 3.1 fF to VSS, 3.1 fF to VDDV
 ======  ========  =======  ==============================================
 
-The bit lines are 89 um long against 185 um before, and the whole array
-carries 2,981 fF of extracted wiring against 4,606 fF. The wordlines keep
-most of theirs, because the cell is narrower by only a third and WWL and
-RWL still run side by side on metal1. The write-one bench loads WBL with
-the 22.0 fF, the read path and read headroom benches load RBL with the
-21.4 fF and the read path bench loads RWL with the 24.0 fF, every coupling
-taken to ground. The model's bench reads the same sums from the extraction
-itself.
+The bit lines are 89 um long against 185 um before. The wordlines keep
+most of their wiring, because the cell is narrower by only a quarter and
+WWL and RWL still run side by side on metal1. The write-one bench loads
+WBL with the 23.5 fF, the read path and read headroom benches load RBL
+with 21.35 fF and the read path bench loads RWL with the 25.3 fF, every
+coupling taken to ground. The model's bench reads the same sums from the
+extraction itself.
 
 5. Verification
 ===============
@@ -366,9 +368,14 @@ The compact cell draws N1, NA and PR in two fingers each, and Magic's
 extraction gives every finger as a transistor of its own: 3,564 array
 transistors in place of 2,592. The macro runs on that netlist were slow and
 converged poorly (``doc/failures/extracted-fingers.rst``), so
-``scripts/reduce_coupling.py`` now merges the fingers of each device into
-the device of the schematic, with their junction areas and perimeters
-added on each net. It then grounds the couplings under 0.1 fF, as before.
+``scripts/reduce_coupling.py`` counts the equal fingers of each device
+into one instance with m at the drawn finger's width, with the junction
+areas and perimeters shared out equally. A merge into one device of the
+summed width would move the device into another of the kit's width bins,
+whose off-current at ff differs several times
+(``doc/failures/sleep-cleared-fingers.rst``). The script then grounds the
+couplings under 0.1 fF, as before. In the runs below, a merged netlist is
+one whose fingers were summed into one device.
 The simulated netlist holds 2,592 transistors and 4,032 couplings between
 nets other than VSS, against 2,620 couplings for the earlier array. The new
 ones join the wordlines and VDDV to the latch nodes under them, because Q,

@@ -270,7 +270,7 @@ extracted array at a supply that was not fitted, 1.45 V at ss and snfp.
 --------
 
 The array is drawn and its size is given below, from the drawn layout of
-run L5 (``make layout`` on commit dcf419f). The periphery is not drawn, so
+run L6 (``make layout`` on commit d25e357). The periphery is not drawn, so
 no area of the whole macro is given. A flip-flop array of sky130_fd_sc_hd
 cells (edfxtp_1 and mux4_1) takes about 55 µm² a bit as placed, by the
 kit's Liberty areas, and the latch-based DFFRAM macro of 512 bytes about
@@ -279,12 +279,12 @@ kit's Liberty areas, and the latch-based DFFRAM macro of 512 bytes about
 ==============================  ===================
 Quantity                        Value
 ==============================  ===================
-Cell                            4.69 x 4.96 µm
-Array with dummies and taps     92.82 x 89.28 µm
-Area per bit                    32.4 µm²
+Cell                            5.09 x 4.96 µm
+Array with dummies and taps     100.02 x 89.28 µm
+Area per bit                    34.9 µm²
 ==============================  ===================
 
-The figure below shows the lower left corner of the drawn array (run L5,
+The figure below shows the lower left corner of the drawn array (run L6,
 layout): the left tap column, the left dummy column, a tap column, bit
 columns 0 and 1 and part of column 2, with the lower dummy row and rows 0
 and 1.
@@ -341,8 +341,11 @@ fnsp    sf (fast NMOS, slow PMOS)       1.5         85                typical
 
 The macro testbenches simulate the schematic of the periphery, with its
 wire loads estimated, around the extracted array. The array is extracted
-by Magic with capacitance only, the fingers of each device are merged into
-one device, and its couplings under 0.1 fF are grounded. The sign-off command labels these figures as schematic because
+by Magic with capacitance only, and its couplings under 0.1 fF are
+grounded. Every finger keeps its drawn width, because the kit's models are
+binned by width and a device of the summed width would understate the
+cells' off-current, so the power-down current is that of the fingers as
+drawn. Equal fingers of a device are counted into one instance. The sign-off command labels these figures as schematic because
 the periphery is not drawn. The one-cell testbenches simulate the bitcell's schematic,
 with the extracted wiring of the bit line where the testbench has one. The
 row of the array configuration is taken on the extracted array alone. The
@@ -357,7 +360,8 @@ access          schematic periphery, extracted array          every corner, -40 
                                                               and 85 °C
 wtiming         schematic periphery, extracted array          every corner, ff at     7
                                                               -40 °C and 1.5 V
-sleep           schematic periphery, extracted array          ff                      1
+sleep           schematic periphery, extracted array          ff, every cell holding  1
+                                                              zero
 wake            schematic periphery, extracted array          every corner            5
 power           schematic periphery, extracted array          tt                      1
 write1          bitcell schematic                             snfp, 200 samples       200

@@ -402,6 +402,36 @@ a clean clone unless its entry gives another command.
        cell and dummy holding zero and the extraction's fingers at their
        drawn width, on the cell with N1 at L 0.15: 5.92 uA, missed
        against 5 uA; 391 s of CPU and 2,993 MiB
+   * - S3
+     - ddc9f39
+     - one-cell runs on copies of the bitcell netlist with N1 and NA at
+       their finger widths and lengths: ``signoff sim ... write1 --corner
+       snfp --samples 0`` and ``hold`` at every corner, and a deck run by
+       ngspice alone at ff and 85 °C and at tt with VDDV at 0.2 V, one
+       cell holding zero and one holding one. Fingers as drawn: 0.105 V of
+       nominal write-one margin and 11.0 nA holding zero, against 0.140 V
+       and 3.6 nA merged; N1 at L 0.18, 0.30 and 0.35 with NA in fingers
+       of 2.5 um: 0.080 V (NA at 2 um), 0.133 V and 0.142 V, with 0.59 nA,
+       0.18 nA and 0.19 nA holding zero
+       (``doc/failures/sleep-cleared-fingers.rst``)
+   * - S2
+     - d25e357
+     - ``signoff sim signoff/ammportfile.toml sleep --corner ff`` on the
+       mended cell, every cell and dummy holding zero: 0.442 uA
+   * - S4
+     - d25e357
+     - ``signoff sim`` of the mended cell, one bench at a time: write1 at
+       snfp with 200 samples (mean 0.1406 V, sigma 0.0076 V, least
+       0.124 V, write of zero at most 1.79 ns), hold with 200 samples at
+       every corner (least mean 0.389 V at fnsp, sigma 0.005 V), access at
+       ss (2.954 ns at -40 °C), wtiming at snfp (droop 40.7 mV, pulse
+       8.498 ns), the model at snfp and ss (Vmin 1.426 V and 1.418 V,
+       access error 1.6 % and 9.0 %) and the march at snfp (no errors)
+   * - L6
+     - d25e357
+     - ``make layout`` and ``signoff run signoff/array.toml``: cell 5.09 x
+       4.96 um, 34.9 um2 a bit, SIGNOFF PASS with a drawn extent of
+       8,995.8 um2
 
 2. Run C15
 ==========

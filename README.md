@@ -33,7 +33,7 @@ The macro contains these blocks. Leaf cells are xschem schematics in `xschem/`, 
 | Block | Cell | Contents |
 |---|---|---|
 | Bitcell | `ammportfile_bitcell` | Latch on VDD with a low trip on the Q side for the write of one, low-Vt write and read access devices, read inverter on VDDV |
-| Array | `ammportfile_array` | 16 x 16 cells in a ring of dummy cells, drawn by `layout/ammportfile_array.tcl` and typed out flat as drawn by `scripts/gen_netlists.py`. The macro benches simulate its extraction, with each device's fingers merged and the couplings under 0.1 fF grounded by `scripts/reduce_coupling.py` |
+| Array | `ammportfile_array` | 16 x 16 cells in a ring of dummy cells, drawn by `layout/ammportfile_array.tcl` and typed out flat as drawn by `scripts/gen_netlists.py`. The macro benches simulate its extraction with every finger at its drawn width, equal fingers counted into one instance and the couplings under 0.1 fF grounded by `scripts/reduce_coupling.py`, because a device merged to the summed width falls in a wider width bin of the kit's models and understates the cells' off-current, which the power-down current is taken on |
 | Row decoders | `ammportfile_predec`, `ammportfile_wldrv` | 2-to-4 predecoders with an enable, a NAND2 and a NOR2 driver per row whose NMOS clamps the wordline while CLAMP is high, two such drivers in parallel on each RWL |
 | Write driver | `ammportfile_wdrv` | Tristate inverter per column on VDDV, enabled by the write pulse of an access that READY qualified |
 | Read receiver | `ammportfile_rx` | Skewed inverter with a low-Vt input, PMOS half-keeper, and an isolation NOR on VDD that forces RDATA low outside an access |
@@ -147,7 +147,7 @@ The project's rows hold every hold time at -0.05 ns or less and every setup time
 
 ## 6. Simulation conditions
 
-Access is timed with another row written in the same cycle, the read path is judged as a time with mismatch (`doc/read_path.rst`), every input can be driven by a kit flop on CLK, and the model's Vmin counts the read within the cycle. The macro decks factor their matrix with KLU at a pivot tolerance of 0.1. The macro rows simulate the extracted compact array (Magic's extraction, each device's fingers merged, couplings under 0.1 fF grounded) with the periphery as schematic and its wire loads estimated, and the sign-off command labels them schematic because the periphery is not drawn. The one-cell and one-column rows (write1, hold, readhead, readpath) simulate schematic cells, as the specification asks, with the compact array's extracted wiring of the bit lines and wordlines where the bench has them (`tests/test_bench_wiring.py` holds those typed values to the extraction). The input bench simulates the periphery's input flops, delay cells and clock buffers as schematic. The model rows come from the model of `doc/model.rst`, fitted from block simulations of the schematic cells with the extracted wiring, and checked against the access bench on the extracted array. The sequencer's rows come from its RTL and its routed netlist.
+Access is timed with another row written in the same cycle, the read path is judged as a time with mismatch (`doc/read_path.rst`), every input can be driven by a kit flop on CLK, and the model's Vmin counts the read within the cycle. The macro decks factor their matrix with KLU at a pivot tolerance of 0.1. The macro rows simulate the extracted compact array (Magic's extraction, every finger at its drawn width, couplings under 0.1 fF grounded) with the periphery as schematic and its wire loads estimated, and the sign-off command labels them schematic because the periphery is not drawn. The one-cell and one-column rows (write1, hold, readhead, readpath) simulate schematic cells, as the specification asks, with the compact array's extracted wiring of the bit lines and wordlines where the bench has them (`tests/test_bench_wiring.py` holds those typed values to the extraction). The input bench simulates the periphery's input flops, delay cells and clock buffers as schematic. The model rows come from the model of `doc/model.rst`, fitted from block simulations of the schematic cells with the extracted wiring, and checked against the access bench on the extracted array. The sequencer's rows come from its RTL and its routed netlist.
 
 The corners are those of the specification's sign-off configuration.
 
@@ -223,11 +223,12 @@ The run log (`doc/run_log.rst`, sections 4 to 6) splits that time between the sp
 
 ## 8. Area
 
-The array is drawn in Magic as a compact cell in a ring of dummy cells, clean in DRC and LVS and signed off alone by `signoff/array.toml`, and every macro bench simulates its extraction (`doc/array_layout.rst`). The compact array takes 32.4 µm² a bit with its dummy ring and tap columns (run L5; C15 signed the same array off again, SIGNOFF PASS, with a drawn extent of 8,348 µm²), as compared below with the arrays that it is meant to replace. The areas of the two arrays of this project come from their drawn layouts; the other two are those that the project's plan (ammportfile architecture, section 9) gives for this kit.
+The array is drawn in Magic as a compact cell in a ring of dummy cells, clean in DRC and LVS and signed off alone by `signoff/array.toml`, and every macro bench simulates its extraction (`doc/array_layout.rst`). The compact array takes 34.9 µm² a bit with its dummy ring and tap columns (run L6, SIGNOFF PASS on `signoff/array.toml` with a drawn extent of 8,995.8 µm²), as compared below with the arrays that it is meant to replace. The areas of the two arrays of this project come from their drawn layouts; the other two are those that the project's plan (ammportfile architecture, section 9) gives for this kit.
 
 | Array | Area per bit | Run and source |
 |---|---|---|
-| ammportfile, compact cell (4.69 x 4.96 µm), dummy ring and tap columns | 32.4 µm² | L5 and C15, drawn layout |
+| ammportfile, compact cell (5.09 x 4.96 µm), dummy ring and tap columns | 34.9 µm² | L6, drawn layout |
+| ammportfile, compact cell with N1 at L 0.15 µm (4.69 x 4.96 µm) | 32.4 µm² | L5 and C15, drawn layout |
 | ammportfile, earlier cell (6.94 x 10.25 µm), one generated device per slot | 96.1 µm² | L4, drawn layout |
 | placed array of sky130_fd_sc_hd flip-flops (edfxtp_1 and mux4_1) | about 55 µm² | the kit's Liberty areas |
 | latch-based DFFRAM macro of 512 bytes, periphery included | about 38 µm² | the plan's figure for this kit |
