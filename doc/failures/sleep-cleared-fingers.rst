@@ -32,10 +32,10 @@ N1 is drawn at L 0.35, out of the short-channel roll-off of the low-Vt
 device. A cell holding zero then leaks 0.2 nA at ff and 85 C, and the
 lower threshold of the longer device trips the cell lower, so the write of
 a one gains margin. NA is drawn in two fingers of 2.5 um, as tall as N1,
-which keeps the cell's height. Across N1's length, the nominal write-one
-margin at snfp went from 0.080 V at L 0.18 through 0.119 V at L 0.30 to
-0.142 V at L 0.35 with NA at 2.5 um, and L 0.35 was taken as the shortest
-that keeps the margin of the merged cell (run S3). The cell is 0.4 um
+which keeps the cell's height. With NA at 2.5 um the nominal write-one
+margin at snfp was 0.116 V at L 0.25, 0.133 V at L 0.30 and 0.142 V at
+L 0.35 (0.080 V at L 0.18 with NA at 2 um), and L 0.35 was taken as the
+shortest that keeps the margin of the merged cell (run S3). The cell is 0.4 um
 wider, 5.09 by 4.96 um.
 
 The schematic gives each device of two fingers as one finger with m=2 at
