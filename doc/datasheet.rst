@@ -342,10 +342,11 @@ fnsp    sf (fast NMOS, slow PMOS)       1.5         85                typical
 The macro testbenches simulate the schematic of the periphery, with its
 wire loads estimated, around the extracted array. The array is extracted
 by Magic with capacitance only, and its couplings under 0.1 fF are
-grounded. Every finger keeps its drawn width, because the kit's models are
-binned by width and a device of the summed width would understate the
-cells' off-current, so the power-down current is that of the fingers as
-drawn. Equal fingers of a device are counted into one instance. The sign-off command labels these figures as schematic because
+grounded. Every finger keeps its drawn width, because a device merged to
+the summed width would sit in a wider width bin of the kit's models and
+understate the cells' off-current, so the power-down current is taken on
+the fingers as drawn. Equal fingers of a device are counted into one
+instance. The sign-off command labels these figures as schematic because
 the periphery is not drawn. The one-cell testbenches simulate the bitcell's schematic,
 with the extracted wiring of the bit line where the testbench has one. The
 row of the array configuration is taken on the extracted array alone. The

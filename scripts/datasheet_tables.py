@@ -293,8 +293,16 @@ def scale(unit, values):
     return UNITS.get(unit, unit), 1.0
 
 
+# What a bench stores in the array, where its figures depend on it
+CONTENTS = {
+    "sleep": "every cell holding zero, the worst content",
+}
+
+
 def about(row):
     text = row.get("about", row["name"])
+    if row.get("bench") in CONTENTS:
+        text = f"{text}, {CONTENTS[row['bench']]}"
     return text[0].upper() + text[1:]
 
 

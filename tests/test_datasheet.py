@@ -67,6 +67,14 @@ value  = "spec.hold_mean - 6 * spec.hold_sigma"
 min    = 0.15
 
 [[spec]]
+name    = "i_sleep"
+figure  = "sleep.i_sleep_ua"
+max     = 5.0
+unit    = "uA"
+about   = "power-down current, contents kept"
+corners = ["ff"]
+
+[[spec]]
 name   = "model_access_error"
 figure = "model.access_error_pct"
 max    = 15.0
@@ -93,6 +101,7 @@ VALUES = [
     "t_access,ff temp=85,1.4,ns,schematic",
     'hold_mean,"ss vdd=1.5, mean of 200 samples",0.4,V,schematic',
     'hold_sigma,"ss vdd=1.5, sigma of 200 samples",0.01,V,schematic',
+    "i_sleep,ff,0.44,uA,schematic",
     "wtiming_droop,ff,0.03,V,schematic",
 ]
 
@@ -180,6 +189,17 @@ def test_margin_and_own_rows(tmp_path):
     margin = line_of(text, "Hold_mean (hold_mean)").split()
     assert margin[2:12] == ["ss,", "1.5", "V", "200", "400.0", "10.00", "6", "340.0", "min", "150"]
     assert "30.00 (ff)  max 45" in line_of(text, "Wtiming_droop (wtiming_droop)")
+
+
+def test_power_down_row_names_its_content(tmp_path):
+    text = datasheet_tables.build("T1", [project(tmp_path)], tmp_path)
+    row = line_of(text, "Power-down current, contents kept, every cell holding zero, the worst content (i_sleep)")
+    assert "0.4400 (ff)" in row and row.split()[-1] == "met"
+    missed = tmp_path / "missed"
+    missed.mkdir()
+    values = [line.replace("0.44,", "5.9,") for line in VALUES]
+    text = datasheet_tables.build("T1", [project(missed, values)], missed)
+    assert line_of(text, "Power-down current, contents kept").split()[-1] == "missed"
 
 
 def test_missed_row(tmp_path):

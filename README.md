@@ -33,7 +33,7 @@ The macro contains these blocks. Leaf cells are xschem schematics in `xschem/`, 
 | Block | Cell | Contents |
 |---|---|---|
 | Bitcell | `ammportfile_bitcell` | Latch on VDD with a low trip on the Q side for the write of one, low-Vt write and read access devices, read inverter on VDDV |
-| Array | `ammportfile_array` | 16 x 16 cells in a ring of dummy cells, drawn by `layout/ammportfile_array.tcl` and typed out flat as drawn by `scripts/gen_netlists.py`. The macro benches simulate its extraction with every finger at its drawn width, equal fingers counted into one instance and the couplings under 0.1 fF grounded by `scripts/reduce_coupling.py`, because a device merged to the summed width falls in a wider width bin of the kit's models and understates the cells' off-current, which the power-down current is taken on |
+| Array | `ammportfile_array` | 16 x 16 cells in a ring of dummy cells, drawn by `layout/ammportfile_array.tcl` and typed out flat as drawn by `scripts/gen_netlists.py`. The macro benches simulate its extraction with the couplings under 0.1 fF grounded and every finger at its drawn width, equal fingers counted into one instance by `scripts/reduce_coupling.py`, because a device merged to the summed width would sit in a wider width bin of the kit's models and understate the cells' off-current, so the power-down current is taken on the fingers as drawn |
 | Row decoders | `ammportfile_predec`, `ammportfile_wldrv` | 2-to-4 predecoders with an enable, a NAND2 and a NOR2 driver per row whose NMOS clamps the wordline while CLAMP is high, two such drivers in parallel on each RWL |
 | Write driver | `ammportfile_wdrv` | Tristate inverter per column on VDDV, enabled by the write pulse of an access that READY qualified |
 | Read receiver | `ammportfile_rx` | Skewed inverter with a low-Vt input, PMOS half-keeper, and an isolation NOR on VDD that forces RDATA low outside an access |
@@ -147,7 +147,7 @@ The project's rows hold every hold time at -0.05 ns or less and every setup time
 
 ## 6. Simulation conditions
 
-Access is timed with another row written in the same cycle, the read path is judged as a time with mismatch (`doc/read_path.rst`), every input can be driven by a kit flop on CLK, and the model's Vmin counts the read within the cycle. The macro decks factor their matrix with KLU at a pivot tolerance of 0.1. The macro rows simulate the extracted compact array (Magic's extraction, every finger at its drawn width, couplings under 0.1 fF grounded) with the periphery as schematic and its wire loads estimated, and the sign-off command labels them schematic because the periphery is not drawn. The one-cell and one-column rows (write1, hold, readhead, readpath) simulate schematic cells, as the specification asks, with the compact array's extracted wiring of the bit lines and wordlines where the bench has them (`tests/test_bench_wiring.py` holds those typed values to the extraction). The input bench simulates the periphery's input flops, delay cells and clock buffers as schematic. The model rows come from the model of `doc/model.rst`, fitted from block simulations of the schematic cells with the extracted wiring, and checked against the access bench on the extracted array. The sequencer's rows come from its RTL and its routed netlist.
+Access is timed with another row written in the same cycle, the read path is judged as a time with mismatch (`doc/read_path.rst`), every input can be driven by a kit flop on CLK, and the model's Vmin counts the read within the cycle. The macro decks factor their matrix with KLU at a pivot tolerance of 0.1. The macro rows simulate the extracted compact array (Magic's extraction, couplings under 0.1 fF grounded) with every finger at its drawn width, because a device merged to the summed width would sit in a wider width bin of the kit's models and understate the cells' off-current, so the power-down current is taken on the fingers as drawn. The periphery is simulated as schematic with its wire loads estimated, and the sign-off command labels the macro rows schematic because the periphery is not drawn. The one-cell and one-column rows (write1, hold, readhead, readpath) simulate schematic cells, as the specification asks, with the compact array's extracted wiring of the bit lines and wordlines where the bench has them (`tests/test_bench_wiring.py` holds those typed values to the extraction). The input bench simulates the periphery's input flops, delay cells and clock buffers as schematic. The model rows come from the model of `doc/model.rst`, fitted from block simulations of the schematic cells with the extracted wiring, and checked against the access bench on the extracted array. The sequencer's rows come from its RTL and its routed netlist.
 
 The corners are those of the specification's sign-off configuration.
 
