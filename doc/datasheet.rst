@@ -174,6 +174,11 @@ extracted array, as section 9 describes.
    :start-after: .. section electrical
    :end-before: .. end electrical
 
+The power-down current is taken with every cell, the dummies included,
+holding zero. Contents holding ones draw more, 1.52 µA with every cell
+holding one and 1.54 µA with one word and both dummy columns holding one
+(runs S6 and S5, extracted array), within the same limit.
+
 Active power is not met and stands open (section 8). The read access
 meets the row of the specification at every corner and misses its stretch
 goal.

@@ -427,6 +427,13 @@ a clean clone unless its entry gives another command.
        ss (2.954 ns at -40 °C), wtiming at snfp (droop 40.7 mV, pulse
        8.498 ns), the model at snfp and ss (Vmin 1.426 V and 1.418 V,
        access error 1.6 % and 9.0 %) and the march at snfp (no errors)
+   * - S5, S6
+     - d25e357
+     - ``signoff sim ... sleep --corner ff`` in copies of the tree whose
+       sleep stimulus held other contents: row 0 and both dummy columns
+       holding one and every other cell zero (S5), 1.538 uA, and every
+       cell holding one (S6), 1.523 uA, with VDDV settled near 0.41 V
+       against 0.14 V for the cleared array
    * - L6
      - d25e357
      - ``make layout`` and ``signoff run signoff/array.toml``: cell 5.09 x

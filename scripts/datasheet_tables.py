@@ -295,7 +295,7 @@ def scale(unit, values):
 
 # What a bench stores in the array, where its figures depend on it
 CONTENTS = {
-    "sleep": "every cell holding zero, the worst content",
+    "sleep": "every cell holding zero",
 }
 
 

@@ -193,7 +193,7 @@ def test_margin_and_own_rows(tmp_path):
 
 def test_power_down_row_names_its_content(tmp_path):
     text = datasheet_tables.build("T1", [project(tmp_path)], tmp_path)
-    row = line_of(text, "Power-down current, contents kept, every cell holding zero, the worst content (i_sleep)")
+    row = line_of(text, "Power-down current, contents kept, every cell holding zero (i_sleep)")
     assert "0.4400 (ff)" in row and row.split()[-1] == "met"
     missed = tmp_path / "missed"
     missed.mkdir()
