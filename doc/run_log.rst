@@ -434,6 +434,14 @@ a clean clone unless its entry gives another command.
        holding one and every other cell zero (S5), 1.538 uA, and every
        cell holding one (S6), 1.523 uA, with VDDV settled near 0.41 V
        against 0.14 V for the cleared array
+   * - S7
+     - d25e357
+     - S2 and S6 again in copies of the tree whose top netlist put the
+       array's VDD and the columns' VDD on supplies of their own: with
+       every cell holding zero the array drew 0.042 uA and the write
+       drivers and receivers 0.273 uA, and with every cell holding one
+       0.682 uA and 0.747 uA, with RBL settled at 0.86 V against -0.04 V
+       and WBL at 0.16 V against 0.05 V
    * - L6
      - d25e357
      - ``make layout`` and ``signoff run signoff/array.toml``: cell 5.09 x
