@@ -563,10 +563,10 @@ covered when its part is built.
        wtiming_droop judged on it.
    * - DR-36
      - high
-     - A cleared array leaks 5.92 uA at ff, because merged fingers hid the
-       leaky width bin of N1's 2.5 um fingers.
-     - N1 at L 0.35, NA in 2.5 um fingers, fingers simulated as drawn.
-     - ``sleep`` with every cell holding zero (runs S1, S2).
+     - Merged fingers hid N1's leaky 2.5 um width bin, so a cleared array
+       leaks 5.92 uA at ff.
+     - N1 at L 0.35, NA fingers 2.5 um, fingers simulated as drawn.
+     - ``sleep``, every cell holding zero (S1, S2).
 
 Candidates that could not be shown failing were the bridge delays of the
 d_cosim sequencer against a routed sequencer, IR drop along the VDDV
