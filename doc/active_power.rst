@@ -13,8 +13,9 @@ gave 0.522 mW in run C1 of ``doc/run_log.rst``, section 1, the first extracted a
 gave 0.848 mW in run C4 and 0.925 mW in run C12 once the input delay cells
 and the read path's mending were added, and the compact array gave
 0.823 mW in run C15 (0.821 mW in run Y1). The stronger receiver pull-up
-and the wider header gave 0.835 mW in run X3, so the row stands in
-``signoff/pending``. Section 10
+and the wider header gave 0.835 mW in run X3, and the cell with N1 at
+L 0.35 um and NA in fingers of 2.5 um gives 0.892 mW in run T2H, so the row
+stands in ``signoff/pending``. Section 10
 shows why the limit is out of reach for this cell and these bit lines, and
 section 11 gives the compact array's figures.
 
@@ -383,6 +384,7 @@ earlier array, present periphery                            0.925 mW    C12 of `
 compact array, each finger simulated as a device            0.821 mW    Y1 of ``doc/run_log.rst``
 compact array, fingers merged, as signed off                0.823 mW    C15 of ``doc/run_log.rst``
 receiver pull-up 1.65/0.35, header segments of 10 um        0.835 mW    X3 of ``doc/run_log.rst``
+N1 at L 0.35, NA in fingers of 2.5 um, fingers as drawn     0.892 mW    T2H of ``doc/run_log.rst``
 ==========================================================  ==========  ==========================================
 
 The compact array saves about 102 uW in run C15, 11 % of the total and 20 % of the
@@ -397,5 +399,9 @@ the row stays out of reach with the specification's cell.
 The receiver's pull-up of 1.65/0.35 and the header's segments of 10 um
 (``doc/read_path.rst``, section 5, and ``doc/write_timing.rst``) raised
 active power by 12 uW, 1.5 %, in run X3. The split of section 7 was not
-run again, so where the 12 uW go was not measured.
+run again, so where the 12 uW go was not measured. The mended cell of
+``doc/failures/sleep-cleared-fingers.rst`` raised it by another 57 uW, 6.8 %,
+in run T2H. Its longer N1 gates load Q, its wider NA loads WWL and WBL, and
+every finger is now simulated at its drawn width. That split was not run
+either.
 

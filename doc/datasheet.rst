@@ -180,8 +180,7 @@ holding one and 1.54 µA with one word and both dummy columns holding one
 (runs S6 and S5, extracted array), within the same limit.
 
 Active power is not met and stands open (section 8). The read access
-meets the row of the specification at every corner and misses its stretch
-goal.
+meets the row of the specification and its stretch goal at every corner.
 
 .. include:: datasheet_tables.rst
    :start-after: .. section corners
@@ -323,11 +322,11 @@ fault_write1_goal          the access-width fault is caught by the row on every 
 ========================
 
 The figures are simulated in ngspice 45 with the sky130A PDK and judged by
-the sign-off command ``signoff``. Run X3 is ``signoff run --release`` on
-both configurations in a clean clone of commit f6b82ef, three macro runs at
-once on six cores, the macro decks factoring their matrix with KLU at a
-pivot tolerance of 0.1, on the compact array, with the receiver's 1.65/0.35
-pull-up and the header's 10 um segments. The CPU time of the simulations
+the sign-off command ``signoff``. Run T2H is ``.ci/run`` on a clean clone
+of commit 376cde9 pinned to two cores, which runs ``signoff run`` on both
+configurations two macro runs at once, the macro decks factoring their
+matrix with KLU at a pivot tolerance of 0.1, on the compact array with N1
+at L 0.35 um and NA in fingers of 2.5 um. The CPU time of the simulations
 of a whole run is given in ``doc/run_log.rst``, section 4. ``make datasheet RUN=NAME`` writes the
 tables and plots again from the last sign-off run and names that run in
 them.

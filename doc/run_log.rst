@@ -447,6 +447,15 @@ a clean clone unless its entry gives another command.
      - ``make layout`` and ``signoff run signoff/array.toml``: cell 5.09 x
        4.96 um, 34.9 um2 a bit, SIGNOFF PASS with a drawn extent of
        8,995.8 um2
+   * - T2H
+     - 376cde9
+     - ``.ci/run`` with CI=true on a clean clone pinned to two cores
+       (taskset -c 0,1), on a machine otherwise running only one-cell and
+       single-bench work on its other cores: green, SIGNOFF OPEN on
+       ammportfile (every row met but p_active, out of reach, every goal
+       met, the four faults caught) and SIGNOFF PASS on array, 6,236 s
+       (103.9 minutes) of wall time and 11,292 s of simulation CPU; the
+       results of README.md, section 2
 
 2. Run C15
 ==========
@@ -498,7 +507,7 @@ gate nothing.
 Every macro and one-cell deck prints the CPU time and peak memory of its
 own ngspice process, and ``make sim-time`` collects them into the tables
 below. CI's budget and the table of the last run pinned to two cores,
-run T2E, are given in README.md, section 7.
+run T2H, are given in README.md, section 7.
 
 4.1 Run C15
 -----------
@@ -548,7 +557,7 @@ Run T2E is ``.ci/run`` on a clean clone of commit 355edb4, the same
 circuit and benches as C15, pinned to two cores (taskset -c 0,1), so two
 runs at once. It passed with the same verdicts and every figure of
 ``values.csv`` equal to C15's, in 6,257 s (104.3 minutes) of wall time,
-with 11,148 s of simulation CPU, listed in README.md, section 7. That is
+with 11,148 s of simulation CPU, listed below. That is
 4.3 minutes over the 100 minutes that the last clean-clone run may take
 pinned to two cores, and 16 minutes within CI's 120. The specification's
 own rows (the march at the five corners, wake, access, power, sleep, the
@@ -558,6 +567,72 @@ write timing benches) 2,350 s, and the planted faults 684 s. The wall time
 is about 11 minutes more than half the CPU, spent in the build, the tests,
 the sequencer's flow and the array's checks, which the table does not
 count, and wherever one run went alone. How it splits was not measured.
+
+=========  ===================  =======  ============  =================
+Testbench  Fault                Runs     CPU time (s)  Peak memory (MiB)
+=========  ===================  =======  ============  =================
+access                          10       902           2997
+celltrip                        5        4             34
+hold                            1000     515           34
+inputs                          4        219           453
+march                           6        3735          3203
+model                           5        1632          2997
+power                           1        430           2992
+readhead                        1        2             128
+readpath                        400      533           139
+seq_cosim                       1        0             24
+sleep                           1        404           2993
+wake                            5        1223          2999
+write1                          200      194           49
+wtiming                         7        671           2996
+model      access_width_vmin    1        338           2997
+write1     access_width_write1  200      255           49
+access     receiver_skew        1        91            3008
+total                           1848     11148         3203
+seq_bench                       command  not measured  not measured
+seq_flow                        command  not measured  not measured
+seq_reset                       command  not measured  not measured
+seq_bench  seq_ready_late       command  not measured  not measured
+=========  ===================  =======  ============  =================
+
+Run T2G, ``.ci/run`` on a clean clone of commit f6b82ef pinned the same
+way beside the release run X3 on the other six cores for its first 101
+minutes, took 8,725 s (145.4 minutes) with 16,162 s of simulation CPU,
+listed below, and ended red on the receiver-skew fault that commit 09e6c2f
+retargets.
+
+=========  ===================  =======  ============  =================
+Testbench  Fault                Runs     CPU time (s)  Peak memory (MiB)
+=========  ===================  =======  ============  =================
+access                          10       1493          2997
+celltrip                        5        5             34
+hold                            1000     989           34
+inputs                          4        305           453
+march                           6        5312          3203
+model                           6        2053          2997
+power                           1        582           2992
+readhead                        1        4             128
+readpath                        600      1056          140
+seq_cosim                       1        0             24
+sleep                           1        606           2993
+wake                            5        1725          2999
+write1                          200      414           49
+wtiming                         7        829           3000
+model      access_width_vmin    1        383           2997
+write1     access_width_write1  200      289           49
+access     receiver_skew        1        115           3008
+total                           2049     16162         3203
+seq_bench                       command  not measured  not measured
+seq_flow                        command  not measured  not measured
+seq_reset                       command  not measured  not measured
+seq_bench  seq_ready_late       command  not measured  not measured
+=========  ===================  =======  ============  =================
+
+Run T2H, ``.ci/run`` on a clean clone of commit 376cde9 pinned the same
+way on an otherwise quiet machine, passed in 6,236 s (103.9 minutes) with
+11,292 s of simulation CPU, listed in README.md, section 7. Its marches
+took 462 s to 650 s of CPU each, against 800 s to 1,016 s in T2G and MX1,
+so the charge of T2G came from the machine's load rather than the decks.
 
 4.3 Run C12
 -----------

@@ -43,50 +43,50 @@ The macro contains these blocks. Leaf cells are xschem schematics in `xschem/`, 
 
 ## 2. Results
 
-The table below lists every row of the specification and the project's own rows from run X3, `signoff run --release` on both configurations in a clean clone of commit f6b82ef, each with its source (section 6). The run log, `doc/run_log.rst`, lists every run in its section 1. `signoff/pending` lists every row and part that is not met or not built, with its reason and best figure. The datasheet's tables and plots, `doc/datasheet.rst`, and the model's tables in `doc/model.rst` come from the same run.
+The table below lists every row of the specification and the project's own rows from run T2H, `.ci/run` on a clean clone of commit 376cde9 pinned to two cores, each with its source (section 6). The run log, `doc/run_log.rst`, lists every run in its section 1. `signoff/pending` lists every row and part that is not met or not built, with its reason and best figure. The datasheet's tables and plots, `doc/datasheet.rst`, and the model's tables in `doc/model.rst` come from the same run.
 
 | Row | Limit | Value | Worst corner | Source | Run |
 |---|---|---|---|---|---|
-| func_tt, march errors at typical, inputs from host flops | 0 bits | 0 | tt | extracted compact array | X3 |
-| func, march errors, inputs from host flops | 0 bits | 0 at every corner | all five | extracted compact array | X3 |
-| t_access, clock to RDATA beside a write of another row | at most 5 ns | 2.938 ns (read of one) | ss, -40 °C | extracted compact array | X3 |
-| t_access_stretch | at most 3.5 ns (stretch) | 2.938 ns, met at all ten points (2.401 ns at fnsp and -40 °C) | ss, -40 °C | extracted compact array | X3 |
-| write1 goal, mean less 5 sigma within the 8.4 ns pulse (200 samples) | at least 0 V | 0.091 V (mean 0.1391 V, sigma 9.6 mV) | snfp | schematic, WBL wiring of the compact array | X3 |
-| hold_snm, mean less 6 sigma (200 samples, 1.5 V) | at least 0.15 V | 0.330 V (mean 0.365 V, sigma 5.7 mV) | fnsp | schematic | X3 |
-| i_sleep, power-down current | at most 5 uA | 1.076 uA | ff | extracted compact array, sequencer leakage from Liberty | X3 |
-| t_wake, wake to ready | at most 20 ns | 11.10 ns | snfp | extracted compact array | X3 |
-| wake_errors, latches after two wakes and one read after each | 0 bits | 0 at every corner | all five | extracted compact array | X3 |
-| p_active, active power | at most 0.4 mW | 0.835 mW, missed, out of reach | tt | extracted compact array | X3 |
-| model_access_error, model against the whole path at an unfitted supply | at most 15 % | 7.4 % (model 3.52 ns, transistors 3.80 ns at 1.45 V) | ss | model, extracted compact array | X3 |
-| vmin_1ppm_stretch, one failing bit in a million | at most 1.4 V (stretch) | 1.426 V, missed | snfp | model | X3 |
-| seq_bench_failures | 0 | 0 | | RTL | X3 |
-| seq_reset_unknowns | 0 | 0 | | RTL | X3 |
-| seq_setup_slack, 5 % derate | at least 0 ns | 2.173 ns | slow | routed netlist | X3 |
-| seq_hold_slack, 5 % derate | at least 0 ns | 0.257 ns | fast | routed netlist | X3 |
-| seq_route_violations | 0 | 0 | | routed layout | X3 |
-| vmin_1ppm, one failing bit in a million (own rows, every corner and snfp alone) | at most 1.5 V | 1.426 V (1.410 V at ss, 1.286 V at tt, 1.126 V at ff, 1.094 V at fnsp) | snfp | model | X3 |
-| model_access_error_fnsp_cold, model against the whole path at fnsp and -40 °C (own row) | at most 15 % | 7.8 % (model 2.60 ns, transistors 2.82 ns at 1.45 V) | fnsp, -40 °C | model, extracted compact array | X3 |
-| readpath goals, mean plus 4 sigma of clock to RDATA (own rows, 200 samples, ss, snfp and fnsp at -40 °C) | at most 5 ns | 4.00 ns (read of one, ss, mean 3.425 ns, sigma 0.145 ns), 2.89 ns (read of zero, fnsp) | ss, -40 °C | read path schematic, RBL and RWL wiring of the compact array | X3 |
-| readpath_read1_samples_ss, every read of one at ss (own row, 200 samples) | at most 5 ns | 3.978 ns, the slowest of 200 samples | ss, -40 °C | read path schematic, RBL and RWL wiring of the compact array | X3 (the same samples) |
-| read_headroom, DC, printed (own row) | printed | 0.559 V at nominal mismatch | ss | schematic | X3 |
-| inputs_hold, every input (own rows) | at most -0.05 ns | -0.072 ns (WE, WADDR, WDATA) | ff, -40 °C | periphery schematic | X3 |
-| inputs_setup, every input (own rows) | at most 1.0 ns | 0.649 ns (RADDR) | ss, -40 °C | periphery schematic | X3 |
-| func_ff_cold, march from host flops at ff and -40 °C (own row) | 0 bits | 0 | ff, -40 °C | extracted compact array | X3 |
-| write1_margin_samples, every one of 200 samples (own row) | at least 0 V | 0.117 V, the lowest of 200 samples | snfp | schematic, WBL wiring of the compact array | X3 |
-| write0_time, every one of 200 samples (own row) | at most 2.35 ns | 1.557 ns | snfp | schematic, WBL wiring of the compact array | X3 |
-| wtiming_pulse (own row) | at least 8.4 ns | 8.516 ns | snfp | extracted compact array | X3 |
-| wtiming_droop, with a read beside the write (own row) | at most 45 mV | 38.9 mV | snfp | extracted compact array | X3 |
-| wtiming_release_lead (own rows) | at least 0.1 ns | 0.262 ns | ff, 85 °C | extracted compact array | X3 |
-| wtiming_start_margin (own row) | at least 0 ns | 1.452 ns | snfp | extracted compact array | X3 |
-| wtiming_q_zero_peak (own row) | at most 0.2 V | 0.3 mV | ff | extracted compact array | X3 |
-| wtiming_wwl_glitch (own row) | at most 0.1 V | 59.5 mV | ff | extracted compact array | X3 |
-| t_access_ss_cold (own row) | at most 5 ns | 2.938 ns | ss, -40 °C | extracted compact array | X3 |
-| seq_cosim_ready, seq_cosim_idle (own rows) | READY above 0.9 VDD, CLAMP and HDR_OFF below 0.1 VDD | 1 and 0 | tt | RTL in ngspice | X3, capital-path check |
-| t_wake_late, SLEEP late in its window (own row) | at most 20 ns | 9.06 ns | ss | extracted compact array | X3 |
-| VDDV when SLEEP falls (own rows) | within 75 mV of 0 | -8.4 mV | ff | extracted compact array | X3 |
-| VDDV drift while i_sleep is averaged (own row) | at most 50 mV | 2.3 mV | ff | extracted compact array | X3 |
+| func_tt, march errors at typical, inputs from host flops | 0 bits | 0 | tt | extracted compact array | T2H |
+| func, march errors, inputs from host flops | 0 bits | 0 at every corner | all five | extracted compact array | T2H |
+| t_access, clock to RDATA beside a write of another row | at most 5 ns | 2.955 ns (read of one) | ss, -40 °C | extracted compact array | T2H |
+| t_access_stretch | at most 3.5 ns (stretch) | 2.955 ns, met at all ten points (2.416 ns at fnsp and -40 °C) | ss, -40 °C | extracted compact array | T2H |
+| write1 goal, mean less 5 sigma within the 8.4 ns pulse (200 samples) | at least 0 V | 0.103 V (mean 0.1406 V, sigma 7.6 mV) | snfp | schematic, WBL wiring of the compact array | T2H |
+| hold_snm, mean less 6 sigma (200 samples, 1.5 V) | at least 0.15 V | 0.359 V (mean 0.389 V, sigma 5.0 mV) | fnsp | schematic | T2H |
+| i_sleep, power-down current, every cell holding zero | at most 5 uA | 0.442 uA | ff | extracted compact array, sequencer leakage from Liberty | T2H |
+| t_wake, wake to ready | at most 20 ns | 11.10 ns | snfp | extracted compact array | T2H |
+| wake_errors, latches after two wakes and one read after each | 0 bits | 0 at every corner | all five | extracted compact array | T2H |
+| p_active, active power | at most 0.4 mW | 0.892 mW, missed, out of reach | tt | extracted compact array | T2H |
+| model_access_error, model against the whole path at an unfitted supply | at most 15 % | 9.0 % (model 3.48 ns, transistors 3.82 ns at 1.45 V) | ss | model, extracted compact array | T2H |
+| vmin_1ppm_stretch, one failing bit in a million | at most 1.4 V (stretch) | 1.426 V, missed | snfp | model | T2H |
+| seq_bench_failures | 0 | 0 | | RTL | T2H |
+| seq_reset_unknowns | 0 | 0 | | RTL | T2H |
+| seq_setup_slack, 5 % derate | at least 0 ns | 2.173 ns | slow | routed netlist | T2H |
+| seq_hold_slack, 5 % derate | at least 0 ns | 0.257 ns | fast | routed netlist | T2H |
+| seq_route_violations | 0 | 0 | | routed layout | T2H |
+| vmin_1ppm, one failing bit in a million (own rows, every corner and snfp alone) | at most 1.5 V | 1.426 V (1.418 V at ss, 1.289 V at tt, 1.139 V at ff, 1.120 V at fnsp) | snfp | model | T2H |
+| model_access_error_fnsp_cold, model against the whole path at fnsp and -40 °C (own row) | at most 15 % | 7.4 % (model 2.61 ns, transistors 2.82 ns at 1.45 V) | fnsp, -40 °C | model, extracted compact array | T2H |
+| readpath goals, mean plus 4 sigma of clock to RDATA (own rows, 200 samples, ss, snfp and fnsp at -40 °C) | at most 5 ns | 4.03 ns (read of one, ss, mean 3.445 ns, sigma 0.145 ns), 2.90 ns (read of zero, fnsp) | ss, -40 °C | read path schematic, RBL and RWL wiring of the compact array | T2H |
+| readpath_read1_samples_ss, every read of one at ss (own row, 200 samples) | at most 5 ns | 3.998 ns, the slowest of 200 samples | ss, -40 °C | read path schematic, RBL and RWL wiring of the compact array | T2H |
+| read_headroom, DC, printed (own row) | printed | 0.559 V at nominal mismatch | ss | schematic | T2H |
+| inputs_hold, every input (own rows) | at most -0.05 ns | -0.072 ns (WE, WADDR, WDATA) | ff, -40 °C | periphery schematic | T2H |
+| inputs_setup, every input (own rows) | at most 1.0 ns | 0.649 ns (RADDR) | ss, -40 °C | periphery schematic | T2H |
+| func_ff_cold, march from host flops at ff and -40 °C (own row) | 0 bits | 0 | ff, -40 °C | extracted compact array | T2H |
+| write1_margin_samples, every one of 200 samples (own row) | at least 0 V | 0.124 V, the lowest of 200 samples | snfp | schematic, WBL wiring of the compact array | T2H |
+| write0_time, every one of 200 samples (own row) | at most 2.35 ns | 1.787 ns | snfp | schematic, WBL wiring of the compact array | T2H |
+| wtiming_pulse (own row) | at least 8.4 ns | 8.498 ns | snfp | extracted compact array | T2H |
+| wtiming_droop, with a read beside the write (own row) | at most 45 mV | 40.7 mV | snfp | extracted compact array | T2H |
+| wtiming_release_lead (own rows) | at least 0.1 ns | 0.234 ns | ff, 85 °C | extracted compact array | T2H |
+| wtiming_start_margin (own row) | at least 0 ns | 1.462 ns | snfp | extracted compact array | T2H |
+| wtiming_q_zero_peak (own row) | at most 0.2 V | 0.6 mV | ff | extracted compact array | T2H |
+| wtiming_wwl_glitch (own row) | at most 0.1 V | 60.6 mV | ff | extracted compact array | T2H |
+| t_access_ss_cold (own row) | at most 5 ns | 2.955 ns | ss, -40 °C | extracted compact array | T2H |
+| seq_cosim_ready, seq_cosim_idle (own rows) | READY above 0.9 VDD, CLAMP and HDR_OFF below 0.1 VDD | 1 and 0 | tt | RTL in ngspice | T2H, capital-path check |
+| t_wake_late, SLEEP late in its window (own row) | at most 20 ns | 9.06 ns | ss | extracted compact array | T2H |
+| VDDV when SLEEP falls (own rows) | within 75 mV of 0 | -8.4 mV | ff | extracted compact array | T2H |
+| VDDV drift while i_sleep is averaged (own row) | at most 50 mV | 17.6 mV | ff | extracted compact array | T2H |
 
-Run X3 ran commit f6b82ef, before the row readpath_read1_samples_ss was added, and its value above is the slowest of the same 200 samples of its read path bench at ss. Its verdict on the array is SIGNOFF PASS. Its verdict on the macro is SIGNOFF FAIL, for one reason: with the header widened, the planted receiver-skew fault read in 4.91 ns at ss and -40 °C, within the 5 ns of t_access_ss_cold at which it was then aimed. Every row of the specification was met but active power, which is out of reach and may stand at a release. The fault now aims at readpath_read1_samples_ss, where the skewed receiver misses 5 ns in 192 of 200 samples and takes 4.60 ns in the fastest (run FC1 in `doc/run_log.rst`, on commit 09e6c2f).
+Run T2H ended SIGNOFF PASS on the array and SIGNOFF OPEN on the macro: every row of the specification was met but active power, which is out of reach and may stand at a release, every goal was met, and all four planted faults were caught. The power-down current is taken with every cell, the dummies included, holding zero; contents holding ones draw up to 1.54 µA (runs S5 and S6 in `doc/run_log.rst`). Run X3, `signoff run --release` on commit f6b82ef, is the last release run, on the cell with N1 at L 0.15 µm.
 
 ## 3. Pins
 
@@ -163,63 +163,34 @@ The corners are those of the specification's sign-off configuration.
 
 CI may run on a machine of 2 cores and 24 GiB, and its limit is 120 minutes, so the simulations of one sign-off run, planted faults included, must add up to at most 9,000 s of CPU time. Every macro and one-cell deck ends by printing the CPU time and peak resident memory of its own ngspice process (`scripts/run_usage.py`). After the sign-off, `.ci/run` runs `make sim-time`, which collects those lines from `build/signoff/ammportfile` into a table of the form below, and fails on a run whose line is missing or garbled. `.ci/run` also passes `signoff run -j` the smaller of the number of cores and one run per 3 GiB of available memory, because a whole-macro run holds about 2,860 MiB and the march with its host flops 3,196 MiB, and only six marches run in one sign-off.
 
-Run T2E, `.ci/run` on a clean clone of commit 355edb4 pinned to two cores (taskset -c 0,1), is the last pinned run that passed. It took 6,257 s (104.3 minutes) of wall time, 4.3 minutes over the 100 minutes that the last clean-clone run may take pinned to two cores, with 11,148 s of simulation CPU, listed below as `make sim-time` printed it.
+Run T2H, `.ci/run` on a clean clone of commit 376cde9 pinned to two cores (taskset -c 0,1), is the last pinned run, and it passed. It took 6,236 s (103.9 minutes) of wall time, 3.9 minutes over the 100 minutes that the last clean-clone run may take pinned to two cores and within the 104.3 minutes of run T2E, with 11,292 s of simulation CPU, listed below as `make sim-time` printed it. The 100-minute part and the CPU budget stay in `signoff/pending` (ci_two_core_time, ci_cpu_budget).
 
 | Testbench | Fault | Runs | CPU time (s) | Peak memory (MiB) |
 |---|---|---|---|---|
-| access |  | 10 | 902 | 2997 |
+| access |  | 10 | 900 | 2997 |
 | celltrip |  | 5 | 4 | 34 |
-| hold |  | 1000 | 515 | 34 |
-| inputs |  | 4 | 219 | 453 |
-| march |  | 6 | 3735 | 3203 |
-| model |  | 5 | 1632 | 2997 |
-| power |  | 1 | 430 | 2992 |
+| hold |  | 1000 | 537 | 34 |
+| inputs |  | 4 | 264 | 453 |
+| march |  | 6 | 3629 | 3203 |
+| model |  | 6 | 1504 | 2997 |
+| power |  | 1 | 370 | 2992 |
 | readhead |  | 1 | 2 | 128 |
-| readpath |  | 400 | 533 | 139 |
+| readpath |  | 600 | 717 | 139 |
 | seq_cosim |  | 1 | 0 | 24 |
-| sleep |  | 1 | 404 | 2993 |
-| wake |  | 5 | 1223 | 2999 |
-| write1 |  | 200 | 194 | 49 |
-| wtiming |  | 7 | 671 | 2996 |
-| model | access_width_vmin | 1 | 338 | 2997 |
-| write1 | access_width_write1 | 200 | 255 | 49 |
-| access | receiver_skew | 1 | 91 | 3008 |
-| total | | 1848 | 11148 | 3203 |
+| sleep |  | 1 | 386 | 2993 |
+| wake |  | 5 | 1161 | 2999 |
+| write1 |  | 200 | 209 | 49 |
+| wtiming |  | 7 | 679 | 2999 |
+| model | access_width_vmin | 1 | 360 | 2997 |
+| write1 | access_width_write1 | 200 | 287 | 49 |
+| readpath | receiver_skew | 200 | 284 | 141 |
+| total | | 2248 | 11292 | 3203 |
 | seq_bench |  | command | not measured | not measured |
 | seq_flow |  | command | not measured | not measured |
 | seq_reset |  | command | not measured | not measured |
 | seq_bench | seq_ready_late | command | not measured | not measured |
 
-Run T2G, `.ci/run` on a clean clone of commit f6b82ef pinned the same way, took 8,725 s (145.4 minutes) with 16,162 s of simulation CPU, listed below, and ended red on the receiver-skew fault that commit 09e6c2f retargets (section 2). This session's machine charges about 40 % more CPU than T2E's for the same deck (run SP1), and T2G shared it with the release run X3 for its first 101 minutes, so its time cannot be set against T2E's. The 100-minute part stays in `signoff/pending` (ci_two_core_time).
-
-| Testbench | Fault | Runs | CPU time (s) | Peak memory (MiB) |
-|---|---|---|---|---|
-| access |  | 10 | 1493 | 2997 |
-| celltrip |  | 5 | 5 | 34 |
-| hold |  | 1000 | 989 | 34 |
-| inputs |  | 4 | 305 | 453 |
-| march |  | 6 | 5312 | 3203 |
-| model |  | 6 | 2053 | 2997 |
-| power |  | 1 | 582 | 2992 |
-| readhead |  | 1 | 4 | 128 |
-| readpath |  | 600 | 1056 | 140 |
-| seq_cosim |  | 1 | 0 | 24 |
-| sleep |  | 1 | 606 | 2993 |
-| wake |  | 5 | 1725 | 2999 |
-| write1 |  | 200 | 414 | 49 |
-| wtiming |  | 7 | 829 | 3000 |
-| model | access_width_vmin | 1 | 383 | 2997 |
-| write1 | access_width_write1 | 200 | 289 | 49 |
-| access | receiver_skew | 1 | 115 | 3008 |
-| total | | 2049 | 16162 | 3203 |
-| seq_bench |  | command | not measured | not measured |
-| seq_flow |  | command | not measured | not measured |
-| seq_reset |  | command | not measured | not measured |
-| seq_bench | seq_ready_late | command | not measured | not measured |
-
-From commit 09e6c2f on, the receiver-skew fault reruns the 200 read path samples at ss instead of one access run.
-
-The run log (`doc/run_log.rst`, sections 4 to 6) splits that time between the specification's rows, the project's rows and the planted faults, and gives the tables of the earlier runs and the cuts made to shorten a run.
+The run log (`doc/run_log.rst`, sections 4 to 6) splits the time of run T2E, whose benches T2H runs again, between the specification's rows, the project's rows and the planted faults, and gives the tables of the earlier runs and the cuts made to shorten a run.
 
 ## 8. Area
 
@@ -242,7 +213,7 @@ The compact array is 0.59 times the flip-flop array and 0.85 times the DFFRAM ma
 | `doc/datasheet.rst` | the datasheet: pins, operation, electrical characteristics and margins of a sign-off run, area and simulation conditions |
 | `doc/model.rst` | the model of access time and bit-failure probability, its fits at every corner and its check against the transistors |
 | `doc/design_review.rst` | review findings DR-1 to DR-35, with their fixes and the runs that cover them |
-| `doc/run_log.rst` | every run that the documents name, the whole runs from C7 to T2E with their simulation times, and the cuts made to shorten a run |
+| `doc/run_log.rst` | every run that the documents name, the whole runs from C7 to T2H with their simulation times, and the cuts made to shorten a run |
 | `doc/read_path.rst` | the read path, its bench with mismatch and the attempts that mended the read of one |
 | `doc/active_power.rst` | the attempts on active power and their figures |
 | `doc/array_layout.rst` | the drawn array, its size, extracted wiring and sign-off |
