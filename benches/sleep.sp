@@ -31,7 +31,7 @@ Xtb clk_src clk_src sleep_src reset_src we_src
 
 * SLEEP is launched at the first edge after reset, so the header turns off
 * at the fourth (45 ns). Every cell, the dummy ring included, holds zero,
-* the content of the most leakage.
+* so every QB pull-down is off with the whole supply across it.
 .include benches/sleep_stimulus.spice
 
 * Settled VDDV

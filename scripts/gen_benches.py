@@ -126,9 +126,8 @@ def initial_contents():
 
 
 def cleared_contents():
-    """Every cell holds zero, the dummy ring too. A cell holding zero has its
-    low-Vt QB pull-down off with the whole supply across it, so this is the
-    content of the most power-down current."""
+    """Every cell holds zero, the dummy ring too, so every QB pull-down is off
+    with the whole supply across it."""
     return contents([0] * pattern.ROWS, dummy_word=0, dummy_columns=True)
 
 
