@@ -48,9 +48,9 @@ def number(word, name):
         raise SystemExit(f"not a number: {word} in {name}") from None
 
 
-def merge_fingers(lines):
+def count_fingers(lines):
     """Lines with equal parallel fingers counted into one instance."""
-    merged, order = {}, []
+    counted, order = {}, []
     out = []
     for line in lines:
         words = line.split()
@@ -69,19 +69,19 @@ def merge_fingers(lines):
             continue
         width = number(params["w"], name)
         key = (frozenset((drain, source)), gate, bulk, model, params["l"], width)
-        if key not in merged:
-            merged[key] = {"name": name, "drain": drain, "source": source, "count": 0,
+        if key not in counted:
+            counted[key] = {"name": name, "drain": drain, "source": source, "count": 0,
                            "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0, "at": len(out)}
             order.append(key)
             out.append(None)
-        device = merged[key]
+        device = counted[key]
         device["count"] += 1
         same = drain == device["drain"]
         for mine, theirs in (("ad", "ad" if same else "as"), ("as", "as" if same else "ad"),
                              ("pd", "pd" if same else "ps"), ("ps", "ps" if same else "pd")):
             device[mine] += number(params.get(theirs, "0"), name)
     for key in order:
-        device = merged[key]
+        device = counted[key]
         gate, bulk, model, length, width = key[1:]
         count = device["count"]
         line = (f"{device['name']} {device['drain']} {gate} {device['source']} {bulk} {model} "
@@ -137,7 +137,7 @@ def main():
         else:
             lines.append(line)
 
-    lines, fingers = merge_fingers(lines)
+    lines, fingers = count_fingers(lines)
     reduced, moved = reduce(lines, ground)
     header = [f"* Written by scripts/reduce_coupling.py from {source.name}: {fingers} fingers counted",
               f"* into their devices at their drawn width, {moved} coupling capacitors under {THRESHOLD_F * 1e15:g} fF",
