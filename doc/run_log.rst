@@ -456,6 +456,11 @@ a clean clone unless its entry gives another command.
        met, the four faults caught) and SIGNOFF PASS on array, 6,236 s
        (103.9 minutes) of wall time and 11,292 s of simulation CPU; the
        results of README.md, section 2
+   * - T2I
+     - 6f968c5
+     - the same as T2H on the commit that renamed the finger counter and
+       rewrote two comments: green, with the same verdicts and figures,
+       6,890 s (114.8 minutes) of wall time and 12,607 s of simulation CPU
 
 2. Run C15
 ==========
